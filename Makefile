@@ -1,0 +1,50 @@
+# palmic-preamp build
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bias_ref gain_dac input_stage gm_stage2 gm_stage3 servo
+BUILD := build
+NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(CELLS))
+PYTHON ?= python3
+
+.PHONY: all netlist rtl test signoff devices wake-glitch clean
+
+all: netlist rtl
+
+rtl: $(BUILD)/wake_sequencer.vvp
+
+$(BUILD)/wake_sequencer.vvp: rtl/wake_sequencer.sv | $(BUILD)
+	iverilog -g2012 -Wall -o $@ $<
+
+netlist: $(NETLISTS)
+
+# xschem needs a writable config folder, and runs started together can clash
+$(BUILD)/%.spice: cells/%.sch cells/%.sym | $(BUILD)
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(abspath $(BUILD)) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+$(BUILD):
+	mkdir -p $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/palmic_preamp.toml
+
+devices:
+	$(PYTHON) -m palmic.devices $(BUILD)/devices
+
+clean:
+	rm -rf $(BUILD)
+
+# The wake bench at typical with a 5 us drop of enable after ready, outside signoff.
+WAKE_GLITCH := $(BUILD)/wake-glitch
+wake-glitch: all
+	rm -rf $(WAKE_GLITCH) && mkdir -p $(WAKE_GLITCH)
+	printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n' > $(WAKE_GLITCH)/header.spice
+	sed 's/^\*\*\.\(subckt\|ends\)/.\1/' $(NETLISTS) > $(WAKE_GLITCH)/cells.spice
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(WAKE_GLITCH)/.spiceinit
+	SIGNOFF_DIR=$(abspath $(WAKE_GLITCH)) SIGNOFF_HEADER=$(abspath $(WAKE_GLITCH))/header.spice \
+	SIGNOFF_NETLIST=$(abspath $(WAKE_GLITCH))/cells.spice SPICE_USERINIT_DIR=$(abspath $(WAKE_GLITCH)) \
+	$(PYTHON) -m palmic.wakebench glitch | tee $(WAKE_GLITCH)/result.txt

@@ -1,0 +1,41 @@
+palmic-preamp crosstalk: code 31, each input driven while deselected, against the selected path
+.include harness.spice
+.param vdd=1.8 code=31 sel=0 drive_pzo=0
+
+vlsel lsel 0 {vdd*sel}
+xdsel lsel sel driver
+vlpd lpd 0 0
+xdpd lpd pd driver
+vlfast lfast 0 0
+xdfast lfast fast driver
+
+vemf_mic emf_mic 0 dc 0 ac {1-drive_pzo}
+vemf_pzo emf_pzo 0 dc 0 ac {drive_pzo}
+xmic emf_mic in_mic 0 electret
+xpzo emf_pzo in_pzo 0 piezo
+
+.control
+set num_threads=1
+save v(out) v(in_mic) v(in_pzo)
+* electret selected: its own path, then the piezo driven
+ac lin 1 1k 1k
+let mic_selected = db(v(out) / v(in_mic))
+alterparam drive_pzo = 1
+reset
+ac lin 1 1k 1k
+let pzo_leak = db(v(out) / v(in_pzo))
+* piezo selected
+alterparam sel = 1
+reset
+ac lin 1 1k 1k
+let pzo_selected = db(v(out) / v(in_pzo))
+alterparam drive_pzo = 0
+reset
+ac lin 1 1k 1k
+let mic_leak = db(v(out) / v(in_mic))
+let from_pzo_db = real(ac2.pzo_leak - ac1.mic_selected)
+let from_mic_db = real(ac4.mic_leak - ac3.pzo_selected)
+let worst_db = max(from_pzo_db, from_mic_db)
+print from_pzo_db from_mic_db worst_db
+.endc
+.end

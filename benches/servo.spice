@@ -1,0 +1,43 @@
+palmic-preamp servo: loop gain of the offset servo at code 31, normal and fast-settle
+.include drivers.spice
+.param vdd=1.8 code=31 fastmode=0
+
+vsup vdd 0 {vdd}
+vlsel lsel 0 0
+xdsel lsel sel driver
+vlpd lpd 0 0
+xdpd lpd pd driver
+vlfast lfast 0 {vdd*fastmode}
+xdfast lfast fast driver
+vemf emf 0 0
+xmic emf in_mic 0 electret
+xpzo emf in_pzo 0 piezo
+
+* the whole chain; the servo's port is cut from o2 by the injection sources
+xbias vdd 0 pd ib bias_ref
+xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 is k2 b3 gain_dac
+xin vdd 0 in_mic in_pzo t1m t1p fast o1p o1n input_stage
+xs2 vdd 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
+xs3 vdd 0 o2p o2n t3 b3 out gm_stage3
+xservo vdd 0 pd fast sp sn is servo
+vinjp sp o2p dc 0 ac 0.5
+vinjn sn o2n dc 0 ac -0.5
+xload out 0 load
+
+.control
+set num_threads=1
+save v(o2p) v(o2n) v(sp) v(sn)
+foreach mode 0 1
+  alterparam fastmode = $mode
+  reset
+  ac dec 40 0.1 10meg
+  let loop = -(v(o2p) - v(o2n)) / (v(sp) - v(sn))
+  let loop_db = db(loop)
+  let loop_deg = 180 * cph(loop) / pi
+  meas ac unity_hz when loop_db=0 fall=1
+  meas ac loop_phase find loop_deg at=unity_hz
+  let phase_margin_deg = 180 + loop_phase
+  print unity_hz phase_margin_deg
+end
+.endc
+.end

@@ -1,0 +1,60 @@
+palmic-preamp startup: reference current after pd release and after supply ramps of 100 us and 10 ms
+.include drivers.spice
+.param vdd=1.8 code=31 ramp=1u pd_release=100u stop=300u
+
+vsup vdd 0 pwl(0 0 {ramp} {vdd})
+vlsel lsel 0 0
+xdsel lsel sel driver
+vlpd lpd 0 pwl(0 {vdd} {pd_release} {vdd} {pd_release+10n} 0)
+xdpd lpd pd driver
+vlfast lfast 0 0
+xdfast lfast fast driver
+vemf emf 0 0
+xmic emf in_mic 0 electret
+xpzo emf in_pzo 0 piezo
+
+* the whole chain, with an ammeter in the reference output
+xbias vdd 0 pd ib_ref bias_ref
+vref ib_ref ib 0
+xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 is k2 b3 gain_dac
+xin vdd 0 in_mic in_pzo t1m t1p fast o1p o1n input_stage
+xs2 vdd 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
+xs3 vdd 0 o2p o2n t3 b3 out gm_stage3
+xservo vdd 0 pd fast o2p o2n is servo
+xload out 0 load
+
+.control
+set num_threads=1
+save i(vref) v(vdd) v(pd)
+* time from pd release (or vdd crossing 1.62 V) until the current stays within 10 % of its final value
+* pd released at 100 us on a steady supply
+tran 0.1u 300u 0 0.1u
+meas tran iref_final find i(vref) at=299u
+meas tran t_start when v(pd)=0.9 fall=1
+let outside = abs(i(vref) - iref_final) > 0.1 * iref_final
+let late = vecmax(time * outside) - t_start
+let time_us = (late + abs(late)) / 2 * 1e6
+print time_us
+* 100 us supply ramp, pd low
+alterparam ramp=100u
+alterparam pd_release=0
+reset
+tran 0.1u 400u 0 0.1u
+meas tran iref_final find i(vref) at=399u
+meas tran t_start when v(vdd)=1.6199 rise=1
+let outside = abs(i(vref) - iref_final) > 0.1 * iref_final
+let late = vecmax(time * outside) - t_start
+let time_us = (late + abs(late)) / 2 * 1e6
+print time_us
+* 10 ms supply ramp
+alterparam ramp=10m
+reset
+tran 2u 10.3m 0 2u
+meas tran iref_final find i(vref) at=10.29m
+meas tran t_start when v(vdd)=1.6199 rise=1
+let outside = abs(i(vref) - iref_final) > 0.1 * iref_final
+let late = vecmax(time * outside) - t_start
+let time_us = (late + abs(late)) / 2 * 1e6
+print time_us
+.endc
+.end

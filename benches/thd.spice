@@ -1,0 +1,27 @@
+palmic-preamp thd: 10 mV rms at 1 kHz from the electret at code 0
+.include harness.spice
+.param vdd=1.8 code=0
+.options reltol=1e-5 vntol=1e-8 abstol=1e-13
+
+vlsel lsel 0 0
+xdsel lsel sel driver
+vlpd lpd 0 0
+xdpd lpd pd driver
+vlfast lfast 0 0
+xdfast lfast fast driver
+
+vemf emf 0 dc 0 sin(0 {10m*sqrt(2)} 1k 0 0 0)
+xmic emf in_mic 0 electret
+vemf_pzo emf_pzo 0 0
+xpzo emf_pzo in_pzo 0 piezo
+
+.control
+set num_threads=1
+save v(out)
+tran 0.5u 12m 0 0.5u
+linearize v(out)
+wrdata thd.txt v(out)
+let tone_hz = 1000
+print tone_hz
+.endc
+.end

@@ -1,0 +1,24 @@
+* palmic-preamp wake with a 5 us drop of enable after ready, the sequencer in Icarus by d_cosim
+.include wake_circuit.spice
+
+* one wake, then enable drops for 5 us between clock edges; the second wake is measured
+ven len 0 pwl(0 0 225u 0 225.01u {vdd} 800.5u {vdd} 800.51u 0 805.5u 0 805.51u {vdd})
+
+aadc [clk rst_n en] [dclk drst den] bridge_in
+.model bridge_in adc_bridge(in_low=0.6 in_high=1.2 rise_delay=1n fall_delay=1n)
+aseq [dclk drst den] [dpd dfast dready] sequencer
+adac [dpd dfast dready] [pdseq fastseq readyseq] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
+
+.control
+set num_threads=1
+save v(out) v(en) v(pd) v(fast) v(ready)
+tran 1u 2250u 0 1u
+meas tran en1 when v(en)=0.9 rise=1
+meas tran en2 when v(en)=0.9 rise=2
+meas tran fast_fall1 when v(fast)=0.9 fall=1
+meas tran fast_fall2 when v(fast)=0.9 fall=2
+meas tran pd_glitch when v(pd)=0.9 rise=1
+linearize v(out)
+wrdata wake.txt v(out)
+.endc

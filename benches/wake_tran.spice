@@ -1,0 +1,31 @@
+* palmic-preamp wake: transient from standby, the sequencer in Icarus by d_cosim
+.include wake_circuit.spice
+
+* four wakes: fast falls at a rising, then a falling zero crossing of the tone, on each input
+ven len 0 pwl(0 0 225u 0 225.01u {vdd} 1650u {vdd} 1650.01u 0
++ 1975u 0 1975.01u {vdd} 3400u {vdd} 3400.01u 0
++ 3725u 0 3725.01u {vdd} 5150u {vdd} 5150.01u 0
++ 5475u 0 5475.01u {vdd})
+
+aadc [clk rst_n en] [dclk drst den] bridge_in
+.model bridge_in adc_bridge(in_low=0.6 in_high=1.2 rise_delay=1n fall_delay=1n)
+aseq [dclk drst den] [dpd dfast dready] sequencer
+adac [dpd dfast dready] [pdseq fastseq readyseq] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
+
+.control
+set num_threads=1
+save v(out) v(en) v(pd) v(fast) v(ready)
+tran 1u 6900u 0 1u
+meas tran en1 when v(en)=0.9 rise=1
+meas tran en2 when v(en)=0.9 rise=2
+meas tran en3 when v(en)=0.9 rise=3
+meas tran en4 when v(en)=0.9 rise=4
+meas tran fast_fall1 when v(fast)=0.9 fall=1
+meas tran fast_fall2 when v(fast)=0.9 fall=2
+meas tran fast_fall3 when v(fast)=0.9 fall=3
+meas tran fast_fall4 when v(fast)=0.9 fall=4
+meas tran ready1 when v(ready)=0.9 rise=1
+linearize v(out)
+wrdata wake.txt v(out)
+.endc

@@ -1,0 +1,93 @@
+"""The wake bench: a transient with the sequencer and the settled operating point, in two ngspice runs.
+
+d_cosim serves one analysis a run, so the settled operating point and .ac run apart from the
+transient, on the same models, seed and netlist, and so on the same mismatch sample.
+Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set).
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure, post
+
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|^undefined parameter|unable to open|message: .*(failed to|cannot open|mismatched)|"
+                   r"too (few|many) parameters|failed!", re.I | re.M)
+STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+TONE_HZ = 2000.0
+RUNS = {"tran": ((1, 0), (2, 0), (3, 1), (4, 1)),  # (enable edge, input: 0 electret, 1 piezo)
+        "glitch": ((2, 0),)}
+
+
+def run(folder, name, lines):
+    deck, log = folder / f"wake_{name}.sp", folder / f"wake_{name}.log"
+    deck.write_text("\n".join([f"* wake bench, {name}", *lines, ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          stdin=subprocess.DEVNULL, text=True, errors="replace")
+    log.write_text(done.stdout)
+    bad = [line.strip() for line in done.stdout.split("\n") if ERROR.search(line)]
+    if done.returncode or bad:
+        raise measure.MeasureError(f"ngspice {name} run failed: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return done.stdout
+
+
+def value(text, name):
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*({post.NUMBER})\s*$", text) or \
+        re.findall(rf"(?m)^{re.escape(name)}\s*=\s*({post.NUMBER})\b", text)
+    if not found:
+        raise measure.MeasureError(f"no value for {name}")
+    return [float(number) for number in found]
+
+
+def main(argv):
+    kind = argv[1] if len(argv) > 1 else "tran"
+    if kind not in RUNS:
+        print(f"usage: python3 -m palmic.wakebench [{'|'.join(RUNS)}]", file=sys.stderr)
+        return 2
+    try:
+        folder, root = Path(os.environ["SIGNOFF_DIR"]), Path.cwd()
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        kit = Path(os.environ["PDK_ROOT"]) / STD_CELLS
+    except KeyError as missing:
+        print(f"the wake bench needs {missing} in its environment", file=sys.stderr)
+        return 2
+    common = [f".include {header}", f".include {netlist}", f".include {kit}"]
+    try:
+        model = folder / "sequencer.vvp"
+        model.unlink(missing_ok=True)
+        model.symlink_to(root / "build" / "wake_sequencer.vvp")
+        if not model.resolve().is_file():
+            raise measure.MeasureError("build/wake_sequencer.vvp is missing: run make")
+        tran = run(folder, kind, common + ['.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]',
+                                           f".include {root}/benches/wake_{kind}.spice"])
+        settled = run(folder, "settled", common + [f".include {root}/benches/wake_settled.spice"])
+        data = post.table(folder / "wake.txt", 1)
+        dc = [value(settled, "settled_dc_mic")[-1], value(settled, "settled_dc_pzo")[-1]]
+        amplitude = [value(settled, "settled_amp_mic")[-1], value(settled, "settled_amp_pzo")[-1]]
+        figures = {"gain_error_db": value(settled, "gain_error_db")}
+        dc_errors, amplitude_errors = [], []
+        for edge, which in RUNS[kind]:
+            start = value(tran, f"en{edge}")[-1]
+            fast_fall = value(tran, f"fast_fall{edge}")[-1] - start
+            dc_error, amplitude_error = measure.wake_window(data[:, 0], data[:, 1], start + 400e-6, start + 1400e-6,
+                                                            TONE_HZ, dc[which], amplitude[which])
+            dc_errors.append(dc_error * 1e3)
+            amplitude_errors.append(amplitude_error)
+            print(f"wake {edge} ({'piezo' if which else 'electret'}): fast fell {fast_fall * 1e6:.1f} us after enable, "
+                  f"dc error {dc_error * 1e3:.3f} mV, amplitude error {amplitude_error:.3f} dB")
+    except measure.MeasureError as error:
+        print(f"wake bench failed: {error}", file=sys.stderr)
+        return 1
+    figures["dc_error_mv"] = dc_errors
+    figures["amplitude_error_db"] = amplitude_errors
+    for name, values in figures.items():
+        for number in values:
+            print(f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,152 @@
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from palmic import measure
+from palmic.measure import MeasureError
+
+
+def tone(frequency=1000.0, step=1e-6, periods=8, harmonics=()):
+    time = np.arange(int(round(periods / frequency / step))) * step
+    signal = 0.3 + np.sin(2 * np.pi * frequency * time)
+    for order, share in harmonics:
+        signal += share * np.sin(2 * np.pi * order * frequency * time + 0.4)
+    return time, signal
+
+
+# thd
+
+def test_thd_of_a_known_third_harmonic():
+    assert measure.thd(*tone(harmonics=[(3, 0.01)]), 1000.0) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_thd_adds_harmonics_in_power():
+    value = measure.thd(*tone(harmonics=[(2, 0.004), (3, 0.003)]), 1000.0)
+    assert value == pytest.approx(0.5, rel=1e-3)
+
+
+def test_thd_of_a_clean_tone_is_near_zero():
+    assert measure.thd(*tone(), 1000.0) < 1e-6
+
+
+def test_thd_refuses_uneven_sampling():
+    time, signal = tone()
+    time[10] += 3e-7
+    with pytest.raises(MeasureError):
+        measure.thd(time, signal, 1000.0)
+
+
+def test_thd_refuses_a_short_record():
+    with pytest.raises(MeasureError):
+        measure.thd(*tone(periods=3), 1000.0, periods=5)
+
+
+@pytest.mark.parametrize("bad", [np.array([]), np.array([0.0, np.nan, 1.0])])
+def test_thd_refuses_missing_or_garbled_data(bad):
+    with pytest.raises(MeasureError):
+        measure.thd(np.arange(bad.size) * 1e-6, bad, 1000.0)
+
+
+# band edges
+
+def band(low=50.0, high=20000.0):
+    frequency = np.logspace(0, 6, 601)
+    s = 1j * frequency
+    response = (s / low) / (1 + s / low) / (1 + s / high)
+    return frequency, 20 * np.log10(np.abs(response)) + 40
+
+
+def test_band_edges_of_a_known_response():
+    low, high = measure.band_edges(*band())
+    assert low == pytest.approx(50.0 * 1.0, rel=0.02)
+    assert high == pytest.approx(20000.0, rel=0.02)
+
+
+def test_band_edges_keep_their_order():
+    # poles close to the reference: the edges are solved from the transfer function itself
+    def level(frequency):
+        s = 1j * frequency
+        return 20 * np.log10(abs((s / 200) / (1 + s / 200) / (1 + s / 5000))) + 40
+
+    target = level(1000.0) - 3.0
+    low = brentq(lambda f: level(f) - target, 10.0, 1000.0)
+    high = brentq(lambda f: level(f) - target, 1000.0, 1e5)
+    assert measure.band_edges(*band(low=200.0, high=5000.0)) == pytest.approx((low, high), rel=0.01)
+
+
+def test_band_edge_missing_is_an_error():
+    frequency, gain = band(low=0.1)
+    with pytest.raises(MeasureError):
+        measure.band_edges(frequency[300:], gain[300:])
+
+
+def test_band_edges_refuse_falling_frequencies():
+    frequency, gain = band()
+    with pytest.raises(MeasureError):
+        measure.band_edges(frequency[::-1], gain[::-1])
+
+
+# gain and steps
+
+def test_gain_figures_of_the_ideal_ladder():
+    codes = np.arange(32)
+    assert measure.gain_figures(codes, measure.nominal_db(codes)) == pytest.approx((0.0, 1.5, 1.5))
+
+
+@pytest.mark.parametrize("first, second", [(0.7, -0.9), (-0.9, 0.7)])
+def test_gain_error_takes_the_worst_in_either_order(first, second):
+    codes = np.arange(32)
+    gains = measure.nominal_db(codes)
+    gains[3] += first
+    gains[20] += second
+    error, step_min, step_max = measure.gain_figures(codes, gains)
+    assert error == pytest.approx(0.9)
+    assert step_min == pytest.approx(1.5 - 0.9 - 0.0 if second < first else 1.5 - 0.9)
+    assert step_max == pytest.approx(1.5 + 0.9)
+
+
+def test_gain_figures_sort_shuffled_codes():
+    codes = np.arange(32)
+    gains = measure.nominal_db(codes)
+    gains[16] += 0.6
+    order = np.random.default_rng(1).permutation(32)
+    assert measure.gain_figures(codes[order], gains[order]) == pytest.approx((0.6, 0.9, 2.1))
+
+
+def test_gain_figures_refuse_a_gap():
+    with pytest.raises(MeasureError):
+        measure.gain_figures([0, 1, 3], [0.0, 1.5, 4.5])
+
+
+# wake window
+
+def wake(dc_tail=0.0, amplitude_tail=1.0, decay=200e-6, frequency=2000.0):
+    time = np.arange(0, 2e-3, 1e-6)
+    envelope = np.exp(-time / decay)
+    dc = 0.5 + dc_tail * envelope
+    amplitude = 0.05 * (1 + (amplitude_tail - 1) * envelope)
+    return time, dc + amplitude * np.sin(2 * np.pi * frequency * time)
+
+
+def test_wake_window_of_settled_signal():
+    dc, amplitude = measure.wake_window(*wake(), 400e-6, 1400e-6, 2000.0, 0.5, 0.05)
+    assert dc < 1e-5 and amplitude < 1e-3
+
+
+def test_wake_window_finds_a_decaying_offset():
+    dc, _ = measure.wake_window(*wake(dc_tail=0.1), 400e-6, 1400e-6, 2000.0, 0.5, 0.05)
+    # worst period is the first, 400 us to 900 us: mean of the decay over it
+    expected = 0.1 * 200e-6 / 500e-6 * (np.exp(-2) - np.exp(-4.5))
+    assert dc == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("tail", [0.5, 1.5])
+def test_wake_window_amplitude_either_sign(tail):
+    _, amplitude = measure.wake_window(*wake(amplitude_tail=tail, decay=1e-3), 400e-6, 1400e-6, 2000.0, 0.5, 0.05)
+    first_period = 1 + (tail - 1) * np.mean(np.exp(-np.linspace(400e-6, 900e-6, 500) / 1e-3))
+    assert amplitude == pytest.approx(abs(20 * np.log10(first_period)), rel=0.05)
+
+
+def test_wake_window_outside_the_record():
+    with pytest.raises(MeasureError):
+        measure.wake_window(*wake(), 1.5e-3, 2.5e-3, 2000.0, 0.5, 0.05)
