@@ -1,28 +1,46 @@
 palmic-preamp gain: .ac at every code from each input
 .include harness.spice
-.param vdd=1.8 sel=0
+.param vdd=1.8 code=0
+* stepped gmin at once: the default dynamic stepping fails on the servo loop and costs four times as long
+.options gminsteps=5 itl1=500
 
-vlsel lsel 0 {vdd*sel}
+vlsel lsel 0 0
 xdsel lsel sel driver
 vlpd lpd 0 0
 xdpd lpd pd driver
 vlfast lfast 0 0
 xdfast lfast fast driver
 
-vemf_mic emf_mic 0 dc 0 ac {1-sel}
-vemf_pzo emf_pzo 0 dc 0 ac {sel}
+vemf_mic emf_mic 0 dc 0 ac 1
+vemf_pzo emf_pzo 0 dc 0 ac 0
 xmic emf_mic in_mic 0 electret
 xpzo emf_pzo in_pzo 0 piezo
 
+* the code and select sources are altered in place, so each operating point starts from the last
 .control
 set num_threads=1
-save v(out) v(in_mic) v(in_pzo)
+save v(out) v(in_mic) v(in_pzo) v(vdd)
+op
+let supply = v(vdd)
 foreach input 0 1
+  if $input = 1
+    alter vlsel dc = op1.supply
+    alter vemf_mic ac = 0
+    alter vemf_pzo ac = 1
+  end
   foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    alterparam sel = $input
-    alterparam code = $step
-    reset
-    ac dec 20 5 1meg
+    let code = $step
+    let bit0 = code - 2 * floor(code / 2)
+    let bit1 = floor(code / 2) - 2 * floor(code / 4)
+    let bit2 = floor(code / 4) - 2 * floor(code / 8)
+    let bit3 = floor(code / 8) - 2 * floor(code / 16)
+    let bit4 = floor(code / 16)
+    alter vlg0 dc = bit0 * op1.supply
+    alter vlg1 dc = bit1 * op1.supply
+    alter vlg2 dc = bit2 * op1.supply
+    alter vlg3 dc = bit3 * op1.supply
+    alter vlrange dc = bit4 * op1.supply
+    ac dec 12 5 1meg
     if $input = 0
       let from_pin = db(v(out) / v(in_mic))
     else
@@ -30,7 +48,6 @@ foreach input 0 1
     end
     let from_source = db(v(out))
     wrdata ac_{$input}_{$step}.txt from_pin from_source
-    destroy all
   end
 end
 .endc

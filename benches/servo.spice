@@ -30,6 +30,9 @@ save v(o2p) v(o2n) v(sp) v(sn)
 foreach mode 0 1
   alterparam fastmode = $mode
   reset
+  op
+  let null_uv = (v(o2p) - v(o2n)) * 1e6
+  print null_uv
   ac dec 40 0.1 10meg
   let loop = -(v(o2p) - v(o2n)) / (v(sp) - v(sn))
   let loop_db = db(loop)
@@ -39,5 +42,8 @@ foreach mode 0 1
   let phase_margin_deg = 180 + loop_phase
   print unity_hz phase_margin_deg
 end
+* the null moves between the modes by the current on the integrating node that does not scale
+let null_shift_uv = op2.null_uv - op1.null_uv
+print null_shift_uv
 .endc
 .end

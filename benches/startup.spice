@@ -34,6 +34,10 @@ meas tran t_start when v(pd)=0.9 fall=1
 let outside = abs(i(vref) - iref_final) > 0.1 * iref_final
 let late = vecmax(time * outside) - t_start
 let time_us = (late + abs(late)) / 2 * 1e6
+* a reference that never started reports the whole span after its start as its time
+if iref_final < 0.3u
+  let time_us = (vecmax(time) - t_start) * 1e6
+end
 print time_us
 * 100 us supply ramp, pd low
 alterparam ramp=100u
@@ -45,6 +49,10 @@ meas tran t_start when v(vdd)=1.6199 rise=1
 let outside = abs(i(vref) - iref_final) > 0.1 * iref_final
 let late = vecmax(time * outside) - t_start
 let time_us = (late + abs(late)) / 2 * 1e6
+* a reference that never started reports the whole span after its start as its time
+if iref_final < 0.3u
+  let time_us = (vecmax(time) - t_start) * 1e6
+end
 print time_us
 * 10 ms supply ramp
 alterparam ramp=10m
@@ -55,6 +63,10 @@ meas tran t_start when v(vdd)=1.6199 rise=1
 let outside = abs(i(vref) - iref_final) > 0.1 * iref_final
 let late = vecmax(time * outside) - t_start
 let time_us = (late + abs(late)) / 2 * 1e6
+* a reference that never started reports the whole span after its start as its time
+if iref_final < 0.3u
+  let time_us = (vecmax(time) - t_start) * 1e6
+end
 print time_us
 .endc
 .end

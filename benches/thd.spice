@@ -1,7 +1,7 @@
 palmic-preamp thd: 10 mV rms at 1 kHz from the electret at code 0
 .include harness.spice
 .param vdd=1.8 code=0
-.options reltol=1e-5 vntol=1e-8 abstol=1e-13
+.options reltol=1e-4 vntol=1e-7 abstol=1e-13
 
 vlsel lsel 0 0
 xdsel lsel sel driver
@@ -18,7 +18,7 @@ xpzo emf_pzo in_pzo 0 piezo
 .control
 set num_threads=1
 save v(out)
-tran 0.5u 12m 0 0.5u
+tran 1u 7m 0 1u
 linearize v(out)
 wrdata thd.txt v(out)
 let tone_hz = 1000

@@ -1,16 +1,16 @@
 * palmic-preamp wake: circuit shared by the transient and the settled runs
 .include harness.spice
 .param code=31
-.param tone=2k amp={0.5m*sqrt(2)}
+.param tone=2k amp={0.5m*sqrt(2)} settled_sel=0
 
 * tone on both inputs; its zero crossings fall at the end of fast-settle, rising then falling
 vemf emf 0 dc 0 sin(0 {amp} {tone} 0 0 0) ac 1
 xmic emf in_mic 0 electret
 xpzo emf in_pzo 0 piezo
 
-* select: electret for wakes 1 and 2, piezo for 3 and 4; voffset moves it for the settled runs
+* select: electret for wakes 1 and 2, piezo for 3 and 4; the settled runs pick theirs by settled_sel
 vsched lsched 0 pwl(0 0 3500u 0 3500.01u {vdd})
-voffset lsel lsched 0
+voffset lsel lsched {vdd*settled_sel}
 xdsel lsel sel driver
 
 * clock and reset for the sequencer; clock edges rise on multiples of 10 us; each run has its own enable

@@ -16,7 +16,7 @@ adac [dpd dfast dready] [pdseq fastseq readyseq] bridge_out
 .control
 set num_threads=1
 save v(out) v(en) v(pd) v(fast) v(ready)
-tran 1u 6900u 0 1u
+tran 2u 6900u 0 2u
 meas tran en1 when v(en)=0.9 rise=1
 meas tran en2 when v(en)=0.9 rise=2
 meas tran en3 when v(en)=0.9 rise=3

@@ -24,8 +24,13 @@ Stage 2 range step short by 1.1 dB
 In range 0 stage 2's pair runs at 1/16 of its current, at 0.002 uA per square, where n U_T is
 48.5 mV instead of 57 mV. The range step came out 22.9 dB at tt (23.3 at ss, 22.2 at ff).
 
-Fix at typical: the range 0 tail is set below 10/15.85 uA in the DAC to restore 24 dB. The spread
-over the corners remains and is carried into corner closure.
+A first fix narrowed the DAC's t2 units to W = 1.111 um so that range 0 got 1/18 of the tail. The
+narrower units do not scale with W in this kit (4 % more current than W predicts at L = 4 um), and
+the whole range 1 gain rose by 0.75 dB. Units of one width only are used since.
+
+Fix: stage 2 got a second pair of 1/16 of the first one's size, which carries the range 0 tail of
+1/16 (t2b) while the large pair's tail is off. Both run at the same density, so the step is
+24.08 dB at every corner, as a device ratio.
 
 Stage 3 gain at the lowest code 1.1 dB high
 -------------------------------------------
@@ -41,3 +46,25 @@ Stage 3 tail out of saturation at ss 1.62 V
 With the denser stage 3 pair its V_SG rose, and a test mirror of W = 16 um, L = 4 um feeding the
 largest tail left saturation at ss 1.62 V 0 C, losing 1.4 dB. The tail output of the DAC must stay
 saturated down to 0.25 V at 28 uA.
+
+Step from code 15 to 16 at 2.15 dB
+----------------------------------
+
+Stage 3's g_m/I_D falls by about 0.5 dB per decade of tail current, so over its 16 codes the gain
+lost 0.58 dB, and the step where stage 3 returns from its largest to its smallest tail came out at
+2.15 dB against 2.0 dB. The coarse t3 weights were raised from 2, 4 and 8 to 2, 33/8 and 67/8 units
+of eight, and stage 1's loads trimmed by 0.32 dB to centre the error. The step is 1.77 dB and the
+worst error 0.36 dB at typical.
+
+Wake DC error of 8 mV at typical
+--------------------------------
+
+The wake bench misses wake_dc at typical: 7.4 mV to 8.3 mV against 2 mV. The servo nulls o2 at
+0.41 mV in fast-settle and at 1.62 mV in normal operation (operating points of the whole circuit at
+code 31), and the 1.2 mV difference, times stage 3's gain, stays at the output through the window,
+because the normal loop's time constant is 6.6 ms. In normal operation the OTA's current is
+divided by 2,304 into a few pA, so about 5 pA at the integrating node moves the null. Lengthening
+the pfet divider stack from 202 to 340 units, or cutting the divider's rest current from 20 nA to
+5 nA, moved the normal null by less than 0.6 mV, so the current is not the rest-current mismatch;
+leakage in the long series stacks is the likely cause. Not fixed in this revision: the normal path
+needs a larger current (less division, with more integrating capacitance) or a division in time.

@@ -18,6 +18,7 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interru
                    r"too (few|many) parameters|failed!", re.I | re.M)
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TONE_HZ = 2000.0
+NOMINAL_DB = 40.5  # code 31
 RUNS = {"tran": ((1, 0), (2, 0), (3, 1), (4, 1)),  # (enable edge, input: 0 electret, 1 piezo)
         "glitch": ((2, 0),)}
 
@@ -63,11 +64,15 @@ def main(argv):
             raise measure.MeasureError("build/wake_sequencer.vvp is missing: run make")
         tran = run(folder, kind, common + ['.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]',
                                            f".include {root}/benches/wake_{kind}.spice"])
-        settled = run(folder, "settled", common + [f".include {root}/benches/wake_settled.spice"])
+        dc, amplitude, gain_errors = [], [], []
+        for which, name in enumerate(("mic", "pzo")):
+            settled = run(folder, f"settled_{name}", common + [f".include {root}/benches/wake_settled.spice",
+                                                                f".param settled_sel={which}"])
+            dc.append(value(settled, "settled_dc")[-1])
+            amplitude.append(value(settled, "settled_amp")[-1])
+            gain_errors.append(abs(value(settled, f"gain_from_{name}")[-1] - NOMINAL_DB))
+        figures = {"gain_error_db": gain_errors}
         data = post.table(folder / "wake.txt", 1)
-        dc = [value(settled, "settled_dc_mic")[-1], value(settled, "settled_dc_pzo")[-1]]
-        amplitude = [value(settled, "settled_amp_mic")[-1], value(settled, "settled_amp_pzo")[-1]]
-        figures = {"gain_error_db": value(settled, "gain_error_db")}
         dc_errors, amplitude_errors = [], []
         for edge, which in RUNS[kind]:
             start = value(tran, f"en{edge}")[-1]

@@ -46,6 +46,8 @@ XL2 bench_d1p bench_in1 t1p t1p sky130_fd_pr__pfet_01v8 L=1 W=333
 Vm1p bench_d1p 0 0
 XL3 bench_d2 bench_in2 t2 t2 sky130_fd_pr__pfet_01v8 L=1 W=333
 Vm2 bench_d2 0 0
+XL3b bench_d2b bench_in2 t2b t2b sky130_fd_pr__pfet_01v8 L=1 W=21
+Vm2b bench_d2b 0 0
 XL4 bench_d3 bench_in3 t3 t3 sky130_fd_pr__pfet_01v8 L=1 W=500
 Vm3 bench_d3 0 0
 XL5 c2p bench_c2p 0 sky130_fd_pr__res_high_po W=1.41 L=290

@@ -1,0 +1,140 @@
+Design
+======
+
+palmic-preamp amplifies an electret microphone or a piezo pickup by -6 dB to 40.5 dB in 32 steps
+of 1.5 dB. Three PMOS transconductance stages are loaded by res_high_po resistors, and the gain of
+each is set by its tail current. Every tail is a device ratio of the reference current of a PMOS
+beta-multiplier, I_ref = n U_T ln K / R_ref, so a stage's g_m = I_D / (n U_T) is a device ratio
+times ln K / R_ref, and its gain is a device ratio times a resistor ratio. This holds while the
+stage devices and the reference core share the device type, the well connection (well at source)
+and the region of operation, which here is the g_m/I_D plateau of pfet_01v8 described in *Devices*.
+
+Chain at typical
+----------------
+
+The code is 16 range + gain[3:0] and the nominal gain is -6 dB + 1.5 dB code. All figures are at
+tt, 1.8 V, 27 C, where n U_T is 57 mV on the plateau.
+
+.. csv-table::
+   :header: Stage, Tail, Load, Gain, Output DC
+
+   bias_ref, "I_ref = 0.5 uA, K = 8", "R_ref = 237 kOhm", "", ""
+   1 input_stage, "20 uA, selected pair only", "R_s = 5.74 kOhm per device (g_m R_s = 1), R_L1 = 15.8 kOhm, foot R_F = 7.5 kOhm", "+2.7 dB", "0.31 V"
+   2 gm_stage2, "10 uA (range 1) or 0.625 uA into a 1/16 pair (range 0)", "R_L2 = 133 kOhm, 2.5 uA bled per side", "+21 dB / -3 dB", "0.33 V"
+   3 gm_stage3, "2.29 uA to 30.4 uA", "R_G = 50 kOhm and 5 pF, outside the IP", "-5.7 dB to +17.1 dB", "0.057 V to 0.79 V"
+
+A stage's load drops A n U_T (2 A n U_T for the single-ended stage 3), so with n U_T = 57 mV the
+gain per stage is bounded by the headroom of the next stage's input. Stage 1 therefore has about
+3 dB, stage 2 keeps its 21 dB on loads that carry only half of its current (nfet sinks bleed the
+rest), and stage 3 carries the fine steps with at most 17 dB.
+
+Input stage
+-----------
+
+Each input enters through 500 Ohm of res_generic_po to a node that carries diode-connected nfet and
+pfet clamps to the rails and its bias resistor to vss: 100 kOhm on in_mic, so that the electret's
+leakage through its coupling capacitor (up to 50 pA) moves the input by only 5 uV, and 1 MOhm on
+in_pzo, which with the 4.7 nF piezo gives 34 Hz. A series nfet (about 190 Ohm) then reaches the
+pair's gate. While fast is high the series switch opens and a second nfet shorts the gate side to
+vss, so the source sees its bias resistor in both modes and no part of the tone is stored on its
+coupling capacitor.
+
+The two degenerated pairs (W = 820 um, L = 2.5 um, 0.03 uA per square at 10 uA each) share the
+loads. The deselected pair's tail is zero. R_s is 5.74 kOhm, so g_m R_s = 1 and the stage is
+linear enough for 35 mV. The loads sit on a shared foot resistor of 7.5 kOhm, which lifts the
+output common mode by 0.15 V without touching the differential gain, because stage 2's cascodes
+need their pair's gates above vss.
+
+Gain stages
+-----------
+
+Stage 2 has two pairs on the same cascodes and loads. In range 1 the large pair (W = 600 um,
+L = 3.5 um) carries 10 uA. In range 0 a pair of 1/16 of its size carries 1/16 of the tail, so both
+run at the same current density and the same slope factor, and the range step is 20 log 16 =
+24.08 dB at every corner. With one pair whose tail was cut by 16, the pair fell off the plateau and
+the step was 22.9 dB (see *Design failures*). In range 0 the DAC feeds the complement, 4.69 uA per
+side, into the loads through their own cascodes, so the loads carry 5 uA per side in both ranges
+and stage 2's output common mode does not follow the range bit. Nfet sinks of 2.5 uA per side,
+mirrored from the DAC's k2 current, bleed half of it, which puts the outputs at 0.33 V. The
+cascodes' gates are at vss; their W/L is four times the pair's, so their V_SG is lower and the pair
+keeps about 0.4 V of V_SD.
+
+Stage 3 drives the load single-ended, A3 = I_t3 R_G / (4 n U_T). Its other drain feeds a 50 kOhm
+dummy so that both devices see similar drain voltages. The cascode gates sit at 0.18 V, made by
+the DAC's b3 current in a 190 kOhm resistor. The pair is denser than the others (0.06 uA per square
+at the largest tail), because at 0.03 uA per square the smallest tail left the plateau and code 0
+came out 1.1 dB high.
+
+DAC
+---
+
+gain_dac takes I_ref into an nfet diode and makes a 1.25 uA master current for a PMOS diode of four
+units (W = 1.25 um, L = 4 um, 0.3125 uA each, strong inversion). Every output is a whole number of
+those units, so each ratio is a device ratio.
+
+.. csv-table::
+   :header: Output, Units, Current, Switched by
+
+   t1m / t1p, 64, 20 uA, "sel and pd"
+   t2, 32, 10 uA, "range = 1"
+   t2b, 2, 0.625 uA, "range = 0"
+   c2p / c2n, 15 each, 4.69 uA, "range = 0"
+   k2, 16, 5 uA, pd
+   b3, 3, 0.94 uA, pd
+   is, "16 nfet units", "1 uA, sunk", pd
+   t3, "8 to 67", "2.29 uA to 30.4 uA", "gain[3:0]"
+
+The two fine bits (g1, g0) switch nfet units of 32 + 6 + 7 + 9 (ratios 38/32, 45/32, 54/32) into a
+seven-unit PMOS diode, and the two coarse bits (g3, g2) switch parts of the t3 output array of
+8 + 8 + 17 + 34 units. The coarse weights are 2, 33/8 and 67/8 rather than 2, 4 and 8: stage 3's
+g_m/I_D falls by about 0.5 dB per decade of tail current, and the extra units give that back, which
+kept the step from code 15 to 16 at 1.77 dB instead of 2.15 dB at typical. The master and the t3
+line are filtered by 100 kOhm and 50 kOhm with 10 pF, bypassed while fast is high so that the tails
+settle within 10 us of pd falling. In power-down every PMOS gate line is clamped to vdd and the
+input diode to vss.
+
+Offset servo
+------------
+
+The servo senses o2p against o2n, whose common mode is fixed at every code, and injects a
+differential current back into them. Its OTA (pfet pair at 0.03 uA per square, 1 uA tail, nfet
+diode loads) runs at a fixed current in both modes. The pair currents are subtracted first, at two
+nodes that each carry a 20 nA rest current, and divided afterwards by series stacks of identical
+units: 1/2304 in normal operation, and about 1/2 more through a fast output that fast switches in,
+so the loop bandwidth rises by about 1000. The integrator is a Miller stage on 25 pF of MIM with a
+93 kOhm zero resistor, and the injector is a pfet pair whose rest current is cancelled by matched
+0.25 uA sinks. In power-down a T-switch shorts the integrating capacitor, and its middle node is
+held by a replica when off. The loop's high-pass corner at typical is 24 Hz, so that it stays under
+40 Hz at ff 70 C, where R_ref and the MIM capacitance are both low.
+
+Wake
+----
+
+The wake sequencer counts the 100 kHz clock after en rises: pd falls on the second tick, fast falls
+on tick 28 and ready rises on tick 36. A low en, however short, sets pd and fast at once and
+restarts the count. During the 270 us of fast-settle the inputs are muted and the servo runs at
+about 28 kHz, so stage 2's offset is nulled long before fast falls.
+
+Changes against the plan
+------------------------
+
+The device characterisation contradicted several figures of the plan, and the design follows the
+measured ones.
+
+.. csv-table::
+   :header: Figure, Plan, Measured or built
+
+   "n, pfet_01v8 at the operating density", "1.25 to 1.4", "2.2 (plateau), 1.3 only below 1e-4 uA/sq"
+   "V_SG at tt / ss 0 C / ff 70 C", "0.80 / 0.95 / 0.65 V", "0.94 / 1.00 / 0.85 V at 0.03 uA/sq"
+   "W/L for an inversion coefficient of 0.01, 5 uA", "3,300", "not reachable; the plateau starts near IC 1"
+   "res_high_po", "(not given)", "325 Ohm/sq"
+   "A1 / A2 / A3 at code 31", "0 / +21 / +19.5 dB", "+2.7 / +21 / +17.1 dB"
+   "stage 2 output DC", "0.40 V", "0.33 V, with bleed sinks"
+   "stage 1 output DC", "73 mV", "0.31 V, with a foot resistor"
+   "range step", "one pair, tail ratio 15.849", "two pairs in ratio 16, same density"
+   "servo f_HP at tt", "31 Hz", "24 Hz"
+
+Headroom at typical, from the operating point of the whole circuit at code 31: stage 1 tail 0.78 V,
+stage 2 tail 0.53 V, stage 3 tail 0.48 V, stage 3 pair 0.14 V and cascode 0.43 V. The stage 3
+tail has only 0.26 V at ss 1.62 V 0 C, where a L = 4 um PMOS mirror starts to leave saturation; this
+is the first item of corner closure.

@@ -1,0 +1,32 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through it by hand; nothing was simulated in the review. A second reading of the plan added
+four more cases (C1 to C4). The table keeps each failing case, its severity, the fix, and the test
+or run that covers it now. "Signoff" names a row of the signoff configuration, which CI runs at all
+three corners unless the row says otherwise.
+
+.. csv-table::
+   :header: Case, Severity, Fix, Covered by
+   :widths: 30, 8, 32, 30
+
+   "R1: the input mute stored the tone on the coupling capacitor, a DC step of 3 mV to 150 mV at the output when fast fell", serious, "Series nfet between the clamp node and the gate, opened in fast; a second nfet shorts only the gate side; bias and clamps on the pin side", "Wake bench on both inputs (rows wake_dc, wake_amplitude), in CI"
+   "R2: fast-settle too slow at ss 0 C, about 7 mV left at 400 us", serious, "Fast switches only the servo's divider; the loop bandwidth rises about 1000 times (19 kHz at ss 0 C in the block bench); the servo senses stage 2", "Wake bench at ss_1v62_0c and its mismatch samples (wake_dc_mismatch); servo bench in both modes (servo_margin)"
+   "R3: a short drop of en restarted the chain without fast-settle, 105 mV off at 400 us", serious, "pd, fast and ready are flop outputs; en low sets pd and fast and clears synchroniser and count at once; release on the clock", "``make wake-glitch``: the wake bench at typical with a 5 us drop of en after ready; its result is recorded below. The sequencer's own self-checking bench is not built yet"
+   "R4: compression and output resistance broke the step from code 15 to 16 and the gain at code 31", serious, "Cascoded stages 2 and 3; DAC output mirrors in strong inversion with L = 4 um; every g_m device on the g_m/I_D plateau; stage 2's range 0 pair at the same density as its range 1 pair; stage 3's coarse DAC weights lifted against its compression", "Gain bench at every corner and its mismatch samples (gain_error, step_min, step_max and their mismatch rows); inversion coefficient and Early voltage of each pair in *Devices*"
+   "R5: the servo input could not follow stage 3's output level", serious, "The servo senses o2p against o2n, whose common mode is fixed at every code", "Servo bench (servo_margin) and wake bench at ss_1v62_0c"
+   "R6: leakage on the integrating node moved the normal-mode null", serious, "Subtraction before division, T-switch reset held by a replica, fast outputs switched with zero V_DS when off", "Wake bench at ff_1v98_70c (wake_dc). The servo bench does not print the leakage figure yet; see below"
+   "R7: the start-up row could not be met on a ramp timed from its start", moderate, "Ramps are timed from vdd crossing 1.62 V, and a 10 ms ramp is added", "Startup bench (reference_startup); the planted fault that opens the start-up device"
+   "R8: THD margin thinner than planned", moderate, "Stage 1 degenerated, g_m R_s = 1; stage 2 and 3 pairs of 560 um2 to 2,100 um2", "Thd bench (thd, thd_mismatch)"
+   "R9: stage 3's tail noise missing from the noise table", moderate, "DAC output mirrors in strong inversion, RC-filtered gates", "Noise bench (noise). Its per-device contributions are not printed yet"
+   "R10: budget corrections (injector current, DAC overhead)", moderate, "Injector rest current cancelled by matched sinks; DAC overhead measured at 4.7 uA", "Current bench (supply, standby)"
+   "C1: stage 2's pair and cascode ran out of headroom in range 0 at ff 70 C", serious, "Foot resistor of 7.5 kOhm under stage 1's loads lifts stage 2's gates by 0.15 V; stage 2's range 0 pair has its own, smaller devices at the same density, so its V_SG does not fall with the tail", "Gain bench at ff_1v98_70c (gain_error, step_max)"
+   "C2: unmuting stepped the input by its leakage times 1 MOhm", serious, "in_mic is biased through 100 kOhm; the electret source model carries 50 pA of leakage through its coupling capacitor", "Wake bench on the electret (wake_dc)"
+   "C3: the wake error depends on the tone's phase when fast falls", serious, "The wake bench times enable so that fast falls at a rising and at a falling zero crossing of the tone on each input and reports the worse", "Wake bench (wake_dc, wake_amplitude)"
+   "C4: no gain run used the extracted input stage", serious, "From layout on, the gain bench must run input_stage's extracted netlist at every corner and say so", "Not built yet: input_stage has no layout; listed as open"
+
+Result of ``make wake-glitch``
+------------------------------
+
+Not run yet in this revision; the target exists and its result is to be entered here.

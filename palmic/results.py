@@ -1,0 +1,60 @@
+"""Prints the README's table of results from a signoff run's values.csv and report.json.
+
+    python3 -m palmic.results build/signoff/palmic_preamp
+"""
+
+import csv
+import json
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ("tt_1v80_27c", "ss_1v62_0c", "ff_1v98_70c")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = Path(argv[1])
+    import tomllib
+    rows = tomllib.loads(Path("signoff/palmic_preamp.limits.toml").read_text())["spec"]
+    worst = {row["name"]: (min if "min" in row and "max" not in row else max) for row in rows}
+    values = defaultdict(dict)
+    with open(folder / "spec" / "values.csv") as stream:
+        for row in csv.DictReader(stream):
+            where = row["where"]
+            key = "mismatch" if "sample" in where else where.split()[0]
+            number = float(row["value"])
+            previous = values[row["row"]].get(key)
+            values[row["row"]][key] = number if previous is None else worst[row["row"]](previous, number)
+    # a row that errored at one corner has no values.csv entry; its bench's own figures are read instead
+    for row in (row for row in rows if "samples" not in row):
+        bench, figure = row["figure"].split(".")
+        for corner in CORNERS:
+            log = folder / "spec" / bench / corner / "post.log"
+            if corner not in values[row["name"]] and log.is_file():
+                for line in log.read_text().split("\n"):
+                    if line.startswith(figure + " = "):
+                        values[row["name"]][corner] = float(line.split("=")[1])
+    report = json.loads((folder / "report.json").read_text())
+    checks = report["checks"] if isinstance(report["checks"], list) else [dict(name=k, **v) for k, v in report["checks"].items()]
+    status = {item["name"]: item["status"] for check in checks if check["name"] == "spec" for item in check["items"]}
+    limits = {}
+    for row in rows:
+        bound = " ".join(f"{word} {row[word]:g}" for word in ("min", "max") if word in row)
+        limits[row["name"]] = (bound, row.get("unit", ""), row.get("stretch", False))
+    print("| Row | Limit | tt 1.80 V 27 C | ss 1.62 V 0 C | ff 1.98 V 70 C | mismatch, worst | Status |")
+    print("|---|---|---|---|---|---|---|")
+    for name, (bound, unit, stretch) in limits.items():
+        cells = [f"{values[name][key]:.3g}" if key in values[name] else "–" for key in (*CORNERS, "mismatch")]
+        state = status.get(name, "n/a")
+        state = {"pass": "met", "fail": "missed", "error": "not measured at every corner"}.get(state, state)
+        if stretch:
+            state = "stretch, " + ("met" if all(c != "–" for c in cells[:3]) else "not measured") if state != "missed" else "stretch, missed"
+        print(f"| {name} | {bound} {unit} | " + " | ".join(cells) + f" | {state} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

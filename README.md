@@ -1,0 +1,105 @@
+# palmic-preamp
+
+palmic-preamp is a two-input programmable-gain microphone preamplifier for an always-listening
+acoustic sensor on SKY130. One input takes an electret microphone, the other a piezo contact
+pickup, and a select pin picks one. The gain runs from -6 dB to 40.5 dB in 32 steps of 1.5 dB,
+with under 7 uV rms of input noise from 100 Hz to 10 kHz, and the chain wakes from power-down in
+under 400 us for duty-cycled listening.
+
+Three PMOS transconductance stages are loaded by res_high_po resistors, and their tail currents set
+the gain. The tails are device ratios of the current of a PMOS beta-multiplier, so each stage gain
+is a device ratio times a resistor ratio and tracks neither process nor temperature. The design is
+described in [doc/design.rst](doc/design.rst), the devices it rests on in
+[doc/devices.rst](doc/devices.rst).
+
+```
+ in_mic ─Rin─┬ clamps, 100 kΩ ─ S ─┐                servo (low-gm OTA on MIM)
+ in_pzo ─Rin─┴ clamps, 1 MΩ ─── S ─┤ mute     ┌───────◄───────┐ senses o2p/o2n
+            ┌──────────────────────┴┐  ┌──────┴────┐  ┌────────────┐
+            │ input_stage, +2.7 dB  ├─►│ gm_stage2 ├─►│ gm_stage3  ├─► out ─ R_G 50 kΩ ∥ 5 pF
+            └──────────▲────────────┘  └─────▲─────┘  └─────▲──────┘
+                       │ tails               │ tails, cm    │ tail
+            ┌──────────┴─────────────────────┴──────────────┴──────┐
+ sel,range, ► gain_dac: unit mirrors, one output array per tail    ◄── bias_ref (PTAT, pd, start-up)
+ gain[3:0]  └──────────────────────────────────────────────────────┘
+ en, clk ─► wake_sequencer (SystemVerilog) ─► pd, fast
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V, 0 °C to 70 °C |
+| in_mic | analog in | electret microphone, AC-coupled off chip, biased to vss through 100 kΩ |
+| in_pzo | analog in | piezo contact pickup, biased to vss through 1 MΩ |
+| out | analog out | single-ended, into R_G = 50 kΩ res_high_po and 5 pF to vss |
+| sel | logic in | 0 selects in_mic, 1 selects in_pzo |
+| range | logic in | 1 adds 24 dB in stage 2 |
+| gain[3:0] | logic in | 1.5 dB per LSB in stage 3 |
+| pd | logic in | power-down, from the sequencer |
+| fast | logic in | servo fast-settle and input mute, from the sequencer |
+
+The code is 16·range + gain and the nominal gain is −6 dB + 1.5 dB·code. Logic pins are CMOS
+levels of the supply.
+
+## Results
+
+All figures come from the schematic netlists (nothing is drawn yet), from the signoff run of
+this revision on 2026-12-22 (`signoff run signoff/palmic_preamp.toml`, 8 cores, 23 minutes for
+the specification rows), tabulated by `python3 -m palmic.results build/signoff/palmic_preamp`.
+A mismatch row holds ten (gain, thd) or five (wake) fixed-seed samples at tt. "–" is a figure the
+run did not give; the gain bench's operating points at ff 1.98 V 70 C did not all converge, so its
+rows have no figure there. Rows marked missed, and rows not measured at every corner, are open
+items in signoff/pending.
+
+| Row | Limit | tt 1.80 V 27 C | ss 1.62 V 0 C | ff 1.98 V 70 C | mismatch, worst | Status |
+|---|---|---|---|---|---|---|
+| gain_error | max 1 dB | 0.352 | 1.51 | – | – | not measured at every corner |
+| gain_error_mismatch | max 1 dB | – | – | – | 3.03 | missed |
+| step_min | min 1 dB | 1.36 | 1.37 | – | – | not measured at every corner |
+| step_max | max 2 dB | 1.77 | 1.79 | – | – | not measured at every corner |
+| step_min_mismatch | min 1 dB | – | – | – | 1.31 | met |
+| step_max_mismatch | max 2 dB | – | – | – | 2.23 | missed |
+| band_low | max 100 Hz | 49.1 | 41.1 | – | – | not measured at every corner |
+| band_high | min 10000 Hz | 2.5e+05 | 2.1e+05 | – | – | not measured at every corner |
+| gain_error_stretch | max 0.5 dB | 0.352 | 1.51 | – | – | stretch, not measured |
+| noise | max 7 uV | 6.04 | 6.23 | 5.95 | – | met |
+| crosstalk | max -60 dB | -94.9 | -94.8 | -94.2 | – | met |
+| wake_dc | max 2 mV | 8.28 | 7.1 | 12.7 | – | missed |
+| wake_amplitude | max 0.5 dB | 0.00838 | 0.00955 | 0.0191 | – | met |
+| wake_dc_mismatch | max 2 mV | – | – | – | 8.24 | missed |
+| wake_amplitude_mismatch | max 0.5 dB | – | – | – | 0.0112 | met |
+| function_typical | max 1 dB | 0.053 | – | – | – | met |
+| function | max 1 dB | 0.053 | 0.931 | 0.609 | – | met |
+| standby | max 0.5 uA | 0.00117 | 0.000609 | 0.0549 | – | met |
+| supply | max 100 uA | 80.1 | – | – | – | met |
+| thd | max 1 % | 0.445 | 0.413 | 0.5 | – | met |
+| thd_mismatch | max 1 % | – | – | – | 0.612 | met |
+| servo_margin | min 60 deg | 81 | 78 | 81.5 | – | met |
+| reference_startup | max 50 us | 0 | 0 | 0 | – | met |
+| model_gain | max 0.3 dB | – | – | – | – | missed |
+| model_thd_35mv | max 3 % | – | – | – | – | stretch, not measured |
+| sequencer_bench | max 0  | – | – | – | – | missed |
+| sequencer_reset | max 0  | – | – | – | – | missed |
+| flow_violations | max 0  | – | – | – | – | missed |
+| flow_slack_slow | min 0 ns | – | – | – | – | missed |
+| flow_slack_fast | min 0 ns | – | – | – | – | missed |
+
+## Building and testing
+
+The project needs ngspice 45 with its Icarus Verilog bridge (d_cosim), Icarus Verilog, xschem, the
+sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and the sign-off
+command `signoff`, which is installed on the project's machines and is not part of this repository.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the xschem cells into build/ and compiles the sequencer for d_cosim |
+| `python3 -m pytest -q tests` | the test command: measurement code against signals with known answers |
+| `signoff run signoff/palmic_preamp.toml` | every bench at every corner and the mismatch samples, judged against the specification |
+| `make devices` | the device characterisation of *Devices* |
+| `make wake-glitch` | the wake bench at typical with a 5 us drop of enable after ready |
+| `bash .ci/run` | what CI runs: install, build, test, sign off |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
+prints; this revision ends open.
