@@ -21,7 +21,7 @@ tt, 1.8 V, 27 C, where n U_T is 57 mV on the plateau.
    bias_ref, "I_ref = 0.5 uA, K = 8", "R_ref = 237 kOhm", "", ""
    1 input_stage, "20 uA, selected pair only", "R_s = 5.74 kOhm per device (g_m R_s = 1), R_L1 = 15.8 kOhm, foot R_F = 7.5 kOhm", "+2.7 dB", "0.31 V"
    2 gm_stage2, "10 uA (range 1) or 0.625 uA into a 1/16 pair (range 0)", "R_L2 = 133 kOhm, 2.5 uA bled per side", "+21 dB / -3 dB", "0.33 V"
-   3 gm_stage3, "2.29 uA to 30.4 uA", "R_G = 50 kOhm and 5 pF, outside the IP", "-5.7 dB to +17.1 dB", "0.057 V to 0.79 V"
+   3 gm_stage3, "2.29 uA to 32.3 uA", "R_G = 50 kOhm and 5 pF, outside the IP", "about -5.5 dB to +17 dB", "0.057 V to 0.81 V"
 
 A stage's load drops A n U_T (2 A n U_T for the single-ended stage 3), so with n U_T = 57 mV the
 gain per stage is bounded by the headroom of the next stage's input. Stage 1 therefore has about
@@ -82,7 +82,7 @@ those units, so each ratio is a device ratio.
    k2, 16, 5 uA, pd
    b3, 3, 0.94 uA, pd
    is, "16 nfet units", "1 uA, sunk", pd
-   t3, "8 to 67", "2.29 uA to 30.4 uA", "gain[3:0]"
+   t3, "8 to 67 in the output array", "2.29 uA to 32.3 uA", "gain[3:0]"
 
 The two fine bits (g1, g0) switch nfet units of 32 + 6 + 7 + 9 (ratios 38/32, 45/32, 54/32) into a
 seven-unit PMOS diode, and the two coarse bits (g3, g2) switch parts of the t3 output array of
@@ -128,13 +128,13 @@ measured ones.
    "V_SG at tt / ss 0 C / ff 70 C", "0.80 / 0.95 / 0.65 V", "0.94 / 1.00 / 0.85 V at 0.03 uA/sq"
    "W/L for an inversion coefficient of 0.01, 5 uA", "3,300", "not reachable; the plateau starts near IC 1"
    "res_high_po", "(not given)", "325 Ohm/sq"
-   "A1 / A2 / A3 at code 31", "0 / +21 / +19.5 dB", "+2.7 / +21 / +17.1 dB"
+   "A1 / A2 / A3 at code 31", "0 / +21 / +19.5 dB", "+2.7 / +21 / about +17 dB"
    "stage 2 output DC", "0.40 V", "0.33 V, with bleed sinks"
    "stage 1 output DC", "73 mV", "0.31 V, with a foot resistor"
    "range step", "one pair, tail ratio 15.849", "two pairs in ratio 16, same density"
    "servo f_HP at tt", "31 Hz", "24 Hz"
 
-Headroom at typical, from the operating point of the whole circuit at code 31: stage 1 tail 0.78 V,
-stage 2 tail 0.53 V, stage 3 tail 0.48 V, stage 3 pair 0.14 V and cascode 0.43 V. The stage 3
+Headroom at typical, from the block benches of the three stages (largest tails): stage 1 tail
+0.78 V, stage 2 tail 0.53 V, stage 3 tail 0.48 V, stage 3 pair 0.14 V and cascode 0.43 V. The stage 3
 tail has only 0.26 V at ss 1.62 V 0 C, where a L = 4 um PMOS mirror starts to leave saturation; this
 is the first item of corner closure.

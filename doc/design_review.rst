@@ -29,4 +29,9 @@ three corners unless the row says otherwise.
 Result of ``make wake-glitch``
 ------------------------------
 
-Not run yet in this revision; the target exists and its result is to be entered here.
+Run at tt, 1.8 V, 27 C on the schematic, 2026-12-22. Enable dropped for 5 us between two clock
+edges, about 220 us after ready. The sequencer powered the chain down and woke it afresh: fast fell
+274.5 us after enable came back, the 2 kHz tone's amplitude over 400 us to 1400 us was within
+0.005 dB of its settled value, and the output DC was 7.6 mV from its settled value. That DC error is
+the same as in every ordinary wake (the servo's normal-mode null shift, an open item), not the
+105 mV of the reviewed case, so the glitch itself is handled; the run still misses the 2 mV row.

@@ -29,6 +29,24 @@ A 2,000 um2 pfet_01v8 (W = 800 um, L = 2.5 um) at 10 uA has 40 nV/rtHz of gate n
 14 nV/rtHz at 1 kHz and 1.1 uV rms from 100 Hz to 10 kHz, so the flicker noise of the input pair
 is about 1.6 uV rms, inside the plan's 1 uV to 3 uV.
 
+Pairs at their largest tails
+----------------------------
+
+Each g_m pair at its largest tail, with its density, the plateau figures read from the tables below
+at the nearest length, and whether its drain is cascoded. The inversion coefficient is the EKV one
+against the deep weak-inversion slope factor, which is why it is near 1 everywhere (see above).
+
+.. csv-table::
+   :header: Pair, W / L (um), I_D (uA), I_D/(W/L) (uA), n U_T (mV), IC, V_A (V), Cascoded
+
+   "reference core, unit device", 14 / 2, 0.5, 0.071, 58, 1.3, 36, no
+   "reference core, K device (8 units)", 8 x 14 / 2, 0.5, 0.009, 55, 1.1, 36, no
+   "stage 1, each device", 820 / 2.5, 10, 0.030, 57, 1.3, about 45, no (R_L1 = 15.8 kOhm)
+   "stage 2, range 1 pair", 600 / 3.5, 5, 0.029, 57, 1.2, about 57, yes
+   "stage 2, range 0 pair", 37.5 / 3.5, 0.31, 0.029, 57, 1.2, about 57, yes
+   "stage 3, code 15 or 31", 375 / 1.5, 15.2, 0.061, 58, 1.3, about 27, yes
+   "servo OTA", 16 / 1, 0.5, 0.031, 57, 1.2, 19, no
+
 Tables
 ------
 

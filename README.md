@@ -85,6 +85,13 @@ items in signoff/pending.
 | flow_slack_slow | min 0 ns | – | – | – | – | missed |
 | flow_slack_fast | min 0 ns | – | – | – | – | missed |
 
+The curves below come from the same run at tt (schematic), drawn by
+`python3 -m palmic.plots build/signoff/palmic_preamp/spec doc/plots`.
+
+![Gain at all codes](doc/plots/gain.png)
+
+![First wake on the electret input](doc/plots/wake.png)
+
 ## Building and testing
 
 The project needs ngspice 45 with its Icarus Verilog bridge (d_cosim), Icarus Verilog, xschem, the
@@ -102,4 +109,5 @@ command `signoff`, which is installed on the project's machines and is not part 
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
-prints; this revision ends open.
+prints; this revision ends open. On 8 cores a whole `.ci/run` of this revision, from a clean clone,
+took 26 minutes (1,578 s), nearly all of it in `signoff run`.
