@@ -68,3 +68,14 @@ the pfet divider stack from 202 to 340 units, or cutting the divider's rest curr
 5 nA, moved the normal null by less than 0.6 mV, so the current is not the rest-current mismatch;
 leakage in the long series stacks is the likely cause. Not fixed in this revision: the normal path
 needs a larger current (less division, with more integrating capacitance) or a division in time.
+
+Gain bench operating points at ff 70 C
+--------------------------------------
+
+At ff 1.98 V 70 C, 30 of the gain bench's 64 operating points (32 codes, two inputs) fail gmin and
+source stepping and fall back to ngspice's transient operating point, which leaves the servo loop
+part-settled: the gain at adjacent codes jumps by up to 0.35 dB and one band edge cannot be found,
+so the gain rows have no figure at ff. A trial with 1e14 Ohm shunts on every node (rshunt) cut the
+fallbacks to 3 of 64 and left the tt and mismatch figures within 0.01 dB, but one band edge was
+still missing; it is not adopted yet. The servo's loop needs an operating point that converges on
+its own (a finite DC gain in its integrator, or a bench initial condition) before corner closure.

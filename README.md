@@ -30,7 +30,7 @@ described in [doc/design.rst](doc/design.rst), the devices it rests on in
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 °C to 70 °C |
-| in_mic | analog in | electret microphone, AC-coupled off chip, biased to vss through 100 kΩ |
+| in_mic | analog in | electret microphone, AC-coupled off chip, biased to vss through 100 kΩ; total leakage into the pin, coupling capacitor included, at most 50 pA |
 | in_pzo | analog in | piezo contact pickup, biased to vss through 1 MΩ |
 | out | analog out | single-ended, into R_G = 50 kΩ res_high_po and 5 pF to vss |
 | sel | logic in | 0 selects in_mic, 1 selects in_pzo |
