@@ -13,7 +13,9 @@ Chain at typical
 ----------------
 
 The code is 16 range + gain[3:0] and the nominal gain is -6 dB + 1.5 dB code. All figures are at
-tt, 1.8 V, 27 C, where n U_T is 57 mV on the plateau.
+tt, 1.8 V, 27 C, where n U_T is 57 mV on the plateau. Block figures come from the block benches in
+benches/blocks, run on the schematics at tt; chain figures come from the signoff run recorded in
+the README.
 
 .. csv-table::
    :header: Stage, Tail, Load, Gain, Output DC
