@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry says what failed, why, and what was changed.
+Each entry says what failed, why, and what was changed. Block figures come from the block benches in
+benches/blocks at the corner named; chain figures come from ``signoff sim`` runs of the gain, wake
+and servo benches at tt on 2026-12-22, and from the signoff run recorded in the README.
 
 Plan levels built on a slope factor of 1.4
 ------------------------------------------
@@ -79,3 +81,20 @@ so the gain rows have no figure at ff. A trial with 1e14 Ohm shunts on every nod
 fallbacks to 3 of 64 and left the tt and mismatch figures within 0.01 dB, but one band edge was
 still missing; it is not adopted yet. The servo's loop needs an operating point that converges on
 its own (a finite DC gain in its integrator, or a bench initial condition) before corner closure.
+
+Reference fell back to its zero state after start-up
+----------------------------------------------------
+
+The first bias_ref sensed start-up on the PMOS gate line pg. The large gate capacitance of the K
+device ties pg to the degenerated source node, so pg moved with the kick, the sense released the
+kick too early, and the core fell back to a nA state (block bench, tt). The start-up sense device
+now takes its source from the K branch's own source node and senses current there; the core then
+starts in under 0.1 us after pd falls at tt and stays up.
+
+THD of 4 % from a global solver option
+--------------------------------------
+
+To speed up the gain bench, ngspice was set to skip its first Newton run (noopiter) for every bench.
+The THD bench's operating point then failed gmin and source stepping, fell back to a transient
+operating point, and THD read 4.1 % at tt instead of 0.45 %. The option was moved into the gain
+bench alone, with spice3 gmin stepping, and THD is 0.41 % to 0.50 % over the corners again.
