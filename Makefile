@@ -6,7 +6,7 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(CELLS))
 PYTHON ?= python3
 
-.PHONY: all netlist rtl test signoff devices wake-glitch clean
+.PHONY: all netlist rtl test signoff devices wake-glitch crossings clean
 
 all: netlist rtl
 
@@ -48,3 +48,7 @@ wake-glitch: all
 	SIGNOFF_DIR=$(abspath $(WAKE_GLITCH)) SIGNOFF_HEADER=$(abspath $(WAKE_GLITCH))/header.spice \
 	SIGNOFF_NETLIST=$(abspath $(WAKE_GLITCH))/cells.spice SPICE_USERINIT_DIR=$(abspath $(WAKE_GLITCH)) \
 	$(PYTHON) -m palmic.wakebench glitch | tee $(WAKE_GLITCH)/result.txt
+
+# Each block's shortest bench at the range crossings, outside CI; writes doc/crossings.rst
+crossings: all
+	$(PYTHON) -m palmic.crossings $(BUILD)/crossings

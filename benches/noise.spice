@@ -16,10 +16,12 @@ xpzo emf_pzo in_pzo 0 piezo
 
 .control
 set num_threads=1
-noise v(out) vemf dec 40 100 10k
+* a summary interval longer than the sweep keeps every part's integrated noise without printing it
+noise v(out) vemf dec 40 100 10k 1000
 setplot noise2
 let input_uv = inoise_total * 1e6
 let output_uv = onoise_total * 1e6
 print input_uv output_uv
+print all > noise_parts.txt
 .endc
 .end

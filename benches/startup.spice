@@ -2,10 +2,11 @@ palmic-preamp startup: reference current after pd release and after supply ramps
 .include drivers.spice
 .param vdd=1.8 code=31 ramp=1u pd_release=100u stop=300u
 
-vsup vdd 0 pwl(0 0 {ramp} {vdd})
+* the operating points take the dc values: full supply, pd low
+vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vlsel lsel 0 0
 xdsel lsel sel driver
-vlpd lpd 0 pwl(0 {vdd} {pd_release} {vdd} {pd_release+10n} 0)
+vlpd lpd 0 dc 0 pwl(0 {vdd} {pd_release} {vdd} {pd_release+10n} 0)
 xdpd lpd pd driver
 vlfast lfast 0 0
 xdfast lfast fast driver
@@ -23,50 +24,41 @@ xs3 vdd 0 o2p o2n t3 b3 out gm_stage3
 xservo vdd 0 pd fast o2p o2n is servo
 xload out 0 load
 
+* gear integration: under trapezoidal steps the ammeter's branch current drifts at ff 70 C while
+* every node of the reference already sits at its operating point
+.options method=gear
+
 .control
 set num_threads=1
 save i(vref) v(vdd) v(pd)
-* time from pd release (or vdd crossing 1.62 V) until the current stays within 10 % of its final value
+
 * pd released at 100 us on a steady supply
+op
+let iref_op = i(vref)
+print iref_op
 tran 0.1u 300u 0 0.1u
-meas tran iref_final find i(vref) at=299u
 meas tran t_start when v(pd)=0.9 fall=1
-let outside = abs(i(vref) - iref_final) > 0.1 * iref_final
-let late = vecmax(time * outside) - t_start
-let time_us = (late + abs(late)) / 2 * 1e6
-* a reference that never started reports the whole span after its start as its time
-if iref_final < 0.3u
-  let time_us = (vecmax(time) - t_start) * 1e6
-end
-print time_us
+wrdata startup_1.txt i(vref) v(vdd)
+
 * 100 us supply ramp, pd low
 alterparam ramp=100u
-alterparam pd_release=0
+alterparam pd_release=1n
 reset
+op
+let iref_op = i(vref)
+print iref_op
 tran 0.1u 400u 0 0.1u
-meas tran iref_final find i(vref) at=399u
-meas tran t_start when v(vdd)=1.6199 rise=1
-let outside = abs(i(vref) - iref_final) > 0.1 * iref_final
-let late = vecmax(time * outside) - t_start
-let time_us = (late + abs(late)) / 2 * 1e6
-* a reference that never started reports the whole span after its start as its time
-if iref_final < 0.3u
-  let time_us = (vecmax(time) - t_start) * 1e6
-end
-print time_us
+meas tran t_start when v(vdd)=1.62 rise=1
+wrdata startup_2.txt i(vref) v(vdd)
+
 * 10 ms supply ramp
 alterparam ramp=10m
 reset
+op
+let iref_op = i(vref)
+print iref_op
 tran 2u 10.3m 0 2u
-meas tran iref_final find i(vref) at=10.29m
-meas tran t_start when v(vdd)=1.6199 rise=1
-let outside = abs(i(vref) - iref_final) > 0.1 * iref_final
-let late = vecmax(time * outside) - t_start
-let time_us = (late + abs(late)) / 2 * 1e6
-* a reference that never started reports the whole span after its start as its time
-if iref_final < 0.3u
-  let time_us = (vecmax(time) - t_start) * 1e6
-end
-print time_us
+meas tran t_start when v(vdd)=1.62 rise=1
+wrdata startup_3.txt i(vref) v(vdd)
 .endc
 .end

@@ -12,13 +12,13 @@ adac [dpd dfast dready] [pdseq fastseq readyseq] bridge_out
 
 .control
 set num_threads=1
-save v(out) v(en) v(pd) v(fast) v(ready)
+save v(out) v(in_mic) v(in_pzo) v(en) v(pd) v(fast) v(ready)
 tran 2u 2250u 0 2u
 meas tran en1 when v(en)=0.9 rise=1
 meas tran en2 when v(en)=0.9 rise=2
 meas tran fast_fall1 when v(fast)=0.9 fall=1
 meas tran fast_fall2 when v(fast)=0.9 fall=2
 meas tran pd_glitch when v(pd)=0.9 rise=1
-linearize v(out)
-wrdata wake.txt v(out)
+linearize v(out) v(in_mic) v(in_pzo)
+wrdata wake.txt v(out) v(in_mic) v(in_pzo)
 .endc

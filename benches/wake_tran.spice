@@ -15,7 +15,7 @@ adac [dpd dfast dready] [pdseq fastseq readyseq] bridge_out
 
 .control
 set num_threads=1
-save v(out) v(en) v(pd) v(fast) v(ready)
+save v(out) v(in_mic) v(in_pzo) v(en) v(pd) v(fast) v(ready)
 tran 2u 6900u 0 2u
 meas tran en1 when v(en)=0.9 rise=1
 meas tran en2 when v(en)=0.9 rise=2
@@ -26,6 +26,6 @@ meas tran fast_fall2 when v(fast)=0.9 fall=2
 meas tran fast_fall3 when v(fast)=0.9 fall=3
 meas tran fast_fall4 when v(fast)=0.9 fall=4
 meas tran ready1 when v(ready)=0.9 rise=1
-linearize v(out)
-wrdata wake.txt v(out)
+linearize v(out) v(in_mic) v(in_pzo)
+wrdata wake.txt v(out) v(in_mic) v(in_pzo)
 .endc

@@ -114,3 +114,65 @@ def wake_window(time, signal, start, stop, frequency, settled_dc, settled_amplit
             raise MeasureError("no tone in the window")
         amplitude_error = max(amplitude_error, abs(20 * np.log10(amplitude / settled_amplitude)))
     return dc_error, amplitude_error
+
+
+def tone_amplitude(time, signal, start, stop, frequency):
+    """Amplitude of the tone at `frequency` over the whole periods in [start, stop]."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    _check(time, signal)
+    if time.size != signal.size or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise and match the signal")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError("the window lies outside the record")
+    count = int(np.floor((stop - start) * frequency + 1e-9))
+    if count < 1:
+        raise MeasureError("the window holds no whole period")
+    grid = start + np.linspace(0.0, count / frequency, 200 * count, endpoint=False)
+    values = np.interp(grid, time, signal)
+    values = values - values.mean()
+    phase = 2 * np.pi * frequency * grid
+    return float(2 * np.hypot(np.mean(values * np.sin(phase)), np.mean(values * np.cos(phase))))
+
+
+def tone_gain_db(time, output, pin, start, stop, frequency):
+    """Gain in dB of the tone from pin to output over the whole periods in [start, stop]."""
+    amplitude_in = tone_amplitude(time, pin, start, stop, frequency)
+    if amplitude_in <= 0:
+        raise MeasureError("no tone at the input")
+    amplitude_out = tone_amplitude(time, output, start, stop, frequency)
+    if amplitude_out <= 0:
+        raise MeasureError("no tone at the output")
+    return float(20 * np.log10(amplitude_out / amplitude_in))
+
+
+def settling_time(time, signal, final, start, band=0.1):
+    """Time from `start` until `signal` stays within `band` of `final`, interpolated between samples.
+
+    A signal already inside the band at `start` has waited no time, so the answer is never below 0.
+    """
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    _check(time, signal)
+    if time.size != signal.size or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise and match the signal")
+    if not np.isfinite(final) or final == 0:
+        raise MeasureError("the final value must be finite and non-zero")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("the start lies outside the record")
+    error = np.abs(signal - final) - band * abs(final)
+    if error[-1] > 0:
+        raise MeasureError("the signal ends outside its band")
+    outside = np.flatnonzero(error > 0)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    share = error[last] / (error[last] - error[last + 1])
+    settled = time[last] + share * (time[last + 1] - time[last])
+    return float(max(settled - start, 0.0))
+
+
+FALLBACK = "source stepping failed"
+
+
+def operating_point_fallbacks(log_text):
+    """How many operating points of a run fell back to ngspice's transient one."""
+    return sum(1 for line in log_text.splitlines() if FALLBACK in line.lower())

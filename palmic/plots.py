@@ -31,7 +31,7 @@ def gain(run, out):
 
 
 def wake(run, out):
-    data = post.table(run / "wake" / CORNER / "wake.txt", 1)
+    data = post.table(run / "wake" / CORNER / "wake.txt", 3)
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     keep = data[:, 0] < 1.7e-3
     axes.plot(data[keep, 0] * 1e3, data[keep, 1], linewidth=0.6)

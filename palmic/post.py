@@ -1,8 +1,9 @@
 """Bench post-processing: reads what a deck left in its run folder and prints figures as 'name = value'.
 
-    python3 -m palmic.post gain|thd [FOLDER]
+    python3 -m palmic.post check|gain|thd|startup|noise [FOLDER]
 
-FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled input ends with a non-zero exit.
+FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled input ends with a non-zero exit, and so
+does a run whose operating point fell back to ngspice's transient one.
 """
 
 import os
@@ -44,6 +45,20 @@ def logged(folder, name):
     return [float(value) for value in found]
 
 
+def check(folder):
+    """Only the operating-point check that every mode makes."""
+    return {}
+
+
+def operating_points(folder):
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise measure.MeasureError(f"{log} is missing")
+    count = measure.operating_point_fallbacks(log.read_text(errors="replace"))
+    if count:
+        raise measure.MeasureError(f"{count} operating points fell back to the transient one")
+
+
 def gain(folder):
     """Files ac_SEL_CODE.txt: frequency, gain from the pin in dB, gain from the source in dB."""
     worst = {"error_db": 0.0, "step_min_db": np.inf, "step_max_db": -np.inf, "low_edge_hz": 0.0, "high_edge_hz": np.inf}
@@ -70,8 +85,63 @@ def thd(folder):
     return {"thd_pct": measure.thd(data[:, 0], data[:, 1], logged(folder, "tone_hz")[-1], periods=5)}
 
 
+def startup(folder):
+    """Files startup_N.txt: time, the reference current and vdd, with the start time and the operating point in run.log.
+
+    Run 1 releases pd on a steady supply; runs 2 and 3 ramp the supply, timed from vdd crossing 1.62 V.
+    """
+    final = logged(folder, "iref_op")
+    starts = logged(folder, "t_start")
+    if len(final) != 3 or len(starts) != 3:
+        raise measure.MeasureError("run.log needs iref_op and t_start for each of three runs")
+    worst = 0.0
+    for run, (iref, start) in enumerate(zip(final, starts), 1):
+        data = table(Path(folder) / f"startup_{run}.txt", 2)
+        time, current = data[:, 0], data[:, 1]
+        if run == 1:
+            before = current[(time > 0.1 * start) & (time < start)]
+            if before.size == 0:
+                raise measure.MeasureError("no samples before pd is released")
+            if before.max() > 0.01 * iref:
+                raise measure.MeasureError(f"the reference carries {before.max() / iref:.1%} of its current before pd falls")
+        if abs(current[-1] - iref) > 0.1 * abs(iref):
+            # a reference that never comes up is at least as late as the whole run after its start
+            settled = time[-1] - start
+            print(f"run {run}: not within 10 % of {iref * 1e6:.4f} uA by the end, {current[-1] * 1e6:.4f} uA")
+        else:
+            settled = measure.settling_time(time, current, iref, start)
+            print(f"run {run}: {settled * 1e6:.4f} us to 90 % of {iref * 1e6:.4f} uA")
+        worst = max(worst, settled * 1e6)
+    return {"time_us": worst}
+
+
+def noise(folder):
+    """File noise_parts.txt: ngspice's integrated output noise, total and of every device and generator, in V rms.
+
+    A device's own line carries the sum of its generators (lines under its name), and the five largest
+    devices are printed with their share of the output noise power.
+    """
+    path = Path(folder) / "noise_parts.txt"
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} is missing")
+    parts, total = {}, None
+    for name, value in re.findall(rf"(?m)^\s*onoise_total(\S*)\s*=\s*({NUMBER})\s*$", path.read_text(errors="replace")):
+        if name:
+            parts[name.lstrip(".")] = float(value)
+        else:
+            total = float(value)
+    devices = {name: value for name, value in parts.items()
+               if not any(name[:index] in parts for index, letter in enumerate(name) if letter == ".")}
+    if total is None or total <= 0 or len(devices) < 5:
+        raise measure.MeasureError("noise_parts.txt lacks the total or the devices")
+    largest = sorted(devices.items(), key=lambda item: item[1], reverse=True)[:5]
+    for name, value in largest:
+        print(f"noise of {name}: {100 * value ** 2 / total ** 2:.1f} % of the output noise power")
+    return {"top5_pct": 100 * sum(value ** 2 for _, value in largest) / total ** 2}
+
+
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("gain", "thd"):
+    if len(argv) not in (2, 3) or argv[1] not in ("check", "gain", "thd", "startup", "noise"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
@@ -79,6 +149,7 @@ def main(argv):
         print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
+        operating_points(folder)
         figures = globals()[argv[1]](folder)
     except measure.MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)

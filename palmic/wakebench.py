@@ -30,6 +30,8 @@ def run(folder, name, lines):
                           stdin=subprocess.DEVNULL, text=True, errors="replace")
     log.write_text(done.stdout)
     bad = [line.strip() for line in done.stdout.split("\n") if ERROR.search(line)]
+    if measure.operating_point_fallbacks(done.stdout):
+        bad.append("an operating point fell back to the transient one")
     if done.returncode or bad:
         raise measure.MeasureError(f"ngspice {name} run failed: {(bad or ['exit code %d' % done.returncode])[0]}")
     return done.stdout
@@ -64,29 +66,32 @@ def main(argv):
             raise measure.MeasureError("build/wake_sequencer.vvp is missing: run make")
         tran = run(folder, kind, common + ['.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]',
                                            f".include {root}/benches/wake_{kind}.spice"])
-        dc, amplitude, gain_errors = [], [], []
+        dc, amplitude, settled_gains = [], [], []
         for which, name in enumerate(("mic", "pzo")):
             settled = run(folder, f"settled_{name}", common + [f".include {root}/benches/wake_settled.spice",
                                                                 f".param settled_sel={which}"])
             dc.append(value(settled, "settled_dc")[-1])
             amplitude.append(value(settled, "settled_amp")[-1])
-            gain_errors.append(abs(value(settled, f"gain_from_{name}")[-1] - NOMINAL_DB))
-        figures = {"gain_error_db": gain_errors}
-        data = post.table(folder / "wake.txt", 1)
-        dc_errors, amplitude_errors = [], []
+            settled_gains.append(value(settled, f"gain_from_{name}")[-1])
+        print("settled gain at 2 kHz: " + ", ".join(f"{gain:.3f} dB" for gain in settled_gains))
+        data = post.table(folder / "wake.txt", 3)
+        dc_errors, amplitude_errors, gain_errors = [], [], []
         for edge, which in RUNS[kind]:
             start = value(tran, f"en{edge}")[-1]
             fast_fall = value(tran, f"fast_fall{edge}")[-1] - start
             dc_error, amplitude_error = measure.wake_window(data[:, 0], data[:, 1], start + 400e-6, start + 1400e-6,
                                                             TONE_HZ, dc[which], amplitude[which])
+            gain = measure.tone_gain_db(data[:, 0], data[:, 1], data[:, 2 + which], start + 400e-6, start + 1400e-6,
+                                        TONE_HZ)
             dc_errors.append(dc_error * 1e3)
             amplitude_errors.append(amplitude_error)
+            gain_errors.append(abs(gain - NOMINAL_DB))
             print(f"wake {edge} ({'piezo' if which else 'electret'}): fast fell {fast_fall * 1e6:.1f} us after enable, "
-                  f"dc error {dc_error * 1e3:.3f} mV, amplitude error {amplitude_error:.3f} dB")
+                  f"dc error {dc_error * 1e3:.3f} mV, amplitude error {amplitude_error:.3f} dB, gain {gain:.3f} dB")
     except measure.MeasureError as error:
         print(f"wake bench failed: {error}", file=sys.stderr)
         return 1
-    figures["dc_error_mv"] = dc_errors
+    figures = {"gain_error_db": gain_errors, "dc_error_mv": dc_errors}
     figures["amplitude_error_db"] = amplitude_errors
     for name, values in figures.items():
         for number in values:

@@ -150,3 +150,73 @@ def test_wake_window_amplitude_either_sign(tail):
 def test_wake_window_outside_the_record():
     with pytest.raises(MeasureError):
         measure.wake_window(*wake(), 1.5e-3, 2.5e-3, 2000.0, 0.5, 0.05)
+
+
+def two_tones(gain=10.0, frequency=2000.0, step=1e-6):
+    time = np.arange(0, 3e-3, step)
+    pin = 0.7e-3 * np.sin(2 * np.pi * frequency * time) + 0.2
+    out = gain * 0.7e-3 * np.sin(2 * np.pi * frequency * time + 0.3) + 0.9
+    return time, out, pin
+
+
+def test_tone_gain_of_a_known_ratio():
+    time, out, pin = two_tones(gain=100.0)
+    assert measure.tone_gain_db(time, out, pin, 0.4e-3, 1.4e-3, 2000.0) == pytest.approx(40.0, abs=0.01)
+
+
+def test_tone_gain_keeps_its_sign():
+    time, out, pin = two_tones(gain=2.0)
+    assert measure.tone_gain_db(time, out, pin, 0.4e-3, 1.4e-3, 2000.0) == pytest.approx(6.02, abs=0.01)
+    assert measure.tone_gain_db(time, pin, out, 0.4e-3, 1.4e-3, 2000.0) == pytest.approx(-6.02, abs=0.01)
+
+
+def test_tone_gain_needs_a_tone_at_the_input():
+    time, out, pin = two_tones()
+    with pytest.raises(measure.MeasureError):
+        measure.tone_gain_db(time, out, 0 * pin + 0.2, 0.4e-3, 1.4e-3, 2000.0)
+
+
+def test_tone_gain_refuses_a_window_outside_the_record():
+    time, out, pin = two_tones()
+    with pytest.raises(measure.MeasureError):
+        measure.tone_gain_db(time, out, pin, 2.5e-3, 3.5e-3, 2000.0)
+
+
+def test_settling_time_is_interpolated():
+    time = np.linspace(0, 10e-6, 11)
+    current = np.minimum(time / 8e-6, 1.0) * 0.5e-6
+    # 90 % of 0.5 uA is reached at 7.2 us, between samples
+    assert measure.settling_time(time, current, 0.5e-6, 1e-6) == pytest.approx(6.2e-6, rel=1e-6)
+
+
+def test_settling_time_takes_the_last_excursion():
+    time = np.linspace(0, 10e-6, 101)
+    current = np.full_like(time, 0.5e-6)
+    current[time < 2e-6] = 0.0
+    current[(time > 5e-6) & (time < 6e-6)] = 0.7e-6
+    assert measure.settling_time(time, current, 0.5e-6, 0.0) == pytest.approx(6.0e-6, abs=0.11e-6)
+
+
+def test_settling_time_of_a_settled_signal_is_zero():
+    time = np.linspace(0, 10e-6, 11)
+    assert measure.settling_time(time, np.full(11, 0.5e-6), 0.5e-6, 2e-6) == 0.0
+
+
+@pytest.mark.parametrize("final", [0.0, np.nan])
+def test_settling_time_refuses_a_bad_final_value(final):
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, np.full(11, 0.5e-6), final, 2e-6)
+
+
+def test_settling_time_refuses_a_signal_that_ends_outside():
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, np.full(11, 0.3e-6), 0.5e-6, 2e-6)
+
+
+def test_operating_point_fallbacks_are_counted():
+    log = "Warning: spice3 gmin stepping failed\nNote: converged\n" \
+          "Warning: spice3 gmin stepping failed\nWarning: source stepping failed\n"
+    assert measure.operating_point_fallbacks(log) == 1
+    assert measure.operating_point_fallbacks("Warning: spice3 gmin stepping failed\n") == 0

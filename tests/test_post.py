@@ -47,3 +47,68 @@ def test_gain_post_fails_on_a_missing_code(tmp_path):
     for code in range(31):
         np.savetxt(tmp_path / f"ac_0_{code}.txt", np.column_stack([frequency, 0 * frequency, frequency, 0 * frequency]))
     assert post.main(["post", "gain", str(tmp_path)]) == 1
+
+
+def write_startup(folder, before=0.0, runs=3, final=0.5e-6):
+    log = []
+    for run in range(1, runs + 1):
+        time = np.linspace(0, 300e-6, 3001)
+        start = 100e-6
+        current = np.where(time < start, before, final * np.minimum((time - start) / 2e-6, 1.0))
+        np.savetxt(folder / f"startup_{run}.txt", np.column_stack([time, current, time, 0 * time + 1.8]))
+        log += ["iref_op = 5.000000e-07", f"t_start = {start:.6e}"]
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+
+
+def test_startup_post_gives_the_interpolated_time(tmp_path, capsys):
+    write_startup(tmp_path)
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.strip().splitlines()[-1] == "time_us = 1.8"
+
+
+def test_startup_post_fails_when_the_reference_runs_before_release(tmp_path):
+    write_startup(tmp_path, before=0.02e-6)
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+
+
+def test_startup_post_fails_without_all_runs(tmp_path):
+    write_startup(tmp_path, runs=2)
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+
+
+def test_post_fails_on_an_operating_point_fallback(tmp_path):
+    write_thd(tmp_path)
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\ntone_hz = 1000\n")
+    assert post.main(["post", "thd", str(tmp_path)]) == 1
+
+
+def write_noise(folder, parts):
+    total = np.sqrt(sum(value ** 2 for value in parts.values()))
+    lines = [f"onoise_total = {total:.6e}"]
+    for name, value in parts.items():
+        lines += [f"onoise_total.m.{name} = {value:.6e}", f"onoise_total.m.{name}.id = {value * 0.8:.6e}",
+                  f"onoise_total.m.{name}.1overf = {value * 0.6:.6e}"]
+    (folder / "noise_parts.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text("input_uv = 6\n")
+
+
+def test_noise_post_gives_the_share_of_the_five_largest(tmp_path, capsys):
+    parts = {"a": 3.0, "b": 1.0, "c": 1.0, "d": 1.0, "e": 1.0, "f": 1.0, "g": 2.0}
+    write_noise(tmp_path, parts)
+    assert post.main(["post", "noise", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "noise of m.a: 50.0 %" in out
+    assert "1overf" not in out
+    assert out.strip().splitlines()[-1] == "top5_pct = 88.8889"
+
+
+def test_noise_post_fails_without_the_total(tmp_path):
+    (tmp_path / "noise_parts.txt").write_text("onoise_total.a = 1\nonoise_total.b = 2\n")
+    (tmp_path / "run.log").write_text("\n")
+    assert post.main(["post", "noise", str(tmp_path)]) == 1
+
+
+def test_startup_post_gives_the_whole_run_to_a_reference_that_stays_off(tmp_path, capsys):
+    write_startup(tmp_path, final=1e-9)
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.strip().splitlines()[-1] == "time_us = 200"

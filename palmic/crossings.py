@@ -1,0 +1,89 @@
+"""Runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst.
+
+    python3 -m palmic.crossings [BUILD_FOLDER]
+
+The corners are those of benches/crossings.toml beyond the specification's own three. Every figure is
+recorded, met or not, and a bench that gave no figure at a corner is listed as such.
+"""
+
+import csv
+import subprocess
+import sys
+import tomllib
+from collections import defaultdict
+from datetime import date
+from pathlib import Path
+
+CONFIG = Path("benches/crossings.toml")
+LIMITS = Path("signoff/palmic_preamp.limits.toml")
+# bench of each block: bias_ref, input_stage, servo, the tail path at every code, stage 3 at code 0, standby
+BENCHES = ("startup", "crosstalk", "servo", "gain", "thd", "current")
+CORNERS = {
+    "ss_1v62_0c_rclow": "ss, 1.62 V, 0 C, res and cap low",
+    "ff_1v98_70c_rchigh": "ff, 1.98 V, 70 C, res and cap high",
+    "ff_1v62_70c": "ff, 1.62 V, 70 C",
+    "ss_1v98_0c": "ss, 1.98 V, 0 C",
+}
+
+
+def verdict(row, value):
+    if "min" in row and value < row["min"]:
+        return "missed"
+    if "max" in row and value > row["max"]:
+        return "missed"
+    return "met"
+
+
+def main(argv):
+    out = Path(argv[1] if len(argv) > 1 else "build/crossings")
+    command = ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0",
+               "-j", "4", "--out", str(out)]
+    done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (out / "crossings.log").write_text(done.stdout) if out.is_dir() else None
+    values_csv = out / "spec" / "values.csv"
+    if not values_csv.is_file():
+        print(done.stdout[-3000:], file=sys.stderr)
+        print(f"crossings: {values_csv} was not written", file=sys.stderr)
+        return 1
+    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"] if "samples" not in row}
+    values = defaultdict(dict)
+    with open(values_csv) as stream:
+        for entry in csv.DictReader(stream):
+            values[entry["row"]][entry["where"].split()[0]] = float(entry["value"])
+    wanted = [name for name, row in rows.items() if row["figure"].split(".")[0] in BENCHES]
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        "Each block's shortest bench at the corners where the specification's ranges cross, beyond the three",
+        "corners that sign-off runs. The figures are from the schematic netlists and were written by",
+        f"``make crossings`` (``python3 -m palmic.crossings``) on {date.today().isoformat()}. A dash is a row that",
+        "gave no figure at that corner (its bench failed there); the log is build/crossings/crossings.log.",
+        "",
+        ".. csv-table::",
+        "   :header: Row, Limit, " + ", ".join(f'"{text}"' for text in CORNERS.values()),
+        "",
+    ]
+    missed = []
+    for name in wanted:
+        row = rows[name]
+        bound = " ".join(f"{word} {row[word]:g}" for word in ("min", "max") if word in row) + f" {row.get('unit', '')}"
+        cells = []
+        for corner in CORNERS:
+            if corner in values[name]:
+                state = verdict(row, values[name][corner])
+                cells.append(f"{values[name][corner]:.4g} {state}")
+                if state == "missed":
+                    missed.append(f"{name} at {corner}")
+            else:
+                cells.append("–")
+                missed.append(f"{name} at {corner} (no figure)")
+        lines.append(f"   {name}, {bound.strip()}, " + ", ".join(cells))
+    lines += ["", "Missed or not measured: " + ("; ".join(missed) if missed else "none") + ".", ""]
+    Path("doc/crossings.rst").write_text("\n".join(lines))
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
