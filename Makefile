@@ -6,7 +6,7 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(CELLS))
 PYTHON ?= python3
 
-.PHONY: all netlist rtl test signoff devices wake-glitch clean
+.PHONY: all netlist rtl test signoff devices wake-glitch layout clean
 
 all: netlist rtl
 
@@ -31,6 +31,21 @@ test: all
 
 signoff: all
 	signoff run signoff/palmic_preamp.toml
+
+# input_stage drawn by the Magic script; the picture in doc/plots is committed, the GDS is not
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := $(BUILD)/layout
+
+layout: $(LAYOUT)/input_stage.gds doc/plots/input_stage.png
+
+$(LAYOUT)/input_stage.gds: layout/input_stage.tcl
+	@mkdir -p $(LAYOUT)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/input_stage.tcl > $(LAYOUT)/magic.log 2>&1 \
+		|| { tail -20 $(LAYOUT)/magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no GDS; see $(LAYOUT)/magic.log"; exit 1; }
+
+doc/plots/input_stage.png: $(LAYOUT)/input_stage.gds layout/render.py
+	$(PYTHON) layout/render.py $< $@
 
 devices:
 	$(PYTHON) -m palmic.devices $(BUILD)/devices

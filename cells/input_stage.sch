@@ -35,14 +35,6 @@ C {lab_pin.sym} 20 -630 0 1 {name=l13 lab=mute}
 C {lab_pin.sym} -20 -600 0 0 {name=l14 lab=fast_b}
 C {lab_pin.sym} 20 -570 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 20 -600 0 1 {name=l16 lab=vss}
-C {capa.sym} 200 -650 0 0 {name=C1 m=1 value=20f}
-C {lab_pin.sym} 200 -680 0 1 {name=l17 lab=fast_b}
-C {lab_pin.sym} 200 -620 0 1 {name=l18 lab=vss}
-T {wire load estimate} 240 -610 0 0 0.2 0.2 {}
-C {capa.sym} 300 -650 0 0 {name=C2 m=1 value=20f}
-C {lab_pin.sym} 300 -680 0 1 {name=l19 lab=mute}
-C {lab_pin.sym} 300 -620 0 1 {name=l20 lab=vss}
-T {wire load estimate} 340 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 -300 0 0 {name=R1 W=1 L=9.8 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -330 0 1 {name=l21 lab=in_mic}
 C {lab_pin.sym} 0 -270 0 1 {name=l22 lab=clamp_mic}
@@ -76,10 +68,6 @@ C {lab_pin.sym} 730 -300 0 0 {name=l39 lab=mute}
 C {lab_pin.sym} 770 -270 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 770 -300 0 1 {name=l41 lab=vss}
 T {mute short} 790 -260 0 0 0.2 0.2 {}
-C {capa.sym} 900 -300 0 0 {name=C3 m=1 value=20f}
-C {lab_pin.sym} 900 -330 0 1 {name=l42 lab=gate_mic}
-C {lab_pin.sym} 900 -270 0 1 {name=l43 lab=vss}
-T {wire load estimate} 940 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 200 0 0 {name=R11 W=1 L=9.8 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 1 {name=l44 lab=in_pzo}
 C {lab_pin.sym} 0 230 0 1 {name=l45 lab=clamp_pzo}
@@ -113,10 +101,6 @@ C {lab_pin.sym} 730 200 0 0 {name=l62 lab=mute}
 C {lab_pin.sym} 770 230 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 770 200 0 1 {name=l64 lab=vss}
 T {mute short} 790 240 0 0 0.2 0.2 {}
-C {capa.sym} 900 200 0 0 {name=C4 m=1 value=20f}
-C {lab_pin.sym} 900 170 0 1 {name=l65 lab=gate_pzo}
-C {lab_pin.sym} 900 230 0 1 {name=l66 lab=vss}
-T {wire load estimate} 940 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 W=820 L=2.5 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l67 lab=o1n}
 C {lab_pin.sym} 1180 0 0 0 {name=l68 lab=gate_mic}
@@ -139,10 +123,6 @@ C {lab_pin.sym} 1450 -230 0 1 {name=l78 lab=t1m}
 C {lab_pin.sym} 1450 -170 0 1 {name=l79 lab=sb_mic}
 C {lab_pin.sym} 1430 -200 0 0 {name=l80 lab=vss}
 T {R_s, gm*R_s = 1} 1490 -160 0 0 0.2 0.2 {}
-C {capa.sym} 1650 -200 0 0 {name=C5 m=1 value=50f}
-C {lab_pin.sym} 1650 -230 0 1 {name=l81 lab=t1m}
-C {lab_pin.sym} 1650 -170 0 1 {name=l82 lab=vss}
-T {wire load estimate} 1690 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M15 W=820 L=2.5 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 30 0 1 {name=l83 lab=o1n}
 C {lab_pin.sym} 1780 0 0 0 {name=l84 lab=gate_pzo}
@@ -165,10 +145,6 @@ C {lab_pin.sym} 2050 -230 0 1 {name=l94 lab=t1p}
 C {lab_pin.sym} 2050 -170 0 1 {name=l95 lab=sb_pzo}
 C {lab_pin.sym} 2030 -200 0 0 {name=l96 lab=vss}
 T {R_s, gm*R_s = 1} 2090 -160 0 0 0.2 0.2 {}
-C {capa.sym} 2250 -200 0 0 {name=C6 m=1 value=50f}
-C {lab_pin.sym} 2250 -230 0 1 {name=l97 lab=t1p}
-C {lab_pin.sym} 2250 -170 0 1 {name=l98 lab=vss}
-T {wire load estimate} 2290 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 300 0 0 {name=R5 W=5.73 L=276.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 270 0 1 {name=l99 lab=o1p}
 C {lab_pin.sym} 1400 330 0 1 {name=l100 lab=foot}
@@ -184,11 +160,3 @@ C {lab_pin.sym} 1900 270 0 1 {name=l105 lab=foot}
 C {lab_pin.sym} 1900 330 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 1880 300 0 0 {name=l107 lab=vss}
 T {R_F 7.5k, lifts common mode 0.15 V} 1940 340 0 0 0.2 0.2 {}
-C {capa.sym} 2150 300 0 0 {name=C7 m=1 value=50f}
-C {lab_pin.sym} 2150 270 0 1 {name=l108 lab=o1p}
-C {lab_pin.sym} 2150 330 0 1 {name=l109 lab=vss}
-T {wire load estimate} 2190 340 0 0 0.2 0.2 {}
-C {capa.sym} 2250 300 0 0 {name=C8 m=1 value=50f}
-C {lab_pin.sym} 2250 270 0 1 {name=l110 lab=o1n}
-C {lab_pin.sym} 2250 330 0 1 {name=l111 lab=vss}
-T {wire load estimate} 2290 340 0 0 0.2 0.2 {}
