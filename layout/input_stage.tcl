@@ -1,18 +1,17 @@
-# input_stage layout: sky130 Magic device generators, placement and wiring by hand
-#
-# Run from the project root in batch Magic with the kit's magicrc; the cell, its
-# generated subcells and the GDS go to build/layout/.
+# input_stage layout, drawn from the kit's Magic device generators; run from the project root
+# in batch Magic with the kit's magicrc. The cells and the GDS are written to build/layout/.
 
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out_dir
-cd $out_dir
+file mkdir build/layout
+cd build/layout
 
+# Start from an empty cell, never from the one a previous run saved.
+file delete -force input_stage.mag
 drc off
 snap internal
 load input_stage
 box values 0 0 0 0
 
-# geometry helpers, in um on Magic's 5 nm grid
+# geometry in um, on Magic's 5 nm grid
 
 proc u {x} { return [expr {int(round($x * 200.0))}] }
 
@@ -44,12 +43,6 @@ proc via2 {x y} {
     centred metal2 $x $y 0.28 0.38
     centred metal3 $x $y 0.38 0.34
     centred via2 $x $y 0.28 0.28
-}
-
-proc mcon {x y} {
-    centred locali $x $y 0.17 0.17
-    centred metal1 $x $y 0.23 0.29
-    centred mcon $x $y 0.17 0.17
 }
 
 proc hwire {layer x1 x2 y {w 0.3}} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
@@ -148,7 +141,7 @@ proc res_array {cell x0 y pitch count chains top} {
         for {set k 1} {$k < [llength $chain]} {incr k} {
             set a [lindex $xs [lindex $chain [expr {$k - 1}]]]
             set b [lindex $xs [lindex $chain $k]]
-            if {abs(abs($b - $a) - $pitch) < 0.01} {
+            if {abs(abs($b - $a) - abs($pitch)) < 0.01} {
                 set ya [lindex [pad_box $info $a $y $side] 1]
                 set yb [lindex [pad_box $info $a $y $side] 3]
                 rect metal1 $a $ya $b $yb
@@ -157,7 +150,7 @@ proc res_array {cell x0 y pitch count chains top} {
                 set far [expr {$edge + $side * 1.0}]
                 vwire metal1 $a $edge $far 1.0
                 vwire metal1 $b $edge $far 1.0
-                hwire metal1 [expr {$a - 0.5}] [expr {$b + 0.5}] [expr {$far - $side * 0.25}] 0.5
+                hwire metal1 [expr {min($a, $b) - 0.5}] [expr {max($a, $b) + 0.5}] [expr {$far - $side * 0.25}] 0.5
             }
             set side [expr {-$side}]
         }
@@ -279,8 +272,7 @@ proc pair_row {x0 cy g segments} {
     hwire metal2 [expr {$x0 - 2.6}] $x_end $gate_b 0.5
 
     return [dict create x_end $x_end gate_a $gate_a gate_b $gate_b source_a $bar source_b $source_b \
-        drain_a $drain_a drain_b $drain_b edge_g [expr {$cy + $g * ($ring_g + 2.0)}] \
-        edge_s [expr {$cy - $g * ($ring_s + 1.9)}]]
+        drain_a $drain_a drain_b $drain_b edge_g [expr {$cy + $g * ($ring_g + 2.0)}]]
 }
 
 # Channel row: small devices in a row at yc. Strips and resistor ends leave on
@@ -345,14 +337,12 @@ proc channel_row {x0 yc dir reach items near_nets far_nets} {
                 lassign [lindex $ends 1] x y
                 lappend pins [list $x $y $dir $last_net]
                 set width [expr {($count - 1) * $pitch + 2.0 * $half}]
-                set bbox {0 0 0 0}
             }
         }
         set cursor [expr {$cursor + $width + 1.2}]
     }
-    set x_end [expr {$cursor - 1.2}]
 
-    # tracks: one a net on each side
+    # one track a net on each side
     set tracks [dict create]
     set i 0
     foreach net $near_nets {
@@ -397,7 +387,7 @@ proc channel_row {x0 yc dir reach items near_nets far_nets} {
         set x2 [expr {max([dict get $right $key] + 0.19, $x1 + 1.0)}]
         hwire metal3 $x1 $x2 [dict get $tracks $where $net] 0.4
     }
-    return [dict create tracks $tracks left $left right $right x_end $x_end]
+    return [dict create tracks $tracks left $left right $right]
 }
 
 # input pairs: piezo below, microphone above, sources facing each other
@@ -407,86 +397,19 @@ set pzo [pair_row 0 0 -1 $segments]
 set mic [pair_row 0 30 1 $segments]
 set x_end [dict get $pzo x_end]
 
-# degeneration resistors, one array a pair: R_s of the input device ends at
-# stripe 1, R_s of the reference device at stripe 0, the tail at stripes 6 and 7
+# substrate ring around both pairs, with a band between them
 
-lassign [device sky130_fd_pr__res_high_po_5p73 l 24.875 guard 0] rs_cell rs_bbox
-set rs_half [expr {([lindex $rs_bbox 2] - [lindex $rs_bbox 0]) / 2.0}]
-set rs_pitch [expr {2.0 * $rs_half + 1.0}]
-set degen_chains {{7 4 3 0} {6 5 2 1}}
-
-proc degen_array {row x0 y top} {
-    global rs_cell rs_pitch degen_chains
-    lassign [res_array $rs_cell $x0 $y $rs_pitch 8 $degen_chains $top] xs ends info
-    set tail_y [pad_box $info 0 $y $top]
-    rect metal1 [lindex $xs 6] [lindex $tail_y 1] [lindex $xs 7] [lindex $tail_y 3]
-    set pad_y [pad_mid $info 0 $y $top]
-
-    # The nearer bus ends at the outer stripe, so the drops never cross a bus.
-    foreach x [lrange $xs 0 1] bus {source_b source_a} {
-        hwire metal2 [dict get $row x_end] [expr {$x + 0.13}] [dict get $row $bus] 0.5
-        via1 $x $pad_y
-        vwire metal2 $x $pad_y [dict get $row $bus] 0.26
-    }
-    return [list $xs $pad_y]
-}
-
-set pzo_degen_x [expr {$x_end + 4.0 + $rs_half}]
-lassign [degen_array $pzo $pzo_degen_x 0 1] pzo_xs pzo_tail_y
-set mic_degen_x [expr {[lindex $pzo_xs end] + $rs_half + 4.0 + $rs_half}]
-lassign [degen_array $mic $mic_degen_x 30 -1] mic_xs mic_tail_y
-label_at t1p metal1 [lindex $pzo_xs 7] $pzo_tail_y
-label_at t1m metal1 [lindex $mic_xs 7] $mic_tail_y
-
-# loads: R_L1 of o1p and of o1n interleaved, then the shared foot resistor
-
-lassign [device sky130_fd_pr__res_high_po_5p73 l 46.025 guard 0] rl_cell rl_bbox
-lassign [device sky130_fd_pr__res_high_po_5p73 l 43.4667 guard 0] rf_cell rf_bbox
-set load_x [expr {[lindex $mic_xs end] + $rs_half + 4.0 + $rs_half}]
-set load_y 15.0
-lassign [res_array $rl_cell $load_x $load_y $rs_pitch 12 {{0 3 4 7 8 11} {1 2 5 6 9 10}} 1] load_xs load_ends load_info
-
-# The foot stripes are shorter; they are shifted up so that every top pad is in line.
-set rf_info [res_info $rf_cell]
-set foot_y [expr {$load_y + [dict get $load_info py2] - [dict get $rf_info py2]}]
-set foot_x [expr {$load_x + 12 * $rs_pitch}]
-lassign [res_array $rf_cell $foot_x $foot_y $rs_pitch 3 {{0 1 2}} 1] foot_xs foot_ends
-set top_pad [pad_box $load_info 0 $load_y 1]
-rect metal1 [lindex $load_xs 10] [lindex $top_pad 1] [lindex $foot_xs 0] [lindex $top_pad 3]
-
-# drains of both pairs to the loads on metal3
-set load_pad_y [pad_mid $load_info 0 $load_y 1]
-set x_o1p [lindex $load_xs 0]
-set x_o1n [lindex $load_xs 1]
-foreach row [list $pzo $mic] {
-    set xv [expr {[dict get $row x_end] + 0.6}]
-    via2 $xv [dict get $row drain_b]
-    hwire metal3 [expr {$xv - 0.19}] [expr {$x_o1p + 0.19}] [dict get $row drain_b] 0.4
-    via2 $x_o1p [dict get $row drain_b]
-    via2 $xv [dict get $row drain_a]
-    hwire metal3 [expr {$xv - 0.19}] [expr {$x_o1n + 0.19}] [dict get $row drain_a] 0.4
-    via2 $x_o1n [dict get $row drain_a]
-}
-via1 $x_o1p $load_pad_y
-vwire metal2 $x_o1p [dict get $pzo drain_b] $load_pad_y 0.28
-via1 $x_o1n $load_pad_y
-vwire metal2 $x_o1n [dict get $pzo drain_a] $load_pad_y 0.28
-label_at o1p metal1 $x_o1p [expr {$load_pad_y + 0.5}]
-label_at o1n metal1 $x_o1n [expr {$load_pad_y + 0.5}]
-
-# substrate ring around pairs and resistors, with a band between the two pairs
 set ring_x1 -3.8
-set ring_x2 [expr {[lindex $foot_xs end] + $rs_half + 2.5}]
-set ring_y1 [expr {min([dict get $pzo edge_g], [lindex $rs_bbox 1] - 1.5, $load_y - [dict get $load_info py2] - 1.5) - 1.8}]
-set ring_y2 [expr {max([dict get $mic edge_g], 30 + [lindex $rs_bbox 3] + 1.5) + 1.8}]
+set ring_x2 [expr {$x_end + 3.8}]
+set ring_y1 [expr {[dict get $pzo edge_g] - 1.8}]
+set ring_y2 [expr {[dict get $mic edge_g] + 1.8}]
 tap_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
-set guard_x2 [expr {$x_end + 3.0}]
-rect psubdiff $ring_x1 14.6 $guard_x2 15.4
-rect locali $ring_x1 14.6 $guard_x2 15.4
-rect metal1 $ring_x1 14.6 $guard_x2 15.4
-rect psubdiffcont [expr {$ring_x1 + 1.0}] 14.8 [expr {$guard_x2 - 0.33}] 14.97
-rect mcon [expr {$ring_x1 + 1.0}] 15.03 [expr {$guard_x2 - 0.33}] 15.2
-label_at vss metal1 [expr {$guard_x2 - 0.25}] 15.0
+rect psubdiff $ring_x1 14.6 $ring_x2 15.4
+rect locali $ring_x1 14.6 $ring_x2 15.4
+rect metal1 $ring_x1 14.6 $ring_x2 15.4
+rect psubdiffcont [expr {$ring_x1 + 1.0}] 14.8 [expr {$ring_x2 - 1.6}] 14.97
+rect mcon [expr {$ring_x1 + 1.0}] 15.03 [expr {$ring_x2 - 1.6}] 15.2
+label_at vss metal1 [expr {$ring_x2 - 1.3}] 15.0
 
 # reference gates to vss on the ring
 foreach row [list $pzo $mic] {
@@ -495,9 +418,80 @@ foreach row [list $pzo $mic] {
     hwire metal2 -6.7 0 [dict get $row gate_a] 0.5
 }
 
-# foot resistor to the ring
-set foot_low [pad_box $rf_info [lindex $foot_xs 2] $foot_y -1]
-vwire metal1 [lindex $foot_xs 2] [lindex $foot_low 3] [expr {$ring_y1 + 0.4}] 1.0
+# Degeneration resistors, one array a pair, outside the ring next to the row
+# ends: the tail at stripes 6 and 7, R_s of the reference device ends at
+# stripe 0 and R_s of the input device at stripe 1. Stripe 0 is the outer one,
+# right under its drop from the source bus.
+
+lassign [device sky130_fd_pr__res_high_po_5p73 l 24.875 guard 0] rs_cell rs_bbox
+set rs_half [expr {([lindex $rs_bbox 2] - [lindex $rs_bbox 0]) / 2.0}]
+set rs_pitch [expr {2.0 * $rs_half + 1.0}]
+set rs_py [dict get [res_info $rs_cell] py2]
+set degen_chains {{7 4 3 0} {6 5 2 1}}
+
+proc degen_array {row x0 y top} {
+    global rs_cell rs_pitch degen_chains
+    lassign [res_array $rs_cell $x0 $y -$rs_pitch 8 $degen_chains $top] xs ends info
+    set tail_y [pad_box $info 0 $y $top]
+    rect metal1 [lindex $xs 6] [lindex $tail_y 1] [lindex $xs 7] [lindex $tail_y 3]
+    set pad_y [pad_mid $info 0 $y $top]
+    foreach x [lrange $xs 0 1] bus {source_b source_a} {
+        hwire metal2 [dict get $row x_end] [expr {$x + 0.13}] [dict get $row $bus] 0.5
+        via1 $x $pad_y
+        vwire metal2 $x $pad_y [dict get $row $bus] 0.26
+    }
+    return [list $xs $pad_y]
+}
+
+set x_b [expr {$ring_x2 + 1.0 + $rs_pitch}]
+lassign [degen_array $pzo $x_b [expr {$ring_y1 - 1.5 - $rs_py}] 1] pzo_xs pzo_tail_y
+lassign [degen_array $mic $x_b [expr {$ring_y2 + 3.0 + $rs_py}] -1] mic_xs mic_tail_y
+label_at t1p metal1 [lindex $pzo_xs 7] $pzo_tail_y
+label_at t1m metal1 [lindex $mic_xs 7] $mic_tail_y
+
+# Loads above the ring: R_L1 of o1p and of o1n interleaved, then the foot
+# resistor; every pad faces the ring, so the shorter foot stripes sit lower.
+
+lassign [device sky130_fd_pr__res_high_po_5p73 l 46.025 guard 0] rl_cell
+lassign [device sky130_fd_pr__res_high_po_5p73 l 32.6 guard 0] rf_cell
+set load_info [res_info $rl_cell]
+set rf_info [res_info $rf_cell]
+set o1p_y [expr {$ring_y2 + 1.0}]
+set o1n_y [expr {$ring_y2 + 2.0}]
+set load_y [expr {$o1n_y + 0.8 + [dict get $load_info py2]}]
+set foot_y [expr {$load_y - [dict get $load_info py2] + [dict get $rf_info py2]}]
+set load_x [expr {[lindex $mic_xs end] - $rs_half - 3.0 - $rs_half - 15 * $rs_pitch}]
+lassign [res_array $rl_cell $load_x $load_y $rs_pitch 12 {{0 3 4 7 8 11} {1 2 5 6 9 10}} -1] load_xs
+set foot_x [expr {$load_x + 12 * $rs_pitch}]
+lassign [res_array $rf_cell $foot_x $foot_y $rs_pitch 4 {{0 1 2 3}} -1] foot_xs
+set load_pad [pad_box $load_info 0 $load_y -1]
+set foot_pad [pad_box $rf_info 0 $foot_y -1]
+rect metal1 [lindex $load_xs 10] [lindex $foot_pad 1] [lindex $foot_xs 0] [lindex $load_pad 3]
+set vss_pad [pad_box $rf_info [lindex $foot_xs 3] $foot_y -1]
+vwire metal1 [lindex $foot_xs 3] [lindex $vss_pad 3] [expr {$ring_y2 - 0.4}] 1.0
+
+# drains of both pairs up the right side and over to the loads on metal3
+set load_pad_y [pad_mid $load_info 0 $load_y -1]
+set x_o1p [expr {$x_b + $rs_half + 0.8}]
+set x_o1n [expr {$x_o1p + 1.0}]
+foreach row [list $pzo $mic] {
+    set xv [expr {[dict get $row x_end] + 0.6}]
+    foreach drain {drain_b drain_a} x [list $x_o1p $x_o1n] {
+        via2 $xv [dict get $row $drain]
+        hwire metal3 [expr {$xv - 0.19}] [expr {$x + 0.19}] [dict get $row $drain] 0.4
+        via2 $x [dict get $row $drain]
+    }
+}
+foreach x [list $x_o1p $x_o1n] y [list $o1p_y $o1n_y] pad [lrange $load_xs 0 1] bottom [list [dict get $pzo drain_b] [dict get $pzo drain_a]] {
+    vwire metal2 $x $bottom $y 0.28
+    via2 $x $y
+    hwire metal3 [expr {$pad - 0.19}] [expr {$x + 0.19}] $y 0.4
+    via2 $pad $y
+    vwire metal2 $pad $y $load_pad_y 0.28
+    via1 $pad $load_pad_y
+}
+label_at o1p metal1 [lindex $load_xs 0] [expr {$load_pad_y + 0.5}]
+label_at o1n metal1 [lindex $load_xs 1] [expr {$load_pad_y + 0.5}]
 
 # input networks and the fast-settle inverters, outside the ring
 
