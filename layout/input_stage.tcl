@@ -7,6 +7,7 @@ cd build/layout
 # Start from an empty cell, never from the one a previous run saved.
 file delete -force input_stage.mag
 drc off
+units internal
 snap internal
 load input_stage
 box values 0 0 0 0
