@@ -117,6 +117,31 @@ on tick 28 and ready rises on tick 36. A low en, however short, sets pd and fast
 restarts the count. During the 270 us of fast-settle the inputs are muted and the servo runs at
 about 28 kHz, so stage 2's offset is nulled long before fast falls.
 
+Input stage layout
+------------------
+
+The input stage is drawn by layout/input_stage.tcl, a Magic script that places the kit's device
+generators and wires them by hand (``make layout``; the GDS goes to build/layout/ and the picture
+to doc/plots/input_stage.png). It covers 44,500 um2 and carries 2.6 pF of extracted wiring.
+
+Each pair is one row of pfet segments of ten fingers, ordered A B B A A B B A (drawn as A10 B20 A20
+B20 A10) so that both devices share one centroid, with a dummy at each end tied to the input
+device's source. Every segment sits in its own n-well tied to its source, as the schematic has it.
+The two pairs face each other across a vss substrate-tap band inside a tap ring, and their gate
+buses leave on opposite sides, so the microphone and piezo inputs never run side by side. Each pair's
+degeneration resistors are one array of eight stripes in A B B A order, the two load resistors are
+six stripes each in A B B A order, and both loads land on one shared foot resistor of four stripes.
+The input networks (series resistor, clamps, bias resistor, switches) sit outside the ring, each on
+its own side.
+
+On its extracted netlist the stage alone has -98.8 dB of crosstalk at tt, -98.9 dB at ss 1.62 V 0 C
+and -94.8 dB at ff 1.98 V 70 C, about 4.6 dB worse than the schematic, and its gain is 0.035 dB to
+0.040 dB above the schematic's (``signoff run signoff/input_stage.toml``, stage_crosstalk). Every
+row of the whole preamplifier simulates this extracted netlist.
+
+.. image:: plots/input_stage.png
+   :width: 100%
+
 Changes against the plan
 ------------------------
 

@@ -98,3 +98,48 @@ To speed up the gain bench, ngspice was set to skip its first Newton run (noopit
 The THD bench's operating point then failed gmin and source stepping, fell back to a transient
 operating point, and THD read 4.1 % at tt instead of 0.45 %. The option was moved into the gain
 bench alone, with spice3 gmin stepping, and THD is 0.41 % to 0.50 % over the corners again.
+
+Figures that leaned on ngspice's gmin
+-------------------------------------
+
+ngspice puts its gmin (1 pS by default) across every junction. The servo's divider stacks carry
+pA, so that conductance alone moved the normal-mode null by 1.2 mV at o2, which was the whole wake
+DC miss of the first cut. Every bench now runs with gmin = 1e-15 S. The same change moved other
+figures at tt (signoff sim, schematic): THD at code 0 rose from 0.45 % to 0.60 % (the servo's null,
+and with it stage 3's input offset, moved), crosstalk fell from -95 dB to -103 dB and standby from
+1.2 nA to 0.47 nA. wake_dc at tt came down to 0.85 mV with the first-cut servo.
+
+Gain bench void at every corner under the low gmin
+--------------------------------------------------
+
+With gmin at 1e-15, the gain bench's spice3 gmin stepping (five steps, set for speed) failed at
+every one of its 64 operating points at tt, and source stepping after it, so each point fell back to
+the transient operating point. The post script now voids such a run. ngspice's default dynamic gmin
+stepping converges at tt and ff 70 C, but takes about 35 s an operating point with the first-cut
+servo against 2 s with the servo taken out (one operating point at ff 70 C), which is 35 minutes a
+corner for 64 points.
+
+Benches that did not measure their rows
+---------------------------------------
+
+function and function_typical took the gain from a settled .ac with pd and fast forced low, so no
+sequencer acted in them. They now take the 2 kHz tone's gain from the wake transient, over 400 us to
+1400 us after enable, against the tone at the pin: 40.49 dB and 40.52 dB at tt. The startup bench
+printed 0 us at every corner, compared the current against its own last sample, and its ammeter's
+branch current drifted at ff 70 C under trapezoidal integration. It now integrates with gear, takes
+the final current from the operating point, fails when the reference carries more than 1 % of it
+before pd falls, and interpolates the settling time: 2.05 us after pd falls at tt.
+
+Input stage layout
+------------------
+
+These were met while drawing the input stage, each found by ``signoff extract`` or the DRC decks.
+
+.. csv-table::
+   :header: What failed, Cause, Fix
+
+   "LVS: the clamp nodes of both inputs unmatched", "Vias placed from floating-point edges lost one 5 nm step, and a via 0.255 um tall gets no cut", "Snap the via's centre, then add the half sizes"
+   "LVS: 12 pfets in the layout against 8", "A dummy's source bar stopped short of its gate tie, so its gate floated", "Extend the bar"
+   "licon.2 at the guard ring's corners (4 errors in KLayout, 12 in Magic)", "Metal1 contacts stacked on the tap contacts", "Taps and contacts in separate lanes of the band"
+   "met3.6, six short tracks", "Tracks with a single pin were under the minimum area", "Tracks at least 1 um long"
+   "LVS: every port shorted to the substrate", "The script loaded the cell saved by its previous run and drew over it", "Delete the saved cell before loading"
