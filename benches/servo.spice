@@ -1,4 +1,4 @@
-palmic-preamp servo: loop gain of the offset servo at code 31, normal and fast-settle
+palmic-preamp servo: null and loop gain of the offset servo at code 31, normal and fast-settle
 .include drivers.spice
 .param vdd=1.8 code=31 fastmode=0
 
@@ -24,26 +24,58 @@ vinjp sp o2p dc 0 ac 0.5
 vinjn sn o2n dc 0 ac -0.5
 xload out 0 load
 
+* leakage probe, open until altered
+vhold hold 0 0
+rhold hold xservo.x 1e18
+rshort sp sn 1e18
+
 .control
 set num_threads=1
-save v(o2p) v(o2n) v(sp) v(sn)
-foreach mode 0 1
+save v(o2p) v(o2n) v(sp) v(sn) v(xservo.x)
+
+* null and loop gain in each mode
+foreach mode 1 0
   alterparam fastmode = $mode
   reset
   op
   let null_uv = (v(o2p) - v(o2n)) * 1e6
-  print null_uv
+  if $mode = 1
+    let null_fast_uv = null_uv
+    print null_fast_uv
+  else
+    let null_normal_uv = null_uv
+    let x_null = v(xservo.x)
+    print null_normal_uv
+  end
   ac dec 40 0.1 10meg
   let loop = -(v(o2p) - v(o2n)) / (v(sp) - v(sn))
   let loop_db = db(loop)
   let loop_deg = 180 * cph(loop) / pi
   meas ac unity_hz when loop_db=0 fall=1
   meas ac loop_phase find loop_deg at=unity_hz
-  let phase_margin_deg = 180 + loop_phase
-  print unity_hz phase_margin_deg
+  let margin = 180 + loop_phase
+  if $mode = 1
+    let margin_fast_deg = margin
+    let unity_fast_hz = unity_hz
+    print unity_fast_hz margin_fast_deg
+  else
+    let margin_normal_deg = margin
+    let unity_normal_hz = unity_hz
+    print unity_normal_hz margin_normal_deg
+  end
 end
-* the null moves between the modes by the current on the integrating node that does not scale
-let null_shift_uv = op2.null_uv - op1.null_uv
-print null_shift_uv
+let null_shift_uv = op2.null_normal_uv - op1.null_fast_uv
+let phase_margin_deg = min(ac1.margin_fast_deg, ac2.margin_normal_deg)
+print null_shift_uv phase_margin_deg
+
+* Current into x that does not scale with the OTA: x is held at its normal-mode null by vhold
+* and the servo's inputs are shorted, so the OTA's output is zero and vhold carries the rest.
+alter vhold dc = op2.x_null
+alter rhold = 1m
+alter rshort = 1m
+op
+let leak_pa = i(vhold) * 1e12
+let held_uv = (v(xservo.x) - op2.x_null) * 1e6
+print leak_pa held_uv
 .endc
 .end

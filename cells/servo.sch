@@ -13,33 +13,33 @@ C {iopin.sym} -200 -300 0 0 {name=p6 lab=o2n}
 C {iopin.sym} -200 -280 0 0 {name=p7 lab=is}
 T {control inverters} 0 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MLP1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=pdb}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pd}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=pdb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {long channel, low leakage when driven from 1.8 V logic at 1.98 V} 40 40 0 0 0.2 0.2 {}
+T {long channel, low leakage from 1.8 V logic at 1.98 V} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MLN1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=pdb}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=pd}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-T {long channel, low leakage when driven from 1.8 V logic at 1.98 V} 440 40 0 0 0.2 0.2 {}
+T {long channel, low leakage from 1.8 V logic at 1.98 V} 440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MLP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 30 0 1 {name=l9 lab=fastb}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=fast}
-C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 820 30 0 1 {name=l11 lab=fastb}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
-T {long channel, low leakage when driven from 1.8 V logic at 1.98 V} 840 40 0 0 0.2 0.2 {}
+T {long channel, low leakage from 1.8 V logic at 1.98 V} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MLN2 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=fastb}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=fast}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
-T {long channel, low leakage when driven from 1.8 V logic at 1.98 V} 1240 40 0 0 0.2 0.2 {}
+T {long channel, low leakage from 1.8 V logic at 1.98 V} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MLP3 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 1 {name=l17 lab=fastd}
+C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=fastb}
-C {lab_pin.sym} 1620 -30 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=fastd}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=vdd}
 T {delay for break-before-make} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MLN3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -49,9 +49,9 @@ C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=vss}
 T {delay for break-before-make} 2040 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MLP4 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 30 0 1 {name=l25 lab=fastbd}
+C {lab_pin.sym} 2420 -30 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=fastd}
-C {lab_pin.sym} 2420 -30 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 2420 30 0 1 {name=l27 lab=fastbd}
 C {lab_pin.sym} 2420 0 0 1 {name=l28 lab=vdd}
 T {delay for break-before-make} 2440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MLN4 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -61,294 +61,315 @@ C {lab_pin.sym} 2820 30 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 2820 0 0 1 {name=l32 lab=vss}
 T {delay for break-before-make} 2840 40 0 0 0.2 0.2 {}
 T {bias from is} 0 220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPB[1:0] W=10 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l33 lab=is}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPB[11:0] W=2.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=is}
-C {lab_pin.sym} 20 270 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 20 330 0 1 {name=l35 lab=is}
 C {lab_pin.sym} 20 300 0 1 {name=l36 lab=vdd}
-T {0.1 uA/sq units, saturate at 0.15 V} 40 340 0 0 0.2 0.2 {}
+T {1 uA from the DAC in twelve units} 40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 300 0 0 {name=MPU W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 330 0 1 {name=l37 lab=is}
+C {lab_pin.sym} 420 270 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 380 300 0 0 {name=l38 lab=pdb}
-C {lab_pin.sym} 420 270 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 420 330 0 1 {name=l39 lab=is}
 C {lab_pin.sym} 420 300 0 1 {name=l40 lab=vdd}
 T {bias off in power-down} 440 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MPT[1:0] W=10 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 330 0 1 {name=l41 lab=tail}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MPT W=2.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 780 300 0 0 {name=l42 lab=is}
-C {lab_pin.sym} 820 270 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 820 330 0 1 {name=l43 lab=tail}
 C {lab_pin.sym} 820 300 0 1 {name=l44 lab=vdd}
-T {1 uA pair tail} 840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPI W=10 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 1 {name=l45 lab=itail}
+T {OTA tail, one unit, 83 nA} 840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MPI[5:0] W=2.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=is}
-C {lab_pin.sym} 1220 270 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1220 330 0 1 {name=l47 lab=itail}
 C {lab_pin.sym} 1220 300 0 1 {name=l48 lab=vdd}
-T {0.5 uA injector tail} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MPA W=10 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 330 0 1 {name=l49 lab=out}
+T {injector tail, 0.5 uA} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MPR[2:0] W=2.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1580 300 0 0 {name=l50 lab=is}
-C {lab_pin.sym} 1620 270 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 1620 330 0 1 {name=l51 lab=ref}
 C {lab_pin.sym} 1620 300 0 1 {name=l52 lab=vdd}
-T {integrator load} 1640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MPR W=10 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 330 0 1 {name=l53 lab=ref}
+T {0.25 uA into the reference diode} 1640 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MPN[5:0] W=2.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1980 300 0 0 {name=l54 lab=is}
-C {lab_pin.sym} 2020 270 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 2020 330 0 1 {name=l55 lab=nbias}
 C {lab_pin.sym} 2020 300 0 1 {name=l56 lab=vdd}
-T {mid-scale replica bias} 2040 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=MPN W=10 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 330 0 1 {name=l57 lab=nbias}
+T {0.5 uA into the sink diode} 2040 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=MPF[23:0] W=2.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 2380 300 0 0 {name=l58 lab=is}
-C {lab_pin.sym} 2420 270 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 2420 330 0 1 {name=l59 lab=ftail}
 C {lab_pin.sym} 2420 300 0 1 {name=l60 lab=vdd}
-T {feeds nfet bias diode} 2440 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 300 0 0 {name=MPQ W=2.5 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 330 0 1 {name=l61 lab=y1}
+T {follower tail, 2 uA, puts its pole with CB well above the fast crossover} 2440 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 300 0 0 {name=MPQ1 W=1.25 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 270 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 2780 300 0 0 {name=l62 lab=is}
-C {lab_pin.sym} 2820 270 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 2820 330 0 1 {name=l63 lab=y1}
 C {lab_pin.sym} 2820 300 0 1 {name=l64 lab=vdd}
-T {20 nA class-AB rest current} 2840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 300 0 0 {name=MNB[1:0] W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3220 270 0 1 {name=l65 lab=nbias}
-C {lab_pin.sym} 3180 300 0 0 {name=l66 lab=nbias}
-C {lab_pin.sym} 3220 330 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 3220 300 0 1 {name=l68 lab=vss}
-T {0.06 uA/sq, saturate at 0.12 V} 3240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 0 {name=MND W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {rest current, 42 nA} 2840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 300 0 0 {name=MPQ2 W=1.25 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 270 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 3180 300 0 0 {name=l66 lab=is}
+C {lab_pin.sym} 3220 330 0 1 {name=l67 lab=y2}
+C {lab_pin.sym} 3220 300 0 1 {name=l68 lab=vdd}
+T {rest current, matches MPQ1} 3240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 300 0 0 {name=MNB[1:0] W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 270 0 1 {name=l69 lab=nbias}
-C {lab_pin.sym} 3580 300 0 0 {name=l70 lab=pd}
+C {lab_pin.sym} 3580 300 0 0 {name=l70 lab=nbias}
 C {lab_pin.sym} 3620 330 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 3620 300 0 1 {name=l72 lab=vss}
-T {bias off in power-down} 3640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 300 0 0 {name=MNS1 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4020 270 0 1 {name=l73 lab=o2p}
-C {lab_pin.sym} 3980 300 0 0 {name=l74 lab=nbias}
+T {sink diode} 3640 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 300 0 0 {name=MND W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 270 0 1 {name=l73 lab=nbias}
+C {lab_pin.sym} 3980 300 0 0 {name=l74 lab=pd}
 C {lab_pin.sym} 4020 330 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 4020 300 0 1 {name=l76 lab=vss}
-T {cancels injector rest current} 4040 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4400 300 0 0 {name=MNS2 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4420 270 0 1 {name=l77 lab=o2n}
+T {bias off in power-down} 4040 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 300 0 0 {name=MNS1 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 270 0 1 {name=l77 lab=o2p}
 C {lab_pin.sym} 4380 300 0 0 {name=l78 lab=nbias}
 C {lab_pin.sym} 4420 330 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 4420 300 0 1 {name=l80 lab=vss}
-T {cancels injector rest current} 4440 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 300 0 0 {name=MNQ W=0.64 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4820 270 0 1 {name=l81 lab=y2}
+T {cancels the injector's rest current} 4440 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 300 0 0 {name=MNS2 W=8 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 270 0 1 {name=l81 lab=o2n}
 C {lab_pin.sym} 4780 300 0 0 {name=l82 lab=nbias}
 C {lab_pin.sym} 4820 330 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 4820 300 0 1 {name=l84 lab=vss}
-T {20 nA class-AB rest current} 4840 340 0 0 0.2 0.2 {}
+T {cancels the injector's rest current} 4840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 300 0 0 {name=MR[1:0] W=85 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 270 0 1 {name=l85 lab=ref}
+C {lab_pin.sym} 5180 300 0 0 {name=l86 lab=ref}
+C {lab_pin.sym} 5220 330 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 5220 300 0 1 {name=l88 lab=vss}
+T {injector reference, low enough for the follower's pair at ss 0 C} 5240 340 0 0 0.2 0.2 {}
 T {input pair and load} 0 520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1 W=16 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l85 lab=d1}
-C {lab_pin.sym} -20 600 0 0 {name=l86 lab=o2p}
-C {lab_pin.sym} 20 570 0 1 {name=l87 lab=tail}
-C {lab_pin.sym} 20 600 0 1 {name=l88 lab=tail}
-T {0.03 uA/sq, same slope as the reference} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP2 W=16 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 630 0 1 {name=l89 lab=d2}
-C {lab_pin.sym} 380 600 0 0 {name=l90 lab=o2n}
-C {lab_pin.sym} 420 570 0 1 {name=l91 lab=tail}
-C {lab_pin.sym} 420 600 0 1 {name=l92 lab=tail}
-T {0.03 uA/sq, same slope as the reference} 440 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l89 lab=tail}
+C {lab_pin.sym} -20 600 0 0 {name=l90 lab=o2p}
+C {lab_pin.sym} 20 630 0 1 {name=l91 lab=d1}
+C {lab_pin.sym} 20 600 0 1 {name=l92 lab=tail}
+T {0.01 uA/sq at L = 2, in the plateau of the reference core, so gm tracks 1/R_ref} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP2 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l93 lab=tail}
+C {lab_pin.sym} 380 600 0 0 {name=l94 lab=o2n}
+C {lab_pin.sym} 420 630 0 1 {name=l95 lab=d2}
+C {lab_pin.sym} 420 600 0 1 {name=l96 lab=tail}
+T {0.01 uA/sq at L = 2, in the plateau of the reference core, so gm tracks 1/R_ref} 440 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN1 W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l93 lab=d1}
-C {lab_pin.sym} 780 600 0 0 {name=l94 lab=d1}
-C {lab_pin.sym} 820 630 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 820 600 0 1 {name=l96 lab=vss}
+C {lab_pin.sym} 820 570 0 1 {name=l97 lab=d1}
+C {lab_pin.sym} 780 600 0 0 {name=l98 lab=d1}
+C {lab_pin.sym} 820 630 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 820 600 0 1 {name=l100 lab=vss}
 T {load, strong inversion for matching} 840 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN2 W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l97 lab=d2}
-C {lab_pin.sym} 1180 600 0 0 {name=l98 lab=d2}
-C {lab_pin.sym} 1220 630 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 1220 600 0 1 {name=l100 lab=vss}
+C {lab_pin.sym} 1220 570 0 1 {name=l101 lab=d2}
+C {lab_pin.sym} 1180 600 0 0 {name=l102 lab=d2}
+C {lab_pin.sym} 1220 630 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 1220 600 0 1 {name=l104 lab=vss}
 T {load, strong inversion for matching} 1240 640 0 0 0.2 0.2 {}
 T {subtraction} 0 820 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MN1A W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 870 0 1 {name=l101 lab=y1}
-C {lab_pin.sym} -20 900 0 0 {name=l102 lab=d1}
-C {lab_pin.sym} 20 930 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 20 900 0 1 {name=l104 lab=vss}
-T {copy of I1} 40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MN1B W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 870 0 1 {name=l105 lab=y2}
-C {lab_pin.sym} 380 900 0 0 {name=l106 lab=d1}
-C {lab_pin.sym} 420 930 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 420 900 0 1 {name=l108 lab=vss}
-T {copy of I1} 440 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MN2A W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 870 0 1 {name=l109 lab=p2}
-C {lab_pin.sym} 780 900 0 0 {name=l110 lab=d2}
-C {lab_pin.sym} 820 930 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 820 900 0 1 {name=l112 lab=vss}
-T {copy of I2} 840 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MP2D W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 1 {name=l113 lab=p2}
-C {lab_pin.sym} 1180 900 0 0 {name=l114 lab=p2}
-C {lab_pin.sym} 1220 870 0 1 {name=l115 lab=vdd}
-C {lab_pin.sym} 1220 900 0 1 {name=l116 lab=vdd}
-T {fold of I2} 1240 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=MP2A W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 930 0 1 {name=l117 lab=y1}
-C {lab_pin.sym} 1580 900 0 0 {name=l118 lab=p2}
-C {lab_pin.sym} 1620 870 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 1620 900 0 1 {name=l120 lab=vdd}
-T {copy of I2} 1640 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 900 0 0 {name=MP2B W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 930 0 1 {name=l121 lab=y2}
-C {lab_pin.sym} 1980 900 0 0 {name=l122 lab=p2}
-C {lab_pin.sym} 2020 870 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 2020 900 0 1 {name=l124 lab=vdd}
-T {copy of I2} 2040 940 0 0 0.2 0.2 {}
-T {nfet divider} 0 1120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MDN[15:0] W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l125 lab=y1}
-C {lab_pin.sym} -20 1200 0 0 {name=l126 lab=y1}
-C {lab_pin.sym} 20 1230 0 1 {name=l127 lab=vss}
-C {lab_pin.sym} 20 1200 0 1 {name=l128 lab=vss}
-T {16 unit diode, 20 nA at rest} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MONT W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 1 {name=l129 lab=x}
-C {lab_pin.sym} 380 1200 0 0 {name=l130 lab=y1}
-C {lab_pin.sym} 420 1230 0 1 {name=l131 lab=sn[142]}
-C {lab_pin.sym} 420 1200 0 1 {name=l132 lab=vss}
-T {stack top, named for the leakage probe} 440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MON[142:0] W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 1 {name=l133 lab=sn[142:0]}
-C {lab_pin.sym} 780 1200 0 0 {name=l134 lab=y1}
-C {lab_pin.sym} 820 1230 0 1 {name=l135 lab=sn[141:0],vss}
-C {lab_pin.sym} 820 1200 0 1 {name=l136 lab=vss}
-T {with MONT, 144 units in series, 1/2304} 840 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MFN[7:0] W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 1 {name=l137 lab=x}
-C {lab_pin.sym} 1180 1200 0 0 {name=l138 lab=gfn}
-C {lab_pin.sym} 1220 1230 0 1 {name=l139 lab=sfn}
-C {lab_pin.sym} 1220 1200 0 1 {name=l140 lab=vss}
-T {fast output, 1/2} 1240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MSN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l141 lab=gfn}
-C {lab_pin.sym} 1580 1200 0 0 {name=l142 lab=fast}
-C {lab_pin.sym} 1620 1230 0 1 {name=l143 lab=y1}
-C {lab_pin.sym} 1620 1200 0 1 {name=l144 lab=vss}
-T {gate switch} 1640 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MSN2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 1 {name=l145 lab=gfn}
-C {lab_pin.sym} 1980 1200 0 0 {name=l146 lab=fastb}
-C {lab_pin.sym} 2020 1230 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 2020 1200 0 1 {name=l148 lab=vss}
-T {gate off} 2040 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MSN3 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 1 {name=l149 lab=sfn}
-C {lab_pin.sym} 2380 1200 0 0 {name=l150 lab=fastd}
-C {lab_pin.sym} 2420 1230 0 1 {name=l151 lab=vss}
-C {lab_pin.sym} 2420 1200 0 1 {name=l152 lab=vss}
-T {source to vss in fast-settle} 2440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1200 0 0 {name=MSN4 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 1170 0 1 {name=l153 lab=sfn}
-C {lab_pin.sym} 2780 1200 0 0 {name=l154 lab=fastbd}
-C {lab_pin.sym} 2820 1230 0 1 {name=l155 lab=ref}
-C {lab_pin.sym} 2820 1200 0 1 {name=l156 lab=vss}
-T {source to mid-scale when off, no V_DS} 2840 1240 0 0 0.2 0.2 {}
-T {pfet divider} 0 1420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MDP[15:0] W=0.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l157 lab=y2}
-C {lab_pin.sym} -20 1500 0 0 {name=l158 lab=y2}
-C {lab_pin.sym} 20 1470 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 20 1500 0 1 {name=l160 lab=vdd}
-T {16 unit diode, 20 nA at rest} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MOPT W=0.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1530 0 1 {name=l161 lab=x}
-C {lab_pin.sym} 380 1500 0 0 {name=l162 lab=y2}
-C {lab_pin.sym} 420 1470 0 1 {name=l163 lab=sp[200]}
-C {lab_pin.sym} 420 1500 0 1 {name=l164 lab=vdd}
-T {stack top, named for the leakage probe} 440 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1500 0 0 {name=MOP[200:0] W=0.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1530 0 1 {name=l165 lab=sp[200:0]}
-C {lab_pin.sym} 780 1500 0 0 {name=l166 lab=y2}
-C {lab_pin.sym} 820 1470 0 1 {name=l167 lab=sp[199:0],vdd}
-C {lab_pin.sym} 820 1500 0 1 {name=l168 lab=vdd}
-T {with MOPT, 202 in series, matches the nfet stack (pfet stacks run strong)} 840 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1500 0 0 {name=MFP[7:0] W=0.5 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1530 0 1 {name=l169 lab=x}
-C {lab_pin.sym} 1180 1500 0 0 {name=l170 lab=gfp}
-C {lab_pin.sym} 1220 1470 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 1220 1500 0 1 {name=l172 lab=vdd}
-T {fast output, 1/2} 1240 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1500 0 0 {name=MSP1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1530 0 1 {name=l173 lab=gfp}
-C {lab_pin.sym} 1580 1500 0 0 {name=l174 lab=fastb}
-C {lab_pin.sym} 1620 1470 0 1 {name=l175 lab=y2}
-C {lab_pin.sym} 1620 1500 0 1 {name=l176 lab=vdd}
-T {gate switch} 1640 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=MSP2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1530 0 1 {name=l177 lab=gfp}
-C {lab_pin.sym} 1980 1500 0 0 {name=l178 lab=fastd}
-C {lab_pin.sym} 2020 1470 0 1 {name=l179 lab=vdd}
-C {lab_pin.sym} 2020 1500 0 1 {name=l180 lab=vdd}
-T {gate off} 2040 1540 0 0 0.2 0.2 {}
-T {integrator} 0 1720 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MA W=85 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l181 lab=out}
-C {lab_pin.sym} -20 1800 0 0 {name=l182 lab=x}
-C {lab_pin.sym} 20 1830 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 20 1800 0 1 {name=l184 lab=vss}
-T {3 nA/sq, keeps out low for injector headroom} 40 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MR W=85 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 1 {name=l185 lab=ref}
-C {lab_pin.sym} 380 1800 0 0 {name=l186 lab=ref}
-C {lab_pin.sym} 420 1830 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 420 1800 0 1 {name=l188 lab=vss}
-T {replica of MA, sets mid-scale} 440 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1800 0 0 {name=CI model=cap_mim_m3_1 W=112 L=112 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1770 0 1 {name=l189 lab=z}
-C {lab_pin.sym} 800 1830 0 1 {name=l190 lab=out}
-T {25 pF integrator, bottom plate on out} 840 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=RZ W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 1770 0 1 {name=l191 lab=z}
-C {lab_pin.sym} 1200 1830 0 1 {name=l192 lab=x}
-C {lab_pin.sym} 1180 1800 0 0 {name=l193 lab=vss}
-T {about 1.3/gm of MA, moves the Miller zero to the left} 1240 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=MS1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1770 0 1 {name=l194 lab=x}
-C {lab_pin.sym} 1580 1800 0 0 {name=l195 lab=pd}
-C {lab_pin.sym} 1620 1830 0 1 {name=l196 lab=mid}
-C {lab_pin.sym} 1620 1800 0 1 {name=l197 lab=vss}
-T {reset T-switch} 1640 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=MS2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1770 0 1 {name=l198 lab=mid}
-C {lab_pin.sym} 1980 1800 0 0 {name=l199 lab=pd}
-C {lab_pin.sym} 2020 1830 0 1 {name=l200 lab=out}
-C {lab_pin.sym} 2020 1800 0 1 {name=l201 lab=vss}
-T {reset T-switch} 2040 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1800 0 0 {name=MS3 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1770 0 1 {name=l202 lab=mid}
-C {lab_pin.sym} 2380 1800 0 0 {name=l203 lab=pdb}
-C {lab_pin.sym} 2420 1830 0 1 {name=l204 lab=ref}
-C {lab_pin.sym} 2420 1800 0 1 {name=l205 lab=vss}
-T {holds the T middle at mid-scale} 2440 1840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 1800 0 0 {name=CW1 m=1 value=30f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2800 1770 0 1 {name=l206 lab=x}
-C {lab_pin.sym} 2800 1830 0 1 {name=l207 lab=vss}
-T {wire load estimate} 2840 1840 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 870 0 1 {name=l105 lab=y1}
+C {lab_pin.sym} -20 900 0 0 {name=l106 lab=d1}
+C {lab_pin.sym} 20 930 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 20 900 0 1 {name=l108 lab=vss}
+T {takes I1 from y1} 40 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MN2A W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=l109 lab=p2}
+C {lab_pin.sym} 380 900 0 0 {name=l110 lab=d2}
+C {lab_pin.sym} 420 930 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 420 900 0 1 {name=l112 lab=vss}
+T {copy of I2} 440 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MP2D W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 870 0 1 {name=l113 lab=vdd}
+C {lab_pin.sym} 780 900 0 0 {name=l114 lab=p2}
+C {lab_pin.sym} 820 930 0 1 {name=l115 lab=p2}
+C {lab_pin.sym} 820 900 0 1 {name=l116 lab=vdd}
+T {fold of I2} 840 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MP2A W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 1180 900 0 0 {name=l118 lab=p2}
+C {lab_pin.sym} 1220 930 0 1 {name=l119 lab=y1}
+C {lab_pin.sym} 1220 900 0 1 {name=l120 lab=vdd}
+T {gives I2 to y1} 1240 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MN2B W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 1 {name=l121 lab=y2}
+C {lab_pin.sym} 1580 900 0 0 {name=l122 lab=d2}
+C {lab_pin.sym} 1620 930 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 1620 900 0 1 {name=l124 lab=vss}
+T {takes I2 from y2} 1640 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MN1C W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 1 {name=l125 lab=p1}
+C {lab_pin.sym} 1980 900 0 0 {name=l126 lab=d1}
+C {lab_pin.sym} 2020 930 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 2020 900 0 1 {name=l128 lab=vss}
+T {copy of I1} 2040 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=MP1D W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 2380 900 0 0 {name=l130 lab=p1}
+C {lab_pin.sym} 2420 930 0 1 {name=l131 lab=p1}
+C {lab_pin.sym} 2420 900 0 1 {name=l132 lab=vdd}
+T {fold of I1} 2440 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MP1A W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 870 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 2780 900 0 0 {name=l134 lab=p1}
+C {lab_pin.sym} 2820 930 0 1 {name=l135 lab=y2}
+C {lab_pin.sym} 2820 900 0 1 {name=l136 lab=vdd}
+T {gives I1 to y2} 2840 940 0 0 0.2 0.2 {}
+T {divider, 1/256 on both sides} 0 1120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MDA[31:0] W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l137 lab=y1}
+C {lab_pin.sym} -20 1200 0 0 {name=l138 lab=y1}
+C {lab_pin.sym} 20 1230 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 20 1200 0 1 {name=l140 lab=vss}
+T {32-unit diode} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MXA[7:0] W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l141 lab=sa[7:0]}
+C {lab_pin.sym} 380 1200 0 0 {name=l142 lab=y1}
+C {lab_pin.sym} 420 1230 0 1 {name=l143 lab=sa[6:0],vss}
+C {lab_pin.sym} 420 1200 0 1 {name=l144 lab=vss}
+T {8 units in series, 1/256 of y1} 440 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MXCA W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=l145 lab=x}
+C {lab_pin.sym} 780 1200 0 0 {name=l146 lab=y1}
+C {lab_pin.sym} 820 1230 0 1 {name=l147 lab=sa[7]}
+C {lab_pin.sym} 820 1200 0 1 {name=l148 lab=vss}
+T {self-cascode, holds the stack top near 0.12 V} 840 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MDB[31:0] W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 1 {name=l149 lab=y2}
+C {lab_pin.sym} 1180 1200 0 0 {name=l150 lab=y2}
+C {lab_pin.sym} 1220 1230 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 1220 1200 0 1 {name=l152 lab=vss}
+T {32-unit diode} 1240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MXB[7:0] W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=l153 lab=sb[7:0]}
+C {lab_pin.sym} 1580 1200 0 0 {name=l154 lab=y2}
+C {lab_pin.sym} 1620 1230 0 1 {name=l155 lab=sb[6:0],vss}
+C {lab_pin.sym} 1620 1200 0 1 {name=l156 lab=vss}
+T {8 units in series, 1/256 of y2} 1640 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MXCB W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 1 {name=l157 lab=f}
+C {lab_pin.sym} 1980 1200 0 0 {name=l158 lab=y2}
+C {lab_pin.sym} 2020 1230 0 1 {name=l159 lab=sb[7]}
+C {lab_pin.sym} 2020 1200 0 1 {name=l160 lab=vss}
+T {self-cascode, holds the stack top near 0.12 V} 2040 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MF1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1170 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 2380 1200 0 0 {name=l162 lab=f}
+C {lab_pin.sym} 2420 1230 0 1 {name=l163 lab=fc1}
+C {lab_pin.sym} 2420 1200 0 1 {name=l164 lab=vdd}
+T {mirror input, small for a fast pole at 0.17 nA} 2440 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MFC1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 1170 0 1 {name=l165 lab=fc1}
+C {lab_pin.sym} 2780 1200 0 0 {name=l166 lab=is}
+C {lab_pin.sym} 2820 1230 0 1 {name=l167 lab=f}
+C {lab_pin.sym} 2820 1200 0 1 {name=l168 lab=vdd}
+T {cascode, both mirror halves at the same V_SD} 2840 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MF2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 1170 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 3180 1200 0 0 {name=l170 lab=f}
+C {lab_pin.sym} 3220 1230 0 1 {name=l171 lab=fc}
+C {lab_pin.sym} 3220 1200 0 1 {name=l172 lab=vdd}
+T {turns the y2 share into a source on x} 3240 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1200 0 0 {name=MFC W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3620 1170 0 1 {name=l173 lab=fc}
+C {lab_pin.sym} 3580 1200 0 0 {name=l174 lab=is}
+C {lab_pin.sym} 3620 1230 0 1 {name=l175 lab=x}
+C {lab_pin.sym} 3620 1200 0 1 {name=l176 lab=vdd}
+T {cascode, high output resistance on x} 3640 1240 0 0 0.2 0.2 {}
+T {integrator} 0 1420 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CS model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 1 {name=l177 lab=x}
+C {lab_pin.sym} 0 1530 0 1 {name=l178 lab=vss}
+T {with the parasitics of x, about 1/600 of the normal capacitance} 40 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=CB model=cap_mim_m3_1 W=137 L=137 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 1470 0 1 {name=l179 lab=w}
+C {lab_pin.sym} 400 1530 0 1 {name=l180 lab=vss}
+T {37 pF, joined to x in normal operation} 440 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MSW W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 1 {name=l181 lab=w}
+C {lab_pin.sym} 780 1500 0 0 {name=l182 lab=fastbd}
+C {lab_pin.sym} 820 1530 0 1 {name=l183 lab=x}
+C {lab_pin.sym} 820 1500 0 1 {name=l184 lab=vss}
+T {joins CB to x after fast falls} 840 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MSH W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 1 {name=l185 lab=w}
+C {lab_pin.sym} 1180 1500 0 0 {name=l186 lab=fast}
+C {lab_pin.sym} 1220 1530 0 1 {name=l187 lab=h}
+C {lab_pin.sym} 1220 1500 0 1 {name=l188 lab=vss}
+T {CB follows x during fast} 1240 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MT1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1470 0 1 {name=l189 lab=x}
+C {lab_pin.sym} 1580 1500 0 0 {name=l190 lab=pd}
+C {lab_pin.sym} 1620 1530 0 1 {name=l191 lab=mid}
+C {lab_pin.sym} 1620 1500 0 1 {name=l192 lab=vss}
+T {reset T-switch} 1640 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MT2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1470 0 1 {name=l193 lab=mid}
+C {lab_pin.sym} 1980 1500 0 0 {name=l194 lab=pd}
+C {lab_pin.sym} 2020 1530 0 1 {name=l195 lab=ref}
+C {lab_pin.sym} 2020 1500 0 1 {name=l196 lab=vss}
+T {reset T-switch} 2040 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=MT3 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 1470 0 1 {name=l197 lab=mid}
+C {lab_pin.sym} 2380 1500 0 0 {name=l198 lab=pdb}
+C {lab_pin.sym} 2420 1530 0 1 {name=l199 lab=h}
+C {lab_pin.sym} 2420 1500 0 1 {name=l200 lab=vss}
+T {holds the T middle at the level of x} 2440 1540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2800 1500 0 0 {name=CW1 m=1 value=30f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 2800 1470 0 1 {name=l201 lab=x}
+C {lab_pin.sym} 2800 1530 0 1 {name=l202 lab=vss}
+T {wire load estimate} 2840 1540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3200 1500 0 0 {name=CW4 m=1 value=50f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 3200 1470 0 1 {name=l203 lab=w}
+C {lab_pin.sym} 3200 1530 0 1 {name=l204 lab=vss}
+T {wire load estimate} 3240 1540 0 0 0.2 0.2 {}
+T {follower} 0 1720 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MB1 W=20 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l205 lab=ftail}
+C {lab_pin.sym} -20 1800 0 0 {name=l206 lab=x}
+C {lab_pin.sym} 20 1830 0 1 {name=l207 lab=b1}
+C {lab_pin.sym} 20 1800 0 1 {name=l208 lab=ftail}
+T {input, gate on x} 40 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=MB2 W=20 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 1 {name=l209 lab=ftail}
+C {lab_pin.sym} 380 1800 0 0 {name=l210 lab=h}
+C {lab_pin.sym} 420 1830 0 1 {name=l211 lab=h}
+C {lab_pin.sym} 420 1800 0 1 {name=l212 lab=ftail}
+T {output, unity feedback} 440 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MBN1 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 1 {name=l213 lab=b1}
+C {lab_pin.sym} 780 1800 0 0 {name=l214 lab=b1}
+C {lab_pin.sym} 820 1830 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 820 1800 0 1 {name=l216 lab=vss}
+T {mirror load} 840 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=MBN2 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l217 lab=h}
+C {lab_pin.sym} 1180 1800 0 0 {name=l218 lab=b1}
+C {lab_pin.sym} 1220 1830 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 1220 1800 0 1 {name=l220 lab=vss}
+T {mirror load} 1240 1840 0 0 0.2 0.2 {}
 T {injector} 0 2020 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MI1 W=24 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2130 0 1 {name=l208 lab=o2p}
-C {lab_pin.sym} -20 2100 0 0 {name=l209 lab=out}
-C {lab_pin.sym} 20 2070 0 1 {name=l210 lab=itail}
-C {lab_pin.sym} 20 2100 0 1 {name=l211 lab=itail}
-T {0.01 uA/sq, low V_SG for headroom} 40 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=MI2 W=24 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2130 0 1 {name=l212 lab=o2n}
-C {lab_pin.sym} 380 2100 0 0 {name=l213 lab=ref}
-C {lab_pin.sym} 420 2070 0 1 {name=l214 lab=itail}
-C {lab_pin.sym} 420 2100 0 1 {name=l215 lab=itail}
-T {0.01 uA/sq, low V_SG for headroom} 440 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MI1 W=24 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l221 lab=itail}
+C {lab_pin.sym} -20 2100 0 0 {name=l222 lab=w}
+C {lab_pin.sym} 20 2130 0 1 {name=l223 lab=o2n}
+C {lab_pin.sym} 20 2100 0 1 {name=l224 lab=itail}
+T {0.02 uA/sq at L = 2, tracks the reference core} 40 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=MI2 W=24 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 1 {name=l225 lab=itail}
+C {lab_pin.sym} 380 2100 0 0 {name=l226 lab=ref}
+C {lab_pin.sym} 420 2130 0 1 {name=l227 lab=o2p}
+C {lab_pin.sym} 420 2100 0 1 {name=l228 lab=itail}
+T {0.02 uA/sq at L = 2, tracks the reference core} 440 2140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 2100 0 0 {name=CW2 m=1 value=20f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 800 2070 0 1 {name=l216 lab=o2p}
-C {lab_pin.sym} 800 2130 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 800 2070 0 1 {name=l229 lab=o2p}
+C {lab_pin.sym} 800 2130 0 1 {name=l230 lab=vss}
 T {wire load estimate} 840 2140 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 2100 0 0 {name=CW3 m=1 value=20f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1200 2070 0 1 {name=l218 lab=o2n}
-C {lab_pin.sym} 1200 2130 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 1200 2070 0 1 {name=l231 lab=o2n}
+C {lab_pin.sym} 1200 2130 0 1 {name=l232 lab=vss}
 T {wire load estimate} 1240 2140 0 0 0.2 0.2 {}

@@ -8,11 +8,11 @@ servo block testbench
 .include build/gm_stage2.spice
 .ends
 
-* corners: ss at 1.62 V, 0 C with ptat=0.834, ff at 1.98 V, 70 C with ptat=1.236 (ptat scales n*U_T/R_ref with the passives moved too)
+* corner lines are rewritten by benches/blocks/run_servo_tb.sh
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .option gmin=1e-15
-.param supply=1.8 ptat=1 logic=1.8 offset_o1=1.78m fast_level=1.8
+.param supply=1.8 ptat=1 logic=1.8 offset_o1=1.78m fast_level=1.8 pd_level=0
 
 Vdd vdd 0 {supply}
 Vbench vdd_bench 0 {supply}
@@ -57,12 +57,17 @@ Vbreakp o2p servo_p dc 0 ac 0
 Vbreakn o2n servo_n dc 0 ac 0
 
 * logic drivers
-Vpd pd_level 0 dc 0 pwl(0 {logic} 20u {logic} 20.01u 0)
-Vfast fast_level 0 dc {fast_level} pwl(0 {logic} 280u {logic} 280.01u 0)
-Rpd pd_level pd 1k
-Rfast fast_level fast 1k
+Vpd pd_src 0 dc {pd_level} pwl(0 {logic} 20u {logic} 20.01u 0)
+Vfast fast_src 0 dc {fast_level} pwl(0 {logic} 280u {logic} 280.01u 0)
+Rpd pd_src pd 1k
+Rfast fast_src fast 1k
 
 X1 vdd_servo 0 pd fast servo_p servo_n is servo
+
+* leakage probe, open unless altered: x held, servo inputs shorted
+Vhold hold_node 0 0.3
+Rhold hold_node x1.x 1e18
+Rshort servo_p servo_n 1e18
 
 .control
 set num_threads=1
@@ -71,18 +76,19 @@ set noaskquit
 * operating point in both modes
 op
 let o2_dc = (v(o2p) + v(o2n)) / 2
-let o2_offset_fast = v(o2p) - v(o2n)
+let null_fast_uv = (v(o2p) - v(o2n)) * 1e6
 let current_ua = i(Vservo) * 1e6
-let out_dc = v(x1.out)
 echo "o2_dc = $&o2_dc"
-echo "o2_offset_fast = $&o2_offset_fast"
+echo "null_fast_uv = $&null_fast_uv"
 echo "current_ua = $&current_ua"
-echo "integrator_out_fast = $&out_dc"
+print v(x1.x) v(x1.w) v(x1.h) v(x1.ref) v(x1.ftail) v(x1.tail) v(x1.itail)
 alterparam fast_level=0
 reset
 op
-let o2_offset_normal = v(o2p) - v(o2n)
-echo "o2_offset_normal = $&o2_offset_normal"
+let null_normal_uv = (v(o2p) - v(o2n)) * 1e6
+let null_shift_uv = null_normal_uv - op1.null_fast_uv
+echo "null_normal_uv = $&null_normal_uv"
+echo "null_shift_uv = $&null_shift_uv"
 
 * loop gain, series voltage injection at the servo pins
 alter Vbreakp acmag=0.5
@@ -96,6 +102,12 @@ meas ac unity_normal_hz when loop_db=0
 meas ac phase_normal find loop_phase at=unity_normal_hz
 let margin_normal_deg = 180 + phase_normal
 echo "margin_normal_deg = $&margin_normal_deg"
+
+* DC loop gain, finite because the divider outputs are cascoded rather than ideal
+ac dec 5 1e-6 1e-5
+let loop = -(v(o2p) - v(o2n)) / (v(servo_p) - v(servo_n))
+let loop_db = db(loop)
+meas ac dc_gain_db find loop_db at=1e-6
 alterparam fast_level=1.8
 reset
 alter Vbreakp acmag=0.5
@@ -110,48 +122,39 @@ meas ac phase_fast find loop_phase at=unity_fast_hz
 let margin_fast_deg = 180 + phase_fast
 echo "margin_fast_deg = $&margin_fast_deg"
 
-* closed-loop high-pass corner at o2, normal mode
-alterparam fast_level=0
-reset
+* wake: pd released at 20 us, fast-settle until 280 us
 alter Vbreakp acmag=0
 alter Vbreakn acmag=0
-alter Vinp acmag=0.5
-alter Vinn acmag=0.5
-ac dec 50 0.1 100k
-let gain_db = db(v(o2p) - v(o2n))
-meas ac gain_1k_db find gain_db at=1k
-let edge_db = gain_1k_db - 3
-meas ac highpass_normal_hz when gain_db=edge_db rise=1
-
-* wake: pd released at 20 us, fast-settle until 280 us
-alter Vinp acmag=0
-alter Vinn acmag=0
 alterparam fast_level=1.8
+alterparam pd_level=1.8
 reset
 tran 0.1u 600u 0 0.2u
 let o2_diff = v(o2p) - v(o2n)
 meas tran standby_na avg i(Vservo) from=5u to=19u
 let standby_na = standby_na * 1e9
 echo "standby_na = $&standby_na"
-meas tran offset_at_release find o2_diff at=22u
 meas tran offset_fast avg o2_diff from=270u to=279u
-meas tran offset_after_fast avg o2_diff from=290u to=300u
+meas tran offset_after_fast avg o2_diff from=400u to=420u
 let settle_error = abs(o2_diff - offset_fast)
 meas tran settled_at when settle_error=0.1m fall=last from=21u to=279u
 let settle_us = (settled_at - 20u) * 1e6
 let fast_off_step_uv = (offset_after_fast - offset_fast) * 1e6
 echo "settle_us = $&settle_us"
 echo "fast_off_step_uv = $&fast_off_step_uv"
+wrdata build/blocks/servo_wake.txt o2_diff v(x1.x) v(x1.w)
 
-* leakage on the integrating node that does not scale with the divider, normal mode.
-* At the null every other current on x is carried by the difference of the two stacks.
+* current into x that does not scale with the OTA: x held at its null, servo inputs shorted
 alterparam fast_level=0
+alterparam pd_level=0
 reset
 op
-let leakage_pa = (@m.x1.xmont.msky130_fd_pr__nfet_01v8[id] - @m.x1.xmopt.msky130_fd_pr__pfet_01v8[id]) * 1e12
-let stack_pa = @m.x1.xmont.msky130_fd_pr__nfet_01v8[id] * 1e12
-echo "leakage_pa = $&leakage_pa"
-echo "stack_current_pa = $&stack_pa"
+let xnull = v(x1.x)
+alter Vhold dc = xnull
+alter Rhold = 1m
+alter Rshort = 1m
+op
+let leak_pa = i(Vhold) * 1e12
+echo "leak_pa = $&leak_pa"
 .endc
 
 .end
