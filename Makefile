@@ -6,7 +6,7 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(CELLS))
 PYTHON ?= python3
 
-.PHONY: all netlist rtl test signoff devices wake-glitch clean
+.PHONY: all netlist rtl test signoff devices wake-glitch clean blocks ib-spread
 
 all: netlist rtl
 
@@ -48,3 +48,29 @@ wake-glitch: all
 	SIGNOFF_DIR=$(abspath $(WAKE_GLITCH)) SIGNOFF_HEADER=$(abspath $(WAKE_GLITCH))/header.spice \
 	SIGNOFF_NETLIST=$(abspath $(WAKE_GLITCH))/cells.spice SPICE_USERINIT_DIR=$(abspath $(WAKE_GLITCH)) \
 	$(PYTHON) -m palmic.wakebench glitch | tee $(WAKE_GLITCH)/result.txt
+
+# Block testbenches outside signoff: make blocks DECK=chain_gain_tb CORNER=ss_1v62_0c [SEED=1 MISMATCH=0]
+DECK ?= chain_gain_tb
+CORNER ?= tt_1v80_27c
+SEED ?= 1
+MISMATCH ?= 0
+BLOCK_RUN := $(BUILD)/blocks/$(DECK)/$(CORNER)_$(SEED)_$(MISMATCH)
+blocks: netlist
+	rm -rf $(BLOCK_RUN) && mkdir -p $(BLOCK_RUN)
+	benches/blocks/header.sh $(CORNER) $(SEED) $(MISMATCH) > $(BLOCK_RUN)/header.spice
+	sed 's/^\*\*\.\(subckt\|ends\)/.\1/' $(NETLISTS) > $(BLOCK_RUN)/cells.spice
+	cp benches/drivers.spice benches/sources.spice benches/blocks/$(DECK).spice $(BLOCK_RUN)/
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(BLOCK_RUN)/.spiceinit
+	cd $(BLOCK_RUN) && SPICE_USERINIT_DIR=$(abspath $(BLOCK_RUN)) ngspice -b $(DECK).spice > run.log 2>&1
+	grep -c "source stepping failed" $(BLOCK_RUN)/run.log || true
+
+# Spread of the reference current over 30 fixed-seed mismatch samples at tt
+IB_RUN := $(BUILD)/blocks/ib_spread
+ib-spread: netlist
+	rm -rf $(IB_RUN) && mkdir -p $(IB_RUN)
+	for seed in $$(seq 1 30); do \
+	  $(MAKE) --no-print-directory blocks DECK=ib_spread_tb CORNER=tt_1v80_27c SEED=$$seed MISMATCH=1 > /dev/null && \
+	  grep -h "_ua =\|_per_ib =" $(BUILD)/blocks/ib_spread_tb/tt_1v80_27c_$${seed}_1/run.log | tr '\n' ' ' | sed "s/^/seed $$seed: /" && echo; \
+	done | tee $(IB_RUN)/samples.txt
+	awk '{ib[NR] = $$5; sum += $$5} END {mean = sum / NR; for (i = 1; i <= NR; i++) {d = 100 * (ib[i] - mean) / mean; if (d < 0) d = -d; if (d > worst) worst = d} \
+	  printf "ib over %d samples: mean %.4f uA, worst %.2f %% from the mean\n", NR, mean, worst}' $(IB_RUN)/samples.txt | tee $(IB_RUN)/result.txt

@@ -65,6 +65,9 @@ T {c2n} 75 -35 0 1 0.15 0.15 {}
 L 4 80 -10 100 -10 {}
 B 5 97.5 -12.5 102.5 -7.5 {name=t3 dir=out}
 T {t3} 75 -15 0 1 0.15 0.15 {}
+L 4 80 0 100 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=t3b dir=out}
+T {t3b} 75 -5 0 1 0.15 0.15 {}
 L 4 80 10 100 10 {}
 B 5 97.5 7.5 102.5 12.5 {name=is dir=out}
 T {is} 75 5 0 1 0.15 0.15 {}

@@ -26,6 +26,9 @@ T {o2n} -75 4 0 0 0.15 0.15 {}
 L 4 -100 30 -80 30 {}
 B 5 -102.5 27.5 -97.5 32.5 {name=t3 dir=inout}
 T {t3} -75 24 0 0 0.15 0.15 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=t3b dir=inout}
+T {t3b} -75 34 0 0 0.15 0.15 {}
 L 4 -100 50 -80 50 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=b3 dir=inout}
 T {b3} -75 44 0 0 0.15 0.15 {}

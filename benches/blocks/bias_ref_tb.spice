@@ -14,8 +14,9 @@ Vss vss 0 0
 Vpd pdin 0 pwl(0 {supply} 20u {supply} 20.01u 0)
 Rpd pdin pd 1k
 
-* load, the DAC input diode
-XD ib ib vss vss sky130_fd_pr__nfet_01v8 L=4 W=4
+* load, the DAC input diode that closes the core: eight self-cascoded units
+XD dmid ib vss vss sky130_fd_pr__nfet_01v8 L=16 W=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XDC ib ib dmid vss sky130_fd_pr__nfet_01v8 L=4 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 .save all @m.xd.msky130_fd_pr__nfet_01v8[id]
 
 .control
@@ -76,5 +77,5 @@ foreach t 0 27 70
 end
 .endc
 
-.nodeset v(pg)=0.8 v(ng)=0.6 v(s)=1.6 v(x)=0
+.nodeset v(pg)=0.8 v(ib)=0.6 v(s)=1.6 v(x)=0
 .end

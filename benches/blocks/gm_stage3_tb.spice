@@ -1,6 +1,6 @@
 gm_stage3 block testbench
 
-.subckt gm_stage3 vdd vss o2p o2n t3 b3 out
+.subckt gm_stage3 vdd vss o2p o2n t3 t3b b3 out
 .include build/gm_stage3.spice
 .ends
 
@@ -11,10 +11,13 @@ gm_stage3 block testbench
 Vdd vdd 0 {supply}
 Vbench vdd_bench 0 {supply}
 
-* gain_dac stand-in: pfet mirrors fed by ideal currents
-It3 bias_t3 0 {2.29u*ptat}
+* gain_dac stand-in: pfet mirrors fed by ideal currents, one for each pair
+It3 bias_t3 0 0
 XMd1 bias_t3 bias_t3 vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 L=4 W=64 nf=8 ad=9.28 as=11.6 pd=36.64 ps=45.8
 XMo1 t3 bias_t3 vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 L=4 W=64 nf=8 ad=9.28 as=11.6 pd=36.64 ps=45.8
+It3b bias_t3b 0 {2.57u*ptat}
+XMd3 bias_t3b bias_t3b vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 L=4 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMo3 t3b bias_t3b vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 L=4 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 Ib3 bias_b3 0 {1u*ptat}
 XMd2 bias_b3 bias_b3 vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMo2 b3 bias_b3 vdd_bench vdd_bench sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -26,7 +29,7 @@ Vinn cm inn dc 0 ac 0.5 sin(0 {peak/2} 1k)
 Rinp inp o2p 133k
 Rinn inn o2n 133k
 
-X1 vdd 0 o2p o2n t3 b3 out gm_stage3
+X1 vdd 0 o2p o2n t3 t3b b3 out gm_stage3
 
 * R_G and the pad load
 XRG out 0 0 sky130_fd_pr__res_high_po W=5.73 L=876 mult=1 m=1
@@ -37,17 +40,28 @@ set num_threads=1
 set noaskquit
 
 * bias currents are PTAT like I_ref, so the bench scales them by ptat at each corner
-let ptat = @It3[dc] / 2.29e-6
+* codes 0 to 7 run on the small pair (t3b), codes 8 to 15 on the large one (t3)
+let ptat = @It3b[dc] / 2.57e-6
 let codes = vector(16)
-let tails = ptat * 2.29e-6 * 1.1885 ^ codes
-foreach code 0 4 8 12 15
+let tails = ptat * 2.57e-6 * 1.1885 ^ codes
+foreach code 0 4 7 8 12 15
   let tail = tails[$code]
-  alter It3 dc = $&tail
+  if $code < 8
+    alter It3 dc = 0
+    alter It3b dc = $&tail
+  else
+    alter It3b dc = 0
+    alter It3 dc = $&tail
+  end
   op
   let out_dc = v(out)
-  let vsd_pair = v(t3) - v(x1.drain_p)
+  let source = v(t3)
+  if $code < 8
+    let source = v(t3b)
+  end
+  let vsd_pair = source - v(x1.drain_p)
   let vsd_cascode = v(x1.drain_p) - v(out)
-  let vsd_tail = v(vdd) - v(t3)
+  let vsd_tail = v(vdd) - source
   echo "out_dc_code$code = $&out_dc"
   echo "vsd_pair_code$code = $&vsd_pair"
   echo "vsd_cascode_code$code = $&vsd_cascode"
@@ -66,7 +80,8 @@ end
 
 * linearity at the smallest tail, 14 mV peak differential
 let tail = tails[0]
-alter It3 dc = $&tail
+alter It3 dc = 0
+alter It3b dc = $&tail
 tran 2u 6m
 meas tran out_pp pp v(out) from=2m to=6m
 echo "out_pp_14mv_code0 = $&out_pp"
