@@ -1,8 +1,6 @@
 palmic-preamp gain: .ac at every code from each input
 .include harness.spice
 .param vdd=1.8 code=0
-* stepped gmin at once: the default dynamic stepping fails on the servo loop and costs four times as long
-.options gminsteps=5 itl1=500
 
 vlsel lsel 0 0
 xdsel lsel sel driver
