@@ -6,7 +6,7 @@ palmic-preamp stage crosstalk: extracted input stage at code 31, each input driv
 .subckt bias_ref vdd vss pd ib
 .include ../build/bias_ref.spice
 .ends
-.subckt gain_dac vdd vss pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 is k2 b3
+.subckt gain_dac vdd vss pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 t3b is k2 b3
 .include ../build/gain_dac.spice
 .ends
 .subckt gm_stage2 vdd vss o1p o1n t2 t2b c2p c2n k2 o2p o2n
@@ -22,7 +22,7 @@ vlfast lfast 0 0
 xdfast lfast fast driver
 
 xbias vdd 0 pd ib bias_ref
-xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 is k2 b3 gain_dac
+xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 t3b is k2 b3 gain_dac
 xin vdd 0 in_mic in_pzo t1m t1p fast o1p o1n input_stage
 xs2 vdd 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
 
