@@ -1,6 +1,7 @@
 #!/bin/sh
 # Writes a block testbench header for one corner: header.sh CORNER SEED [MISMATCH] > header.spice
-# CORNER is tt_1v80_27c, ss_1v62_0c or ff_1v98_70c; MISMATCH 1 switches on the kit's mismatch.
+# CORNER is a signoff corner (tt_1v80_27c, ss_1v62_0c, ff_1v98_70c) or a crossing (ff_1v62_70c,
+# ss_1v62_70c); MISMATCH 1 switches on the kit's mismatch.
 set -e
 corner=$1
 seed=${2:-1}
@@ -10,6 +11,8 @@ case $corner in
   tt_1v80_27c) process=tt vdd=1.8 temp=27 res=nom cap=nom rescap=res_typical__cap_typical ;;
   ss_1v62_0c) process=ss vdd=1.62 temp=0 res=high cap=high rescap=res_high__cap_high ;;
   ff_1v98_70c) process=ff vdd=1.98 temp=70 res=low cap=low rescap=res_low__cap_low ;;
+  ff_1v62_70c) process=ff vdd=1.62 temp=70 res=low cap=low rescap=res_low__cap_low ;;
+  ss_1v62_70c) process=ss vdd=1.62 temp=70 res=high cap=high rescap=res_high__cap_high ;;
   *) echo "unknown corner $corner" >&2; exit 1 ;;
 esac
 cat <<END
