@@ -63,16 +63,35 @@ keeps about 0.4 V of V_SD.
 
 Stage 3 drives the load single-ended, A3 = I_t3 R_G / (4 n U_T). Its other drain feeds a 50 kOhm
 dummy so that both devices see similar drain voltages. The cascode gates sit at 0.18 V, made by
-the DAC's b3 current in a 190 kOhm resistor. The pair is denser than the others (0.06 uA per square
-at the largest tail), because at 0.03 uA per square the smallest tail left the plateau and code 0
-came out 1.1 dB high.
+the DAC's b3 current in a 190 kOhm resistor. Stage 3 has two pairs on the same cascodes and loads,
+as stage 2 has: a large pair (W = 360 um, L = 1.5 um) carries t3 at codes 8 to 15 of its fine code,
+and a pair of a quarter of its size carries t3b at codes 0 to 7. Over its sixteen codes the tail
+spans 14 times, and with one pair the lowest codes left the density at which n U_T tracks the
+reference (codes 0 and 16 were 1.4 dB high at ff 70 C). With two pairs both stay between 0.02 and
+0.07 uA per square.
+
+Reference
+---------
+
+bias_ref is a PMOS beta-multiplier with K = 8 and R_ref = 237 kOhm. Its core devices are W = 42 um,
+L = 6 um (252 um2 each), nine times the first cut's area, because every tail copies this one
+current and the chain gain goes as I_t1^0.5 I_t2 I_t3: a 1 % error of ib moves every code by
+0.25 dB. The K branch leaves the cell at ib and returns through the DAC's input diode, which closes
+the loop, so ib is the core current itself and no copy stage adds its own mismatch. Over 30
+fixed-seed mismatch samples at tt ib is 0.500 uA with a standard deviation of 0.54 % and a worst
+sample 1.03 % from the mean (``make ib-spread``). The start-up device senses current in the K
+branch and kicks ib until the core conducts.
 
 DAC
 ---
 
-gain_dac takes I_ref into an nfet diode and makes a 1.25 uA master current for a PMOS diode of four
-units (W = 1.25 um, L = 4 um, 0.3125 uA each, strong inversion). Every output is a whole number of
-those units, so each ratio is a device ratio.
+gain_dac takes ib into an nfet input diode of eight units (0.0625 uA each) and makes a 1.25 uA master
+current for a PMOS diode of four units (W = 2 um, L = 8 um, 0.3125 uA each, strong inversion). Every
+output is a whole number of those units, so each ratio is a device ratio. The nfet units are
+self-cascoded (L = 16 um below, a device of 16 times the W/L above), and so is the stage 3 line, so
+every copy sits at its diode's drain voltage. Without that, the copies sat 0.14 V away from their
+diodes at ss 0 C and every tail was about 3 % low. The stage 3 tails stay within 0.6 % down to
+0.25 V of V_SD.
 
 .. csv-table::
    :header: Output, Units, Current, Switched by
@@ -84,38 +103,55 @@ those units, so each ratio is a device ratio.
    k2, 16, 5 uA, pd
    b3, 3, 0.94 uA, pd
    is, "16 nfet units", "1 uA, sunk", pd
-   t3, "8 to 67 in the output array", "2.29 uA to 32.3 uA", "gain[3:0]"
+   t3b, "9 + 9 of the stage 3 line", "codes 0 to 7", "g3 = 0, g2"
+   t3, "34 + 37 of the stage 3 line", "codes 8 to 15", "g3 = 1, g2"
 
-The two fine bits (g1, g0) switch nfet units of 32 + 6 + 7 + 9 (ratios 38/32, 45/32, 54/32) into a
-seven-unit PMOS diode, and the two coarse bits (g3, g2) switch parts of the t3 output array of
-8 + 8 + 17 + 34 units. The coarse weights are 2, 33/8 and 67/8 rather than 2, 4 and 8: stage 3's
-g_m/I_D falls by about 0.5 dB per decade of tail current, and the extra units give that back, which
-kept the step from code 15 to 16 at 1.77 dB instead of 2.15 dB at typical. The master and the t3
-line are filtered by 100 kOhm and 50 kOhm with 10 pF, bypassed while fast is high so that the tails
-settle within 10 us of pd falling. In power-down every PMOS gate line is clamped to vdd and the
-input diode to vss.
+The two fine bits (g1, g0) switch nfet units of 32 + 6 + 8 + 9 (ratios 38/32, 46/32, 55/32) into the
+seven-unit diode of the stage 3 line. The weights are not exactly powers of 1.1885: the small pair
+runs at a slightly larger n U_T than the large one, and the large pair gives 0.25 dB to 0.4 dB more
+gain than the small one at equal density, so the base groups (9 and 34 units) and the fine weights
+were set from the chain's gain at tt. The master and the stage 3 line are filtered by 100 kOhm and
+50 kOhm with 10 pF, bypassed while fast is high so that the tails settle within 10 us of pd
+falling. In power-down every PMOS gate line is clamped to vdd, the input diode to vss, and the
+middle node of every self-cascoded group is held at its rail while the group is off.
 
 Offset servo
 ------------
 
 The servo senses o2p against o2n, whose common mode is fixed at every code, and injects a
-differential current back into them. Its OTA (pfet pair at 0.03 uA per square, 1 uA tail, nfet
-diode loads) runs at a fixed current in both modes. The pair currents are subtracted first, at two
-nodes that each carry a 20 nA rest current, and divided afterwards by series stacks of identical
-units: 1/2304 in normal operation, and about 1/2 more through a fast output that fast switches in,
-so the loop bandwidth rises by about 1000. The integrator is a Miller stage on 25 pF of MIM with a
-93 kOhm zero resistor, and the injector is a pfet pair whose rest current is cancelled by matched
-0.25 uA sinks. In power-down a T-switch shorts the integrating capacitor, and its middle node is
-held by a replica when off. The loop's high-pass corner at typical is 24 Hz, so that it stays under
-40 Hz at ff 70 C, where R_ref and the MIM capacitance are both low.
+differential current back into them. Its OTA pair runs in the reference core's density band at a
+fixed current, so its g_m tracks 1/R_ref. The two pair currents are subtracted first and then
+divided by 256 on both sides by nfet units only (a 32-unit diode against 8 units in series behind a
+self-cascode), and a cascoded pfet mirror turns one side into a source. The integrating node x is
+reached by this one path in both modes, so the null is the same in both.
+
+Fast-settle switches capacitance, not the divider. While fast is high, only the small capacitance
+of x integrates, and a 2 uA unity follower holds the plate of the 37 pF MIM capacitor at the level
+of x. When fast falls, that capacitor joins x already charged to its voltage, and the step is a few
+uV. The cascodes give the loop a finite DC gain of about 60 dB, which costs no measurable null and
+lets the operating point converge by ngspice's own stepping at every corner. In power-down a
+T-switch resets x, with its middle node held at the follower's output.
+
+.. csv-table::
+   :header: Corner, "Null, fast / normal (uV)", "Margin, fast / normal", "Unity, normal / fast", Non-scaling current on x
+
+   ss 1.62 V 0 C, 182.3 / 181.6, 68.9 / 90.4 deg, 9.7 Hz / 6.7 kHz, 0.91 pA
+   tt 1.80 V 27 C, 276.5 / 275.4, 65.7 / 90.4 deg, 14.7 Hz / 9.8 kHz, 1.59 pA
+   ff 1.98 V 70 C, 448.3 / 428.6, 61.9 / 90.4 deg, 22.3 Hz / 13.8 kHz, 3.35 pA
+
+These come from the servo bench (``signoff sim``, schematic, nominal samples). The non-scaling current
+is what a source holding x at its normal-mode null carries with the servo's inputs shorted. With
+every divider junction doubled (a second device with its drain and source tied at each,
+benches/blocks/servo_leak_tb.spice at ff 70 C) the shift between the modes is -21.4 uV at o2 against
+-20.4 uV without, well under the 0.25 mV allowed.
 
 Wake
 ----
 
 The wake sequencer counts the 100 kHz clock after en rises: pd falls on the second tick, fast falls
 on tick 28 and ready rises on tick 36. A low en, however short, sets pd and fast at once and
-restarts the count. During the 270 us of fast-settle the inputs are muted and the servo runs at
-about 28 kHz, so stage 2's offset is nulled long before fast falls.
+restarts the count. During the 270 us of fast-settle the inputs are muted and the servo's loop
+crosses unity at 7 kHz to 14 kHz, so stage 2's offset is nulled long before fast falls.
 
 Input stage layout
 ------------------
@@ -159,7 +195,7 @@ measured ones.
    "stage 2 output DC", "0.40 V", "0.33 V, with bleed sinks"
    "stage 1 output DC", "73 mV", "0.31 V, with a foot resistor"
    "range step", "one pair, tail ratio 15.849", "two pairs in ratio 16, same density"
-   "servo f_HP at tt", "31 Hz", "24 Hz"
+   "servo loop unity at tt, normal mode", "31 Hz", "14.7 Hz"
 
 Headroom at typical, from the block benches of the three stages (largest tails): stage 1 tail
 0.78 V, stage 2 tail 0.53 V, stage 3 tail 0.48 V, stage 3 pair 0.14 V and cascode 0.43 V. The stage 3
