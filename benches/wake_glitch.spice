@@ -5,7 +5,8 @@
 ven len 0 pwl(0 0 225u 0 225.01u {vdd} 800.5u {vdd} 800.51u 0 805.5u 0 805.51u {vdd})
 
 aadc [clk rst_n en] [dclk drst den] bridge_in
-.model bridge_in adc_bridge(in_low=0.6 in_high=1.2 rise_delay=1n fall_delay=1n)
+* one threshold: a band of unknown between two would give Icarus a posedge at 0 to x and again at x to 1
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 aseq [dclk drst den] [dpd dfast dready] sequencer
 adac [dpd dfast dready] [pdseq fastseq readyseq] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)

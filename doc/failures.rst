@@ -143,3 +143,28 @@ These were met while drawing the input stage, each found by ``signoff extract`` 
    "licon.2 at the guard ring's corners (4 errors in KLayout, 12 in Magic)", "Metal1 contacts stacked on the tap contacts", "Taps and contacts in separate lanes of the band"
    "met3.6, six short tracks", "Tracks with a single pin were under the minimum area", "Tracks at least 1 um long"
    "LVS: every port shorted to the substrate", "The script loaded the cell saved by its previous run and drew over it", "Delete the saved cell before loading"
+
+Sequencer counted twice as fast at ss 1.62 V 0 C
+------------------------------------------------
+
+In the wake bench at ss 1.62 V 0 C, fast fell 135 us to 175 us after enable instead of 275 us, and
+ready rose 215 us after it. The logic inputs entered Icarus through an adc_bridge with thresholds
+of 0.6 V and 1.2 V, and between them the bridge reports an unknown. A rising clock then gave two
+events, 0 to x and x to 1, and both are a posedge in Verilog; whether ngspice's time step let both
+through depended on the corner. The bridge now has one threshold at half the supply, and the
+sequencer alone gives fast at 275 us and ready at 355 us after enable at tt and at ss.
+
+Deselected input pin drifted after each wake
+--------------------------------------------
+
+At ff 1.98 V 70 C the first piezo wake missed wake_dc with 5.4 mV (wake bench, redesigned servo).
+The piezo pin sat 63 uV below its settled value when the wake began and relaxed through 4.7 nF and
+1 MOhm (4.7 ms) across the whole window. While the electret was selected, the piezo pair's tail was
+off and its source floated, drifting from 0.43 V to 0.36 V over 2 ms after each wake, and that drift
+reached the pin through the pair's gate capacitance, since the series switch is closed outside
+fast-settle (-33 uV at the pin after 2 ms). The DAC now holds a deselected stage 1 tail at vss, so
+the source cannot drift: the pin then stays within 9 uV and wake_dc at ff is 1.85 mV. The cost is
+crosstalk, because the deselected pair's drains now sit 0.31 V above its source and its gate
+modulates a small reverse current: -95 dB became -67 dB at ff (limit -60 dB). Muting the
+deselected input at its series switch would keep both, but needs a select input in the drawn input
+stage.
