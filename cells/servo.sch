@@ -256,35 +256,35 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l158 lab=y2}
 C {lab_pin.sym} 2020 1230 0 1 {name=l159 lab=sb[7]}
 C {lab_pin.sym} 2020 1200 0 1 {name=l160 lab=vss}
 T {self-cascode, holds the stack top near 0.12 V} 2040 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MF1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MF1 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 2380 1200 0 0 {name=l162 lab=f}
 C {lab_pin.sym} 2420 1230 0 1 {name=l163 lab=fc1}
 C {lab_pin.sym} 2420 1200 0 1 {name=l164 lab=vdd}
-T {mirror input, small for a fast pole at 0.17 nA} 2440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MFC1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {mirror input; 2 um2 keeps the servo offset near 6 mV (1 sigma) with its pole above the fast crossover} 2440 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MFC1 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 1 {name=l165 lab=fc1}
 C {lab_pin.sym} 2780 1200 0 0 {name=l166 lab=is}
 C {lab_pin.sym} 2820 1230 0 1 {name=l167 lab=f}
 C {lab_pin.sym} 2820 1200 0 1 {name=l168 lab=vdd}
 T {cascode, both mirror halves at the same V_SD} 2840 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MF2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MF2 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1170 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 3180 1200 0 0 {name=l170 lab=f}
 C {lab_pin.sym} 3220 1230 0 1 {name=l171 lab=fc}
 C {lab_pin.sym} 3220 1200 0 1 {name=l172 lab=vdd}
 T {turns the y2 share into a source on x} 3240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1200 0 0 {name=MFC W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1200 0 0 {name=MFC W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 1170 0 1 {name=l173 lab=fc}
 C {lab_pin.sym} 3580 1200 0 0 {name=l174 lab=is}
 C {lab_pin.sym} 3620 1230 0 1 {name=l175 lab=x}
 C {lab_pin.sym} 3620 1200 0 1 {name=l176 lab=vdd}
 T {cascode, high output resistance on x} 3640 1240 0 0 0.2 0.2 {}
 T {integrator} 0 1420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CS model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CS model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l177 lab=x}
 C {lab_pin.sym} 0 1530 0 1 {name=l178 lab=vss}
-T {with the parasitics of x, about 1/600 of the normal capacitance} 40 1540 0 0 0.2 0.2 {}
+T {with the parasitics of x, about 1/500 of the normal capacitance} 40 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=CB model=cap_mim_m3_1 W=137 L=137 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1470 0 1 {name=l179 lab=w}
 C {lab_pin.sym} 400 1530 0 1 {name=l180 lab=vss}

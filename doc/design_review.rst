@@ -16,15 +16,32 @@ three corners unless the row says otherwise.
    "R3: a short drop of en restarted the chain without fast-settle, 105 mV off at 400 us", serious, "pd, fast and ready are flop outputs; en low sets pd and fast and clears synchroniser and count at once; release on the clock", "``make wake-glitch``: the wake bench at typical with a 5 us drop of en after ready; its result is recorded below. The sequencer's own self-checking bench is not built yet"
    "R4: compression and output resistance broke the step from code 15 to 16 and the gain at code 31", serious, "Cascoded stages 2 and 3; DAC output mirrors in strong inversion with L = 4 um; every g_m device on the g_m/I_D plateau; stage 2's range 0 pair at the same density as its range 1 pair; stage 3's coarse DAC weights lifted against its compression", "Gain bench at every corner and its mismatch samples (gain_error, step_min, step_max and their mismatch rows); inversion coefficient and Early voltage of each pair in *Devices*"
    "R5: the servo input could not follow stage 3's output level", serious, "The servo senses o2p against o2n, whose common mode is fixed at every code", "Servo bench (servo_margin) and wake bench at ss_1v62_0c"
-   "R6: leakage on the integrating node moved the normal-mode null", serious, "Subtraction before division, T-switch reset held by a replica, fast outputs switched with zero V_DS when off", "Wake bench at ff_1v98_70c (wake_dc). The servo bench does not print the leakage figure yet; see below"
+   "R6: leakage on the integrating node moved the normal-mode null", serious, "Subtraction before division, T-switch reset held by a replica, fast outputs switched with zero V_DS when off", "Wake bench at ff_1v98_70c (wake_dc); the servo bench prints the non-scaling current on the integrating node in pA at every corner (1.6 pA at tt, 3.4 pA at ff 70 C)"
    "R7: the start-up row could not be met on a ramp timed from its start", moderate, "Ramps are timed from vdd crossing 1.62 V, and a 10 ms ramp is added", "Startup bench (reference_startup); the planted fault that opens the start-up device"
    "R8: THD margin thinner than planned", moderate, "Stage 1 degenerated, g_m R_s = 1; stage 2 and 3 pairs of 560 um2 to 2,100 um2", "Thd bench (thd, thd_mismatch)"
-   "R9: stage 3's tail noise missing from the noise table", moderate, "DAC output mirrors in strong inversion, RC-filtered gates", "Noise bench (noise). Its per-device contributions are not printed yet"
+   "R9: stage 3's tail noise missing from the noise table", moderate, "DAC output mirrors in strong inversion, RC-filtered gates", "Noise bench (noise); its post script prints the five largest devices and their share of the output noise power at every corner"
    "R10: budget corrections (injector current, DAC overhead)", moderate, "Injector rest current cancelled by matched sinks; DAC overhead measured at 4.7 uA", "Current bench (supply, standby)"
    "C1: stage 2's pair and cascode ran out of headroom in range 0 at ff 70 C", serious, "Foot resistor of 7.5 kOhm under stage 1's loads lifts stage 2's gates by 0.15 V; stage 2's range 0 pair has its own, smaller devices at the same density, so its V_SG does not fall with the tail", "Gain bench at ff_1v98_70c (gain_error, step_max)"
    "C2: unmuting stepped the input by its leakage times 1 MOhm", serious, "in_mic is biased through 100 kOhm; the electret source model carries 50 pA of leakage through its coupling capacitor", "Wake bench on the electret (wake_dc)"
    "C3: the wake error depends on the tone's phase when fast falls", serious, "The wake bench times enable so that fast falls at a rising and at a falling zero crossing of the tone on each input and reports the worse", "Wake bench (wake_dc, wake_amplitude)"
-   "C4: no gain run used the extracted input stage", serious, "From layout on, the gain bench must run input_stage's extracted netlist at every corner and say so", "Not built yet: input_stage has no layout; listed as open"
+   "C4: no gain run used the extracted input stage", serious, "From layout on, the gain bench must run input_stage's extracted netlist at every corner and say so", "Every row of the whole preamplifier simulates the extracted input stage (signoff/palmic_preamp.toml gives it its layout), and the block configuration signoff/input_stage.toml runs stage_crosstalk on it at every corner"
+
+Review of the first cut
+-----------------------
+
+The first cut was read again, with single benches run at one corner each. Its findings R11 to R16
+and their fixes:
+
+.. csv-table::
+   :header: Case, Severity, Fix, Covered by
+   :widths: 30, 8, 32, 30
+
+   "R11: the wake DC miss was ngspice's gmin on pA divider stacks, and the physical null held only by luck at ff 70 C", serious, "gmin 1e-15 for every bench; servo with one path from the OTA to the integrating node in both modes, fast-settle by switching a 37 pF capacitor whose plate a follower holds at the integrator's level, one 1/256 nfet divider, finite DC gain of about 60 dB", "Rows wake_dc and wake_dc_mismatch at every corner and sample; the servo bench's null in both modes, their difference and the non-scaling current in pA; benches/blocks/servo_leak_tb.spice with every divider junction doubled (-21.4 uV against -20.4 uV at ff 70 C)"
+   "R12: every tail shares the reference's mismatch, 2.1 dB to 3.0 dB low on one sample", serious, "Reference core of 252 um2 devices, the K branch closed through the DAC's input diode so no copy adds mismatch, self-cascoded copies; ib within 1.03 % of its mean over 30 samples (make ib-spread); t3 base of 34 units. t2b stays at two units (see Design failures)", "Rows gain_error_mismatch, step_min_mismatch, step_max_mismatch; make ib-spread"
+   "R13: at ff 70 C stage 3's small tails leave the reference's density, codes 0 and 16 1.4 dB high", serious, "A second stage 3 pair of a quarter size carries codes 0 to 7, so both pairs stay between 0.02 and 0.07 uA per square", "Gain rows at ff_1v98_70c; make crossings"
+   "R14: at ss 0 C every tail 3 % low against ib", serious, "Self-cascoded nfet units and stage 3 line, so every copy sits at its diode's drain voltage; tails within 0.6 % down to 0.25 V", "gain_error at ss_1v62_0c; make crossings"
+   "R15: function rows from a settled .ac, and a startup bench that could not fail", serious, "function rows from the 2 kHz tone's gain in the wake transient after the sequencer woke the chain; startup with gear integration against the operating point, failing when the reference runs before pd falls, time interpolated", "Rows function, function_typical and reference_startup; the planted start-up fault; tests of the post scripts"
+   "R16: the input at 1 % THD falls 15 times from code 0 to code 16", moderate, "The model is to carry each stage's compression and the datasheet the input and output at 1 % THD per code", "Not built yet: the model and the datasheet are open items"
 
 Result of ``make wake-glitch``
 ------------------------------

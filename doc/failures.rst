@@ -168,3 +168,33 @@ crosstalk, because the deselected pair's drains now sit 0.31 V above its source 
 modulates a small reverse current: -95 dB became -67 dB at ff (limit -60 dB). Muting the
 deselected input at its series switch would keep both, but needs a select input in the drawn input
 stage.
+
+Tail-current path over corners and mismatch
+-------------------------------------------
+
+These were met while rebuilding the reference, the DAC and stage 3 against review R12 to R14; chain
+figures come from benches/blocks/chain_gain_tb.spice (the chain with the servo replaced by a DC null
+at o2, used while the servo was rebuilt) unless the gain bench is named.
+
+.. csv-table::
+   :header: What failed, Cause, Fix
+
+   "Every tail 2.6 % to 3.1 % low against ib at ss 0 C", "An nfet unit (W = 1 um, L = 4 um) moves its current by 5.6 % between V_DS of 0.3 V and 0.9 V, and its copies sat at 0.42 V at ss and 0.67 V at tt against the diode's 0.56 V", "Self-cascoded units, which move 1.0 % over 0.25 V to 1.0 V; the tails are now within 0.5 % of tt at ss"
+   "Every operating point after the first fell back to the transient one at ss (chain deck)", "The middle nodes of switched-off self-cascoded groups floated", "Switches hold each middle node at its rail while its group is off or powered down"
+   "t2b built from eight units ran 3.2 % low at tt and starved at ss", "Four strings of two series units: the model's stack ratio error, and too little headroom for two strong-inversion devices in series at 1.62 V", "Back to two parallel units of W = 2 um, L = 8 um (about 0.8 % sigma); the range step stays a device ratio. Listed as open"
+   "First two-pair stage 3: codes 0 to 7 1.2 dB low, step from 7 to 8 of 2.15 dB", "The small pair's n U_T is larger at 0.02 uA per square, and the large pair gives 0.25 dB to 0.4 dB more gain at equal density", "Weights set from the chain: t3b 9 + 9 units, t3 34 + 37, fine 6, 8 and 9 of 32"
+
+Gain on mismatch samples 3 and 10
+---------------------------------
+
+After the reference was rebuilt, the gain bench on ten fixed-seed samples at tt (schematic, input stage
+extracted) met in eight, but sample 3 was 1.70 dB low at codes 15 and 31 (steps of 0.48 dB and
+2.53 dB) and sample 10 1.16 dB low. Neither came from the reference: ib moved by 0.2 % and 0.8 %.
+The servo settled o2p - o2n at +41.8 mV and -31.4 mV instead of 0.3 mV. Its pull-up mirror behind
+the divider (MF1, MF2, W = 0.42 um, L = 0.5 um) runs at 0.2 nA to 0.4 nA, and a threshold difference
+of 37 mV between the two (about 2 sigma) made a mirror ratio of 2.16, which the loop can only balance
+by steering its own input pair. The offset then unbalanced stage 3: at code 15 two thirds of its tail
+went to the output side and its output cascode was left with 0.06 V. Setting MF1 and MF2 alike
+brought both samples within 0.72 dB. The mirror and its cascodes are now W = 1 um, L = 2 um, and the
+fast-settle capacitance CS grew from 3 um to 4 um a side to keep the fast loop's phase margin at
+67 deg at ff 70 C (60.6 deg without it).

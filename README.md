@@ -94,20 +94,25 @@ The curves below come from the same run at tt (schematic), drawn by
 
 ## Building and testing
 
-The project needs ngspice 45 with its Icarus Verilog bridge (d_cosim), Icarus Verilog, xschem, the
-sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib, and the sign-off
-command `signoff`, which is installed on the project's machines and is not part of this repository.
+The project needs ngspice 45 with its Icarus Verilog bridge (d_cosim), Icarus Verilog, xschem,
+Magic, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib (and
+the klayout module for the layout picture), and the sign-off command `signoff`, which is installed
+on the project's machines and is not part of this repository.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells into build/ and compiles the sequencer for d_cosim |
+| `make` | netlists the xschem cells into build/, compiles the sequencer for d_cosim and draws the input stage (build/layout/input_stage.gds) |
 | `python3 -m pytest -q tests` | the test command: measurement code against signals with known answers |
-| `signoff run signoff/palmic_preamp.toml` | every bench at every corner and the mismatch samples, judged against the specification |
+| `signoff run signoff/palmic_preamp.toml` | every bench at every corner and the mismatch samples, judged against the specification, with the input stage extracted |
+| `signoff run signoff/input_stage.toml` | the drawn input stage alone: DRC, LVS and stage_crosstalk on its extracted netlist |
+| `make layout` | the input stage's GDS and its picture in doc/plots |
 | `make devices` | the device characterisation of *Devices* |
 | `make wake-glitch` | the wake bench at typical with a 5 us drop of enable after ready |
-| `bash .ci/run` | what CI runs: install, build, test, sign off |
+| `make crossings` | each block's shortest bench at the range crossings, written to doc/crossings.rst |
+| `make ib-spread` | the reference current over 30 fixed-seed mismatch samples |
+| `make blocks DECK=... CORNER=...` | one of the block testbenches in benches/blocks |
+| `bash .ci/run` | what CI runs: install, build, test, sign off both configurations |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
-prints; this revision ends open. On 8 cores a whole `.ci/run` of this revision, from a clean clone,
-took 26 minutes (1,578 s), nearly all of it in `signoff run`.
+prints. CI_TIME_LINE
