@@ -59,7 +59,7 @@ clean:
 WAKE_GLITCH := $(BUILD)/wake-glitch
 wake-glitch: all
 	rm -rf $(WAKE_GLITCH) && mkdir -p $(WAKE_GLITCH)
-	printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.option seed=1\n.temp 27\n.param vdd=1.8\n' > $(WAKE_GLITCH)/header.spice
+	printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.option seed=1 gmin=1e-15\n.temp 27\n.param vdd=1.8\n' > $(WAKE_GLITCH)/header.spice
 	sed 's/^\*\*\.\(subckt\|ends\)/.\1/' $(NETLISTS) > $(WAKE_GLITCH)/cells.spice
 	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(WAKE_GLITCH)/.spiceinit
 	SIGNOFF_DIR=$(abspath $(WAKE_GLITCH)) SIGNOFF_HEADER=$(abspath $(WAKE_GLITCH))/header.spice \

@@ -128,16 +128,18 @@ reached by this one path in both modes, so the null is the same in both.
 Fast-settle switches capacitance, not the divider. While fast is high, only the small capacitance
 of x integrates, and a 2 uA unity follower holds the plate of the 37 pF MIM capacitor at the level
 of x. When fast falls, that capacitor joins x already charged to its voltage, and the step is a few
-uV. The cascodes give the loop a finite DC gain of about 60 dB, which costs no measurable null and
+uV. The pull-up mirror behind the divider carries only 0.2 nA to 0.4 nA, and any ratio error there
+is referred back to the OTA's input multiplied by the division, so its devices are 2 um2 each: at
+0.21 um2 one mismatch sample left 42 mV at o2 (see *Design failures*). The cascodes give the loop a finite DC gain of about 60 dB, which costs no measurable null and
 lets the operating point converge by ngspice's own stepping at every corner. In power-down a
 T-switch resets x, with its middle node held at the follower's output.
 
 .. csv-table::
    :header: Corner, "Null, fast / normal (uV)", "Margin, fast / normal", "Unity, normal / fast", Non-scaling current on x
 
-   ss 1.62 V 0 C, 182.3 / 181.6, 68.9 / 90.4 deg, 9.7 Hz / 6.7 kHz, 0.91 pA
-   tt 1.80 V 27 C, 276.5 / 275.4, 65.7 / 90.4 deg, 14.7 Hz / 9.8 kHz, 1.59 pA
-   ff 1.98 V 70 C, 448.3 / 428.6, 61.9 / 90.4 deg, 22.3 Hz / 13.8 kHz, 3.35 pA
+   ss 1.62 V 0 C, 111.3 / 110.7, 72.5 / 90.4 deg, 9.9 Hz / 5.4 kHz, 0.57 pA
+   tt 1.80 V 27 C, 190.0 / 189.0, 70.1 / 90.4 deg, 14.0 Hz / 7.4 kHz, 1.25 pA
+   ff 1.98 V 70 C, 280.2 / 260.0, 66.9 / 90.4 deg, 20.6 Hz / 10.4 kHz, 1.88 pA
 
 These come from the servo bench (``signoff sim``, schematic, nominal samples). The non-scaling current
 is what a source holding x at its normal-mode null carries with the servo's inputs shorted. With
@@ -151,7 +153,7 @@ Wake
 The wake sequencer counts the 100 kHz clock after en rises: pd falls on the second tick, fast falls
 on tick 28 and ready rises on tick 36. A low en, however short, sets pd and fast at once and
 restarts the count. During the 270 us of fast-settle the inputs are muted and the servo's loop
-crosses unity at 7 kHz to 14 kHz, so stage 2's offset is nulled long before fast falls.
+crosses unity at 5.4 kHz to 10.4 kHz, so stage 2's offset is nulled long before fast falls.
 
 Input stage layout
 ------------------

@@ -12,11 +12,11 @@ three corners unless the row says otherwise.
    :widths: 30, 8, 32, 30
 
    "R1: the input mute stored the tone on the coupling capacitor, a DC step of 3 mV to 150 mV at the output when fast fell", serious, "Series nfet between the clamp node and the gate, opened in fast; a second nfet shorts only the gate side; bias and clamps on the pin side", "Wake bench on both inputs (rows wake_dc, wake_amplitude), in CI"
-   "R2: fast-settle too slow at ss 0 C, about 7 mV left at 400 us", serious, "Fast switches only the servo's divider; the loop bandwidth rises about 1000 times (19 kHz at ss 0 C in the block bench); the servo senses stage 2", "Wake bench at ss_1v62_0c and its mismatch samples (wake_dc_mismatch); servo bench in both modes (servo_margin)"
+   "R2: fast-settle too slow at ss 0 C, about 7 mV left at 400 us", serious, "Fast-settle removes the 37 pF integrating capacitor from x (a follower keeps its plate at the level of x), so the loop crosses unity about 500 times higher (5.4 kHz at ss 0 C, servo bench); the servo senses stage 2", "Wake bench at ss_1v62_0c and its mismatch samples (wake_dc_mismatch); servo bench in both modes (servo_margin)"
    "R3: a short drop of en restarted the chain without fast-settle, 105 mV off at 400 us", serious, "pd, fast and ready are flop outputs; en low sets pd and fast and clears synchroniser and count at once; release on the clock", "``make wake-glitch``: the wake bench at typical with a 5 us drop of en after ready; its result is recorded below. The sequencer's own self-checking bench is not built yet"
    "R4: compression and output resistance broke the step from code 15 to 16 and the gain at code 31", serious, "Cascoded stages 2 and 3; DAC output mirrors in strong inversion with L = 4 um; every g_m device on the g_m/I_D plateau; stage 2's range 0 pair at the same density as its range 1 pair; stage 3's coarse DAC weights lifted against its compression", "Gain bench at every corner and its mismatch samples (gain_error, step_min, step_max and their mismatch rows); inversion coefficient and Early voltage of each pair in *Devices*"
    "R5: the servo input could not follow stage 3's output level", serious, "The servo senses o2p against o2n, whose common mode is fixed at every code", "Servo bench (servo_margin) and wake bench at ss_1v62_0c"
-   "R6: leakage on the integrating node moved the normal-mode null", serious, "Subtraction before division, T-switch reset held by a replica, fast outputs switched with zero V_DS when off", "Wake bench at ff_1v98_70c (wake_dc); the servo bench prints the non-scaling current on the integrating node in pA at every corner (1.6 pA at tt, 3.4 pA at ff 70 C)"
+   "R6: leakage on the integrating node moved the normal-mode null", serious, "Subtraction before division, one 1/256 nfet divider on both modes, T-switch reset whose middle node the follower holds; see R11", "Wake bench at ff_1v98_70c (wake_dc); the servo bench prints the non-scaling current on the integrating node in pA at every corner (1.6 pA at tt, 3.4 pA at ff 70 C)"
    "R7: the start-up row could not be met on a ramp timed from its start", moderate, "Ramps are timed from vdd crossing 1.62 V, and a 10 ms ramp is added", "Startup bench (reference_startup); the planted fault that opens the start-up device"
    "R8: THD margin thinner than planned", moderate, "Stage 1 degenerated, g_m R_s = 1; stage 2 and 3 pairs of 560 um2 to 2,100 um2", "Thd bench (thd, thd_mismatch)"
    "R9: stage 3's tail noise missing from the noise table", moderate, "DAC output mirrors in strong inversion, RC-filtered gates", "Noise bench (noise); its post script prints the five largest devices and their share of the output noise power at every corner"
@@ -46,9 +46,8 @@ and their fixes:
 Result of ``make wake-glitch``
 ------------------------------
 
-Run at tt, 1.8 V, 27 C on the schematic, 2026-12-22. Enable dropped for 5 us between two clock
-edges, about 220 us after ready. The sequencer powered the chain down and woke it afresh: fast fell
-274.5 us after enable came back, the 2 kHz tone's amplitude over 400 us to 1400 us was within
-0.005 dB of its settled value, and the output DC was 7.6 mV from its settled value. That DC error is
-the same as in every ordinary wake (the servo's normal-mode null shift, an open item), not the
-105 mV of the reviewed case, so the glitch itself is handled; the run still misses the 2 mV row.
+Run at tt, 1.8 V, 27 C on the schematic netlists (input stage included), 2026-12-23, with this
+revision's cells. Enable dropped for 5 us between two clock edges, about 220 us after ready. The
+sequencer powered the chain down and woke it afresh: fast fell 274.5 us after enable came back, and
+over 400 us to 1400 us the output DC was 0.29 mV from its settled value and the 2 kHz tone's
+amplitude within 0.016 dB, against 2 mV and 0.5 dB. The glitch case of R3 is therefore met.

@@ -50,14 +50,16 @@ def main(argv):
     with open(values_csv) as stream:
         for entry in csv.DictReader(stream):
             values[entry["row"]][entry["where"].split()[0]] = float(entry["value"])
+    revision = subprocess.run(["git", "describe", "--always", "--dirty"], stdout=subprocess.PIPE, text=True).stdout.strip()
     wanted = [name for name, row in rows.items() if row["figure"].split(".")[0] in BENCHES]
     lines = [
         "Crossings",
         "=========",
         "",
         "Each block's shortest bench at the corners where the specification's ranges cross, beyond the three",
-        "corners that sign-off runs. The figures are from the schematic netlists and were written by",
-        f"``make crossings`` (``python3 -m palmic.crossings``) on {date.today().isoformat()}. A dash is a row that",
+        "corners that sign-off runs. The figures are from the schematic netlists, the input stage's extracted one, and were written by",
+        f"``make crossings`` (``python3 -m palmic.crossings``) on {date.today().isoformat()} at revision {revision or 'unknown'}.",
+        "A dash is a row that",
         "gave no figure at that corner (its bench failed there); the log is build/crossings/crossings.log.",
         "",
         ".. csv-table::",
