@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -80 80 -80 {}
-L 4 80 -80 80 80 {}
-L 4 80 80 -80 80 {}
-L 4 -80 80 -80 -80 {}
+L 4 80 -80 80 100 {}
+L 4 80 100 -80 100 {}
+L 4 -80 100 -80 -80 {}
 L 4 -100 -60 -80 -60 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=vdd dir=inout}
 T {vdd} -75 -66 0 0 0.15 0.15 {}
@@ -32,6 +32,9 @@ T {t1p} -75 34 0 0 0.15 0.15 {}
 L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=fast dir=in}
 T {fast} -75 54 0 0 0.15 0.15 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=sel dir=in}
+T {sel} -75 74 0 0 0.15 0.15 {}
 L 4 80 -60 100 -60 {}
 B 5 97.5 -62.5 102.5 -57.5 {name=o1p dir=out}
 T {o1p} 75 -66 0 1 0.15 0.15 {}

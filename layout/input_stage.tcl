@@ -494,7 +494,7 @@ foreach x [list $x_o1p $x_o1n] y [list $o1p_y $o1n_y] pad [lrange $load_xs 0 1] 
 label_at o1p metal1 [lindex $load_xs 0] [expr {$load_pad_y + 0.5}]
 label_at o1n metal1 [lindex $load_xs 1] [expr {$load_pad_y + 0.5}]
 
-# input networks and the fast-settle inverters, outside the ring
+# input networks, the fast-settle inverters and the input muting, outside the ring
 
 lassign [device sky130_fd_pr__res_high_po_0p35 l 24.875 guard 0] bias_cell
 set reach [expr {[dict get [res_info $bias_cell] py2] + 1.5}]
@@ -504,8 +504,8 @@ set pzo_items {
     {mos sky130_fd_pr__nfet_01v8 2 0.5 1 {vss clamp_pzo} vss -1}
     {mos sky130_fd_pr__pfet_01v8 2 0.5 1 {clamp_pzo vdd} vdd 1}
     {chain sky130_fd_pr__res_high_po_0p35 24.875 40 clamp_pzo vss}
-    {mos sky130_fd_pr__nfet_01v8 8 0.35 2 {gate_pzo clamp_pzo gate_pzo} fast_b -1}
-    {mos sky130_fd_pr__nfet_01v8 1 0.5 1 {gate_pzo vss} mute -1}
+    {mos sky130_fd_pr__nfet_01v8 8 0.35 2 {gate_pzo clamp_pzo gate_pzo} en_pzo -1}
+    {mos sky130_fd_pr__nfet_01v8 1 0.5 1 {gate_pzo vss} mute_pzo -1}
 }
 set mic_items {
     {mos sky130_fd_pr__pfet_01v8 2 0.15 1 {vdd fast_b} fast 0}
@@ -516,18 +516,35 @@ set mic_items {
     {mos sky130_fd_pr__nfet_01v8 2 0.5 1 {vss clamp_mic} vss -1}
     {mos sky130_fd_pr__pfet_01v8 2 0.5 1 {clamp_mic vdd} vdd 1}
     {chain sky130_fd_pr__res_high_po_0p35 24.875 4 clamp_mic vss}
-    {mos sky130_fd_pr__nfet_01v8 8 0.35 2 {gate_mic clamp_mic gate_mic} fast_b -1}
-    {mos sky130_fd_pr__nfet_01v8 1 0.5 1 {gate_mic vss} mute -1}
+    {mos sky130_fd_pr__nfet_01v8 8 0.35 2 {gate_mic clamp_mic gate_mic} en_mic -1}
+    {mos sky130_fd_pr__nfet_01v8 1 0.5 1 {gate_mic vss} mute_mic -1}
+    {mos sky130_fd_pr__pfet_01v8 2 0.5 1 {vdd sel_b} sel 0}
+    {mos sky130_fd_pr__nfet_01v8 1 0.5 1 {vss sel_b} sel -1}
+    {mos sky130_fd_pr__pfet_01v8 2 0.5 1 {vdd stack_mic} mute 0}
+    {mos sky130_fd_pr__nfet_01v8 1 0.5 1 {vss en_mic} mute -1}
+    {mos sky130_fd_pr__pfet_01v8 2 0.5 1 {stack_mic en_mic} sel 0}
+    {mos sky130_fd_pr__nfet_01v8 1 0.5 1 {vss en_mic} sel -1}
+    {mos sky130_fd_pr__pfet_01v8 2 0.5 1 {vdd mute_mic} en_mic 0}
+    {mos sky130_fd_pr__nfet_01v8 1 0.5 1 {vss mute_mic} en_mic -1}
+    {mos sky130_fd_pr__pfet_01v8 2 0.5 1 {vdd stack_pzo} mute 0}
+    {mos sky130_fd_pr__nfet_01v8 1 0.5 1 {vss en_pzo} mute -1}
+    {mos sky130_fd_pr__pfet_01v8 2 0.5 1 {stack_pzo en_pzo} sel_b 0}
+    {mos sky130_fd_pr__nfet_01v8 1 0.5 1 {vss en_pzo} sel_b -1}
+    {mos sky130_fd_pr__pfet_01v8 2 0.5 1 {vdd mute_pzo} en_pzo 0}
+    {mos sky130_fd_pr__nfet_01v8 1 0.5 1 {vss mute_pzo} en_pzo -1}
 }
 set pzo_near {gate_pzo in_pzo clamp_pzo vss vdd}
-set pzo_far {clamp_pzo vss vdd fast_b mute}
-set mic_near {gate_mic in_mic clamp_mic vss vdd fast_b mute}
-set mic_far {clamp_mic vss vdd fast_b mute fast}
+set pzo_far {clamp_pzo vss vdd en_pzo mute_pzo}
+set mic_near {gate_mic in_mic clamp_mic vss vdd fast_b mute sel_b stack_mic en_mic stack_pzo en_pzo mute_mic mute_pzo}
+set mic_far {clamp_mic vss vdd fast_b mute fast sel sel_b en_mic en_pzo mute_mic}
 
 set pzo_yc [expr {$ring_y1 - 1.0 - $reach - [llength $pzo_near]}]
 set mic_yc [expr {$ring_y2 + 1.0 + $reach + [llength $mic_near]}]
 set pzo_channel [channel_row 0 $pzo_yc 1 $reach $pzo_items $pzo_near $pzo_far]
-set mic_channel [channel_row 0 $mic_yc -1 $reach $mic_items $mic_near $mic_far]
+
+# The microphone's row starts right of the ring's corner: its bridges between
+# the track sides need ten lanes left of the row.
+set mic_channel [channel_row 4.0 $mic_yc -1 $reach $mic_items $mic_near $mic_far]
 
 # each input network's gate track to its input devices' gate bus
 foreach channel [list $pzo_channel $mic_channel] row [list $pzo $mic] net {gate_pzo gate_mic} {
@@ -537,16 +554,19 @@ foreach channel [list $pzo_channel $mic_channel] row [list $pzo $mic] net {gate_
     vwire metal2 -6.7 $ty [dict get $row gate_a] 0.28
 }
 
-# shared nets between the two input networks, far to the left
+# Nets shared between the two input networks, far to the left. Each joins
+# its row's far track, or the near one where the row has it only there.
 set bx -10.0
-foreach net {vss vdd fast_b mute} {
-    set ya [dict get $pzo_channel tracks far $net]
-    set yb [dict get $mic_channel tracks far $net]
-    foreach channel [list $pzo_channel $mic_channel] y [list $ya $yb] {
-        hwire metal3 [expr {$bx - 0.19}] [dict get $channel left "far $net"] $y 0.4
+foreach net {vss vdd en_pzo mute_pzo} {
+    set ends {}
+    foreach channel [list $pzo_channel $mic_channel] {
+        set side [expr {[dict exists $channel tracks far $net] ? "far" : "near"}]
+        set y [dict get $channel tracks $side $net]
+        hwire metal3 [expr {$bx - 0.19}] [dict get $channel left "$side $net"] $y 0.4
         via2 $bx $y
+        lappend ends $y
     }
-    vwire metal2 $bx $ya $yb 0.28
+    vwire metal2 $bx {*}$ends 0.28
     set bx [expr {$bx - 1.0}]
 }
 hwire metal2 -10.0 [expr {$ring_x1 + 0.4}] 15.0 0.5
@@ -554,7 +574,7 @@ via1 [expr {$ring_x1 + 0.4}] 15.0
 
 # ports on the input networks' tracks
 foreach {net channel side} [list in_pzo $pzo_channel near in_mic $mic_channel near \
-        vdd $mic_channel far fast $mic_channel far] {
+        vdd $mic_channel far fast $mic_channel far sel $mic_channel far] {
     label_at $net metal3 [dict get $channel left "$side $net"] [dict get $channel tracks $side $net]
 }
 

@@ -3,7 +3,7 @@
 .subckt palmic_preamp vdd vss in_mic in_pzo out sel range g3 g2 g1 g0 pd fast
 xbias vdd vss pd ib bias_ref
 xdac vdd vss pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 t3b is k2 b3 gain_dac
-xin vdd vss in_mic in_pzo t1m t1p fast o1p o1n input_stage
+xin vdd vss in_mic in_pzo t1m t1p fast sel o1p o1n input_stage
 xs2 vdd vss o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
 xs3 vdd vss o2p o2n t3 t3b b3 out gm_stage3
 xservo vdd vss pd fast o2p o2n is servo

@@ -26,7 +26,7 @@ vt2 t2_d t2 0
 vt2b t2b_d t2b 0
 vt3 t3_d t3 0
 vt3b t3b_d t3b 0
-xin vdd 0 in_mic in_pzo t1m t1p fast o1p o1n input_stage
+xin vdd 0 in_mic in_pzo t1m t1p fast sel o1p o1n input_stage
 xs2 vdd 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
 xs3 vdd 0 o2p o2n t3 t3b b3 out gm_stage3
 xload out 0 load

@@ -1,6 +1,6 @@
 input_stage block testbench
 
-.subckt input_stage vdd vss in_mic in_pzo t1m t1p fast o1p o1n
+.subckt input_stage vdd vss in_mic in_pzo t1m t1p fast sel o1p o1n
 .include build/input_stage.spice
 .ends
 
@@ -13,6 +13,8 @@ Vdd vdd 0 {supply}
 Vbench vdd_bench 0 {supply}
 Vfast fast_drive 0 {fast_level*supply}
 Rfast fast_drive fast 1k
+Vsel sel_drive 0 {sel*supply}
+Rsel sel_drive sel 1k
 
 * gain_dac stand-in: one pfet mirror per tail
 Imic bias_mic 0 {tail*(1-sel)+1p}
@@ -29,7 +31,7 @@ Cmic mic_rc in_mic 1u
 Vpzo pzo_src 0 dc 0 ac 0
 Cpzo pzo_src in_pzo 4.7n
 
-X1 vdd 0 in_mic in_pzo t1m t1p fast o1p o1n input_stage
+X1 vdd 0 in_mic in_pzo t1m t1p fast sel o1p o1n input_stage
 
 * stage 2 input pair as the load
 I2 s2 0 {-10u*ptat}
