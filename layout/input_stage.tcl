@@ -542,8 +542,8 @@ set pzo_yc [expr {$ring_y1 - 1.0 - $reach - [llength $pzo_near]}]
 set mic_yc [expr {$ring_y2 + 1.0 + $reach + [llength $mic_near]}]
 set pzo_channel [channel_row 0 $pzo_yc 1 $reach $pzo_items $pzo_near $pzo_far]
 
-# The microphone's row starts right of the ring's corner: its bridges between
-# the track sides need ten lanes left of the row.
+# The microphone's row starts 4 um further right, so that its bridges between
+# the track sides stay clear of its gate drop at x = -6.7.
 set mic_channel [channel_row 4.0 $mic_yc -1 $reach $mic_items $mic_near $mic_far]
 
 # each input network's gate track to its input devices' gate bus
