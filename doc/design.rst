@@ -39,7 +39,9 @@ leakage through its coupling capacitor (up to 50 pA) moves the input by only 5 u
 in_pzo, which with the 4.7 nF piezo gives 34 Hz. A series nfet (about 190 Ohm) then reaches the
 pair's gate. While fast is high the series switch opens and a second nfet shorts the gate side to
 vss, so the source sees its bias resistor in both modes and no part of the tone is stored on its
-coupling capacitor.
+coupling capacitor. The deselected input is muted the same way at all times (sel picks which input's
+switches follow fast), because its pair's source floats with its tail off and would otherwise drift
+and couple into the pin through the pair's gate capacitance.
 
 The two degenerated pairs (W = 820 um, L = 2.5 um, 0.03 uA per square at 10 uA each) share the
 loads. The deselected pair's tail is zero. R_s is 5.74 kOhm, so g_m R_s = 1 and the stage is
@@ -160,7 +162,7 @@ Input stage layout
 
 The input stage is drawn by layout/input_stage.tcl, a Magic script that places the kit's device
 generators and wires them by hand (``make layout``; the GDS goes to build/layout/ and the picture
-to doc/plots/input_stage.png). It covers 44,500 um2 and carries 2.6 pF of extracted wiring.
+to doc/plots/input_stage.png). It covers 45,700 um2.
 
 Each pair is one row of pfet segments of ten fingers, ordered A B B A A B B A (drawn as A10 B20 A20
 B20 A10) so that both devices share one centroid, with a dummy at each end tied to the input
@@ -170,12 +172,13 @@ buses leave on opposite sides, so the microphone and piezo inputs never run side
 degeneration resistors are one array of eight stripes in A B B A order, the two load resistors are
 six stripes each in A B B A order, and both loads land on one shared foot resistor of four stripes.
 The input networks (series resistor, clamps, bias resistor, switches) sit outside the ring, each on
-its own side.
+its own side, and the fast and select logic sits in the microphone's row.
 
-On its extracted netlist the stage alone has -98.8 dB of crosstalk at tt, -98.9 dB at ss 1.62 V 0 C
-and -94.8 dB at ff 1.98 V 70 C, about 4.6 dB worse than the schematic, and its gain is 0.035 dB to
-0.040 dB above the schematic's (``signoff run signoff/input_stage.toml``, stage_crosstalk). Every
-row of the whole preamplifier simulates this extracted netlist.
+On its extracted netlist the stage alone has no measurable crosstalk (below -189 dB at every
+corner, the simulator's floor, since the deselected gate is shorted to vss behind an open switch),
+and its gain is 0.035 dB to 0.040 dB above the schematic's (``signoff run signoff/input_stage.toml``,
+stage_crosstalk). Before the deselected input was muted it had -98.8 dB at tt and -94.8 dB at ff
+1.98 V 70 C. Every row of the whole preamplifier simulates this extracted netlist.
 
 .. image:: plots/input_stage.png
    :width: 100%

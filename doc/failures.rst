@@ -162,12 +162,13 @@ The piezo pin sat 63 uV below its settled value when the wake began and relaxed 
 1 MOhm (4.7 ms) across the whole window. While the electret was selected, the piezo pair's tail was
 off and its source floated, drifting from 0.43 V to 0.36 V over 2 ms after each wake, and that drift
 reached the pin through the pair's gate capacitance, since the series switch is closed outside
-fast-settle (-33 uV at the pin after 2 ms). The DAC now holds a deselected stage 1 tail at vss, so
-the source cannot drift: the pin then stays within 9 uV and wake_dc at ff is 1.85 mV. The cost is
-crosstalk, because the deselected pair's drains now sit 0.31 V above its source and its gate
-modulates a small reverse current: -95 dB became -67 dB at ff (limit -60 dB). Muting the
-deselected input at its series switch would keep both, but needs a select input in the drawn input
-stage.
+fast-settle (-33 uV at the pin after 2 ms). A first fix in the DAC held a deselected stage 1 tail
+at vss, so the source could not drift. That brought wake_dc at ff to 1.85 mV, but the deselected
+pair's drains then sat 0.31 V above its source and its gate modulated a small reverse current, so
+crosstalk at ff rose from -95 dB to -67 dB. The fix kept is in the input stage: a deselected input
+is muted like an input in fast-settle (its series switch open, its gate side shorted to vss), so its
+pin no longer sees the pair at all. The first piezo wake at ff then reads 0.23 mV, and the stage
+alone has no measurable crosstalk (below -189 dB, the simulator's floor, on its extracted netlist).
 
 Tail-current path over corners and mismatch
 -------------------------------------------
