@@ -23,7 +23,7 @@ the README.
    bias_ref, "I_ref = 0.5 uA, K = 8", "R_ref = 237 kOhm", "", ""
    1 input_stage, "20 uA, selected pair only", "R_s = 5.74 kOhm per device (g_m R_s = 1), R_L1 = 15.8 kOhm, foot R_F = 7.5 kOhm", "+2.7 dB", "0.31 V"
    2 gm_stage2, "10 uA (range 1) or 0.625 uA into a 1/16 pair (range 0)", "R_L2 = 133 kOhm, 2.5 uA bled per side", "+21 dB / -3 dB", "0.33 V"
-   3 gm_stage3, "2.29 uA to 32.3 uA", "R_G = 50 kOhm and 5 pF, outside the IP", "about -5.5 dB to +17 dB", "0.057 V to 0.81 V"
+   3 gm_stage3, "t3b (small pair, codes 0 to 7) and t3 (large pair, codes 8 to 15), up to about 35 uA", "R_G = 50 kOhm and 5 pF, outside the IP", "about -5.5 dB to +17 dB", "about 0.06 V to 0.87 V"
 
 A stage's load drops A n U_T (2 A n U_T for the single-ended stage 3), so with n U_T = 57 mV the
 gain per stage is bounded by the headroom of the next stage's input. Stage 1 therefore has about
@@ -174,7 +174,7 @@ six stripes each in A B B A order, and both loads land on one shared foot resist
 The input networks (series resistor, clamps, bias resistor, switches) sit outside the ring, each on
 its own side, and the fast and select logic sits in the microphone's row.
 
-On its extracted netlist the stage alone has no measurable crosstalk (below -189 dB at every
+On its extracted netlist the stage alone has no measurable crosstalk (-217 dB or lower at every
 corner, the simulator's floor, since the deselected gate is shorted to vss behind an open switch),
 and its gain is 0.035 dB to 0.040 dB above the schematic's (``signoff run signoff/input_stage.toml``,
 stage_crosstalk). Before the deselected input was muted it had -98.8 dB at tt and -94.8 dB at ff
@@ -203,6 +203,6 @@ measured ones.
    "servo loop unity at tt, normal mode", "31 Hz", "14.7 Hz"
 
 Headroom at typical, from the block benches of the three stages (largest tails): stage 1 tail
-0.78 V, stage 2 tail 0.53 V, stage 3 tail 0.48 V, stage 3 pair 0.14 V and cascode 0.43 V. The stage 3
-tail has only 0.26 V at ss 1.62 V 0 C, where a L = 4 um PMOS mirror starts to leave saturation; this
-is the first item of corner closure.
+0.78 V, stage 2 tail 0.53 V, stage 3 tail 0.48 V, stage 3 pair 0.14 V and cascode 0.43 V. At ss
+1.62 V 0 C the stage 3 tail has 0.26 V at code 31, where its self-cascoded mirror still holds its
+current within 0.6 %.

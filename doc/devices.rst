@@ -39,12 +39,13 @@ against the deep weak-inversion slope factor, which is why it is near 1 everywhe
 .. csv-table::
    :header: Pair, W / L (um), I_D (uA), I_D/(W/L) (uA), n U_T (mV), IC, V_A (V), Cascoded
 
-   "reference core, unit device", 14 / 2, 0.5, 0.071, 58, 1.3, 36, no
-   "reference core, K device (8 units)", 8 x 14 / 2, 0.5, 0.009, 55, 1.1, 36, no
+   "reference core, unit device", 42 / 6, 0.5, 0.071, 59, 1.3, about 66, no
+   "reference core, K device (8 units)", 8 x 42 / 6, 0.5, 0.009, 57, 1.2, about 62, no
    "stage 1, each device", 820 / 2.5, 10, 0.030, 57, 1.3, about 45, no (R_L1 = 15.8 kOhm)
    "stage 2, range 1 pair", 600 / 3.5, 5, 0.029, 57, 1.2, about 57, yes
    "stage 2, range 0 pair", 37.5 / 3.5, 0.31, 0.029, 57, 1.2, about 57, yes
-   "stage 3, code 15 or 31", 375 / 1.5, 15.2, 0.061, 58, 1.3, about 27, yes
+   "stage 3, large pair, code 15 or 31", 360 / 1.5, 17.4, 0.072, 59, 1.4, about 27, yes
+   "stage 3, small pair, code 7 or 23", 90 / 1.5, about 4, about 0.07, 59, 1.4, about 27, yes
    "servo OTA", 16 / 1, 0.5, 0.031, 57, 1.2, 19, no
 
 Tables

@@ -117,7 +117,9 @@ every one of its 64 operating points at tt, and source stepping after it, so eac
 the transient operating point. The post script now voids such a run. ngspice's default dynamic gmin
 stepping converges at tt and ff 70 C, but takes about 35 s an operating point with the first-cut
 servo against 2 s with the servo taken out (one operating point at ff 70 C), which is 35 minutes a
-corner for 64 points.
+corner for 64 points. With the rebuilt servo (finite DC gain, no long divider stacks) every point
+converges by the default stepping at every corner in about 3 s, the bench's own stepping option is
+gone, and the gain bench takes 3 to 5 minutes a corner.
 
 Benches that did not measure their rows
 ---------------------------------------
@@ -168,7 +170,7 @@ pair's drains then sat 0.31 V above its source and its gate modulated a small re
 crosstalk at ff rose from -95 dB to -67 dB. The fix kept is in the input stage: a deselected input
 is muted like an input in fast-settle (its series switch open, its gate side shorted to vss), so its
 pin no longer sees the pair at all. The first piezo wake at ff then reads 0.23 mV, and the stage
-alone has no measurable crosstalk (below -189 dB, the simulator's floor, on its extracted netlist).
+alone has no measurable crosstalk (-217 dB or lower, the simulator's floor, on its extracted netlist).
 
 Tail-current path over corners and mismatch
 -------------------------------------------
@@ -199,3 +201,27 @@ went to the output side and its output cascode was left with 0.06 V. Setting MF1
 brought both samples within 0.72 dB. The mirror and its cascodes are now W = 1 um, L = 2 um, and the
 fast-settle capacitance CS grew from 3 um to 4 um a side to keep the fast loop's phase margin at
 67 deg at ff 70 C (60.6 deg without it).
+
+Servo rebuilt with one path to the integrating node
+---------------------------------------------------
+
+These were met while rebuilding the servo (servo bench and benches/blocks/servo_tb.spice).
+
+.. csv-table::
+   :header: What failed, Cause, Fix
+
+   "10 pA of non-scaling current on x at tt", "With both cascode gates at one reference, the divider stacks' tops sat at 55 mV to 60 mV, in triode, and the two sides differed by 3 %", "Each cascode gated from its own stack; 1.6 pA"
+   "2 mV null at o2", "An unshielded pfet (L = 1 um) at 78 pA left only 46 dB of DC gain", "Cascoded mirror, about 60 dB"
+   "40 deg fast-mode margin at ff 70 C", "The follower's pole with the large capacitor, and the mirror node", "A 2 uA follower, a lower fast crossover and smaller mirror devices"
+   "DC error that follows the tone's phase when fast falls, up to 0.83 mV at tt", "The integrator picks up the 2 kHz tone, about the output amplitude times f_HP over the tone frequency", "Normal-mode crossover lowered to 14 Hz at tt"
+
+The servo's high-pass corner still spreads 2.1 times from ss 0 C to ff 70 C (9.9 Hz to 20.6 Hz at
+the loop's unity), with both bias currents moving together; its cause is not pinned down, and the
+lower band edge stays under 46 Hz against 100 Hz.
+
+Muted input drawn
+-----------------
+
+Adding the select logic to the input stage's layout, two pfets placed side by side in the
+microphone's row left their wells 1.2 um apart against 1.27 um (nwell.2a); the row now alternates
+pfet and nfet.

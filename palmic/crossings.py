@@ -1,12 +1,14 @@
 """Runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.rst.
 
-    python3 -m palmic.crossings [BUILD_FOLDER]
+    python3 -m palmic.crossings [BUILD_FOLDER] [--report]
+
+--report writes the document again from a finished run in BUILD_FOLDER without simulating.
 
 The corners are those of benches/crossings.toml beyond the specification's own three. Every figure is
 recorded, met or not, and a bench that gave no figure at a corner is listed as such.
 """
 
-import csv
+import re
 import subprocess
 import sys
 import tomllib
@@ -34,23 +36,46 @@ def verdict(row, value):
     return "met"
 
 
+def printed(log):
+    """Figures each run printed, from the lines 'BENCH CORNER: name=value, ...' of signoff sim; a run that
+    failed prints no such line, so it gives no figure."""
+    found = defaultdict(dict)
+    for bench, corner, rest in re.findall(r"(?m)^(\w+) (\w+): (\w+=.*)$", log):
+        if bench not in BENCHES or corner not in CORNERS:
+            continue
+        for name, text in re.findall(r"(\w+)=([^,\s]+)", rest):
+            try:
+                found[f"{bench}.{name}"][corner] = [float(part) for part in text.split("..")]
+            except ValueError:
+                continue
+    return found
+
+
 def main(argv):
-    out = Path(argv[1] if len(argv) > 1 else "build/crossings")
-    command = ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0",
-               "-j", "4", "--out", str(out)]
-    done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (out / "crossings.log").write_text(done.stdout) if out.is_dir() else None
-    values_csv = out / "spec" / "values.csv"
-    if not values_csv.is_file():
-        print(done.stdout[-3000:], file=sys.stderr)
-        print(f"crossings: {values_csv} was not written", file=sys.stderr)
+    arguments = [argument for argument in argv[1:] if argument != "--report"]
+    out = Path(arguments[0] if arguments else "build/crossings")
+    if "--report" not in argv:
+        command = ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0",
+                   "-j", "4", "--out", str(out)]
+        done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        out.mkdir(parents=True, exist_ok=True)
+        (out / "crossings.log").write_text(done.stdout)
+        revision = subprocess.run(["git", "describe", "--always", "--dirty"], stdout=subprocess.PIPE, text=True)
+        (out / "revision.txt").write_text(revision.stdout.strip() or "unknown")
+    log = out / "crossings.log"
+    if not log.is_file():
+        print(f"crossings: {log} was not written", file=sys.stderr)
         return 1
     rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"] if "samples" not in row}
+    figures = printed(log.read_text())
+    if not figures:
+        print(f"crossings: {log} holds no figure", file=sys.stderr)
+        return 1
     values = defaultdict(dict)
-    with open(values_csv) as stream:
-        for entry in csv.DictReader(stream):
-            values[entry["row"]][entry["where"].split()[0]] = float(entry["value"])
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], stdout=subprocess.PIPE, text=True).stdout.strip()
+    for name, row in rows.items():
+        for corner, numbers in figures.get(row["figure"], {}).items():
+            values[name][corner] = min(numbers) if "min" in row and "max" not in row else max(numbers)
+    revision = (out / "revision.txt").read_text().strip() if (out / "revision.txt").is_file() else "unknown"
     wanted = [name for name, row in rows.items() if row["figure"].split(".")[0] in BENCHES]
     lines = [
         "Crossings",
@@ -82,6 +107,13 @@ def main(argv):
                 missed.append(f"{name} at {corner} (no figure)")
         lines.append(f"   {name}, {bound.strip()}, " + ", ".join(cells))
     lines += ["", "Missed or not measured: " + ("; ".join(missed) if missed else "none") + ".", ""]
+    limited = [f"{name} ({rows[name]['reason']})" for name in wanted if "corners" in rows[name]]
+    if limited:
+        lines += ["Rows that the specification sets at fewer corners are shown for information only: "
+                  + "; ".join(limited) + ".", ""]
+    stretch = [name for name in wanted if rows[name].get("stretch")]
+    if stretch:
+        lines += ["Stretch rows gate nothing: " + ", ".join(stretch) + ".", ""]
     Path("doc/crossings.rst").write_text("\n".join(lines))
     print("\n".join(lines))
     return 0

@@ -90,12 +90,7 @@ def wake_window(time, signal, start, stop, frequency, settled_dc, settled_amplit
     Each whole period of the tone in the window gives a mean (its DC) and the amplitude of its
     fundamental; the worst period is returned as (dc error in volts, amplitude error in dB).
     """
-    time, signal = np.asarray(time, float), np.asarray(signal, float)
-    _check(time, signal)
-    if time.size != signal.size or np.any(np.diff(time) <= 0):
-        raise MeasureError("time must rise and match the signal")
-    if not (time[0] <= start < stop <= time[-1]):
-        raise MeasureError("the window lies outside the record")
+    time, signal = _windowed(time, signal, start, stop)
     if settled_amplitude <= 0:
         raise MeasureError("the settled amplitude must be positive")
     period = 1.0 / frequency
@@ -116,14 +111,19 @@ def wake_window(time, signal, start, stop, frequency, settled_dc, settled_amplit
     return dc_error, amplitude_error
 
 
-def tone_amplitude(time, signal, start, stop, frequency):
-    """Amplitude of the tone at `frequency` over the whole periods in [start, stop]."""
+def _windowed(time, signal, start, stop):
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     _check(time, signal)
     if time.size != signal.size or np.any(np.diff(time) <= 0):
         raise MeasureError("time must rise and match the signal")
     if not (time[0] <= start < stop <= time[-1]):
         raise MeasureError("the window lies outside the record")
+    return time, signal
+
+
+def tone_amplitude(time, signal, start, stop, frequency):
+    """Amplitude of the tone at `frequency` over the whole periods in [start, stop]."""
+    time, signal = _windowed(time, signal, start, stop)
     count = int(np.floor((stop - start) * frequency + 1e-9))
     if count < 1:
         raise MeasureError("the window holds no whole period")

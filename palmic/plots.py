@@ -24,7 +24,7 @@ def gain(run, out):
         data = post.table(run / "gain" / CORNER / f"ac_0_{code}.txt", 2)
         axes.semilogx(data[:, 0], data[:, 2], color="tab:blue", linewidth=0.7)
     axes.set(xlabel="frequency (Hz)", ylabel="gain from the electret source (dB)", xlim=(5, 1e6),
-             title="Gain at all 32 codes, tt 1.8 V 27 C, schematic")
+             title="Gain at all 32 codes, tt 1.8 V 27 C, input stage extracted")
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out / "gain.png")
@@ -36,7 +36,7 @@ def wake(run, out):
     keep = data[:, 0] < 1.7e-3
     axes.plot(data[keep, 0] * 1e3, data[keep, 1], linewidth=0.6)
     axes.set(xlabel="time (ms)", ylabel="out (V)", ylim=(0.6, 1.0),
-             title="First wake, electret, code 31, 2 kHz tone, tt, schematic")
+             title="First wake, electret, code 31, 2 kHz tone, tt, input stage extracted")
     axes.axvspan(0.625, 1.625, color="tab:green", alpha=0.15, label="measured window")
     axes.legend(loc="lower right")
     axes.grid(True, linewidth=0.3)

@@ -50,8 +50,13 @@ def main(argv):
         cells = [f"{values[name][key]:.3g}" if key in values[name] else "–" for key in (*CORNERS, "mismatch")]
         state = status.get(name, "n/a")
         state = {"pass": "met", "fail": "missed", "error": "not measured at every corner"}.get(state, state)
+        numbers = list(values[name].values())
+        if state == "missed" and not numbers:
+            state = "open, its bench is not built"
         if stretch:
-            state = "stretch, " + ("met" if all(c != "–" for c in cells[:3]) else "not measured") if state != "missed" else "stretch, missed"
+            row = next(row for row in rows if row["name"] == name)
+            beyond = [n for n in numbers if ("max" in row and n > row["max"]) or ("min" in row and n < row["min"])]
+            state = "stretch, " + ("not measured" if not numbers else "missed" if beyond else "met")
         print(f"| {name} | {bound} {unit} | " + " | ".join(cells) + f" | {state} |")
     return 0
 

@@ -33,7 +33,7 @@ described in [doc/design.rst](doc/design.rst), the devices it rests on in
 | in_mic | analog in | electret microphone, AC-coupled off chip, biased to vss through 100 kΩ; total leakage into the pin, coupling capacitor included, at most 50 pA |
 | in_pzo | analog in | piezo contact pickup, biased to vss through 1 MΩ |
 | out | analog out | single-ended, into R_G = 50 kΩ res_high_po and 5 pF to vss |
-| sel | logic in | 0 selects in_mic, 1 selects in_pzo |
+| sel | logic in | 0 selects in_mic, 1 selects in_pzo; the other input is muted |
 | range | logic in | 1 adds 24 dB in stage 2 |
 | gain[3:0] | logic in | 1.5 dB per LSB in stage 3 |
 | pd | logic in | power-down, from the sequencer |
@@ -44,53 +44,61 @@ levels of the supply.
 
 ## Results
 
-All figures come from the schematic netlists (nothing is drawn yet), from the signoff run of
-this revision on 2026-12-22 (`signoff run signoff/palmic_preamp.toml`, 8 cores, 23 minutes for
-the specification rows), tabulated by `python3 -m palmic.results build/signoff/palmic_preamp`.
-A mismatch row holds ten (gain, thd) or five (wake) fixed-seed samples at tt. "–" is a figure the
-run did not give; the gain bench's operating points at ff 1.98 V 70 C did not all converge, so its
-rows have no figure there. Rows marked missed, and rows not measured at every corner, are open
-items in signoff/pending.
+Every figure below comes from the whole circuit with the input stage as its extracted layout
+(Magic, capacitance only) and the other blocks as schematics with estimated wire loads, from the
+signoff run of this revision in `.ci/run` from a clean clone on 2026-12-23 (8 cores),
+tabulated by `python3 -m palmic.results build/signoff/palmic_preamp`. A mismatch row holds ten
+(gain, thd) or five (wake) fixed-seed samples at tt. Every binding row whose bench is built is met
+at every corner and on every sample. The rows marked open have no bench yet and stand in
+signoff/pending with the other parts not built yet (the Verilog-A model, the sequencer's bench and
+routed flow, two planted faults and the datasheet); the stretch row of 0.5 dB gain error is missed
+at ff 1.98 V 70 C and gates nothing. The drawn input stage alone
+(`signoff run signoff/input_stage.toml`) ends SIGNOFF PASS: DRC clean, LVS matched, stage_crosstalk
+at -217 dB or lower at every corner (the simulator's floor) and its planted layout fault caught.
 
 | Row | Limit | tt 1.80 V 27 C | ss 1.62 V 0 C | ff 1.98 V 70 C | mismatch, worst | Status |
 |---|---|---|---|---|---|---|
-| gain_error | max 1 dB | 0.352 | 1.51 | – | – | not measured at every corner |
-| gain_error_mismatch | max 1 dB | – | – | – | 3.03 | missed |
-| step_min | min 1 dB | 1.36 | 1.37 | – | – | not measured at every corner |
-| step_max | max 2 dB | 1.77 | 1.79 | – | – | not measured at every corner |
-| step_min_mismatch | min 1 dB | – | – | – | 1.31 | met |
-| step_max_mismatch | max 2 dB | – | – | – | 2.23 | missed |
-| band_low | max 100 Hz | 49.1 | 41.1 | – | – | not measured at every corner |
-| band_high | min 10000 Hz | 2.5e+05 | 2.1e+05 | – | – | not measured at every corner |
-| gain_error_stretch | max 0.5 dB | 0.352 | 1.51 | – | – | stretch, not measured |
-| noise | max 7 uV | 6.04 | 6.23 | 5.95 | – | met |
-| crosstalk | max -60 dB | -94.9 | -94.8 | -94.2 | – | met |
-| wake_dc | max 2 mV | 8.28 | 7.1 | 12.7 | – | missed |
-| wake_amplitude | max 0.5 dB | 0.00838 | 0.00955 | 0.0191 | – | met |
-| wake_dc_mismatch | max 2 mV | – | – | – | 8.24 | missed |
-| wake_amplitude_mismatch | max 0.5 dB | – | – | – | 0.0112 | met |
-| function_typical | max 1 dB | 0.053 | – | – | – | met |
-| function | max 1 dB | 0.053 | 0.931 | 0.609 | – | met |
-| standby | max 0.5 uA | 0.00117 | 0.000609 | 0.0549 | – | met |
-| supply | max 100 uA | 80.1 | – | – | – | met |
-| thd | max 1 % | 0.445 | 0.413 | 0.5 | – | met |
-| thd_mismatch | max 1 % | – | – | – | 0.612 | met |
-| servo_margin | min 60 deg | 81 | 78 | 81.5 | – | met |
-| reference_startup | max 50 us | 0 | 0 | 0 | – | met |
-| model_gain | max 0.3 dB | – | – | – | – | missed |
+| gain_error | max 1 dB | 0.368 | 0.431 | 0.527 | – | met |
+| gain_error_mismatch | max 1 dB | – | – | – | 0.643 | met |
+| step_min | min 1 dB | 1.27 | 1.14 | 1.24 | – | met |
+| step_max | max 2 dB | 1.67 | 1.71 | 1.84 | – | met |
+| step_min_mismatch | min 1 dB | – | – | – | 1.24 | met |
+| step_max_mismatch | max 2 dB | – | – | – | 1.72 | met |
+| band_low | max 100 Hz | 38 | 33.2 | 45.3 | – | met |
+| band_high | min 10000 Hz | 2.21e+05 | 1.88e+05 | 2.66e+05 | – | met |
+| gain_error_stretch | max 0.5 dB | 0.368 | 0.431 | 0.527 | – | stretch, missed |
+| noise | max 7 uV | 4.19 | 4.19 | 4.23 | – | met |
+| crosstalk | max -60 dB | -240 | -240 | -217 | – | met |
+| wake_dc | max 2 mV | 1.09 | 0.958 | 1.54 | – | met |
+| wake_amplitude | max 0.5 dB | 0.0162 | 0.0179 | 0.0585 | – | met |
+| wake_dc_mismatch | max 2 mV | – | – | – | 1.32 | met |
+| wake_amplitude_mismatch | max 0.5 dB | – | – | – | 0.0187 | met |
+| function_typical | max 1 dB | 0.331 | – | – | – | met |
+| function | max 1 dB | 0.331 | 0.197 | 0.19 | – | met |
+| standby | max 0.5 uA | 0.000488 | 1.55e-05 | 0.0543 | – | met |
+| supply | max 100 uA | 80.9 | – | – | – | met |
+| thd | max 1 % | 0.316 | 0.368 | 0.251 | – | met |
+| thd_mismatch | max 1 % | – | – | – | 0.542 | met |
+| servo_margin | min 60 deg | 70.1 | 72.5 | 66.9 | – | met |
+| reference_startup | max 50 us | 8.76 | 19.3 | 7.98 | – | met |
+| model_gain | max 0.3 dB | – | – | – | – | open, its bench is not built |
 | model_thd_35mv | max 3 % | – | – | – | – | stretch, not measured |
-| sequencer_bench | max 0  | – | – | – | – | missed |
-| sequencer_reset | max 0  | – | – | – | – | missed |
-| flow_violations | max 0  | – | – | – | – | missed |
-| flow_slack_slow | min 0 ns | – | – | – | – | missed |
-| flow_slack_fast | min 0 ns | – | – | – | – | missed |
+| sequencer_bench | max 0  | – | – | – | – | open, its bench is not built |
+| sequencer_reset | max 0  | – | – | – | – | open, its bench is not built |
+| flow_violations | max 0  | – | – | – | – | open, its bench is not built |
+| flow_slack_slow | min 0 ns | – | – | – | – | open, its bench is not built |
+| flow_slack_fast | min 0 ns | – | – | – | – | open, its bench is not built |
 
-The curves below come from the same run at tt (schematic), drawn by
+The curves below come from the same run at tt (input stage extracted), drawn by
 `python3 -m palmic.plots build/signoff/palmic_preamp/spec doc/plots`.
 
 ![Gain at all codes](doc/plots/gain.png)
 
 ![First wake on the electret input](doc/plots/wake.png)
+
+The input stage as drawn by layout/input_stage.tcl (`make layout`):
+
+![Input stage layout](doc/plots/input_stage.png)
 
 ## Building and testing
 
@@ -115,4 +123,6 @@ on the project's machines and is not part of this repository.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
-prints. CI_TIME_LINE
+prints; this revision ends open, with only the unbuilt parts listed. On 8 cores a whole `.ci/run` of
+this revision, from a clean clone, took 18 minutes (1,087 s), nearly all of it in the two
+`signoff run` calls.
