@@ -61,15 +61,18 @@ worst error 0.36 dB at typical.
 Wake DC error of 8 mV at typical
 --------------------------------
 
-The wake bench misses wake_dc at typical: 7.4 mV to 8.3 mV against 2 mV. The servo nulls o2 at
+The wake bench missed wake_dc at typical: 7.4 mV to 8.3 mV against 2 mV. The servo nulls o2 at
 0.41 mV in fast-settle and at 1.62 mV in normal operation (operating points of the whole circuit at
 code 31), and the 1.2 mV difference, times stage 3's gain, stays at the output through the window,
 because the normal loop's time constant is 6.6 ms. In normal operation the OTA's current is
 divided by 2,304 into a few pA, so about 5 pA at the integrating node moves the null. Lengthening
 the pfet divider stack from 202 to 340 units, or cutting the divider's rest current from 20 nA to
 5 nA, moved the normal null by less than 0.6 mV, so the current is not the rest-current mismatch;
-leakage in the long series stacks is the likely cause. Not fixed in this revision: the normal path
-needs a larger current (less division, with more integrating capacitance) or a division in time.
+leakage in the long series stacks is the likely cause. At the time we guessed that the normal path
+needs a larger current (less division, with more integrating capacitance) or a division in time. The
+cause was ngspice's gmin on the divider stacks (see *Figures that leaned on ngspice's gmin*), and the
+servo was rebuilt so that its null is the same in both modes by construction (see *Servo rebuilt
+with one path to the integrating node*); wake_dc is now 1.5 mV or less at every corner.
 
 Gain bench operating points at ff 70 C
 --------------------------------------
@@ -80,7 +83,9 @@ part-settled: the gain at adjacent codes jumps by up to 0.35 dB and one band edg
 so the gain rows have no figure at ff. A trial with 1e14 Ohm shunts on every node (rshunt) cut the
 fallbacks to 3 of 64 and left the tt and mismatch figures within 0.01 dB, but one band edge was
 still missing; it is not adopted yet. The servo's loop needs an operating point that converges on
-its own (a finite DC gain in its integrator, or a bench initial condition) before corner closure.
+its own (a finite DC gain in its integrator, or a bench initial condition) before corner closure. The
+rebuilt servo has a finite DC gain, and the gain bench now converges at every point and corner (see
+*Gain bench void at every corner under the low gmin*).
 
 Reference fell back to its zero state after start-up
 ----------------------------------------------------
