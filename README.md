@@ -124,5 +124,5 @@ on the project's machines and is not part of this repository.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
 prints; this revision ends open, with only the unbuilt parts listed. On 8 cores a whole `.ci/run` of
-this revision, from a clean clone, took 18 minutes (1,087 s), nearly all of it in the two
+this revision, from a clean clone, took 19 minutes (1,129 s), nearly all of it in the two
 `signoff run` calls.
