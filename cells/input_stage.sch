@@ -25,6 +25,7 @@ C {lab_pin.sym} -180 -630 0 1 {name=l5 lab=fast_b}
 C {lab_pin.sym} -220 -600 0 0 {name=l6 lab=fast}
 C {lab_pin.sym} -180 -570 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -180 -600 0 1 {name=l8 lab=vss}
+T {logic inverter} -260 -555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 1 {name=l9 lab=mute}
 C {lab_pin.sym} -20 -700 0 0 {name=l10 lab=fast_b}

@@ -46,8 +46,8 @@ and their fixes:
 Result of ``make wake-glitch``
 ------------------------------
 
-Run at tt, 1.8 V, 27 C on the schematic netlists (input stage included), 2026-12-23, with this
-revision's cells. Enable dropped for 5 us between two clock edges, about 220 us after ready. The
+Run by ``make wake-glitch`` at tt, 1.8 V, 27 C on the schematic netlists (input stage included),
+2026-12-23, at revision e1e9c5a. Enable dropped for 5 us between two clock edges, about 220 us after ready. The
 sequencer powered the chain down and woke it afresh: fast fell 274.5 us after enable came back, and
 over 400 us to 1400 us the output DC was 0.29 mV from its settled value and the 2 kHz tone's
 amplitude within 0.016 dB, against 2 mV and 0.5 dB. The glitch case of R3 is therefore met.

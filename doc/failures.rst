@@ -230,3 +230,12 @@ Muted input drawn
 Adding the select logic to the input stage's layout, two pfets placed side by side in the
 microphone's row left their wells 1.2 um apart against 1.27 um (nwell.2a); the row now alternates
 pfet and nfet.
+
+Standby operating point at one crossing
+---------------------------------------
+
+At the crossing ss 1.62 V 0 C with resistors and capacitors low (``make crossings``), the current
+bench's first operating point, with pd and fast high, failed true gmin stepping and source stepping
+and fell back to the transient one, so that run is void and standby has no figure there. The same
+bench converges at the three sign-off corners and the other three crossings. Not investigated yet;
+it is listed as open.

@@ -73,7 +73,7 @@ foreach input 0 1
     else
       let g = db(v(out) / v(in_pzo))
     end
-    let error = g[0] + 6 - 1.5 * $code
+    let error = g + 6 - 1.5 * $code
     echo "gain $input $code $&g error $&error"
   end
 end

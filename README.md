@@ -118,7 +118,7 @@ on the project's machines and is not part of this repository.
 | `make wake-glitch` | the wake bench at typical with a 5 us drop of enable after ready |
 | `make crossings` | each block's shortest bench at the range crossings, written to doc/crossings.rst |
 | `make ib-spread` | the reference current over 30 fixed-seed mismatch samples |
-| `make blocks DECK=... CORNER=...` | one of the block testbenches in benches/blocks |
+| `make blocks DECK=... CORNER=...` | chain_gain_tb, gain_dac_tb or ib_spread_tb of benches/blocks at one corner; the other block testbenches run from the project root with ngspice (the servo's through benches/blocks/run_servo_tb.sh) |
 | `bash .ci/run` | what CI runs: install, build, test, sign off both configurations |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
