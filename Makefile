@@ -6,9 +6,9 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(CELLS))
 PYTHON ?= python3
 
-.PHONY: all netlist rtl gds test signoff devices wake-glitch layout crossings blocks ib-spread clean
+.PHONY: all netlist rtl gds model test signoff devices wake-glitch layout crossings blocks ib-spread clean
 
-all: netlist rtl gds
+all: netlist rtl gds model
 
 rtl: $(BUILD)/wake_sequencer.vvp
 
@@ -16,6 +16,11 @@ $(BUILD)/wake_sequencer.vvp: rtl/wake_sequencer.sv | $(BUILD)
 	iverilog -g2012 -Wall -o $@ $<
 
 netlist: $(NETLISTS)
+
+model: $(BUILD)/palmic_preamp.osdi
+
+$(BUILD)/palmic_preamp.osdi: model/palmic_preamp.va | $(BUILD)
+	openvaf $< -o $@
 
 # xschem needs a writable config folder, and runs started together can clash
 $(BUILD)/%.spice: cells/%.sch cells/%.sym | $(BUILD)

@@ -1,0 +1,178 @@
+// Behavioural model of palmic_preamp: three gain stages with tanh compression, the offset servo, noise and power-down
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1, g0, pd, fast);
+    inout vdd, vss, out;
+    input in_mic, in_pzo, sel, range, g3, g2, g1, g0, pd, fast;
+    electrical vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1, g0, pd, fast;
+
+    // input networks, gate side of the series switches
+    electrical clamp_mic, clamp_pzo;
+    // differential stage outputs, servo state, stage 3 input after its pole, input-referred noise
+    electrical stage1, stage2, servo_state, stage3_in, noise_in;
+
+    // logic pins
+    (*type="instance"*) parameter real logic_width = 0.05 from (0:inf);
+    (*type="instance"*) parameter real supply_min = 1.2 from (0:inf);
+
+    // input DC path
+    (*type="instance"*) parameter real r_series = 500 from (0:inf);
+    (*type="instance"*) parameter real r_bias_mic = 100e3 from (0:inf);
+    (*type="instance"*) parameter real r_bias_pzo = 1e6 from (0:inf);
+    (*type="instance"*) parameter real c_gate = 2e-12 from [0:inf);
+    (*type="instance"*) parameter real clamp_current = 1e-18 from (0:inf);
+    (*type="instance"*) parameter real clamp_slope = 0.04 from (0:inf);
+
+    // stage 1, per input
+    (*type="instance"*) parameter real gain1_mic = 1.365 from (0:inf);
+    (*type="instance"*) parameter real gain1_pzo = 1.365 from (0:inf);
+    (*type="instance"*) parameter real vlin1 = 0.15 from (0:inf);
+    (*type="instance"*) parameter real pole1_hz = 2e6 from (0:inf);
+
+    // stage 2, per range
+    (*type="instance"*) parameter real gain2_range0 = 0.708 from (0:inf);
+    (*type="instance"*) parameter real gain2_range1 = 11.22 from (0:inf);
+    (*type="instance"*) parameter real vlin2 = 0.114 from (0:inf);
+    (*type="instance"*) parameter real pole2_hz = 1e6 from (0:inf);
+
+    // stage 3 transconductance and tail, per code of g3 g2 g1 g0
+    (*type="instance"*) parameter real gm3_0 = 1.038e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_1 = 1.233e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_2 = 1.466e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_3 = 1.742e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_4 = 2.070e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_5 = 2.461e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_6 = 2.924e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_7 = 3.476e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_8 = 4.131e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_9 = 4.909e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_10 = 5.835e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_11 = 6.935e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_12 = 8.242e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_13 = 9.796e-05 from (0:inf);
+    (*type="instance"*) parameter real gm3_14 = 1.164e-04 from (0:inf);
+    (*type="instance"*) parameter real gm3_15 = 1.384e-04 from (0:inf);
+    (*type="instance"*) parameter real tail3_0 = 2.366e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_1 = 2.812e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_2 = 3.342e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_3 = 3.972e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_4 = 4.720e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_5 = 5.610e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_6 = 6.668e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_7 = 7.924e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_8 = 9.418e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_9 = 1.119e-05 from (0:inf);
+    (*type="instance"*) parameter real tail3_10 = 1.330e-05 from (0:inf);
+    (*type="instance"*) parameter real tail3_11 = 1.581e-05 from (0:inf);
+    (*type="instance"*) parameter real tail3_12 = 1.879e-05 from (0:inf);
+    (*type="instance"*) parameter real tail3_13 = 2.233e-05 from (0:inf);
+    (*type="instance"*) parameter real tail3_14 = 2.654e-05 from (0:inf);
+    (*type="instance"*) parameter real tail3_15 = 3.155e-05 from (0:inf);
+    (*type="instance"*) parameter real pole3_hz = 5e6 from (0:inf);
+    (*type="instance"*) parameter real headroom3 = 0.5 from (0:inf);
+    (*type="instance"*) parameter real r_out = 1e9 from (0:inf);
+    (*type="instance"*) parameter real c_out = 0.2e-12 from [0:inf);
+
+    // offset servo
+    (*type="instance"*) parameter real servo_hz = 14.0 from (0:inf);
+    (*type="instance"*) parameter real servo_fast_hz = 5.4e3 from (0:inf);
+    (*type="instance"*) parameter real servo_dc_gain = 1e3 from (0:inf);
+
+    // input-referred noise, white density and flicker density at 1 Hz
+    (*type="instance"*) parameter real noise_white = 25e-9 from [0:inf);
+    (*type="instance"*) parameter real noise_flicker = 1e-6 from [0:inf);
+
+    // supply current without stage 3's tail, and in power-down
+    (*type="instance"*) parameter real i_core = 38e-6 from [0:inf);
+    (*type="instance"*) parameter real i_standby = 5e-9 from [0:inf);
+
+    real supply, half, on, level_sel, level_range, level_fast, level_pd;
+    real l3, l2, l1, l0, gm3, tail3, vlin3;
+    real enable_mic, enable_pzo, gain1, gain2, stage1_in, servo_tau, i_out;
+
+    analog function real level;
+        input v, threshold, width;
+        real v, threshold, width;
+        level = 0.5 * (1 + tanh((v - threshold) / width));
+    endfunction
+
+    analog function real mix;
+        input l, low, high;
+        real l, low, high;
+        mix = low + l * (high - low);
+    endfunction
+
+    analog begin
+        // supply and logic levels
+        supply = V(vdd, vss);
+        half = 0.5 * supply;
+        level_sel = level(V(sel, vss), half, logic_width);
+        level_range = level(V(range, vss), half, logic_width);
+        level_fast = level(V(fast, vss), half, logic_width);
+        level_pd = level(V(pd, vss), half, logic_width);
+        l3 = level(V(g3, vss), half, logic_width);
+        l2 = level(V(g2, vss), half, logic_width);
+        l1 = level(V(g1, vss), half, logic_width);
+        l0 = level(V(g0, vss), half, logic_width);
+        on = (1 - level_pd) * level(supply, supply_min, logic_width);
+
+        // input networks: series resistor, bias resistor, clamps and gate capacitance
+        I(in_mic, clamp_mic) <+ V(in_mic, clamp_mic) / r_series;
+        I(clamp_mic, vss) <+ V(clamp_mic, vss) / r_bias_mic + c_gate * ddt(V(clamp_mic, vss));
+        I(clamp_mic, vdd) <+ clamp_current * (limexp(V(clamp_mic, vdd) / clamp_slope) - 1);
+        I(vss, clamp_mic) <+ clamp_current * (limexp(V(vss, clamp_mic) / clamp_slope) - 1);
+        I(in_pzo, clamp_pzo) <+ V(in_pzo, clamp_pzo) / r_series;
+        I(clamp_pzo, vss) <+ V(clamp_pzo, vss) / r_bias_pzo + c_gate * ddt(V(clamp_pzo, vss));
+        I(clamp_pzo, vdd) <+ clamp_current * (limexp(V(clamp_pzo, vdd) / clamp_slope) - 1);
+        I(vss, clamp_pzo) <+ clamp_current * (limexp(V(vss, clamp_pzo) / clamp_slope) - 1);
+
+        // input-referred noise on a 1 S node
+        I(noise_in, vss) <+ V(noise_in, vss);
+        I(noise_in, vss) <+ white_noise(noise_white * noise_white, "white");
+        I(noise_in, vss) <+ flicker_noise(noise_flicker * noise_flicker, 1, "flicker");
+
+        // stage 1: input mux, muted while fast is high
+        enable_mic = on * (1 - level_sel) * (1 - level_fast);
+        enable_pzo = on * level_sel * (1 - level_fast);
+        gain1 = mix(level_sel, gain1_mic, gain1_pzo);
+        stage1_in = enable_mic * V(clamp_mic, vss) + enable_pzo * V(clamp_pzo, vss) + V(noise_in, vss);
+        I(stage1, vss) <+ V(stage1, vss) + ddt(V(stage1, vss)) / (`M_TWO_PI * pole1_hz)
+                          - gain1 * vlin1 * tanh(stage1_in / vlin1);
+
+        // stage 2 with the servo's correction at its output
+        gain2 = mix(level_range, gain2_range0, gain2_range1);
+        I(stage2, vss) <+ V(stage2, vss) + ddt(V(stage2, vss)) / (`M_TWO_PI * pole2_hz)
+                          - (gain2 * vlin2 * tanh(V(stage1, vss) / vlin2) - V(servo_state, vss));
+
+        // Servo integrator. Fast-settle switches capacitance, so the time constant moves and
+        // the state stays continuous. Power-down resets the state.
+        servo_tau = mix(level_fast, 1 / servo_hz, 1 / servo_fast_hz) / `M_TWO_PI;
+        I(servo_state, vss) <+ servo_tau * ddt(V(servo_state, vss))
+                               + V(servo_state, vss) * (1 / servo_dc_gain + 1e3 * (1 - on))
+                               - on * V(stage2, vss);
+
+        // stage 3 by code
+        gm3 = mix(l3,
+                  mix(l2, mix(l1, mix(l0, gm3_0, gm3_1), mix(l0, gm3_2, gm3_3)),
+                          mix(l1, mix(l0, gm3_4, gm3_5), mix(l0, gm3_6, gm3_7))),
+                  mix(l2, mix(l1, mix(l0, gm3_8, gm3_9), mix(l0, gm3_10, gm3_11)),
+                          mix(l1, mix(l0, gm3_12, gm3_13), mix(l0, gm3_14, gm3_15))));
+        tail3 = mix(l3,
+                    mix(l2, mix(l1, mix(l0, tail3_0, tail3_1), mix(l0, tail3_2, tail3_3)),
+                            mix(l1, mix(l0, tail3_4, tail3_5), mix(l0, tail3_6, tail3_7))),
+                    mix(l2, mix(l1, mix(l0, tail3_8, tail3_9), mix(l0, tail3_10, tail3_11)),
+                            mix(l1, mix(l0, tail3_12, tail3_13), mix(l0, tail3_14, tail3_15))));
+        vlin3 = tail3 / (2 * gm3);
+
+        // stage 3: one side of the pair into the external load, limited by the tail
+        I(stage3_in, vss) <+ V(stage3_in, vss) + ddt(V(stage3_in, vss)) / (`M_TWO_PI * pole3_hz) - V(stage2, vss);
+        i_out = on * level(V(vdd, out), headroom3, logic_width) * 0.5 * tail3 * (1 + tanh(V(stage3_in, vss) / vlin3));
+        I(vdd, out) <+ i_out;
+        I(out, vss) <+ V(out, vss) / r_out + c_out * ddt(V(out, vss));
+
+        // supply current: the rest of the chain and the dummy side of stage 3
+        I(vdd, vss) <+ on * (i_core + tail3) - i_out + (1 - on) * i_standby;
+    end
+endmodule
