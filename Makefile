@@ -6,7 +6,7 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(CELLS))
 PYTHON ?= python3
 
-.PHONY: all netlist rtl gds model test signoff devices wake-glitch layout crossings blocks ib-spread clean
+.PHONY: all netlist rtl gds model test signoff devices wake-glitch duty-cycle layout crossings blocks ib-spread clean
 
 all: netlist rtl gds model
 
@@ -70,6 +70,12 @@ wake-glitch: all
 	SIGNOFF_DIR=$(abspath $(WAKE_GLITCH)) SIGNOFF_HEADER=$(abspath $(WAKE_GLITCH))/header.spice \
 	SIGNOFF_NETLIST=$(abspath $(WAKE_GLITCH))/cells.spice SPICE_USERINIT_DIR=$(abspath $(WAKE_GLITCH)) \
 	$(PYTHON) -m palmic.wakebench glitch | tee $(WAKE_GLITCH)/result.txt
+
+# Twenty duty-cycled wakes of the Verilog-A model with the sequencer, outside CI; writes doc/duty_cycle.rst
+DUTY_CYCLE := $(BUILD)/duty-cycle
+duty-cycle: rtl model
+	rm -rf $(DUTY_CYCLE) && mkdir -p $(DUTY_CYCLE)
+	$(PYTHON) -m palmic.dutycycle $(DUTY_CYCLE) doc/duty_cycle.rst
 
 # Each block's shortest bench at the range crossings, outside CI; writes doc/crossings.rst
 crossings: all

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, post, sequence
-from .wakebench import ERROR
+from .wakebench import COSIM_WARNING, ERROR
 
 TONE_HZ = 2000.0
 WINDOW = (400e-6, 1400e-6)
@@ -30,7 +30,6 @@ STANDBY = 100e-6
 # reach the outputs late and d_cosim warns of a negative delay. ngspice's first step is a hundredth
 # of tstep, so tstep stays at 10 ns; tmax sets the real step.
 TRAN = "tran 10n {stop} 0 2u"
-COSIM_WARNING = re.compile(r"impossible delay|in the past|time is behind|queue overflow|mismatched", re.I)
 SAVED = ["clk", "en", "rst_n", "pd", "fast", "ready", "out", "in_mic"]
 
 
@@ -40,6 +39,8 @@ class Case:
     drop_at: float = 0.0  # after the enable rises; 0 for a plain wake
     length: float = 0.0
     pin: str = "en"
+    hold: float = HOLD  # from the last enable to the fall
+    standby: float = STANDBY
 
 
 # Every drop starts 2 us after a tick and every enable rises 5 us after one, so no enable edge comes
@@ -70,9 +71,9 @@ def stimulus(cases, vdd, first=105e-6):
             points += [(drop, vdd), (drop + 10e-9, 0.0), (drop + case.length, 0.0), (drop + case.length + 10e-9, vdd)]
             woken = drop + case.length
         starts.append(woken)
-        fall = woken + HOLD
+        fall = woken + case.hold
         en += [(fall, vdd), (fall + 10e-9, 0.0)]
-        time = next_slot(fall + STANDBY)
+        time = next_slot(fall + case.standby)
         en += [(time, 0.0)]
     return en, rst, starts, time
 

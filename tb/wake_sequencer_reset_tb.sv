@@ -6,8 +6,8 @@ module wake_sequencer_reset_tb;
     localparam real HALF_PERIOD = 5000.0;
     localparam int  CYCLES = 60;
 
-    // rst_n and the enables start undriven, as at power-up; a clear already low at time zero
-    // would race the flops' processes and give them no edge to reset on
+    // rst_n and the enables start undriven, as at power-up. A clear that is already low at time
+    // zero races the flops' processes and can leave them no edge to reset on.
     logic clk = 1'b0;
     logic rst_n;
     logic phase;
@@ -34,7 +34,7 @@ module wake_sequencer_reset_tb;
             if ($isunknown(value[bit_index])) begin
                 unknowns++;
                 if (unknowns <= 20)
-                    $display("unknown: %s %s = %b at %0t ns", copy, bit_index == 2 ? "pd" : bit_index == 1 ? "fast" : "ready",
+                    $display("unknown: %s %s is %b at %0t ns", copy, bit_index == 2 ? "pd" : bit_index == 1 ? "fast" : "ready",
                              value[bit_index], $time);
             end
         end
