@@ -14,10 +14,14 @@ aseq [dclk drst den] [dpd dfast dready] sequencer
 adac [dpd dfast dready] [pdseq fastseq readyseq] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
 
+* The first step must end inside d_cosim's 1 ns output delay, or the sequencer's reset values,
+* which Icarus gives at time zero, reach pd and fast late with a negative-delay warning. The first
+* step is a hundredth of tstep, so tstep is 10 ns and the data are written unlinearized.
 .control
 set num_threads=1
+set numdgt=12
 save v(out) v(in_mic) v(in_pzo) v(en) v(pd) v(fast) v(ready)
-tran 2u 6900u 0 2u
+tran 10n 6900u 0 2u
 meas tran en1 when v(en)=0.9 rise=1
 meas tran en2 when v(en)=0.9 rise=2
 meas tran en3 when v(en)=0.9 rise=3
@@ -27,6 +31,5 @@ meas tran fast_fall2 when v(fast)=0.9 fall=2
 meas tran fast_fall3 when v(fast)=0.9 fall=3
 meas tran fast_fall4 when v(fast)=0.9 fall=4
 meas tran ready1 when v(ready)=0.9 rise=1
-linearize v(out) v(in_mic) v(in_pzo)
 wrdata wake.txt v(out) v(in_mic) v(in_pzo)
 .endc

@@ -6,7 +6,7 @@ import numpy as np
 
 from .measure import MeasureError, _check
 
-# ticks counted from the enable's rise: pd falls on the second, fast on the 28th, ready rises on the 36th
+# ticks after the enable rises
 PD_TICK = 2
 FAST_TICK = 28
 READY_TICK = 36

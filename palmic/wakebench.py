@@ -16,6 +16,9 @@ from . import measure, post
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such command|^undefined parameter|unable to open|message: .*(failed to|cannot open|mismatched)|"
                    r"too (few|many) parameters|failed!", re.I | re.M)
+# d_cosim's own warnings: an output or input event it could not place in time
+COSIM_WARNING = re.compile(r"impossible delay|event is in the past|output in the past|time is behind|queue overflow|"
+                           r"mismatched xspice", re.I)
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TONE_HZ = 2000.0
 NOMINAL_DB = 40.5  # code 31
@@ -29,7 +32,7 @@ def run(folder, name, lines):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           stdin=subprocess.DEVNULL, text=True, errors="replace")
     log.write_text(done.stdout)
-    bad = [line.strip() for line in done.stdout.split("\n") if ERROR.search(line)]
+    bad = [line.strip() for line in done.stdout.split("\n") if ERROR.search(line) or COSIM_WARNING.search(line)]
     if measure.operating_point_fallbacks(done.stdout):
         bad.append("an operating point fell back to the transient one")
     if done.returncode or bad:
