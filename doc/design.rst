@@ -157,6 +157,48 @@ on tick 28 and ready rises on tick 36. A low en, however short, sets pd and fast
 restarts the count. During the 270 us of fast-settle the inputs are muted and the servo's loop
 crosses unity at 5.4 kHz to 10.4 kHz, so stage 2's offset is nulled long before fast falls.
 
+Sequencer bench
+---------------
+
+The sequencer is checked against the Verilog-A model by ``python3 -m palmic.sequencerbench``, the
+signoff bench named sequencer. One ngspice transient runs the model with the sequencer in Icarus by
+d_cosim. The clock is a 100 kHz pulse with 10 ns edges, and pd and fast reach the model through the
+bench drivers (1 kOhm, 10 ns edges). The electret input carries 0.5 mV rms at 2 kHz and the code is 31.
+A second run gives the settled output DC and tone amplitude with pd and fast held low.
+
+The bench reads every edge of en, rst_n, clk, pd, fast and ready at vdd/2 and builds the sequence
+that the enable (en and rst_n together) calls for. A tick is a rising clock edge after the enable
+rises. pd must fall on tick 2, fast on tick 28 and ready must rise on tick 36, and each must return
+as soon as the enable falls. An edge is on time up to 0.5 us after its cause, because ngspice can
+cross a clock edge in one 200 ns step. A late, early, missing or extra edge counts as one failure,
+and so does each wake whose output DC strays more than 2 mV, or whose tone amplitude strays more than
+0.5 dB, from its settled value between 400 us and 1400 us after the last enable.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Enable
+   * - plain wake
+     - en rises 5 us after a tick and stays high for 1.45 ms
+   * - en low before ready
+     - drops of 3, 5, 15 and 95 us starting 297 us after en rises, after fast has fallen
+   * - en low after ready
+     - the same drops starting 397 us after en rises
+   * - rst_n low after ready
+     - rst_n low for 5 us starting 397 us after en rises
+
+Every enable edge lies at least 2 us from a tick, so the tick count is never left to the
+synchroniser. The reset test (tb/wake_sequencer_reset_tb.sv, in Icarus alone) runs two copies from
+unknown flops, one with en high and then low and the other the other way round. It asserts rst_n
+and counts x or z on pd, fast and ready 1 ns after every clock edge, rising and falling, over
+120 cycles.
+
+At tt the bench finds no failure and the reset test no unknown. The worst wake is 0.94 mV and
+0.019 dB from settled, with a gain of 40.44 dB. A planted fault that samples en in the synchroniser
+instead of clearing with it (tests/faults/sequencer_enable_synchronous.patch) gives 90 failures.
+Twenty duty-cycled wakes are recorded in *Duty-cycled wakes* (``make duty-cycle``).
+
 Input stage layout
 ------------------
 
