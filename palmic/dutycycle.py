@@ -100,7 +100,7 @@ def main(argv):
     try:
         dc, amplitude, data, starts = sequencerbench.simulate(root, folder, VDD, cases)
         failures, report = sequencerbench.check(data, VDD, dc, amplitude, starts, cases)
-    except measure.MeasureError as error:
+    except (measure.MeasureError, OSError) as error:
         print(f"duty-cycle run failed: {error}", file=sys.stderr)
         return 1
     target.write_text(record(cases, starts, report, failures, dc, amplitude))

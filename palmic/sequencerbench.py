@@ -21,7 +21,7 @@ TONE_HZ = 2000.0
 WINDOW = (400e-6, 1400e-6)
 DC_LIMIT = 2e-3
 AMPLITUDE_LIMIT_DB = 0.5
-# the sequencer is held in reset from time zero to 3 us; the bridges read 0 V until the first step ends
+# the check starts after the first step, while rst_n still holds the sequencer in reset
 CHECK_FROM = 1e-6
 RESET_RELEASE = 3e-6
 HOLD = 1450e-6
@@ -142,11 +142,11 @@ def simulate(root, folder, vdd, cases):
 
     en, rst, starts, stop = stimulus(cases, vdd)
     (folder / "sequencer.txt").unlink(missing_ok=True)
+    vectors = " ".join(f"v({name})" for name in SAVED)
     run(folder, "tran", common + [pwl("ven", "len", en), pwl("vrst", "lrst", rst),
                                   f".include {root}/tb/sequencer_tran.spice",
-                                  ".control", "set num_threads=1", "set numdgt=12", "save " + " ".join(f"v({name})" for name in SAVED),
-                                  TRAN.format(stop=f"{stop:.9g}"),
-                                  "wrdata sequencer.txt " + " ".join(f"v({name})" for name in SAVED), ".endc"])
+                                  ".control", "set num_threads=1", "set numdgt=12", f"save {vectors}",
+                                  TRAN.format(stop=f"{stop:.9g}"), f"wrdata sequencer.txt {vectors}", ".endc"])
     return dc, amplitude, load(folder), starts
 
 
@@ -189,17 +189,17 @@ def check(data, vdd, dc, amplitude, starts, cases):
 
 def main(argv):
     root = Path.cwd()
-    folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
+    named = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not named or not Path(named).is_dir():
         print("the sequencer bench needs a run folder (argument or SIGNOFF_DIR)", file=sys.stderr)
         return 2
-    folder = folder.resolve()
+    folder = Path(named).resolve()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
         unknowns = reset_test(root, folder)
         dc, amplitude, data, starts = simulate(root, folder, vdd, CASES)
         failures, report = check(data, vdd, dc, amplitude, starts, CASES)
-    except measure.MeasureError as error:
+    except (measure.MeasureError, OSError) as error:
         print(f"sequencer bench failed: {error}", file=sys.stderr)
         return 1
 
