@@ -1,12 +1,13 @@
 palmic-preamp current: standby, then awake at code 31, from one transient
 .include harness.spice
 .param vdd=1.8 code=31
+.param high={vdd}
 
 vlsel lsel 0 0
 xdsel lsel sel driver
-vlpd lpd 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
+vlpd lpd 0 pwl(0 {high} 100u {high} 100.01u 0)
 xdpd lpd pd driver
-vlfast lfast 0 pwl(0 {vdd} 300u {vdd} 300.01u 0)
+vlfast lfast 0 pwl(0 {high} 300u {high} 300.01u 0)
 xdfast lfast fast driver
 
 vemf emf 0 0
@@ -22,5 +23,18 @@ meas tran active_a avg i(vsup) from=500u to=600u
 let standby_ua = -standby_a * 1e6
 let active_ua = -active_a * 1e6
 print standby_ua active_ua
+
+* standby again with every logic high at 1.62 V, the low end of a 1.8 V logic rail
+alterparam high=1.62
+reset
+alter vlrange dc = 1.62
+alter vlg3 dc = 1.62
+alter vlg2 dc = 1.62
+alter vlg1 dc = 1.62
+alter vlg0 dc = 1.62
+tran 1u 100u 0 1u
+meas tran standby_logic_a avg i(vsup) from=50u to=100u
+let standby_logic_ua = -standby_logic_a * 1e6
+print standby_logic_ua
 .endc
 .end

@@ -14,13 +14,13 @@ C {ipin.sym} -400 -280 0 0 {name=p7 lab=fast}
 C {ipin.sym} -400 -220 0 0 {name=p10 lab=sel}
 C {opin.sym} -400 -260 0 0 {name=p8 lab=o1p}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=o1n}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -700 0 0 {name=M20 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -700 0 0 {name=M20 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -670 0 1 {name=l1 lab=fast_b}
 C {lab_pin.sym} -220 -700 0 0 {name=l2 lab=fast}
 C {lab_pin.sym} -180 -730 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} -180 -700 0 1 {name=l4 lab=vdd}
-T {logic inverter} -160 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 -600 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {fast inverter, L = 0.5: a 1.8 V high on a 1.98 V supply leaves 0.5 uA through L = 0.15 at ff 70 C} -160 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 -600 0 0 {name=M21 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -630 0 1 {name=l5 lab=fast_b}
 C {lab_pin.sym} -220 -600 0 0 {name=l6 lab=fast}
 C {lab_pin.sym} -180 -570 0 1 {name=l7 lab=vss}

@@ -236,6 +236,19 @@ Standby operating point at one crossing
 
 At the crossing ss 1.62 V 0 C with resistors and capacitors low (``make crossings``), the current
 bench's first operating point, with pd and fast high, failed true gmin stepping and source stepping
-and fell back to the transient one, so that run is void and standby has no figure there. The same
-bench converges at the three sign-off corners and the other three crossings. Not investigated yet;
-it is listed as open.
+and fell back to the transient one, so that run is void and standby had no figure there. The same
+bench converged at the three sign-off corners and the other three crossings. After the fast-settle
+inverter's change below, the operating point at that crossing converges (standby 14 pA, active
+87.8 uA, ``signoff sim benches/crossings.toml current --corner ss_1v62_0c_rclow``). Why the old one
+did not was never pinned down.
+
+Logic highs below the supply
+----------------------------
+
+The benches drive the logic pins at the analog supply's own level. With a 1.8 V high on a 1.98 V
+supply at ff 70 C, standby rose from 0.055 uA to 0.527 uA, over the 0.5 uA limit. The cause was the
+input stage's fast-settle inverter, a pfet of L = 0.15 um (W = 2 um) whose gate is the fast pin: it
+leaks 0.53 uA with its gate 0.18 V below its source, and 50 nA even with the gate at vdd. Every
+other logic input already used L = 0.5 um or more (1 pA there). The inverter now has L = 0.5 um,
+in the schematic and the layout, and standby at ff 70 C fell to 0.6 nA. The current bench now also
+measures standby with every logic high at 1.62 V (row standby_logic, the project's own).

@@ -508,8 +508,8 @@ set pzo_items {
     {mos sky130_fd_pr__nfet_01v8 1 0.5 1 {gate_pzo vss} mute_pzo -1}
 }
 set mic_items {
-    {mos sky130_fd_pr__pfet_01v8 2 0.15 1 {vdd fast_b} fast 0}
-    {mos sky130_fd_pr__nfet_01v8 1 0.15 1 {vss fast_b} fast -1}
+    {mos sky130_fd_pr__pfet_01v8 2 0.5 1 {vdd fast_b} fast 0}
+    {mos sky130_fd_pr__nfet_01v8 1 0.5 1 {vss fast_b} fast -1}
     {mos sky130_fd_pr__pfet_01v8 2 0.15 1 {vdd mute} fast_b 0}
     {mos sky130_fd_pr__nfet_01v8 1 0.15 1 {vss mute} fast_b -1}
     {res sky130_fd_pr__res_generic_po {w 1 l 9.8} in_mic clamp_mic}
