@@ -6,7 +6,7 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(CELLS))
 PYTHON ?= python3
 
-.PHONY: all netlist rtl gds test signoff devices wake-glitch layout crossings blocks ib-spread clean
+.PHONY: all netlist rtl gds test signoff devices wake-glitch layout crossings blocks ib-spread flow clean
 
 all: netlist rtl gds
 
@@ -51,6 +51,10 @@ doc/plots/input_stage.png: $(LAYOUT)/input_stage.gds layout/render.py
 
 devices:
 	$(PYTHON) -m palmic.devices $(BUILD)/devices
+
+# The sequencer through the stock OpenROAD flow, run in build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf $(BUILD)
