@@ -252,3 +252,19 @@ leaks 0.53 uA with its gate 0.18 V below its source, and 50 nA even with the gat
 other logic input already used L = 0.5 um or more (1 pA there). The inverter now has L = 0.5 um,
 in the schematic and the layout, and standby at ff 70 C fell to 0.6 nA. The current bench now also
 measures standby with every logic high at 1.62 V (row standby_logic, the project's own).
+
+t2b units
+---------
+
+The design review asks for t2b, the range 0 tail, from at least eight units. Three attempts, at tt,
+ss 1.62 V 0 C and ff 1.98 V 70 C with ``make blocks DECK=chain_gain_tb``:
+
+.. csv-table::
+   :header: Attempt, Result, Why
+
+   "Four strings of two series units of W = 2 um, L = 8 um", "3.2 % low at tt, starved at ss 1.62 V", "The stack's ratio error, and too little headroom for two strong-inversion devices in series"
+   "Eight parallel units of W = 0.5 um, L = 8 um", "1.25 uA against 0.625 uA at tt (2.0 times), 1.09 against 0.51 at ss", "The narrow devices fall in another bin of the kit's model and carry twice the current per width"
+   "Eight full units, every output on the master diode four times over", "Not built", "t1m and t1p alone would need 256 units each; 860 units of 16 um2 in all, with each unit at a quarter of its current, nearer weak inversion where its current mismatch per mV of threshold grows"
+
+t2b stays at two units of W = 2 um, L = 8 um. The range step meets step_min_mismatch and
+step_max_mismatch on the ten samples, and the item stays listed as out of reach.

@@ -1,21 +1,26 @@
-"""Draws the datasheet curves from a signoff run's typical-corner benches.
+"""Draws the datasheet curves from a signoff run's benches.
 
-    python3 -m palmic.plots RUN_FOLDER OUT_FOLDER
+    python3 -m palmic.plots RUN_FOLDER OUT_FOLDER [THD_LEVELS_CSV]
 
-RUN_FOLDER is a run's spec folder, e.g. build/signoff/palmic_preamp/spec.
+RUN_FOLDER is a run's spec folder, e.g. build/signoff/palmic_preamp/spec. THD_LEVELS_CSV is the
+model's THD against input level (code, input_mv_rms, thd_pct), from `make model-thd`.
 """
 
+import csv
 import sys
 from pathlib import Path
+
+import numpy as np
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import post  # noqa: E402
+from . import measure, post  # noqa: E402
 
 CORNER = "tt_1v80_27c"
+CORNERS = {"tt_1v80_27c": "tt 1.80 V 27 C", "ss_1v62_0c": "ss 1.62 V 0 C", "ff_1v98_70c": "ff 1.98 V 70 C"}
 
 
 def gain(run, out):
@@ -28,6 +33,57 @@ def gain(run, out):
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out / "gain.png")
+
+
+def gain_error(run, out):
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    codes = np.arange(32)
+    for (corner, label), color in zip(CORNERS.items(), ("tab:blue", "tab:orange", "tab:red")):
+        for sel, style in ((0, "-"), (1, ":")):
+            at_1k = []
+            for code in codes:
+                data = post.table(run / "gain" / corner / f"ac_{sel}_{code}.txt", 2)
+                at_1k.append(np.interp(3.0, np.log10(data[:, 0]), data[:, 1]))
+            error = np.array(at_1k) - np.array([measure.nominal_db(code) for code in codes])
+            axes.plot(codes, error, style, color=color, marker=".", linewidth=0.8,
+                      label=f"{label}, {'piezo' if sel else 'electret'}")
+    axes.axhspan(-1, 1, color="tab:green", alpha=0.08)
+    axes.set(xlabel="code", ylabel="gain at 1 kHz minus nominal (dB)", ylim=(-1.1, 1.1),
+             title="Gain error per code, input stage extracted")
+    axes.legend(fontsize=7, ncol=2, loc="lower left")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "gain_error.png")
+
+
+def noise_density(run, out):
+    data = post.table(run / "noise" / CORNER / "noise_density.txt", 1)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axes.loglog(data[:, 0], data[:, 1] * 1e9, linewidth=0.9)
+    axes.set(xlabel="frequency (Hz)", ylabel="input noise (nV/rtHz)",
+             title="Input-referred noise density, code 31, electret, tt")
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "noise.png")
+
+
+def thd_levels(path, out):
+    curves = {}
+    with open(path) as stream:
+        for row in csv.DictReader(stream):
+            curves.setdefault(int(row["code"]), []).append((float(row["input_mv_rms"]), float(row["thd_pct"])))
+    if not curves:
+        raise measure.MeasureError(f"{path} holds no levels")
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for code, points in sorted(curves.items()):
+        level, thd = np.array(sorted(points)).T
+        axes.loglog(level, thd, marker=".", linewidth=0.9, label=f"code {code}")
+    axes.axhline(1.0, color="gray", linewidth=0.6)
+    axes.set(xlabel="input (mV rms, 1 kHz)", ylabel="THD (%)", title="THD against input level, model at tt")
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "thd_levels.png")
 
 
 def wake(run, out):
@@ -45,13 +101,21 @@ def wake(run, out):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
     run, out = Path(argv[1]), Path(argv[2])
     out.mkdir(parents=True, exist_ok=True)
-    gain(run, out)
-    wake(run, out)
+    try:
+        gain(run, out)
+        gain_error(run, out)
+        noise_density(run, out)
+        wake(run, out)
+        if len(argv) == 4:
+            thd_levels(argv[3], out)
+    except (measure.MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"plots failed: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
