@@ -3,6 +3,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
+// OpenVAF gave wrong results for nested calls of an analog function, so the selector is a macro.
+`define mix(l, low, high) ((low) + (l) * ((high) - (low)))
+
 module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1, g0, pd, fast);
     inout vdd, vss, out;
     input in_mic, in_pzo, sel, range, g3, g2, g1, g0, pd, fast;
@@ -98,12 +101,6 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
         level = 0.5 * (1 + tanh((v - threshold) / width));
     endfunction
 
-    analog function real mix;
-        input l, low, high;
-        real l, low, high;
-        mix = low + l * (high - low);
-    endfunction
-
     analog begin
         // supply and logic levels
         supply = V(vdd, vss);
@@ -136,34 +133,34 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
         // stage 1: input mux, muted while fast is high
         enable_mic = on * (1 - level_sel) * (1 - level_fast);
         enable_pzo = on * level_sel * (1 - level_fast);
-        gain1 = mix(level_sel, gain1_mic, gain1_pzo);
+        gain1 = `mix(level_sel, gain1_mic, gain1_pzo);
         stage1_in = enable_mic * V(clamp_mic, vss) + enable_pzo * V(clamp_pzo, vss) + V(noise_in, vss);
         I(stage1, vss) <+ V(stage1, vss) + ddt(V(stage1, vss)) / (`M_TWO_PI * pole1_hz)
                           - gain1 * vlin1 * tanh(stage1_in / vlin1);
 
         // stage 2 with the servo's correction at its output
-        gain2 = mix(level_range, gain2_range0, gain2_range1);
+        gain2 = `mix(level_range, gain2_range0, gain2_range1);
         I(stage2, vss) <+ V(stage2, vss) + ddt(V(stage2, vss)) / (`M_TWO_PI * pole2_hz)
                           - (gain2 * vlin2 * tanh(V(stage1, vss) / vlin2) - V(servo_state, vss));
 
         // Servo integrator. Fast-settle switches capacitance, so the time constant moves and
         // the state stays continuous. Power-down resets the state.
-        servo_tau = mix(level_fast, 1 / servo_hz, 1 / servo_fast_hz) / `M_TWO_PI;
+        servo_tau = `mix(level_fast, 1 / servo_hz, 1 / servo_fast_hz) / `M_TWO_PI;
         I(servo_state, vss) <+ servo_tau * ddt(V(servo_state, vss))
                                + V(servo_state, vss) * (1 / servo_dc_gain + 1e3 * (1 - on))
                                - on * V(stage2, vss);
 
         // stage 3 by code
-        gm3 = mix(l3,
-                  mix(l2, mix(l1, mix(l0, gm3_0, gm3_1), mix(l0, gm3_2, gm3_3)),
-                          mix(l1, mix(l0, gm3_4, gm3_5), mix(l0, gm3_6, gm3_7))),
-                  mix(l2, mix(l1, mix(l0, gm3_8, gm3_9), mix(l0, gm3_10, gm3_11)),
-                          mix(l1, mix(l0, gm3_12, gm3_13), mix(l0, gm3_14, gm3_15))));
-        tail3 = mix(l3,
-                    mix(l2, mix(l1, mix(l0, tail3_0, tail3_1), mix(l0, tail3_2, tail3_3)),
-                            mix(l1, mix(l0, tail3_4, tail3_5), mix(l0, tail3_6, tail3_7))),
-                    mix(l2, mix(l1, mix(l0, tail3_8, tail3_9), mix(l0, tail3_10, tail3_11)),
-                            mix(l1, mix(l0, tail3_12, tail3_13), mix(l0, tail3_14, tail3_15))));
+        gm3 = `mix(l3,
+                  `mix(l2, `mix(l1, `mix(l0, gm3_0, gm3_1), `mix(l0, gm3_2, gm3_3)),
+                          `mix(l1, `mix(l0, gm3_4, gm3_5), `mix(l0, gm3_6, gm3_7))),
+                  `mix(l2, `mix(l1, `mix(l0, gm3_8, gm3_9), `mix(l0, gm3_10, gm3_11)),
+                          `mix(l1, `mix(l0, gm3_12, gm3_13), `mix(l0, gm3_14, gm3_15))));
+        tail3 = `mix(l3,
+                    `mix(l2, `mix(l1, `mix(l0, tail3_0, tail3_1), `mix(l0, tail3_2, tail3_3)),
+                            `mix(l1, `mix(l0, tail3_4, tail3_5), `mix(l0, tail3_6, tail3_7))),
+                    `mix(l2, `mix(l1, `mix(l0, tail3_8, tail3_9), `mix(l0, tail3_10, tail3_11)),
+                            `mix(l1, `mix(l0, tail3_12, tail3_13), `mix(l0, tail3_14, tail3_15))));
         vlin3 = tail3 / (2 * gm3);
 
         // stage 3: one side of the pair into the external load, limited by the tail

@@ -1,0 +1,25 @@
+* palmic-preamp model fit: supply current in power-down, then awake at code 31
+.include ../harness.spice
+.param code=31
+
+vlsel lsel 0 0
+xdsel lsel sel driver
+vlpd lpd 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
+xdpd lpd pd driver
+vlfast lfast 0 pwl(0 {vdd} 300u {vdd} 300.01u 0)
+xdfast lfast fast driver
+
+vemf emf 0 0
+xmic emf in_mic 0 electret
+xpzo emf in_pzo 0 piezo
+
+.control
+set num_threads=1
+save i(vsup)
+tran 1u 600u 0 1u
+meas tran standby_a avg i(vsup) from=50u to=100u
+meas tran active_a avg i(vsup) from=500u to=600u
+let standby_ua = -standby_a * 1e6
+let active_ua = -active_a * 1e6
+print standby_ua active_ua
+.endc
