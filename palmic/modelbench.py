@@ -153,7 +153,7 @@ def linear_range(time, stage_in, stage_out, frequency, periods=3):
     centred = stage_in - stage_in.mean()
     peak = np.max(np.abs(centred))
     floor = third_harmonic(time, centred, frequency, periods)
-    if peak <= 0 or target <= floor * 1.5:
+    if peak <= 0 or target <= floor + 1e-5:
         raise measure.MeasureError("the stage adds no measurable third harmonic")
 
     def excess(log_range):
