@@ -6,7 +6,7 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(CELLS))
 PYTHON ?= python3
 
-.PHONY: all netlist rtl gds model test signoff devices wake-glitch layout crossings blocks ib-spread clean
+.PHONY: all netlist rtl gds model model-thd model-levels test signoff devices wake-glitch layout crossings blocks ib-spread clean
 
 all: netlist rtl gds model
 
@@ -100,3 +100,13 @@ ib-spread: netlist
 	done | tee $(IB_RUN)/samples.txt
 	awk '{ib[NR] = $$5; sum += $$5} END {mean = sum / NR; for (i = 1; i <= NR; i++) {d = 100 * (ib[i] - mean) / mean; if (d < 0) d = -d; if (d > worst) worst = d} \
 	  printf "ib over %d samples: mean %.4f uA, worst %.2f %% from the mean\n", NR, mean, worst}' $(IB_RUN)/samples.txt | tee $(IB_RUN)/result.txt
+
+# The fitted model's distortion against level, outside signoff, on the schematics: make model-thd [CORNER=...]
+model-thd: doc/model_thd.rst
+model-levels: doc/model_levels.rst
+doc/model_thd.rst doc/model_levels.rst: doc/model_%.rst: palmic/modeldoc.py palmic/modelbench.py $(NETLISTS) $(BUILD)/palmic_preamp.osdi
+	rm -rf $(BUILD)/model-doc/$* && mkdir -p $(BUILD)/model-doc/$*
+	benches/blocks/header.sh $(CORNER) 1 0 > $(BUILD)/model-doc/$*/header.spice
+	sed 's/^\*\*\.\(subckt\|ends\)/.\1/' $(NETLISTS) > $(BUILD)/model-doc/$*/cells.spice
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(BUILD)/model-doc/$*/.spiceinit
+	SPICE_USERINIT_DIR=$(abspath $(BUILD)/model-doc/$*) $(PYTHON) -m palmic.modeldoc $* $(BUILD)/model-doc/$* $@ $(CORNER)

@@ -293,39 +293,53 @@ def instance_line(parameters):
     return f"ndut vdd 0 in_mic in_pzo out sel range g3 g2 g1 g0 pd fast palmic_fitted {terms}"
 
 
-def model_lines(root, header, parameters, osdi):
+def model_lines(root, header, parameters, osdi, control=None):
+    """A deck around the fitted model: model.spice, or the circuit alone with the given control lines."""
+    if control is None:
+        body = [f".include {root}/benches/model/model.spice", ".control", f"pre_osdi {osdi}", ".endc"]
+    else:
+        body = [f".include {root}/benches/model/model_circuit.spice",
+                ".control", f"pre_osdi {osdi}", "set num_threads=1", *control, ".endc"]
     return [f".include {header}",
             f".include {root}/benches/drivers.spice",
             f".param tone_rms={THD_RMS}",
-            f".include {root}/benches/model/model.spice",
             ".model palmic_fitted palmic_preamp_model",
             instance_line(parameters),
-            ".control",
-            f"pre_osdi {osdi}",
-            ".endc"]
+            *body]
 
 
-def main():
+def fitted_model(folder, root, header, netlist):
+    """Runs the transistor decks in `folder`, fits the model, writes fitted.txt and prints the parameters."""
+    common = [f".include {header}", f".include {netlist}"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {name: pool.submit(simulate, folder, name, common + [f".include {root}/benches/model/{name}.spice"])
+                for name in TRANSISTOR_DECKS}
+        logs = {name: run.result() for name, run in runs.items()}
+    parameters = fit(folder, logs)
+    lines = [f"{name} {value:.9g}" for name, value in parameters.items()]
+    (folder / "fitted.txt").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        print(f"fitted {line}")
+    return parameters
+
+
+def environment():
+    """Run folder, project root, header and netlist from the command bench's environment."""
     try:
         folder, root = Path(os.environ["SIGNOFF_DIR"]), Path.cwd()
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
-        print(f"the model bench needs {missing} in its environment", file=sys.stderr)
-        return 2
+        raise measure.MeasureError(f"the model bench needs {missing} in its environment") from None
     osdi = root / "build" / "palmic_preamp.osdi"
+    if not osdi.is_file():
+        raise measure.MeasureError("build/palmic_preamp.osdi is missing: run make")
+    return folder, root, header, netlist, osdi
+
+
+def main():
     try:
-        if not osdi.is_file():
-            raise measure.MeasureError("build/palmic_preamp.osdi is missing: run make")
-        common = [f".include {header}", f".include {netlist}"]
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            runs = {name: pool.submit(simulate, folder, name, common + [f".include {root}/benches/model/{name}.spice"])
-                    for name in TRANSISTOR_DECKS}
-            logs = {name: run.result() for name, run in runs.items()}
-        parameters = fit(folder, logs)
-        lines = [f"{name} {value:.9g}" for name, value in parameters.items()]
-        (folder / "fitted.txt").write_text("\n".join(lines) + "\n")
-        for line in lines:
-            print(f"fitted {line}")
+        folder, root, header, netlist, osdi = environment()
+        parameters = fitted_model(folder, root, header, netlist)
         modelled, measured = stage3_check(folder, parameters)
         print(f"third harmonic at the output, 35 mV rms at code 0: {modelled:.3f} % from stage 3's tanh on the "
               f"transistors' o2, {measured:.3f} % on the transistors")

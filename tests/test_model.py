@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from palmic import modelbench
+from palmic import modelbench, modeldoc
 from palmic.measure import MeasureError
 
 
@@ -180,3 +180,23 @@ def test_bench_refuses_to_run_without_its_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert modelbench.main() != 0
+
+
+# level at 1 % THD
+
+def test_level_at_target_of_a_square_law():
+    levels = np.array([1e-3, 2e-3, 4e-3, 8e-3])
+    thds = 0.1 * (levels / 1e-3) ** 2
+    assert modeldoc.level_at_target(levels, thds) == pytest.approx(1e-3 * np.sqrt(10), rel=1e-9)
+
+
+def test_level_at_target_ignores_the_order_of_the_runs():
+    levels = np.array([8e-3, 1e-3, 4e-3, 2e-3])
+    thds = 0.1 * (levels / 1e-3) ** 2
+    assert modeldoc.level_at_target(levels, thds) == pytest.approx(1e-3 * np.sqrt(10), rel=1e-9)
+
+
+@pytest.mark.parametrize("thds", [[0.1, 0.2, 0.5], [1.5, 2.0, 3.0], [0.1, np.nan, 3.0]])
+def test_level_at_target_needs_a_bracket(thds):
+    with pytest.raises(MeasureError):
+        modeldoc.level_at_target([1e-3, 2e-3, 4e-3], thds)
