@@ -46,9 +46,9 @@ def edges(time, signal, level):
     return found
 
 
-def enable_intervals(enable_edges, start_high, stop):
-    """(rise, fall) pairs of the enable; a fall of None means it is still high at `stop`."""
-    intervals, rise = [], 0.0 if start_high else None
+def enable_intervals(enable_edges):
+    """(rise, fall) pairs of an enable that starts low. A fall of None means it is still high at the end."""
+    intervals, rise = [], None
     for edge in enable_edges:
         if edge.rising and rise is None:
             rise = edge.time
@@ -57,7 +57,7 @@ def enable_intervals(enable_edges, start_high, stop):
             rise = None
     if rise is not None:
         intervals.append((rise, None))
-    return [(rise, fall) for rise, fall in intervals if rise < stop]
+    return intervals
 
 
 def expected_edges(intervals, ticks):
@@ -131,13 +131,15 @@ def departures(name, expected, actual):
 def sequence_failures(time, waves, level, start):
     """Departures of pd, fast and ready from the sequence that en, rst_n and clk call for.
 
-    waves maps clk, en, rst_n, pd, fast and ready to sampled voltages; the check begins at `start`,
-    where the sequencer must be held in reset. The enable is en and rst_n together.
+    waves maps clk, en, rst_n, pd, fast and ready to sampled voltages. The check begins at `start`,
+    where the sequencer must be held in reset, and the enable is en and rst_n together.
     """
     time = np.asarray(time, float)
     missing = {"clk", "en", "rst_n", "pd", "fast", "ready"} - set(waves)
     if missing:
         raise MeasureError(f"no waveform for {', '.join(sorted(missing))}")
+    if any(np.size(values) != time.size for values in waves.values()):
+        raise MeasureError("a waveform and the time differ in length")
     if not time[0] <= start < time[-1]:
         raise MeasureError("the check's start lies outside the record")
     kept = time >= start
@@ -155,7 +157,7 @@ def sequence_failures(time, waves, level, start):
     ticks = [edge.time for edge in edges(time, waves["clk"], level) if edge.rising]
     if len(ticks) < 2:
         raise MeasureError("the clock has fewer than two ticks")
-    intervals = enable_intervals(edges(time, enable, level), False, time[-1])
+    intervals = enable_intervals(edges(time, enable, level))
     expected = expected_edges(intervals, ticks)
     for name in ("pd", "fast", "ready"):
         failures += departures(name, expected[name], edges(time, waves[name], level))
