@@ -181,6 +181,8 @@ and so does each wake whose output DC strays more than 2 mV, or whose tone ampli
      - Enable
    * - plain wake
      - en rises 5 us after a tick and stays high for 1.45 ms
+   * - en low in fast-settle
+     - a drop of 5 us starting 147 us after en rises, while fast is still high
    * - en low before ready
      - drops of 3, 5, 15 and 95 us starting 297 us after en rises, after fast has fallen
    * - en low after ready
@@ -196,7 +198,7 @@ and counts x or z on pd, fast and ready 1 ns after every clock edge, rising and 
 
 At tt the bench finds no failure and the reset test no unknown. The worst wake is 0.94 mV and
 0.019 dB from settled, with a gain of 40.44 dB. A planted fault that samples en in the synchroniser
-instead of clearing with it (tests/faults/sequencer_enable_synchronous.patch) gives 90 failures.
+instead of clearing with it (tests/faults/sequencer_enable_synchronous.patch) gives 97 failures.
 Twenty duty-cycled wakes are recorded in *Duty-cycled wakes* (``make duty-cycle``).
 
 Input stage layout

@@ -46,7 +46,7 @@ class Case:
 # Every drop starts 2 us after a tick and every enable rises 5 us after one, so no enable edge comes
 # within 2 us of a tick. Before ready, the drop comes after fast has fallen (tick 28, 275 us) and
 # before ready rises (tick 36, 355 us).
-CASES = [Case("plain wake")] + [
+CASES = [Case("plain wake"), Case("en low 5 us in fast-settle", 147e-6, 5e-6)] + [
     Case(f"en low {length:g} us {when} ready", drop_at, length * 1e-6)
     for when, drop_at in (("before", 297e-6), ("after", 397e-6))
     for length in (3, 5, 15, 95)
