@@ -196,8 +196,8 @@ unknown flops, one with en high and then low and the other the other way round. 
 and counts x or z on pd, fast and ready 1 ns after every clock edge, rising and falling, over
 120 cycles.
 
-At tt the bench finds no failure and the reset test no unknown. The worst wake is 0.89 mV and
-0.020 dB from settled, with a gain of 40.44 dB. A planted fault that samples en in the synchroniser
+At tt the bench finds no failure and the reset test no unknown. Every wake is within 0.89 mV and
+0.020 dB of settled, with a gain of 40.44 dB. A planted fault that samples en in the synchroniser
 instead of clearing with it (tests/faults/sequencer_enable_synchronous.patch) gives 97 failures.
 Twenty duty-cycled wakes are recorded in *Duty-cycled wakes* (``make duty-cycle``).
 
