@@ -18,12 +18,15 @@ xpzo emf_pzo in_pzo 0 piezo
 set num_threads=1
 * a summary interval longer than the sweep keeps every part's integrated noise without printing it
 noise v(out) vemf dec 40 100 10k 1000
-setplot noise1
-wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let input_uv = inoise_total * 1e6
 let output_uv = onoise_total * 1e6
 print input_uv output_uv
 print all > noise_parts.txt
+
+* the input density for the datasheet, from a second run that keeps every point
+noise v(out) vemf dec 10 10 100k
+setplot noise3
+wrdata noise_density.txt inoise_spectrum
 .endc
 .end

@@ -1,6 +1,6 @@
-palmic-preamp thd: 10 mV rms at 1 kHz from the electret at code 0
+palmic-preamp thd: 10 mV rms at 1 kHz from the electret at code 0 (level and code may be swept)
 .include harness.spice
-.param vdd=1.8 code=0
+.param vdd=1.8 code=0 level=10m
 .options reltol=1e-4 vntol=1e-7 abstol=1e-13
 
 vlsel lsel 0 0
@@ -10,7 +10,7 @@ xdpd lpd pd driver
 vlfast lfast 0 0
 xdfast lfast fast driver
 
-vemf emf 0 dc 0 sin(0 {10m*sqrt(2)} 1k 0 0 0)
+vemf emf 0 dc 0 sin(0 {level*sqrt(2)} 1k 0 0 0)
 xmic emf in_mic 0 electret
 vemf_pzo emf_pzo 0 0
 xpzo emf_pzo in_pzo 0 piezo

@@ -13,7 +13,7 @@ three corners unless the row says otherwise.
 
    "R1: the input mute stored the tone on the coupling capacitor, a DC step of 3 mV to 150 mV at the output when fast fell", serious, "Series nfet between the clamp node and the gate, opened in fast; a second nfet shorts only the gate side; bias and clamps on the pin side", "Wake bench on both inputs (rows wake_dc, wake_amplitude), in CI"
    "R2: fast-settle too slow at ss 0 C, about 7 mV left at 400 us", serious, "Fast-settle removes the 37 pF integrating capacitor from x (a follower keeps its plate at the level of x), so the loop crosses unity about 500 times higher (5.4 kHz at ss 0 C, servo bench); the servo senses stage 2", "Wake bench at ss_1v62_0c and its mismatch samples (wake_dc_mismatch); servo bench in both modes (servo_margin)"
-   "R3: a short drop of en restarted the chain without fast-settle, 105 mV off at 400 us", serious, "pd, fast and ready are flop outputs; en low sets pd and fast and clears synchroniser and count at once; release on the clock", "``make wake-glitch``: the wake bench at typical with a 5 us drop of en after ready; its result is recorded below. The sequencer's own self-checking bench is not built yet"
+   "R3: a short drop of en restarted the chain without fast-settle, 105 mV off at 400 us", serious, "pd, fast and ready are flop outputs; en low sets pd and fast and clears synchroniser and count at once; release on the clock", "sequencer_bench: drops of en of 3, 5, 15 and 95 us before and after ready, a 5 us drop during fast-settle and a 5 us drop of rst_n; ``make wake-glitch``: the wake bench at typical with a 5 us drop of en after ready, recorded below"
    "R4: compression and output resistance broke the step from code 15 to 16 and the gain at code 31", serious, "Cascoded stages 2 and 3; DAC output mirrors in strong inversion with L = 4 um; every g_m device on the g_m/I_D plateau; stage 2's range 0 pair at the same density as its range 1 pair; stage 3's coarse DAC weights lifted against its compression", "Gain bench at every corner and its mismatch samples (gain_error, step_min, step_max and their mismatch rows); inversion coefficient and Early voltage of each pair in *Devices*"
    "R5: the servo input could not follow stage 3's output level", serious, "The servo senses o2p against o2n, whose common mode is fixed at every code", "Servo bench (servo_margin) and wake bench at ss_1v62_0c"
    "R6: leakage on the integrating node moved the normal-mode null", serious, "Subtraction before division, one 1/256 nfet divider on both modes, T-switch reset whose middle node the follower holds; see R11", "Wake bench at ff_1v98_70c (wake_dc); the servo bench prints the non-scaling current on the integrating node in pA at every corner (1.6 pA at tt, 3.4 pA at ff 70 C)"

@@ -268,3 +268,22 @@ ss 1.62 V 0 C and ff 1.98 V 70 C with ``make blocks DECK=chain_gain_tb``:
 
 t2b stays at two units of W = 2 um, L = 8 um. The range step meets step_min_mismatch and
 step_max_mismatch on the ten samples, and the item stays listed as out of reach.
+
+Sequencer bench
+---------------
+
+These were met while building the sequencer's self-checking bench (tb/, palmic/sequencerbench.py)
+and its reset test.
+
+.. csv-table::
+   :header: What failed, Cause, Fix
+
+   "d_cosim warned of an output scheduled with a negative delay, in every wake bench", "ngspice's first step is a hundredth of tstep (20 ns with tran 2u), past d_cosim's 1 ns output delay, so Icarus's reset values from time zero reached pd and fast late", "tran 10n with a 2 us maximum step, the data written without linearize; the wake benches now fail on any d_cosim warning"
+   "The edge reader refused the record for repeated time points", "wrdata printed about seven digits, so points 10 ns apart at 11 ms looked equal", "set numdgt=12"
+   "13 false failures with a 100 ns tolerance", "ngspice stepped 200 ns across 426 of 1909 clock edges, so the bridge saw a tick up to 200 ns late", "0.5 us tolerance, every enable edge at least 2 us from a tick (the check rejects edges closer than 1 us), so a synchronous answer cannot pass for an asynchronous one"
+   "Three unknown outputs in the reset test", "A copy whose en was low from time zero had no falling edge of its clear, so its flops waited for the first clock", "rst_n and en start undriven, as at power-up, and are then driven"
+
+With the planted fault (en sampled by the synchroniser instead of clearing it), the outputs stay
+unknown in the d_cosim bench until the first ticks. The design itself clears at time zero in the
+bench, but only through Icarus's order of events at time zero; in silicon the clear acts on its
+level.

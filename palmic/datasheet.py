@@ -1,0 +1,170 @@
+"""Fills the generated tables of doc/datasheet.rst from a finished signoff run.
+
+    python3 -m palmic.datasheet RUN_FOLDER "RUN NAME" [THD_CHECK_CSV]
+
+RUN_FOLDER is a signoff run of signoff/palmic_preamp.toml (build/signoff/palmic_preamp), RUN NAME
+says which run it was, and THD_CHECK_CSV is the 1 % THD table of `make thd-check`. The text between
+each pair of '.. begin NAME' and '.. end NAME' comments is replaced; everything else is left alone.
+"""
+
+import csv
+import json
+import re
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+DATASHEET = Path("doc/datasheet.rst")
+LIMITS = Path("signoff/palmic_preamp.limits.toml")
+PROJECT = Path("signoff/palmic_preamp.toml")
+PENDING = Path("signoff/pending")
+TYPICAL = "tt_1v80_27c"
+
+# where each bench's figures come from
+SOURCES = {
+    "model": "model, fitted per corner",
+    "sequencer": "RTL in Icarus, with the model",
+    "flow": "routed sequencer, stock flow",
+}
+TRANSISTORS = "transistors, input stage extracted"
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def rows():
+    limits = tomllib.loads(LIMITS.read_text())
+    project = tomllib.loads(PROJECT.read_text())
+    return limits["spec"] + project.get("spec", [])
+
+
+def values(folder):
+    """Every judged value of the run: {row: {where: value}}."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    found = defaultdict(dict)
+    with open(path) as stream:
+        reader = csv.DictReader(stream)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path} lacks the columns row, where and value")
+        for line in reader:
+            try:
+                found[line["row"]][line["where"]] = float(line["value"])
+            except ValueError:
+                raise DatasheetError(f"{path}: {line['row']} at {line['where']} is not a number") from None
+    return found
+
+
+def statuses(folder):
+    path = Path(folder) / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    report = json.loads(path.read_text())
+    checks = report["checks"] if isinstance(report["checks"], list) else \
+        [dict(name=name, **check) for name, check in report["checks"].items()]
+    spec = [check for check in checks if check["name"] == "spec"]
+    if not spec:
+        raise DatasheetError(f"{path} has no spec check")
+    return {item["name"]: item["status"] for item in spec[0]["items"]}
+
+
+def number(value):
+    return f"{value:.3g}"
+
+
+def limit(row):
+    return " to ".join(f"{word} {row[word]:g}" for word in ("min", "max") if word in row)
+
+
+def electrical(folder):
+    judged, status = values(folder), statuses(folder)
+    lines = [".. csv-table::",
+             "   :header: Row, Limit, Unit, Min, Typ, Max, Where judged, Source, Status",
+             "   :widths: 14, 10, 6, 8, 8, 8, 14, 16, 8",
+             ""]
+    for row in rows():
+        name = row["name"]
+        found = judged.get(name, {})
+        bench = row["figure"].split(".")[0]
+        numbers = list(found.values())
+        typical = [value for where, value in found.items() if where == TYPICAL]
+        if "samples" in row:
+            where = f"{row['samples']} samples at tt"
+        elif "corners" in row:
+            where = ", ".join(row["corners"])
+        else:
+            where = "three corners"
+        state = {"pass": "met", "fail": "missed", "error": "no figure"}.get(status.get(name, ""), status.get(name, "–"))
+        if row.get("stretch"):
+            state = "stretch, " + state
+        cells = [name, limit(row), row.get("unit", ""),
+                 number(min(numbers)) if numbers else "–",
+                 number(typical[0]) if typical else "–",
+                 number(max(numbers)) if numbers else "–",
+                 where, SOURCES.get(bench, TRANSISTORS), state]
+        lines.append("   " + ", ".join(f'"{cell}"' for cell in cells))
+    return lines
+
+
+def known_limits():
+    if not PENDING.is_file():
+        raise DatasheetError(f"{PENDING} is missing")
+    lines = []
+    for line in PENDING.read_text().split("\n"):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        lines.append(f"- ``{key}``: {reason.strip()}")
+    return lines or ["Nothing is open in this revision."]
+
+
+def thd_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    with open(path) as stream:
+        table = list(csv.DictReader(stream))
+    needed = {"code", "gain_db", "input_mv_rms", "output_mv_rms"}
+    if not table or not needed <= set(table[0]):
+        raise DatasheetError(f"{path} lacks the columns {', '.join(sorted(needed))}")
+    extra = [name for name in table[0] if name not in needed]
+    lines = [".. csv-table::",
+             "   :header: Code, Gain (dB), Input at 1 % THD (mV rms), Output (mV rms)"
+             + "".join(f", {name.replace('_', ' ')}" for name in extra),
+             ""]
+    for entry in table:
+        lines.append("   " + ", ".join(entry[name] for name in ("code", "gain_db", "input_mv_rms", "output_mv_rms", *extra)))
+    return lines
+
+
+def fill(text, name, lines):
+    pattern = re.compile(rf"(\.\. begin {name}\n)(.*?)(\n\.\. end {name})", re.S)
+    if not pattern.search(text):
+        raise DatasheetError(f"{DATASHEET} has no '.. begin {name}' and '.. end {name}' pair")
+    return pattern.sub(lambda match: match.group(1) + "\n" + "\n".join(lines) + "\n" + match.group(3), text)
+
+
+def main(argv):
+    if len(argv) not in (3, 4):
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder, run = argv[1], argv[2]
+    try:
+        text = DATASHEET.read_text()
+        text = fill(text, "run", [f"The figures in the tables below come from {run}."])
+        text = fill(text, "electrical", electrical(folder))
+        text = fill(text, "limits", known_limits())
+        if len(argv) == 4:
+            text = fill(text, "thd", thd_table(argv[3]))
+    except (DatasheetError, OSError, KeyError) as error:
+        print(f"datasheet failed: {error}", file=sys.stderr)
+        return 1
+    DATASHEET.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
