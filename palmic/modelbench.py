@@ -355,8 +355,6 @@ def main():
         print(f"worst difference at code {code}")
         data = post.table(folder / "model_thd.txt", 1)
         thd_35mv = measure.thd(data[:, 0], data[:, 1], TONE_HZ, periods=5)
-        data = post.table(folder / "compression.txt", 4)
-        print(f"transistor chain at 35 mV rms, code 0 (5 ms run): {100 * third_harmonic(data[:, 0], data[:, 4], TONE_HZ):.3f} % third harmonic")
     except measure.MeasureError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

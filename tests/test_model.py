@@ -139,7 +139,8 @@ def test_complex_table_reads_complex_vectors(tmp_path):
     assert data[0, 1] == 2.0 - 1.0j and data[1, 1] == 3.0j
 
 
-@pytest.mark.parametrize("text", ["1e3 1.0 0.5\n", "1e3 1.0 0.5 2e3 2.0 1.0\n", "1e3 nan 0.5 1e3 1.0 1.0\n", "garbled\n"])
+@pytest.mark.parametrize("text", ["1e3 1.0 0.5\n", "1e3 1.0 0.5 2e3 2.0 1.0\n", "1e3 nan 0.5 1e3 1.0 1.0\n",
+                                  "garbled\n"])
 def test_complex_table_refuses_garbled_files(tmp_path, text):
     path = tmp_path / "stage.txt"
     path.write_text(text)
