@@ -287,3 +287,20 @@ With the planted fault (en sampled by the synchroniser instead of clearing it), 
 unknown in the d_cosim bench until the first ticks. The design itself clears at time zero in the
 bench, but only through Icarus's order of events at time zero; in silicon the clear acts on its
 level.
+
+Verilog-A model
+---------------
+
+These were met while writing the model and its fitting bench (palmic/modelbench.py).
+
+.. csv-table::
+   :header: What failed, Cause, Fix
+
+   "Code 0 came out at code 14's gain, 21 dB off", "OpenVAF gave wrong results for nested calls of an analog function, which the stage 3 selector used", "The selector is a macro"
+   "The linear-range fit refused stage 2", "It asked a stage to add at least 1.5 times its input's third harmonic", "Any measurable addition is accepted (found by a unit test)"
+   "A THD floor near 0.02 % in 7 ms model runs", "The input coupling (0.1 s) and the servo (11 ms) still settling after the tone starts", "The documents' runs are 40 ms (60 ms for the spectra); the floor is about 0.001 %"
+
+The stretch row model_thd_35mv is missed: 3.61 % at tt, 4.11 % at ss and 3.00 % at ff on the
+model, where the transistors' third harmonic alone is 3.43 %, 3.92 % and 2.82 %. Stage 2 in range 0
+sets it, and the model reads about 0.2 points high because stage 3's linear range is derived from
+its tail and g_m rather than fitted.

@@ -1,10 +1,11 @@
 """Fills the generated tables of doc/datasheet.rst from a finished signoff run.
 
-    python3 -m palmic.datasheet RUN_FOLDER "RUN NAME" [THD_CHECK_CSV]
+    python3 -m palmic.datasheet RUN_FOLDER "RUN NAME"
 
-RUN_FOLDER is a signoff run of signoff/palmic_preamp.toml (build/signoff/palmic_preamp), RUN NAME
-says which run it was, and THD_CHECK_CSV is the 1 % THD table of `make thd-check`. The text between
-each pair of '.. begin NAME' and '.. end NAME' comments is replaced; everything else is left alone.
+RUN_FOLDER is a signoff run of signoff/palmic_preamp.toml (build/signoff/palmic_preamp), and RUN
+NAME says which run it was. The 1 % THD table is taken from doc/model_levels.rst (make
+model-levels). The text between each pair of '.. begin NAME' and '.. end NAME' comments is
+replaced; everything else is left alone.
 """
 
 import csv
@@ -16,6 +17,7 @@ from collections import defaultdict
 from pathlib import Path
 
 DATASHEET = Path("doc/datasheet.rst")
+LEVELS = Path("doc/model_levels.rst")
 LIMITS = Path("signoff/palmic_preamp.limits.toml")
 PROJECT = Path("signoff/palmic_preamp.toml")
 PENDING = Path("signoff/pending")
@@ -121,22 +123,40 @@ def known_limits():
     return lines or ["Nothing is open in this revision."]
 
 
-def thd_table(path):
+def rst_table(path, heading=None):
+    """The header and rows of the first csv-table in an RST file, after `heading` if given."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
-    with open(path) as stream:
-        table = list(csv.DictReader(stream))
-    needed = {"code", "gain_db", "input_mv_rms", "output_mv_rms"}
-    if not table or not needed <= set(table[0]):
-        raise DatasheetError(f"{path} lacks the columns {', '.join(sorted(needed))}")
-    extra = [name for name in table[0] if name not in needed]
+    text = path.read_text()
+    if heading is not None:
+        at = text.find("\n" + heading + "\n")
+        if at < 0:
+            raise DatasheetError(f"{path} has no section {heading!r}")
+        text = text[at:]
+    match = re.search(r"\.\. csv-table::\n   :header: (.*)\n\n((?:   .*\n?)+)", text)
+    if not match:
+        raise DatasheetError(f"{path} has no csv-table")
+    header = [cell.strip() for cell in match.group(1).split(",")]
+    rows = [[cell.strip() for cell in line.split(",")] for line in match.group(2).strip("\n").split("\n")]
+    if any(len(row) != len(header) for row in rows):
+        raise DatasheetError(f"{path}: a row of its table has the wrong number of cells")
+    return header, rows
+
+
+def thd_table():
+    header, rows = rst_table(LEVELS)
+    needed = ("Code", "Nominal gain (dB)", "Input (mV)", "Output (mV)", "Transistors' THD (%)")
+    missing = [name for name in needed if name not in header]
+    if missing or len(rows) != 32:
+        raise DatasheetError(f"{LEVELS} lacks {', '.join(missing) or 'a row for each of the 32 codes'}")
+    columns = [header.index(name) for name in needed]
     lines = [".. csv-table::",
-             "   :header: Code, Gain (dB), Input at 1 % THD (mV rms), Output (mV rms)"
-             + "".join(f", {name.replace('_', ' ')}" for name in extra),
+             "   :header: Code, Nominal gain (dB), Input at 1 % THD (mV rms), Output (mV rms), "
+             "Transistors' THD at that input (%)",
              ""]
-    for entry in table:
-        lines.append("   " + ", ".join(entry[name] for name in ("code", "gain_db", "input_mv_rms", "output_mv_rms", *extra)))
+    for row in rows:
+        lines.append("   " + ", ".join(row[column] or "–" for column in columns))
     return lines
 
 
@@ -148,7 +168,7 @@ def fill(text, name, lines):
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
+    if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
     folder, run = argv[1], argv[2]
@@ -157,8 +177,7 @@ def main(argv):
         text = fill(text, "run", [f"The figures in the tables below come from {run}."])
         text = fill(text, "electrical", electrical(folder))
         text = fill(text, "limits", known_limits())
-        if len(argv) == 4:
-            text = fill(text, "thd", thd_table(argv[3]))
+        text = fill(text, "thd", thd_table())
     except (DatasheetError, OSError, KeyError) as error:
         print(f"datasheet failed: {error}", file=sys.stderr)
         return 1

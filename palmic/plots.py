@@ -1,12 +1,11 @@
 """Draws the datasheet curves from a signoff run's benches.
 
-    python3 -m palmic.plots RUN_FOLDER OUT_FOLDER [THD_LEVELS_CSV]
+    python3 -m palmic.plots RUN_FOLDER OUT_FOLDER
 
-RUN_FOLDER is a run's spec folder, e.g. build/signoff/palmic_preamp/spec. THD_LEVELS_CSV is the
-model's THD against input level (code, input_mv_rms, thd_pct), from `make model-thd`.
+RUN_FOLDER is a run's spec folder, e.g. build/signoff/palmic_preamp/spec. THD against input level
+is the model's, from the table in doc/model_thd.rst (make model-thd).
 """
 
-import csv
 import sys
 from pathlib import Path
 
@@ -17,7 +16,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import measure, post  # noqa: E402
+from . import datasheet, measure, post  # noqa: E402
 
 CORNER = "tt_1v80_27c"
 CORNERS = {"tt_1v80_27c": "tt 1.80 V 27 C", "ss_1v62_0c": "ss 1.62 V 0 C", "ff_1v98_70c": "ff 1.98 V 70 C"}
@@ -68,16 +67,11 @@ def noise_density(run, out):
 
 
 def thd_levels(path, out):
-    curves = {}
-    with open(path) as stream:
-        for row in csv.DictReader(stream):
-            curves.setdefault(int(row["code"]), []).append((float(row["input_mv_rms"]), float(row["thd_pct"])))
-    if not curves:
-        raise measure.MeasureError(f"{path} holds no levels")
+    header, rows = datasheet.rst_table(path, "THD against input level")
+    data = np.array(rows, dtype=float)
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for code, points in sorted(curves.items()):
-        level, thd = np.array(sorted(points)).T
-        axes.loglog(level, thd, marker=".", linewidth=0.9, label=f"code {code}")
+    for column, name in enumerate(header[1:], 1):
+        axes.loglog(data[:, 0], data[:, column], marker=".", linewidth=0.9, label=name.lower())
     axes.axhline(1.0, color="gray", linewidth=0.6)
     axes.set(xlabel="input (mV rms, 1 kHz)", ylabel="THD (%)", title="THD against input level, model at tt")
     axes.legend(fontsize=7)
@@ -101,7 +95,7 @@ def wake(run, out):
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
+    if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
     run, out = Path(argv[1]), Path(argv[2])
@@ -111,9 +105,8 @@ def main(argv):
         gain_error(run, out)
         noise_density(run, out)
         wake(run, out)
-        if len(argv) == 4:
-            thd_levels(argv[3], out)
-    except (measure.MeasureError, OSError, KeyError, ValueError) as error:
+        thd_levels(Path("doc/model_thd.rst"), out)
+    except (measure.MeasureError, datasheet.DatasheetError, OSError, KeyError, ValueError) as error:
         print(f"plots failed: {error}", file=sys.stderr)
         return 1
     return 0

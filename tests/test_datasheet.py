@@ -1,0 +1,67 @@
+import pytest
+
+from palmic import datasheet
+
+TABLE = """Title
+=====
+
+Levels
+------
+
+.. csv-table::
+   :header: Code, Input (mV)
+
+   0, 17.6
+   16, 2.03
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "doc.rst"
+    path.write_text(text)
+    return path
+
+
+def test_table_read_in_order(tmp_path):
+    header, rows = datasheet.rst_table(write(tmp_path, TABLE), "Levels")
+    assert header == ["Code", "Input (mV)"]
+    assert rows == [["0", "17.6"], ["16", "2.03"]]
+
+
+def test_missing_section_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.rst_table(write(tmp_path, TABLE), "Spectra")
+
+
+def test_short_row_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.rst_table(write(tmp_path, TABLE.replace("16, 2.03", "16")))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.rst_table(tmp_path / "none.rst")
+
+
+def test_fill_replaces_only_its_block():
+    text = "a\n.. begin run\nold\n.. end run\nb\n"
+    once = datasheet.fill(text, "run", ["new"])
+    assert once == "a\n.. begin run\n\nnew\n\n.. end run\nb\n"
+    assert datasheet.fill(once, "run", ["new"]) == once
+
+
+def test_fill_without_markers_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.fill("no markers\n", "run", ["new"])
+
+
+def test_run_without_values_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.values(tmp_path)
+
+
+def test_garbled_value_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nnoise,tt_1v80_27c,four,uV,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.values(tmp_path)
