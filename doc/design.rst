@@ -201,6 +201,60 @@ At tt the bench finds no failure and the reset test no unknown. Every wake is wi
 instead of clearing with it (tests/faults/sequencer_enable_synchronous.patch) gives 97 failures.
 Twenty duty-cycled wakes are recorded in *Duty-cycled wakes* (``make duty-cycle``).
 
+Behavioural model
+-----------------
+
+model/palmic_preamp.va (module palmic_preamp_model, compiled by OpenVAF into
+build/palmic_preamp.osdi) has the top level's pins in the same order, so it drops into any bench in
+place of the transistors. It is written as the chain's equations: each input's series resistor,
+bias resistor, clamps and gate capacitance, stage 1 and stage 2 as a gain times a tanh over a
+linear range, each with one pole, and stage 3 as a current into the external R_G. Stage 3's output
+current is half its tail times 1 + tanh(v / V_L3), with V_L3 = I_t3 / (2 g_m3), so its swing is
+limited by the tail as on silicon. The servo is an integrator on an internal node whose time
+constant fast switches, and pd resets it. Input-referred white and flicker noise sit at stage 1's
+input. Logic pins are read as smooth levels, because OpenVAF handles continuous-time models only.
+
+The model bench (``python3 -m palmic.modelbench``, the signoff bench named model) fits the model at
+each corner from transistor runs made there and then compares the two:
+
+.. csv-table::
+   :header: Parameters, Fitted from
+
+   "stage 1 gain per input, stage 2 gain per range", "stage output ratios at 1 kHz in the whole chain, codes 0, 15 and 16 to 31, and code 16 from the piezo"
+   "stage 3 g_m and tail per fine code", "out against o2 and the load's own impedance, and the output DC, at codes 16 to 31"
+   "three poles", "the same ratios from 1 kHz up, at code 31"
+   "servo corners, normal and fast-settle", "stage 2's response to a current injected at its outputs, in each mode"
+   "linear ranges of stages 1 and 2", "the third harmonic each stage adds to its own input waveform, 35 mV rms at code 0"
+   "white and flicker noise", ".noise at code 31, referred to the input"
+   "active and standby current", "a transient through power-down and wake"
+
+It then runs the transistor chain at all 32 codes from the electret input and the fitted model at
+the same 32 codes, and prints the worst difference at 1 kHz (model_gain, at most 0.3 dB). At the
+last runs (``signoff sim signoff/palmic_preamp.toml model --corner C --samples 0``) this was
+0.025 dB at tt, 0.050 dB at ss and 0.019 dB at ff. The bench also prints the model's THD at 35 mV
+rms and code 0 (the stretch row model_thd_35mv), 3.6 % at tt against 3 %, with the transistors'
+third harmonic alone at 3.4 %: stage 2 sets this in range 0.
+
+Long records run on the model. ``make model-thd`` writes *Model distortion* (THD against input
+level at codes 0, 8, 16, 24 and 31, and spectra at code 0) and ``make model-levels`` writes *Model
+levels at 1 % THD* (the input and output at 1 % THD for every code, checked against the transistors
+at codes 0, 8, 16 and 31). Both are fitted at tt on the schematics. At the model's 1 % input the
+transistors give 0.95 %, 0.98 %, 0.78 % and 1.15 % at those four codes.
+
+Routed sequencer
+----------------
+
+flow/run.py takes rtl/wake_sequencer.sv through the kit's stock OpenROAD flow on sky130hd
+(flow/config.mk, flow/constraint.sdc) at its 100 kHz clock, to a routed and finished block of
+11 flops and 160 cells with fill. The flow repairs and times the slow (ss, -40 C, 1.60 V) and fast
+(ff, 100 C, 1.95 V) Liberty corners with a 5 % derate (set_timing_derate 0.95 early, 1.05 late).
+en and rst_n only clear the flops and are false paths. The script reads the route's DRC and antenna
+counts and the final report's slew, capacitance and fanout counts, and writes each corner's worst
+setup and hold slack with a hook of its own (flow/corner_slack.tcl), since the stock final report
+gives only the worst over both corners. The worst slack is hold, on the synchroniser: 0.75 ns at
+the slow corner and 0.24 ns at the fast one. The flow's ``make lvs`` fails as installed and is not
+run.
+
 Input stage layout
 ------------------
 

@@ -6,7 +6,6 @@ gain_error_db (model against transistors at 1 kHz, worst of 32 codes) and thd_35
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,8 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, least_squares, nnls
 
-from . import measure, post
-from .wakebench import ERROR
+from . import measure, ngspice, post
 
 TONE_HZ = 1000.0
 THD_RMS = 35e-3
@@ -35,13 +33,7 @@ R_BIAS = {"mic": 100e3, "pzo": 1e6}
 
 def complex_table(path, columns):
     """A wrdata file of `columns` complex vectors: (frequency, array of shape (rows, columns))."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise measure.MeasureError(f"{path}: {error}") from None
+    data = post.load(path)
     if data.shape[1] != 3 * columns or data.shape[0] < 1 or not np.all(np.isfinite(data)):
         raise measure.MeasureError(f"{path}: expected {columns} complex vectors")
     if not np.allclose(data[:, 0::3], data[:, [0]]):
@@ -51,13 +43,7 @@ def complex_table(path, columns):
 
 def chain_gain(path):
     """The one gain in dB that chain.spice writes at 1 kHz for a code."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise measure.MeasureError(f"{path}: {error}") from None
+    data = post.load(path)
     if data.shape != (1, 2) or not np.all(np.isfinite(data)) or abs(data[0, 0] / TONE_HZ - 1) > 1e-6:
         raise measure.MeasureError(f"{path}: expected the gain at {TONE_HZ:g} Hz alone")
     return float(data[0, 1])
@@ -275,17 +261,11 @@ def stage3_check(folder, parameters):
 # simulation
 
 def simulate(folder, name, lines):
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    deck.write_text("\n".join([f"* palmic-preamp model bench, {name}", *lines, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          stdin=subprocess.DEVNULL, text=True, errors="replace")
-    log.write_text(done.stdout)
-    bad = [line.strip() for line in done.stdout.split("\n") if ERROR.search(line)]
-    if measure.operating_point_fallbacks(done.stdout) or "gmin stepping failed" in done.stdout.lower():
-        bad.append("an operating point fell back to the transient one")
-    if done.returncode or bad:
-        raise measure.MeasureError(f"ngspice {name} run failed: {(bad or ['exit code %d' % done.returncode])[0]}")
-    return done.stdout
+    """One ngspice run; a gmin stepping failure voids it too, even where source stepping then converged."""
+    log = ngspice.run(folder, name, lines, "palmic-preamp model bench")
+    if "gmin stepping failed" in log.lower():
+        raise measure.MeasureError(f"ngspice {name} run failed: gmin stepping failed")
+    return log
 
 
 def instance_line(parameters):

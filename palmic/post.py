@@ -18,15 +18,20 @@ from . import measure
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def table(path, columns):
-    """A wrdata file of `columns` vectors: the scale and each vector's real part, as an array (rows, 1 + columns)."""
+def load(path):
+    """A whitespace-separated numeric file as a 2-D array; a missing or garbled file raises MeasureError."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path} is missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise measure.MeasureError(f"{path}: {error}") from None
+
+
+def table(path, columns):
+    """A wrdata file of `columns` vectors: the scale and each vector's real part, as an array (rows, 1 + columns)."""
+    data = load(path)
     if data.shape[1] != 2 * columns or data.shape[0] < 2:
         raise measure.MeasureError(f"{path}: expected {columns} vectors, found {data.shape[1] / 2:g} columns pairs")
     if not np.allclose(data[:, 0::2], data[:, [0]]):

@@ -14,8 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, post, sequence
-from .wakebench import COSIM_WARNING, ERROR
+from . import measure, ngspice, post, sequence
 
 TONE_HZ = 2000.0
 WINDOW = (400e-6, 1400e-6)
@@ -85,15 +84,7 @@ def pwl(name, node, points):
 
 def run(folder, name, lines):
     """Runs one ngspice deck in `folder` and returns its log; any error or d_cosim warning fails the run."""
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    deck.write_text("\n".join([f"* sequencer bench, {name}", *lines, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          stdin=subprocess.DEVNULL, text=True, errors="replace")
-    log.write_text(done.stdout)
-    bad = [line.strip() for line in done.stdout.split("\n") if ERROR.search(line) or COSIM_WARNING.search(line)]
-    if done.returncode or bad:
-        raise measure.MeasureError(f"ngspice {name} run failed: {(bad or ['exit code %d' % done.returncode])[0]}")
-    return done.stdout
+    return ngspice.run(folder, name, lines, "sequencer bench")
 
 
 def value(text, name):

@@ -7,18 +7,11 @@ Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLI
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, post
+from . import measure, ngspice, post
 
-ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                   r"no such command|^undefined parameter|unable to open|message: .*(failed to|cannot open|mismatched)|"
-                   r"too (few|many) parameters|failed!", re.I | re.M)
-# d_cosim's own warnings: an output or input event it could not place in time
-COSIM_WARNING = re.compile(r"impossible delay|event is in the past|output in the past|time is behind|queue overflow|"
-                           r"mismatched xspice", re.I)
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TONE_HZ = 2000.0
 NOMINAL_DB = 40.5  # code 31
@@ -27,17 +20,7 @@ RUNS = {"tran": ((1, 0), (2, 0), (3, 1), (4, 1)),  # (enable edge, input: 0 elec
 
 
 def run(folder, name, lines):
-    deck, log = folder / f"wake_{name}.sp", folder / f"wake_{name}.log"
-    deck.write_text("\n".join([f"* wake bench, {name}", *lines, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          stdin=subprocess.DEVNULL, text=True, errors="replace")
-    log.write_text(done.stdout)
-    bad = [line.strip() for line in done.stdout.split("\n") if ERROR.search(line) or COSIM_WARNING.search(line)]
-    if measure.operating_point_fallbacks(done.stdout):
-        bad.append("an operating point fell back to the transient one")
-    if done.returncode or bad:
-        raise measure.MeasureError(f"ngspice {name} run failed: {(bad or ['exit code %d' % done.returncode])[0]}")
-    return done.stdout
+    return ngspice.run(folder, name, lines, "wake bench")
 
 
 def value(text, name):

@@ -8,9 +8,9 @@ under 400 us for duty-cycled listening.
 
 Three PMOS transconductance stages are loaded by res_high_po resistors, and their tail currents set
 the gain. The tails are device ratios of the current of a PMOS beta-multiplier, so each stage gain
-is a device ratio times a resistor ratio and tracks neither process nor temperature. The design is
-described in [doc/design.rst](doc/design.rst), the devices it rests on in
-[doc/devices.rst](doc/devices.rst).
+is a device ratio times a resistor ratio and tracks neither process nor temperature. The
+[datasheet](doc/datasheet.rst) gives the IP's pins, conditions and figures; the design is described
+in [doc/design.rst](doc/design.rst), the devices it rests on in [doc/devices.rst](doc/devices.rst).
 
 ```
  in_mic ─Rin─┬ clamps, 100 kΩ ─ S ─┐                servo (low-gm OTA on MIM)
@@ -39,8 +39,8 @@ described in [doc/design.rst](doc/design.rst), the devices it rests on in
 | pd | logic in | power-down, from the sequencer |
 | fast | logic in | servo fast-settle and input mute, from the sequencer |
 
-The code is 16·range + gain and the nominal gain is −6 dB + 1.5 dB·code. Logic pins are CMOS
-levels of the supply.
+The code is 16·range + gain and the nominal gain is −6 dB + 1.5 dB·code. Logic pins are 1.8 V
+CMOS levels: a high of 1.62 V or more holds standby on any supply in range.
 
 ## Results
 
@@ -103,9 +103,10 @@ The input stage as drawn by layout/input_stage.tcl (`make layout`):
 ## Building and testing
 
 The project needs ngspice 45 with its Icarus Verilog bridge (d_cosim), Icarus Verilog, xschem,
-Magic, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib (and
-the klayout module for the layout picture), and the sign-off command `signoff`, which is installed
-on the project's machines and is not part of this repository.
+Magic, OpenVAF, OpenROAD-flow-scripts under `$FLOW_HOME` (with OpenROAD, Yosys and KLayout), the
+sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib (and the klayout
+module for the layout picture), and the sign-off command `signoff`, which is installed on the
+project's machines and is not part of this repository.
 
 | Command | What it does |
 |---|---|
@@ -118,6 +119,11 @@ on the project's machines and is not part of this repository.
 | `make wake-glitch` | the wake bench at typical with a 5 us drop of enable after ready |
 | `make crossings` | each block's shortest bench at the range crossings, written to doc/crossings.rst |
 | `make ib-spread` | the reference current over 30 fixed-seed mismatch samples |
+| `make model` | the Verilog-A model, compiled by OpenVAF into build/palmic_preamp.osdi (part of `make`) |
+| `make model-thd`, `make model-levels` | THD against level, and the level at 1 % THD per code, on the model fitted at tt, written to doc/model_thd.rst and doc/model_levels.rst |
+| `make duty-cycle` | twenty duty-cycled wakes of the model with the sequencer, written to doc/duty_cycle.rst |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, in build/flow |
+| `python3 -m palmic.plots RUN/spec doc/plots`, `python3 -m palmic.datasheet RUN "NAME"` | the datasheet's plots and tables from a finished signoff run |
 | `make blocks DECK=... CORNER=...` | chain_gain_tb, gain_dac_tb or ib_spread_tb of benches/blocks at one corner; the other block testbenches run from the project root with ngspice (the servo's through benches/blocks/run_servo_tb.sh) |
 | `bash .ci/run` | what CI runs: install, build, test, sign off both configurations |
 
