@@ -2,7 +2,7 @@ Duty-cycled wakes
 =================
 
 This record is written by ``make duty-cycle`` (``python3 -m palmic.dutycycle``), here at revision
-5da3df1. Edit the generator, not this file.
+f0be77b. Edit the generator, not this file.
 
 The Verilog-A model of the preamplifier was woken 20 times in one transient, with the wake
 sequencer in Icarus driving pd and fast through d_cosim and a 100 kHz clock. The electret input
