@@ -298,6 +298,7 @@ These were met while writing the model and its fitting bench (palmic/modelbench.
 
    "Code 0 came out at code 14's gain, 21 dB off", "OpenVAF gave wrong results for nested calls of an analog function, which the stage 3 selector used", "The selector is a macro"
    "The linear-range fit refused stage 2", "It asked a stage to add at least 1.5 times its input's third harmonic", "Any measurable addition is accepted (found by a unit test)"
+   "The model bench gave no figure at ss 1.62 V 0 C in the clean-clone CI run", "It voided any run whose log held 'gmin stepping failed', and ngspice prints 'Dynamic gmin stepping failed' before true gmin stepping converges", "A run is void, as in every other bench, when its operating point falls back to the transient one (source stepping failed)"
    "A THD floor near 0.02 % in 7 ms model runs", "The input coupling (0.1 s) and the servo (11 ms) still settling after the tone starts", "The documents' runs are 40 ms (60 ms for the spectra); the floor is about 0.001 %"
 
 The stretch row model_thd_35mv is missed: 3.61 % at tt, 4.11 % at ss and 3.00 % at ff on the
