@@ -22,10 +22,11 @@ LIMITS = Path("signoff/palmic_preamp.limits.toml")
 PROJECT = Path("signoff/palmic_preamp.toml")
 PENDING = Path("signoff/pending")
 TYPICAL = "tt_1v80_27c"
+CORNERS = {"tt_1v80_27c": "tt 1.80 V 27 C", "ss_1v62_0c": "ss 1.62 V 0 C", "ff_1v98_70c": "ff 1.98 V 70 C"}
 
 # where each bench's figures come from
 SOURCES = {
-    "model": "model, fitted per corner",
+    "model": "model fitted per corner, against transistors",
     "sequencer": "RTL in Icarus, with the model",
     "flow": "routed sequencer, stock flow",
 }
@@ -43,18 +44,18 @@ def rows():
 
 
 def values(folder):
-    """Every judged value of the run: {row: {where: value}}."""
+    """Every judged value of the run: {row: {where: [values]}}."""
     path = Path(folder) / "spec" / "values.csv"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
-    found = defaultdict(dict)
+    found = defaultdict(lambda: defaultdict(list))
     with open(path) as stream:
         reader = csv.DictReader(stream)
         if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise DatasheetError(f"{path} lacks the columns row, where and value")
         for line in reader:
             try:
-                found[line["row"]][line["where"]] = float(line["value"])
+                found[line["row"]][line["where"]].append(float(line["value"]))
             except ValueError:
                 raise DatasheetError(f"{path}: {line['row']} at {line['where']} is not a number") from None
     return found
@@ -81,6 +82,14 @@ def limit(row):
     return " to ".join(f"{word} {row[word]:g}" for word in ("min", "max") if word in row)
 
 
+def worst(row, numbers):
+    return min(numbers) if "min" in row and "max" not in row else max(numbers)
+
+
+def beyond(row, number):
+    return ("max" in row and number > row["max"]) or ("min" in row and number < row["min"])
+
+
 def electrical(folder):
     judged, status = values(folder), statuses(folder)
     lines = [".. csv-table::",
@@ -91,22 +100,29 @@ def electrical(folder):
         name = row["name"]
         found = judged.get(name, {})
         bench = row["figure"].split(".")[0]
-        numbers = list(found.values())
-        typical = [value for where, value in found.items() if where == TYPICAL]
-        if "samples" in row:
+        numbers = [number for where in found.values() for number in where]
+        typical = found.get(TYPICAL, [])
+        if bench in ("sequencer", "flow"):
+            where = "one run, no analog corner"
+        elif "samples" in row:
             where = f"{row['samples']} samples at tt"
         elif "corners" in row:
-            where = ", ".join(row["corners"])
+            where = ", ".join(CORNERS[corner] for corner in row["corners"])
         else:
             where = "three corners"
-        state = {"pass": "met", "fail": "missed", "error": "no figure"}.get(status.get(name, ""), status.get(name, "–"))
         if row.get("stretch"):
-            state = "stretch, " + state
+            state = "stretch, " + ("no figure" if not numbers else
+                                   "missed" if any(beyond(row, number) for number in numbers) else "met")
+        else:
+            state = {"pass": "met", "fail": "missed", "error": "no figure"}.get(status.get(name), "no status")
+        source = SOURCES.get(bench, TRANSISTORS)
+        if bench == "wake":
+            source += ", RTL sequencer"
         cells = [name, limit(row), row.get("unit", ""),
                  number(min(numbers)) if numbers else "–",
-                 number(typical[0]) if typical else "–",
+                 number(worst(row, typical)) if typical else "–",
                  number(max(numbers)) if numbers else "–",
-                 where, SOURCES.get(bench, TRANSISTORS), state]
+                 where, source, state]
         lines.append("   " + ", ".join(f'"{cell}"' for cell in cells))
     return lines
 
@@ -161,10 +177,10 @@ def thd_table():
 
 
 def fill(text, name, lines):
-    pattern = re.compile(rf"(\.\. begin {name}\n)(.*?)(\n\.\. end {name})", re.S)
+    pattern = re.compile(rf"^(\.\. begin {name}\n)(.*?)^(\.\. end {name})$", re.S | re.M)
     if not pattern.search(text):
         raise DatasheetError(f"{DATASHEET} has no '.. begin {name}' and '.. end {name}' pair")
-    return pattern.sub(lambda match: match.group(1) + "\n" + "\n".join(lines) + "\n" + match.group(3), text)
+    return pattern.sub(lambda match: match.group(1) + "\n" + "\n".join(lines) + "\n\n" + match.group(3), text)
 
 
 def main(argv):

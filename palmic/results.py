@@ -19,6 +19,7 @@ def main(argv):
     folder = Path(argv[1])
     import tomllib
     rows = tomllib.loads(Path("signoff/palmic_preamp.limits.toml").read_text())["spec"]
+    rows += tomllib.loads(Path("signoff/palmic_preamp.toml").read_text()).get("spec", [])
     worst = {row["name"]: (min if "min" in row and "max" not in row else max) for row in rows}
     values = defaultdict(dict)
     with open(folder / "spec" / "values.csv") as stream:
