@@ -80,10 +80,49 @@ Stage 3 drives R_G single-ended from its tail, so the output can swing at most I
 its quiescent level, which rises with the fine code (about 0.06 V at the lowest tail to 0.87 V at
 the highest). The input that the chain takes at 1 % THD therefore falls steeply from code 0 to
 code 16, where the range step moves ahead of the smallest stage 3 tail. The table gives the input
-and output at 1 % THD (1 kHz, electret) for every code, from the model, and the transistors' own
-figures at codes 0, 8, 16 and 31.
+and output at 1 % THD (1 kHz, electret) for every code, from the model fitted at tt. At codes 0, 8,
+16 and 31 the transistor chain was run at the model's 1 % input, and its THD there is given beside
+it. THD against input level on the model is drawn below for codes 0, 8, 16, 24 and 31; the curves
+of codes 0 and 8, and of 16 and 24, lie on each other.
 
 .. begin thd
+
+.. csv-table::
+   :header: Code, Nominal gain (dB), Input at 1 % THD (mV rms), Output (mV rms), Transistors' THD at that input (%)
+
+   0, -6, 17.6, 8.4, 0.949
+   1, -4.5, 17.6, 9.93, –
+   2, -3, 17.7, 12, –
+   3, -1.5, 17.7, 14.2, –
+   4, 0, 17.7, 16.5, –
+   5, 1.5, 17.8, 19.5, –
+   6, 3, 17.8, 23.4, –
+   7, 4.5, 17.9, 27.8, –
+   8, 6, 17.5, 32.4, 0.978
+   9, 7.5, 17.5, 38.4, –
+   10, 9, 17.5, 46.4, –
+   11, 10.5, 17.5, 55.4, –
+   12, 12, 17.5, 67.3, –
+   13, 13.5, 17.5, 79.6, –
+   14, 15, 17.5, 96, –
+   15, 16.5, 17.6, 114, –
+   16, 18, 2.03, 15.5, 0.781
+   17, 19.5, 2.04, 18.4, –
+   18, 21, 2.06, 22.3, –
+   19, 22.5, 2.07, 26.6, –
+   20, 24, 2.08, 31, –
+   21, 25.5, 2.1, 36.8, –
+   22, 27, 2.12, 44.5, –
+   23, 28.5, 2.14, 53.2, –
+   24, 30, 1.97, 58.6, –
+   25, 31.5, 1.98, 69.5, –
+   26, 33, 1.98, 84.1, –
+   27, 34.5, 1.98, 101, –
+   28, 36, 1.99, 122, –
+   29, 37.5, 2, 145, –
+   30, 39, 2.01, 176, –
+   31, 40.5, 1.89, 196, 1.151
+
 .. end thd
 
 .. image:: plots/thd_levels.png
@@ -131,9 +170,49 @@ transistors simulate the drawn input stage from its extracted layout and the oth
 schematics with estimated wire loads.
 
 .. begin run
+
+The figures in the tables below come from the signoff run of revision f84cfde in .ci/run from a clean clone on 2026-12-23 (8 cores, 1,342 s), whose signoff/palmic_preamp.toml ended SIGNOFF PASS; the 1 % THD table comes from make model-levels at revision 543fac1 (tt, schematics).
+
 .. end run
 
 .. begin electrical
+
+.. csv-table::
+   :header: Row, Limit, Unit, Min, Typ, Max, Where judged, Source, Status
+   :widths: 14, 10, 6, 8, 8, 8, 14, 16, 8
+
+   "gain_error", "max 1", "dB", "0.3678", "0.3678", "0.5267", "three corners", "transistors, input stage extracted", "met"
+   "gain_error_mismatch", "max 1", "dB", "0.2505", "–", "0.6452", "10 samples at tt", "transistors, input stage extracted", "met"
+   "step_min", "min 1", "dB", "1.138", "1.272", "1.272", "three corners", "transistors, input stage extracted", "met"
+   "step_max", "max 2", "dB", "1.674", "1.674", "1.845", "three corners", "transistors, input stage extracted", "met"
+   "step_min_mismatch", "min 1", "dB", "1.239", "–", "1.31", "10 samples at tt", "transistors, input stage extracted", "met"
+   "step_max_mismatch", "max 2", "dB", "1.655", "–", "1.719", "10 samples at tt", "transistors, input stage extracted", "met"
+   "band_low", "max 100", "Hz", "33.21", "38", "45.27", "three corners", "transistors, input stage extracted", "met"
+   "band_high", "min 10000", "Hz", "1.885e+05", "2.213e+05", "2.658e+05", "three corners", "transistors, input stage extracted", "met"
+   "gain_error_stretch", "max 0.5", "dB", "0.3678", "0.3678", "0.5267", "three corners", "transistors, input stage extracted", "stretch, missed"
+   "noise", "max 7", "uV", "4.186", "4.192", "4.227", "three corners", "transistors, input stage extracted", "met"
+   "crosstalk", "max -60", "dB", "-239.9", "-239.7", "-217.1", "three corners", "transistors, input stage extracted", "met"
+   "wake_dc", "max 2", "mV", "0.06443", "1.087", "1.538", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_amplitude", "max 0.5", "dB", "0.01505", "0.01581", "0.05808", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_dc_mismatch", "max 2", "mV", "0.02718", "–", "1.317", "5 samples at tt", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_amplitude_mismatch", "max 0.5", "dB", "0.0154", "–", "0.01822", "5 samples at tt", "transistors, input stage extracted, RTL sequencer", "met"
+   "function_typical", "max 1", "dB", "0.2937", "0.331", "0.331", "tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
+   "function", "max 1", "dB", "0.1547", "0.331", "0.331", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
+   "standby", "max 0.5", "uA", "1.45e-05", "6.63e-05", "0.0006233", "three corners", "transistors, input stage extracted", "met"
+   "supply", "max 100", "uA", "80.92", "80.92", "80.92", "tt 1.80 V 27 C", "transistors, input stage extracted", "met"
+   "thd", "max 1", "%", "0.2505", "0.3157", "0.368", "three corners", "transistors, input stage extracted", "met"
+   "thd_mismatch", "max 1", "%", "0.3261", "–", "0.5392", "10 samples at tt", "transistors, input stage extracted", "met"
+   "servo_margin", "min 60", "deg", "66.92", "70.13", "72.51", "three corners", "transistors, input stage extracted", "met"
+   "reference_startup", "max 50", "us", "7.98", "8.76", "19.29", "three corners", "transistors, input stage extracted", "met"
+   "model_gain", "max 0.3", "dB", "0.01903", "0.02458", "0.04965", "three corners", "model fitted per corner, against transistors", "met"
+   "model_thd_35mv", "max 3", "%", "3.005", "3.614", "4.109", "three corners", "model fitted per corner, against transistors", "stretch, missed"
+   "sequencer_bench", "max 0", "", "0", "0", "0", "one run, no analog corner", "RTL in Icarus, with the model", "met"
+   "sequencer_reset", "max 0", "", "0", "0", "0", "one run, no analog corner", "RTL in Icarus, with the model", "met"
+   "flow_violations", "max 0", "", "0", "0", "0", "one run, no analog corner", "routed sequencer, stock flow", "met"
+   "flow_slack_slow", "min 0", "ns", "0.7513", "0.7513", "0.7513", "one run, no analog corner", "routed sequencer, stock flow", "met"
+   "flow_slack_fast", "min 0", "ns", "0.2361", "0.2361", "0.2361", "one run, no analog corner", "routed sequencer, stock flow", "met"
+   "standby_logic", "max 0.5", "uA", "1.45e-05", "6.195e-05", "0.00109", "three corners", "transistors, input stage extracted", "met"
+
 .. end electrical
 
 Layout
@@ -148,7 +227,15 @@ clean (``signoff run signoff/input_stage.toml``). The other blocks are not drawn
 Known limits
 ------------
 
-These items are open in this revision (from the project's list of open items):
+Two stretch rows, which gate nothing, are missed. The gain is within 0.53 dB of nominal at ff
+1.98 V 70 C against a stretch goal of 0.5 dB, and THD at 35 mV rms and code 0 on the model is
+3.6 % at tt, 4.1 % at ss and 3.0 % at ff against 3 %. In range 0 stage 2 sets that figure, and the
+transistors' third harmonic alone is 3.4 % at tt. No limit of the specification is missed.
+
+This item is open in this revision (from the project's list of open items):
 
 .. begin limits
+
+- ``t2b-units``: out of reach after three attempts (see Design failures, t2b units): review R12 asks for t2b from at least eight units; it is two units of W = 2 um, L = 8 um, and the range step meets its rows on the ten samples (steps 1.24 dB to 1.72 dB). Attempts: four strings of two series units ran 3.2 % low at tt and starved at ss 1.62 V; eight units of W = 0.5 um gave 2.0 times the current at tt (1.25 uA against 0.625 uA); eight full units need every output on the master diode four times over (860 units, about 13,800 um2 of gate), not built
+
 .. end limits

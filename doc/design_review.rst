@@ -37,11 +37,11 @@ and their fixes:
    :widths: 30, 8, 32, 30
 
    "R11: the wake DC miss was ngspice's gmin on pA divider stacks, and the physical null held only by luck at ff 70 C", serious, "gmin 1e-15 for every bench; servo with one path from the OTA to the integrating node in both modes, fast-settle by switching a 37 pF capacitor whose plate a follower holds at the integrator's level, one 1/256 nfet divider, finite DC gain of about 60 dB", "Rows wake_dc and wake_dc_mismatch at every corner and sample; the servo bench's null in both modes, their difference and the non-scaling current in pA; benches/blocks/servo_leak_tb.spice with every divider junction doubled (-21.4 uV against -20.4 uV at ff 70 C)"
-   "R12: every tail shares the reference's mismatch, 2.1 dB to 3.0 dB low on one sample", serious, "Reference core of 252 um2 devices, the K branch closed through the DAC's input diode so no copy adds mismatch, self-cascoded copies; ib within 1.03 % of its mean over 30 samples (make ib-spread); t3 base of 34 units. t2b stays at two units (see Design failures)", "Rows gain_error_mismatch, step_min_mismatch, step_max_mismatch; make ib-spread"
+   "R12: every tail shares the reference's mismatch, 2.1 dB to 3.0 dB low on one sample", serious, "Reference core of 252 um2 devices, the K branch closed through the DAC's input diode so no copy adds mismatch, self-cascoded copies; ib within 1.03 % of its mean over 30 samples (make ib-spread); t3 base of 34 units. t2b stays at two units, out of reach after three attempts (see Design failures)", "Rows gain_error_mismatch, step_min_mismatch, step_max_mismatch; make ib-spread"
    "R13: at ff 70 C stage 3's small tails leave the reference's density, codes 0 and 16 1.4 dB high", serious, "A second stage 3 pair of a quarter size carries codes 0 to 7, so both pairs stay between 0.02 and 0.07 uA per square", "Gain rows at ff_1v98_70c; make crossings"
    "R14: at ss 0 C every tail 3 % low against ib", serious, "Self-cascoded nfet units and stage 3 line, so every copy sits at its diode's drain voltage; tails within 0.6 % down to 0.25 V", "gain_error at ss_1v62_0c; make crossings"
    "R15: function rows from a settled .ac, and a startup bench that could not fail", serious, "function rows from the 2 kHz tone's gain in the wake transient after the sequencer woke the chain; startup with gear integration against the operating point, failing when the reference runs before pd falls, time interpolated", "Rows function, function_typical and reference_startup; the planted start-up fault; tests of the post scripts"
-   "R16: the input at 1 % THD falls 15 times from code 0 to code 16", moderate, "The model is to carry each stage's compression and the datasheet the input and output at 1 % THD per code", "Not built yet: the model and the datasheet are open items"
+   "R16: the input at 1 % THD falls 15 times from code 0 to code 16", moderate, "The model carries each stage's compression as a tanh over a fitted linear range, and stage 3's swing limit; the datasheet gives the input and output at 1 % THD per code (17.6 mV to 2.0 mV at the input at tt)", "``make model-levels`` (*Model levels at 1 % THD*): the transistors at the model's 1 % input give 0.95 %, 0.98 %, 0.78 % and 1.15 % at codes 0, 8, 16 and 31"
 
 Result of ``make wake-glitch``
 ------------------------------

@@ -75,7 +75,7 @@ def statuses(folder):
 
 
 def number(value):
-    return f"{value:.3g}"
+    return f"{value:.4g}"
 
 
 def limit(row):

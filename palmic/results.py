@@ -48,7 +48,7 @@ def main(argv):
     print("| Row | Limit | tt 1.80 V 27 C | ss 1.62 V 0 C | ff 1.98 V 70 C | mismatch, worst | Status |")
     print("|---|---|---|---|---|---|---|")
     for name, (bound, unit, stretch) in limits.items():
-        cells = [f"{values[name][key]:.3g}" if key in values[name] else "–" for key in (*CORNERS, "mismatch")]
+        cells = [f"{values[name][key]:.4g}" if key in values[name] else "–" for key in (*CORNERS, "mismatch")]
         state = status.get(name, "n/a")
         state = {"pass": "met", "fail": "missed", "error": "not measured at every corner"}.get(state, state)
         numbers = list(values[name].values())

@@ -46,51 +46,60 @@ CMOS levels: a high of 1.62 V or more holds standby on any supply in range.
 
 Every figure below comes from the whole circuit with the input stage as its extracted layout
 (Magic, capacitance only) and the other blocks as schematics with estimated wire loads, from the
-signoff run of this revision in `.ci/run` from a clean clone on 2026-12-23 (8 cores),
-tabulated by `python3 -m palmic.results build/signoff/palmic_preamp`. A mismatch row holds ten
-(gain, thd) or five (wake) fixed-seed samples at tt. Every binding row whose bench is built is met
-at every corner and on every sample. The rows marked open have no bench yet and stand in
-signoff/pending with the other parts not built yet (the Verilog-A model, the sequencer's bench and
-routed flow, two planted faults and the datasheet); the stretch row of 0.5 dB gain error is missed
-at ff 1.98 V 70 C and gates nothing. The drawn input stage alone
-(`signoff run signoff/input_stage.toml`) ends SIGNOFF PASS: DRC clean, LVS matched, stage_crosstalk
-at -217 dB or lower at every corner (the simulator's floor) and its planted layout fault caught.
+signoff run of revision f84cfde in `.ci/run` from a clean clone on 2026-12-23 (8 cores), tabulated by
+`python3 -m palmic.results build/signoff/palmic_preamp`. A mismatch row holds ten (gain, thd) or
+five (wake) fixed-seed samples at tt. Every binding row is met at every corner and on every sample,
+and the run ends SIGNOFF PASS. [signoff/pending](signoff/pending) holds one item of the project's
+own, which no row judges: review R12's eight units for t2b, out of reach after three attempts (see
+*Design failures*). The model rows compare the Verilog-A model,
+fitted at each corner, with the transistors; the sequencer rows come from its self-checking bench
+on the model and its reset test, and the flow rows from the routed sequencer. Two stretch rows are
+missed and gate nothing: 0.5 dB gain error at ff 1.98 V 70 C, and THD at 35 mV rms on the model,
+where the transistors' third harmonic alone is over 3 % at tt and ss. standby_logic is the
+project's own row: standby with every logic high at 1.62 V. Four planted faults are caught: the
+reference's start-up kick (startup), the servo's fast-settle capacitor at a quarter of its area
+(servo_margin), a sequencer that samples en instead of clearing with it (sequencer_bench) and, in
+`signoff/input_stage.toml`, an input gate wired to the reference bus (LVS). The drawn input stage
+alone ends SIGNOFF PASS: DRC clean, LVS matched and stage_crosstalk at -217 dB or lower at every
+corner (the simulator's floor).
 
 | Row | Limit | tt 1.80 V 27 C | ss 1.62 V 0 C | ff 1.98 V 70 C | mismatch, worst | Status |
 |---|---|---|---|---|---|---|
-| gain_error | max 1 dB | 0.368 | 0.431 | 0.527 | – | met |
-| gain_error_mismatch | max 1 dB | – | – | – | 0.643 | met |
-| step_min | min 1 dB | 1.27 | 1.14 | 1.24 | – | met |
-| step_max | max 2 dB | 1.67 | 1.71 | 1.84 | – | met |
-| step_min_mismatch | min 1 dB | – | – | – | 1.24 | met |
-| step_max_mismatch | max 2 dB | – | – | – | 1.72 | met |
-| band_low | max 100 Hz | 38 | 33.2 | 45.3 | – | met |
-| band_high | min 10000 Hz | 2.21e+05 | 1.88e+05 | 2.66e+05 | – | met |
-| gain_error_stretch | max 0.5 dB | 0.368 | 0.431 | 0.527 | – | stretch, missed |
-| noise | max 7 uV | 4.19 | 4.19 | 4.23 | – | met |
-| crosstalk | max -60 dB | -240 | -240 | -217 | – | met |
-| wake_dc | max 2 mV | 1.09 | 0.958 | 1.54 | – | met |
-| wake_amplitude | max 0.5 dB | 0.0162 | 0.0179 | 0.0585 | – | met |
-| wake_dc_mismatch | max 2 mV | – | – | – | 1.32 | met |
-| wake_amplitude_mismatch | max 0.5 dB | – | – | – | 0.0187 | met |
+| gain_error | max 1 dB | 0.3678 | 0.4305 | 0.5267 | – | met |
+| gain_error_mismatch | max 1 dB | – | – | – | 0.6452 | met |
+| step_min | min 1 dB | 1.272 | 1.138 | 1.236 | – | met |
+| step_max | max 2 dB | 1.674 | 1.709 | 1.845 | – | met |
+| step_min_mismatch | min 1 dB | – | – | – | 1.239 | met |
+| step_max_mismatch | max 2 dB | – | – | – | 1.719 | met |
+| band_low | max 100 Hz | 38 | 33.21 | 45.27 | – | met |
+| band_high | min 10000 Hz | 2.213e+05 | 1.885e+05 | 2.658e+05 | – | met |
+| gain_error_stretch | max 0.5 dB | 0.3678 | 0.4305 | 0.5267 | – | stretch, missed |
+| noise | max 7 uV | 4.192 | 4.186 | 4.227 | – | met |
+| crosstalk | max -60 dB | -239.7 | -239.9 | -217.1 | – | met |
+| wake_dc | max 2 mV | 1.087 | 0.9576 | 1.538 | – | met |
+| wake_amplitude | max 0.5 dB | 0.01581 | 0.01741 | 0.05808 | – | met |
+| wake_dc_mismatch | max 2 mV | – | – | – | 1.317 | met |
+| wake_amplitude_mismatch | max 0.5 dB | – | – | – | 0.01822 | met |
 | function_typical | max 1 dB | 0.331 | – | – | – | met |
-| function | max 1 dB | 0.331 | 0.197 | 0.19 | – | met |
-| standby | max 0.5 uA | 0.000488 | 1.55e-05 | 0.0543 | – | met |
-| supply | max 100 uA | 80.9 | – | – | – | met |
-| thd | max 1 % | 0.316 | 0.368 | 0.251 | – | met |
-| thd_mismatch | max 1 % | – | – | – | 0.542 | met |
-| servo_margin | min 60 deg | 70.1 | 72.5 | 66.9 | – | met |
-| reference_startup | max 50 us | 8.76 | 19.3 | 7.98 | – | met |
-| model_gain | max 0.3 dB | – | – | – | – | open, its bench is not built |
-| model_thd_35mv | max 3 % | – | – | – | – | stretch, not measured |
-| sequencer_bench | max 0  | – | – | – | – | open, its bench is not built |
-| sequencer_reset | max 0  | – | – | – | – | open, its bench is not built |
-| flow_violations | max 0  | – | – | – | – | open, its bench is not built |
-| flow_slack_slow | min 0 ns | – | – | – | – | open, its bench is not built |
-| flow_slack_fast | min 0 ns | – | – | – | – | open, its bench is not built |
+| function | max 1 dB | 0.331 | 0.1967 | 0.1898 | – | met |
+| standby | max 0.5 uA | 6.63e-05 | 1.45e-05 | 0.0006233 | – | met |
+| supply | max 100 uA | 80.92 | – | – | – | met |
+| thd | max 1 % | 0.3157 | 0.368 | 0.2505 | – | met |
+| thd_mismatch | max 1 % | – | – | – | 0.5392 | met |
+| servo_margin | min 60 deg | 70.13 | 72.51 | 66.92 | – | met |
+| reference_startup | max 50 us | 8.76 | 19.29 | 7.98 | – | met |
+| model_gain | max 0.3 dB | 0.02458 | 0.04965 | 0.01903 | – | met |
+| model_thd_35mv | max 3 % | 3.614 | 4.109 | 3.005 | – | stretch, missed |
+| sequencer_bench | max 0  | 0 | – | – | – | met |
+| sequencer_reset | max 0  | 0 | – | – | – | met |
+| flow_violations | max 0  | 0 | – | – | – | met |
+| flow_slack_slow | min 0 ns | 0.7513 | – | – | – | met |
+| flow_slack_fast | min 0 ns | 0.2361 | – | – | – | met |
+| standby_logic | max 0.5 uA | 6.195e-05 | 1.45e-05 | 0.00109 | – | met |
 
 The curves below come from the same run at tt (input stage extracted), drawn by
-`python3 -m palmic.plots build/signoff/palmic_preamp/spec doc/plots`.
+`python3 -m palmic.plots build/signoff/palmic_preamp/spec doc/plots`; the
+[datasheet](doc/datasheet.rst) has the rest.
 
 ![Gain at all codes](doc/plots/gain.png)
 
@@ -129,6 +138,6 @@ project's machines and is not part of this repository.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
-prints; this revision ends open, with only the unbuilt parts listed. On 8 cores a whole `.ci/run` of
-this revision, from a clean clone, took 19 minutes (1,129 s), nearly all of it in the two
+prints. Both configurations of this revision end SIGNOFF PASS. On 8 cores a whole `.ci/run` of
+this revision, from a clean clone, took 22 minutes (1,342 s), nearly all of it in the two
 `signoff run` calls.
