@@ -163,7 +163,9 @@ values.
 Electrical characteristics
 --------------------------
 
-Every row is judged by ``signoff run signoff/palmic_preamp.toml``. Min and max are taken over the
+Every row is judged by ``signoff run signoff/palmic_preamp.toml``. The figures in the text and the
+plots above come from the same run as this table, except THD against level, which is the model's
+(``make model-thd``, named in its record). Min and max are taken over the
 three corners (tt 1.80 V 27 C; ss 1.62 V 0 C with resistors and capacitors high; ff 1.98 V 70 C
 with them low) or over the fixed-seed mismatch samples at tt, and typ is the tt corner. Rows on
 transistors simulate the drawn input stage from its extracted layout and the other blocks as

@@ -196,9 +196,10 @@ unknown flops, one with en high and then low and the other the other way round. 
 and counts x or z on pd, fast and ready 1 ns after every clock edge, rising and falling, over
 120 cycles.
 
-At tt the bench finds no failure and the reset test no unknown. Every wake is within 0.89 mV and
-0.020 dB of settled, with a gain of 40.44 dB. A planted fault that samples en in the synchroniser
-instead of clearing with it (tests/faults/sequencer_enable_synchronous.patch) gives 97 failures.
+In the clean-clone CI run of revision f84cfde the bench finds no failure and the reset test no
+unknown. Every wake is within 0.89 mV and 0.020 dB of settled, with a gain of 40.44 dB. A planted fault that samples en in the synchroniser
+instead of clearing with it (tests/faults/sequencer_enable_synchronous.patch) gave 97 failures
+when the bench was built (``signoff sim`` on a patched copy).
 Twenty duty-cycled wakes are recorded in *Duty-cycled wakes* (``make duty-cycle``).
 
 Behavioural model
@@ -229,11 +230,11 @@ each corner from transistor runs made there and then compares the two:
    "active and standby current", "a transient through power-down and wake"
 
 It then runs the transistor chain at all 32 codes from the electret input and the fitted model at
-the same 32 codes, and prints the worst difference at 1 kHz (model_gain, at most 0.3 dB). At the
-last runs (``signoff sim signoff/palmic_preamp.toml model --corner C --samples 0``) this was
-0.025 dB at tt, 0.050 dB at ss and 0.019 dB at ff. The bench also prints the model's THD at 35 mV
-rms and code 0 (the stretch row model_thd_35mv), 3.6 % at tt against 3 %, with the transistors'
-third harmonic alone at 3.4 %: stage 2 sets this in range 0.
+the same 32 codes, and prints the worst difference at 1 kHz (model_gain, at most 0.3 dB). In the
+clean-clone CI run of revision f84cfde (the README's table) this was 0.025 dB at tt, 0.050 dB at ss
+and 0.019 dB at ff. The bench also prints the model's THD at 35 mV rms and code 0 (the stretch row
+model_thd_35mv): 3.6 % at tt in that run against 3 %, with the transistors' third harmonic alone at
+3.4 % (the bench's own print). Stage 2 sets this in range 0.
 
 Long records run on the model. ``make model-thd`` writes *Model distortion* (THD against input
 level at codes 0, 8, 16, 24 and 31, and spectra at code 0) and ``make model-levels`` writes *Model
@@ -251,8 +252,8 @@ flow/run.py takes rtl/wake_sequencer.sv through the kit's stock OpenROAD flow on
 en and rst_n only clear the flops and are false paths. The script reads the route's DRC and antenna
 counts and the final report's slew, capacitance and fanout counts, and writes each corner's worst
 setup and hold slack with a hook of its own (flow/corner_slack.tcl), since the stock final report
-gives only the worst over both corners. The worst slack is hold, on the synchroniser: 0.75 ns at
-the slow corner and 0.24 ns at the fast one. The flow's ``make lvs`` fails as installed and is not
+gives only the worst over both corners. In the clean-clone CI run of revision f84cfde the worst
+slack is hold, on the synchroniser: 0.75 ns at the slow corner and 0.24 ns at the fast one. The flow's ``make lvs`` fails as installed and is not
 run.
 
 Input stage layout

@@ -246,11 +246,13 @@ Logic highs below the supply
 ----------------------------
 
 The benches drive the logic pins at the analog supply's own level. With a 1.8 V high on a 1.98 V
-supply at ff 70 C, standby rose from 0.055 uA to 0.527 uA, over the 0.5 uA limit. The cause was the
+supply at ff 70 C, standby rose from 0.055 uA to 0.527 uA, over the 0.5 uA limit (the current
+bench run by hand in build/logic-levels with its logic sources at 1.8 V, all blocks schematic). The cause was the
 input stage's fast-settle inverter, a pfet of L = 0.15 um (W = 2 um) whose gate is the fast pin: it
 leaks 0.53 uA with its gate 0.18 V below its source, and 50 nA even with the gate at vdd. Every
 other logic input already used L = 0.5 um or more (1 pA there). The inverter now has L = 0.5 um,
-in the schematic and the layout, and standby at ff 70 C fell to 0.6 nA. The current bench now also
+in the schematic and the layout, and standby at ff 70 C fell to 0.6 nA (the same run, and the
+clean-clone CI run of revision f84cfde). The current bench now also
 measures standby with every logic high at 1.62 V (row standby_logic, the project's own).
 
 t2b units
@@ -305,3 +307,10 @@ The stretch row model_thd_35mv is missed: 3.61 % at tt, 4.11 % at ss and 3.00 % 
 model, where the transistors' third harmonic alone is 3.43 %, 3.92 % and 2.82 %. Stage 2 in range 0
 sets it, and the model reads about 0.2 points high because stage 3's linear range is derived from
 its tail and g_m rather than fitted.
+
+Datasheet curves
+----------------
+
+The noise bench's density file held a single point. Its .noise run uses a summary interval longer
+than the sweep, so that every part's integrated noise is kept, and ngspice then stores only one
+point of the spectrum. A second .noise run without the interval writes the density.

@@ -16,6 +16,8 @@ from collections import defaultdict
 from datetime import date
 from pathlib import Path
 
+from . import results
+
 CONFIG = Path("benches/crossings.toml")
 LIMITS = Path("signoff/palmic_preamp.limits.toml")
 # bench of each block: bias_ref, input_stage, servo, the tail path at every code, stage 3 at code 0, standby
@@ -60,8 +62,7 @@ def main(argv):
         done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         out.mkdir(parents=True, exist_ok=True)
         (out / "crossings.log").write_text(done.stdout)
-        revision = subprocess.run(["git", "describe", "--always", "--dirty"], stdout=subprocess.PIPE, text=True)
-        (out / "revision.txt").write_text(revision.stdout.strip() or "unknown")
+        (out / "revision.txt").write_text(results.revision())
     log = out / "crossings.log"
     if not log.is_file():
         print(f"crossings: {log} was not written", file=sys.stderr)

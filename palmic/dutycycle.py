@@ -3,11 +3,10 @@
     python3 -m palmic.dutycycle FOLDER RECORD
 """
 
-import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, sequencerbench
+from . import measure, results, sequencerbench
 from .sequencerbench import Case
 
 VDD = 1.8
@@ -35,12 +34,6 @@ def table(header, rows):
     return [rule, line(header), rule, *map(line, rows), rule]
 
 
-def revision():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], stdout=subprocess.PIPE, stderr=subprocess.DEVNULL,
-                          text=True)
-    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "unknown"
-
-
 def record(cases, starts, report, failures, dc, amplitude):
     rows, standby = [], None
     for index, (case, start, row) in enumerate(zip(cases, starts, report)):
@@ -57,7 +50,7 @@ def record(cases, starts, report, failures, dc, amplitude):
         "=================",
         "",
         f"This record is written by ``make duty-cycle`` (``python3 -m palmic.dutycycle``), here at revision",
-        f"{revision()}. Edit the generator, not this file.",
+        f"{results.revision()}. Edit the generator, not this file.",
         "",
         f"The Verilog-A model of the preamplifier was woken {len(cases)} times in one transient, with the wake",
         "sequencer in Icarus driving pd and fast through d_cosim and a 100 kHz clock. The electret input",

@@ -39,10 +39,7 @@ def gain_error(run, out):
     codes = np.arange(32)
     for (corner, label), color in zip(CORNERS.items(), ("tab:blue", "tab:orange", "tab:red")):
         for sel, style in ((0, "-"), (1, ":")):
-            at_1k = []
-            for code in codes:
-                data = post.table(run / "gain" / corner / f"ac_{sel}_{code}.txt", 2)
-                at_1k.append(np.interp(3.0, np.log10(data[:, 0]), data[:, 1]))
+            at_1k = [post.gain_at_1k(run / "gain" / corner / f"ac_{sel}_{code}.txt") for code in codes]
             error = np.array(at_1k) - np.array([measure.nominal_db(code) for code in codes])
             axes.plot(codes, error, style, color=color, marker=".", linewidth=0.8,
                       label=f"{label}, {'piezo' if sel else 'electret'}")

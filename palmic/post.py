@@ -64,6 +64,12 @@ def operating_points(folder):
         raise measure.MeasureError(f"{count} operating points fell back to the transient one")
 
 
+def gain_at_1k(path):
+    """Gain from the pin at 1 kHz, in dB, from one ac_SEL_CODE.txt file."""
+    data = table(path, 2)
+    return float(np.interp(3.0, np.log10(data[:, 0]), data[:, 1]))
+
+
 def gain(folder):
     """Files ac_SEL_CODE.txt: frequency, gain from the pin in dB, gain from the source in dB."""
     worst = {"error_db": 0.0, "step_min_db": np.inf, "step_max_db": -np.inf, "low_edge_hz": 0.0, "high_edge_hz": np.inf}
@@ -73,7 +79,7 @@ def gain(folder):
             data = table(Path(folder) / f"ac_{sel}_{code}.txt", 2)
             frequency, pin_db, source_db = data.T
             codes.append(code)
-            at_1k.append(np.interp(3.0, np.log10(frequency), pin_db))
+            at_1k.append(gain_at_1k(Path(folder) / f"ac_{sel}_{code}.txt"))
             low, high = measure.band_edges(frequency, source_db)
             worst["low_edge_hz"] = max(worst["low_edge_hz"], low)
             worst["high_edge_hz"] = min(worst["high_edge_hz"], high)

@@ -5,11 +5,19 @@
 
 import csv
 import json
+import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ("tt_1v80_27c", "ss_1v62_0c", "ff_1v98_70c")
+
+
+def revision():
+    """The checkout's revision as git describes it, with -dirty for uncommitted changes."""
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], stdout=subprocess.PIPE, stderr=subprocess.DEVNULL,
+                          text=True)
+    return done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "unknown"
 
 
 def main(argv):

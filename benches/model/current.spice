@@ -2,16 +2,7 @@
 .include ../harness.spice
 .param code=31
 
-vlsel lsel 0 0
-xdsel lsel sel driver
-vlpd lpd 0 pwl(0 {vdd} 100u {vdd} 100.01u 0)
-xdpd lpd pd driver
-vlfast lfast 0 pwl(0 {vdd} 300u {vdd} 300.01u 0)
-xdfast lfast fast driver
-
-vemf emf 0 0
-xmic emf in_mic 0 electret
-xpzo emf in_pzo 0 piezo
+.include ../current_circuit.spice
 
 .control
 set num_threads=1
