@@ -173,7 +173,7 @@ schematics with estimated wire loads.
 
 .. begin run
 
-The figures in the tables below come from the signoff run of revision f84cfde in .ci/run from a clean clone on 2026-12-23 (8 cores, 1,342 s), whose signoff/palmic_preamp.toml ended SIGNOFF PASS; the 1 % THD table comes from make model-levels at revision 543fac1 (tt, schematics).
+The figures in the tables below come from the signoff run of revision f397066 in .ci/run from a fresh clone on 2026-12-23 (8 cores, 926 s), whose signoff/palmic_preamp.toml ended SIGNOFF PASS; the 1 % THD table comes from make model-levels at revision 543fac1 (tt, schematics).
 
 .. end run
 

@@ -46,7 +46,7 @@ CMOS levels: a high of 1.62 V or more holds standby on any supply in range.
 
 Every figure below comes from the whole circuit with the input stage as its extracted layout
 (Magic, capacitance only) and the other blocks as schematics with estimated wire loads, from the
-signoff run of revision f84cfde in `.ci/run` from a clean clone on 2026-12-23 (8 cores), tabulated by
+signoff run of revision f397066 in `.ci/run` from a fresh clone on 2026-12-23 (8 cores), tabulated by
 `python3 -m palmic.results build/signoff/palmic_preamp`. A mismatch row holds ten (gain, thd) or
 five (wake) fixed-seed samples at tt. Every binding row is met at every corner and on every sample,
 and the run ends SIGNOFF PASS. [signoff/pending](signoff/pending) holds one item of the project's
@@ -139,5 +139,5 @@ project's machines and is not part of this repository.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
 prints. Both configurations of this revision end SIGNOFF PASS. On 8 cores a whole `.ci/run` of
-this revision, from a clean clone, took 22 minutes (1,342 s), nearly all of it in the two
+this revision, from a fresh clone, took 15 minutes (926 s), nearly all of it in the two
 `signoff run` calls.
