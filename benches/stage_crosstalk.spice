@@ -6,10 +6,10 @@ palmic-preamp stage crosstalk: extracted input stage at code 31, each input driv
 .subckt bias_ref vdd vss pd ib
 .include ../build/bias_ref.spice
 .ends
-.subckt gain_dac vdd vss pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 t3b is k2 b3
+.subckt gain_dac vdd vss pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2bp t2bn c2p c2n t3a t3b t3c t3d is k2 b3 io
 .include ../build/gain_dac.spice
 .ends
-.subckt gm_stage2 vdd vss o1p o1n t2 t2b c2p c2n k2 o2p o2n
+.subckt gm_stage2 vdd vss o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n
 .include ../build/gm_stage2.spice
 .ends
 
@@ -22,16 +22,17 @@ vlfast lfast 0 0
 xdfast lfast fast driver
 
 xbias vdd 0 pd ib bias_ref
-xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 t3b is k2 b3 gain_dac
+xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2bp t2bn c2p c2n t3a t3b t3c t3d is k2 b3 0 gain_dac
 xin vdd 0 in_mic in_pzo t1m t1p fast sel o1p o1n input_stage
-xs2 vdd 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
+xs2 vdd 0 o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n gm_stage2
 
 * routing between the blocks, the top level's estimate
 cw1 ib 0 20f
 cw2 t1m 0 30f
 cw3 t1p 0 30f
 cw4 t2 0 30f
-cw4b t2b 0 10f
+cw4b t2bp 0 10f
+cw4c t2bn 0 10f
 cw6 o1p 0 40f
 cw7 o1n 0 40f
 cw8 o2p 0 60f

@@ -2,10 +2,11 @@
 
 .subckt palmic_preamp vdd vss in_mic in_pzo out sel range g3 g2 g1 g0 pd fast
 xbias vdd vss pd ib bias_ref
-xdac vdd vss pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 t3b is k2 b3 gain_dac
+* io feeds out directly: out sits at io R_G at every code
+xdac vdd vss pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2bp t2bn c2p c2n t3a t3b t3c t3d is k2 b3 out gain_dac
 xin vdd vss in_mic in_pzo t1m t1p fast sel o1p o1n input_stage
-xs2 vdd vss o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
-xs3 vdd vss o2p o2n t3 t3b b3 out gm_stage3
+xs2 vdd vss o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n gm_stage2
+xs3 vdd vss o2p o2n t3a t3b t3c t3d b3 out gm_stage3
 xservo vdd vss pd fast o2p o2n is servo
 
 * routing between blocks, estimated
@@ -13,9 +14,12 @@ cw1 ib vss 20f
 cw2 t1m vss 30f
 cw3 t1p vss 30f
 cw4 t2 vss 30f
-cw4b t2b vss 10f
-cw5 t3 vss 30f
+cw4b t2bp vss 10f
+cw4c t2bn vss 10f
+cw5a t3a vss 10f
 cw5b t3b vss 10f
+cw5c t3c vss 30f
+cw5d t3d vss 30f
 cw6 o1p vss 40f
 cw7 o1n vss 40f
 cw8 o2p vss 60f

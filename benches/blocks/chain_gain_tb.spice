@@ -20,15 +20,17 @@ xpzo emf_pzo in_pzo 0 piezo
 * the chain, with ammeters in the reference and tail lines
 xbias vdd 0 pd ib_ref bias_ref
 vib ib_ref ib 0
-xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m_d t1p t2_d t2b_d c2p c2n t3_d t3b_d is k2 b3 gain_dac
+xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m_d t1p t2_d t2bp_d t2bn c2p c2n t3a_d t3b_d t3c_d t3d_d is k2 b3 out gain_dac
 vt1m t1m_d t1m 0
 vt2 t2_d t2 0
-vt2b t2b_d t2b 0
-vt3 t3_d t3 0
+vt2b t2bp_d t2bp 0
+vt3a t3a_d t3a 0
 vt3b t3b_d t3b 0
+vt3c t3c_d t3c 0
+vt3d t3d_d t3d 0
 xin vdd 0 in_mic in_pzo t1m t1p fast sel o1p o1n input_stage
-xs2 vdd 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
-xs3 vdd 0 o2p o2n t3 t3b b3 out gm_stage3
+xs2 vdd 0 o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n gm_stage2
+xs3 vdd 0 o2p o2n t3a t3b t3c t3d b3 out gm_stage3
 xload out 0 load
 
 * servo stand-in: the servo's 1 uA, and a DC-only null of o2 that is open at 1 kHz
@@ -41,7 +43,7 @@ gnulln o2n 0 errf 0 -10m
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(in_mic) v(in_pzo) v(t3) v(t3b) v(o2p) v(o2n) i(vib) i(vt1m) i(vt2) i(vt2b) i(vt3) i(vt3b)
+save v(vdd) v(out) v(in_mic) v(in_pzo) v(t3a) v(t3c) v(o2p) v(o2n) i(vib) i(vt1m) i(vt2) i(vt2b) i(vt3a) i(vt3b) i(vt3c) i(vt3d)
 op
 let supply = v(vdd)
 set high = "$&supply"
@@ -60,12 +62,12 @@ foreach input 0 1
     alter vlrange dc = floor($code / 16) * $high
     op
     let ib_ua = i(vib) * 1e6
-    let t3_ua = i(vt3) * 1e6
-    let t3b_ua = i(vt3b) * 1e6
+    let t3_ua = (i(vt3c) + i(vt3d)) * 1e6
+    let t3b_ua = (i(vt3a) + i(vt3b)) * 1e6
     let t2_ua = (i(vt2) + i(vt2b)) * 1e6
     let t1_ua = i(vt1m) * 1e6
-    let node_t3 = v(t3)
-    let node_t3b = v(t3b)
+    let node_t3 = v(t3c)
+    let node_t3b = v(t3a)
     echo "tails $input $code ib $&ib_ua t1m $&t1_ua t2 $&t2_ua t3 $&t3_ua t3b $&t3b_ua at $&node_t3 $&node_t3b"
     ac lin 1 1k 1k
     if $input = 0

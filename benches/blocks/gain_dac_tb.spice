@@ -14,16 +14,20 @@ xdfast lfast fast driver
 
 xbias vdd 0 pd ib_ref bias_ref
 vib ib_ref ib 0
-xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 t3b is k2 b3 gain_dac
+xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2bp t2bn c2p c2n t3a t3b t3c t3d is k2 b3 io gain_dac
+vio io 0 0.5
 
 * tails held at their code 31 levels at tt; the compliance runs move them
 .param node_t1=0.95 node_t2=1.25 node_t3=1.3
 vt1m t1m 0 {node_t1}
 vt1p t1p 0 {node_t1}
 vt2 t2 0 {node_t2}
-vt2b t2b 0 {node_t2}
-vt3 t3 0 {node_t3}
-vt3b t3b 0 {node_t3}
+vt2b t2bp 0 {node_t2}
+vt2bn t2bn 0 {node_t2}
+vt3 t3c 0 {node_t3}
+vt3b t3a 0 {node_t3}
+vt3x t3b 0 {node_t3}
+vt3y t3d 0 {node_t3}
 vc2p c2p 0 0.4
 vc2n c2n 0 0.4
 vk2 k2 0 0.6
@@ -43,7 +47,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vlg2 dc = (floor($code / 4) % 2) * $high
   alter vlg3 dc = floor($code / 8) * $high
   op
-  let tail_ua = (i(vt3) + i(vt3b)) * 1e6
+  let tail_ua = (i(vt3) + i(vt3b) + i(vt3x) + i(vt3y)) * 1e6
   let per_ib = tail_ua / (i(vib) * 1e6)
   let weight_db = 20 * log10(per_ib / (5.143 * 1.1885 ^ $code))
   echo "code $code tail_ua = $&tail_ua per_ib = $&per_ib against_ratio_db = $&weight_db"

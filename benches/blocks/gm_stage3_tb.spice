@@ -29,7 +29,7 @@ Vinn cm inn dc 0 ac 0.5 sin(0 {peak/2} 1k)
 Rinp inp o2p 133k
 Rinn inn o2n 133k
 
-X1 vdd 0 o2p o2n t3 t3b b3 out gm_stage3
+X1 vdd 0 o2p o2n t3a t3b t3c t3d b3 out gm_stage3
 
 * R_G and the pad load
 XRG out 0 0 sky130_fd_pr__res_high_po W=5.73 L=876 mult=1 m=1

@@ -15,15 +15,19 @@ xdfast lfast fast driver
 * reference into the DAC, whose input diode closes the core
 xbias vdd 0 pd ib_ref bias_ref
 vib ib_ref ib 0
-xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 t3b is k2 b3 gain_dac
+xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2bp t2bn c2p c2n t3a t3b t3c t3d is k2 b3 io gain_dac
+vio io 0 0.5
 
 * tails held at their typical levels at code 31
 vt1m t1m 0 0.95
 vt1p t1p 0 0.95
 vt2 t2 0 1.25
-vt2b t2b 0 1.25
-vt3 t3 0 1.3
+vt2b t2bp 0 1.25
+vt2bn t2bn 0 1.25
+vt3a t3a 0 1.3
 vt3b t3b 0 1.3
+vt3 t3c 0 1.3
+vt3d t3d 0 1.3
 vc2p c2p 0 0.4
 vc2n c2n 0 0.4
 vk2 k2 0 0.6

@@ -4,7 +4,7 @@ servo block testbench with the divider junction leakage doubled
 .include build/servo.spice
 .ends
 
-.subckt gm_stage2 vdd vss o1p o1n t2 t2b c2p c2n k2 o2p o2n
+.subckt gm_stage2 vdd vss o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n
 .include build/gm_stage2.spice
 .ends
 
@@ -18,7 +18,8 @@ Vbench vdd_bench 0 {supply}
 Vservo vdd vdd_servo 0
 
 * range 0 pair tail, off in these runs
-Rt2b t2b vdd 1g
+Rt2bp t2bp vdd 1g
+Rt2bn t2bn vdd 1g
 
 * gain_dac stand-in: stage 2 in range 1, servo bias sunk by an nfet mirror
 It2 bias_t2 0 {10u*ptat}
@@ -42,7 +43,7 @@ Vinn cm inn dc {offset_o1/2} ac 0
 Rinp inp o1p 16.1k
 Rinn inn o1n 16.1k
 
-X2 vdd 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
+X2 vdd 0 o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n gm_stage2
 
 * stage 3 input pair at its largest tail as the load
 I3 s3 0 {-30.5u*ptat}
