@@ -1,5 +1,6 @@
-palmic-preamp stage crosstalk: extracted input stage at code 31, each input driven while deselected
+palmic-preamp stage crosstalk: extracted input stage at code 31, each input driven while deselected, packaged and bare die
 .include drivers.spice
+.include package.spice
 .param vdd=1.8 code=31 sel=0 drive_pzo=0
 
 * schematics of the blocks around the stage, as in the chain
@@ -13,7 +14,10 @@ palmic-preamp stage crosstalk: extracted input stage at code 31, each input driv
 .include ../build/gm_stage2.spice
 .ends
 
+* the die's vss sits behind the package, and the sources return to the board's ground
 vsup vdd 0 {vdd}
+xpkg vss in_mic in_pzo package
+
 vlsel lsel 0 {vdd*sel}
 xdsel lsel sel driver
 vlpd lpd 0 0
@@ -21,21 +25,21 @@ xdpd lpd pd driver
 vlfast lfast 0 0
 xdfast lfast fast driver
 
-xbias vdd 0 pd ib bias_ref
-xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 t3b is k2 b3 gain_dac
-xin vdd 0 in_mic in_pzo t1m t1p fast sel o1p o1n input_stage
-xs2 vdd 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
+xbias vdd vss pd ib bias_ref
+xdac vdd vss pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b c2p c2n t3 t3b is k2 b3 gain_dac
+xin vdd vss in_mic in_pzo t1m t1p fast sel o1p o1n input_stage
+xs2 vdd vss o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
 
 * routing between the blocks, the top level's estimate
-cw1 ib 0 20f
-cw2 t1m 0 30f
-cw3 t1p 0 30f
-cw4 t2 0 30f
-cw4b t2b 0 10f
-cw6 o1p 0 40f
-cw7 o1n 0 40f
-cw8 o2p 0 60f
-cw9 o2n 0 60f
+cw1 ib vss 20f
+cw2 t1m vss 30f
+cw3 t1p vss 30f
+cw4 t2 vss 30f
+cw4b t2b vss 10f
+cw6 o1p vss 40f
+cw7 o1n vss 40f
+cw8 o2p vss 60f
+cw9 o2n vss 60f
 
 vemf_mic emf_mic 0 dc 0 ac {1-drive_pzo}
 vemf_pzo emf_pzo 0 dc 0 ac {drive_pzo}
@@ -45,14 +49,16 @@ xpzo emf_pzo in_pzo 0 piezo
 .control
 set num_threads=1
 save v(o1p) v(o1n) v(in_mic) v(in_pzo)
-* electret selected: its own path, then the piezo driven
+
+* packaged: electret selected, its own path and then the piezo driven
 ac lin 1 1k 1k
 let mic_selected = db((v(o1p) - v(o1n)) / v(in_mic))
 alterparam drive_pzo = 1
 reset
 ac lin 1 1k 1k
 let pzo_leak = db((v(o1p) - v(o1n)) / v(in_pzo))
-* piezo selected
+
+* packaged: piezo selected
 alterparam sel = 1
 reset
 ac lin 1 1k 1k
@@ -61,11 +67,37 @@ alterparam drive_pzo = 0
 reset
 ac lin 1 1k 1k
 let mic_leak = db((v(o1p) - v(o1n)) / v(in_mic))
+
+* bare die, the same four runs
+alterparam pkg = 0
+alterparam sel = 0
+reset
+ac lin 1 1k 1k
+let mic_selected = db((v(o1p) - v(o1n)) / v(in_mic))
+alterparam drive_pzo = 1
+reset
+ac lin 1 1k 1k
+let pzo_leak = db((v(o1p) - v(o1n)) / v(in_pzo))
+alterparam sel = 1
+reset
+ac lin 1 1k 1k
+let pzo_selected = db((v(o1p) - v(o1n)) / v(in_pzo))
+alterparam drive_pzo = 0
+reset
+ac lin 1 1k 1k
+let mic_leak = db((v(o1p) - v(o1n)) / v(in_mic))
+
 let from_pzo_db = real(ac2.pzo_leak - ac1.mic_selected)
 let from_mic_db = real(ac4.mic_leak - ac3.pzo_selected)
 let worst_db = max(from_pzo_db, from_mic_db)
 let mic_gain_db = real(ac1.mic_selected)
 let pzo_gain_db = real(ac3.pzo_selected)
+let on_die_from_pzo_db = real(ac6.pzo_leak - ac5.mic_selected)
+let on_die_from_mic_db = real(ac8.mic_leak - ac7.pzo_selected)
+let on_die_worst_db = max(on_die_from_pzo_db, on_die_from_mic_db)
+let on_die_mic_gain_db = real(ac5.mic_selected)
+let on_die_pzo_gain_db = real(ac7.pzo_selected)
 print mic_gain_db pzo_gain_db from_pzo_db from_mic_db worst_db
+print on_die_mic_gain_db on_die_pzo_gain_db on_die_from_pzo_db on_die_from_mic_db on_die_worst_db
 .endc
 .end
