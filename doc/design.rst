@@ -273,11 +273,49 @@ six stripes each in A B B A order, and both loads land on one shared foot resist
 The input networks (series resistor, clamps, bias resistor, switches) sit outside the ring, each on
 its own side, and the fast and select logic sits in the microphone's row.
 
-On its extracted netlist the stage alone has no measurable crosstalk (-217 dB or lower at every
-corner, the simulator's floor, since the deselected gate is shorted to vss behind an open switch),
-and its gain is 0.035 dB to 0.040 dB above the schematic's (``signoff run signoff/input_stage.toml``,
-stage_crosstalk). Before the deselected input was muted it had -98.8 dB at tt and -94.8 dB at ff
-1.98 V 70 C. Every row of the whole preamplifier simulates this extracted netlist.
+On its extracted netlist the stage's gain is 0.035 dB to 0.040 dB above the schematic's
+(``signoff run signoff/input_stage.toml``, stage_crosstalk). Every row of the whole preamplifier
+simulates this extracted netlist.
+
+Crosstalk is judged through the package, because the bare die has none that the simulator can
+resolve. The deselected gate is shorted to vss behind an open switch, so the die alone reads -217 dB
+or lower (before the deselected input was muted it had -98.8 dB at tt and -94.8 dB at ff 1.98 V
+70 C). We have no pad frame, so both crosstalk testbenches (crosstalk for the whole chain,
+stage_crosstalk for this stage) place the die behind an assumed package, benches/package.spice:
+
+- 30 fF between the in_mic and in_pzo pins,
+- 0.5 pF from each signal pad (in_mic, in_pzo, and out in the chain) to the die's vss, a plain analog pad without
+  ESD structures, since no ESD rating is claimed,
+- one vss bond wire of 0.15 Ohm and 3 nH (about 3 mm of 25 um gold) from the die's vss to the board
+  ground, where the microphone, the piezo, the supply and the output load return.
+
+A bond of the same values on vdd moved neither direction by as much as 0.001 dB at tt, so vdd is
+taken from the board. The rows judge the packaged figure (worst_db), and the bare die's figure is
+printed beside it (on_die_worst_db), from the same die with the package values set to zero.
+
+Two package terms set the figure. The 30 fF divides the driven pin into the deselected one, against
+the piezo's 4.7 nF or the electret's 2.2 kOhm source. The electret's signal current into its
+100 kOhm bias returns through the vss bond, and that bounce (about -117 dB of the pin) reaches the
+selected piezo input with the opposite sign, so the electret-to-piezo figure is about 2 dB below
+the pin coupling alone. Without the 30 fF the worst figure drops by about 10 dB (the same runs with
+pin_to_pin=0 gave -116.8 dB for stage_crosstalk at tt and -115.9 dB for crosstalk at ff), and
+without the package it falls to the floor.
+
+.. csv-table::
+   :header: Testbench, Corner, "Electret into piezo path, dB", "Piezo into electret path, dB", "Bare die, the same two directions, dB"
+
+   crosstalk, tt 1.80 V 27 C, -106.15, -127.51, -241.71 / -239.66
+   crosstalk, ss 1.62 V 0 C, -105.95, -127.56, -242.48 / -239.92
+   crosstalk, ff 1.98 V 70 C, -106.43, -127.44, -217.23 / -217.12
+   stage_crosstalk, tt 1.80 V 27 C, -106.15, -127.51, -241.71 / -239.66
+   stage_crosstalk, ss 1.62 V 0 C, -105.94, -127.56, -242.47 / -239.93
+   stage_crosstalk, ff 1.98 V 70 C, -106.43, -127.44, -217.23 / -217.12
+
+Each line is one ``signoff sim`` run of that testbench at that corner with ``--samples 0`` at
+revision 3a977f6, with the input stage extracted in both. The worst direction, electret into the
+piezo path, is the row's figure and is 46 dB inside the specification's -60 dB. The two testbenches
+agree to 0.01 dB because the package and the input stage set the figure and the later stages only
+scale both paths alike.
 
 .. image:: plots/input_stage.png
    :width: 100%
