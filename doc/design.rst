@@ -284,8 +284,8 @@ or lower (before the deselected input was muted it had -98.8 dB at tt and -94.8 
 stage_crosstalk for this stage) place the die behind an assumed package, benches/package.spice:
 
 - 30 fF between the in_mic and in_pzo pins,
-- 0.5 pF from each signal pad (in_mic, in_pzo, and out in the chain) to the die's vss, a plain analog pad without
-  ESD structures, since no ESD rating is claimed,
+- 0.5 pF from each signal pad (in_mic, in_pzo, and out in the chain) to the die's vss, a plain
+  analog pad without ESD structures, since no ESD rating is claimed,
 - one vss bond wire of 0.15 Ohm and 3 nH (about 3 mm of 25 um gold) from the die's vss to the board
   ground, where the microphone, the piezo, the supply and the output load return.
 
