@@ -1,6 +1,6 @@
 """Bench post-processing: reads what a deck left in its run folder and prints figures as 'name = value'.
 
-    python3 -m palmic.post check|gain|thd|startup|noise [FOLDER]
+    python3 -m palmic.post check|gain|thd|thd_levels|startup|noise [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled input ends with a non-zero exit, and so
 does a run whose operating point fell back to ngspice's transient one.
@@ -96,6 +96,20 @@ def thd(folder):
     return {"thd_pct": measure.thd(data[:, 0], data[:, 1], logged(folder, "tone_hz")[-1], periods=5)}
 
 
+# cases of thd_levels.spice, in its order
+THD_LEVEL_CASES = ("thd_code31_pct", "thd_code15_pct", "thd_35mv_pct")
+
+
+def thd_levels(folder):
+    """Files thd_0.txt to thd_2.txt, one 1 kHz tone each: code 31 at 1.5 mV, code 15 at 15 mV, code 0 at 35 mV rms."""
+    tone = logged(folder, "tone_hz")[-1]
+    figures = {}
+    for case, name in enumerate(THD_LEVEL_CASES):
+        data = table(Path(folder) / f"thd_{case}.txt", 1)
+        figures[name] = measure.thd(data[:, 0], data[:, 1], tone, periods=5)
+    return figures
+
+
 def startup(folder):
     """Files startup_N.txt: time, the reference current and vdd, with the start time and the operating point in run.log.
 
@@ -152,7 +166,7 @@ def noise(folder):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("check", "gain", "thd", "startup", "noise"):
+    if len(argv) not in (2, 3) or argv[1] not in ("check", "gain", "thd", "thd_levels", "startup", "noise"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")

@@ -112,3 +112,25 @@ def test_startup_post_gives_the_whole_run_to_a_reference_that_stays_off(tmp_path
     write_startup(tmp_path, final=1e-9)
     assert post.main(["post", "startup", str(tmp_path)]) == 0
     assert capsys.readouterr().out.strip().splitlines()[-1] == "time_us = 200"
+
+
+def write_levels(folder, thirds=(0.005, 0.02, 0.01), cases=3):
+    time = np.arange(0, 6e-3, 1e-6)
+    for case in range(cases):
+        signal = 0.5 + 0.2 * np.sin(2 * np.pi * 1000 * time) + 0.2 * thirds[case] * np.sin(2 * np.pi * 3000 * time)
+        np.savetxt(folder / f"thd_{case}.txt", np.column_stack([time, signal]))
+    (folder / "run.log").write_text("tone_hz = 1.000000e+03\n")
+
+
+def test_thd_levels_prints_each_case_under_its_own_name(tmp_path, capsys):
+    write_levels(tmp_path)
+    assert post.main(["post", "thd_levels", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["thd_code31_pct"]) == pytest.approx(0.5, rel=1e-3)
+    assert float(printed["thd_code15_pct"]) == pytest.approx(2.0, rel=1e-3)
+    assert float(printed["thd_35mv_pct"]) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_thd_levels_fails_on_a_missing_case(tmp_path):
+    write_levels(tmp_path, cases=2)
+    assert post.main(["post", "thd_levels", str(tmp_path)]) == 1
