@@ -6,7 +6,7 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(CELLS))
 PYTHON ?= python3
 
-.PHONY: all netlist rtl gds model model-thd model-levels test signoff devices wake-glitch duty-cycle layout crossings blocks ib-spread flow clean
+.PHONY: all netlist rtl gds model model-thd model-levels test signoff devices wake-glitch duty-cycle layout crossings blocks ib-spread flow clean headroom
 
 all: netlist rtl gds model
 
@@ -120,3 +120,13 @@ doc/model_thd.rst doc/model_levels.rst: doc/model_%.rst: palmic/modeldoc.py palm
 	sed 's/^\*\*\.\(subckt\|ends\)/.\1/' $(NETLISTS) > $(BUILD)/model-doc/$*/cells.spice
 	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(BUILD)/model-doc/$*/.spiceinit
 	SPICE_USERINIT_DIR=$(abspath $(BUILD)/model-doc/$*) $(PYTHON) -m palmic.modeldoc $* $(BUILD)/model-doc/$* $@ $(CORNER)
+
+# Stage 3 headroom at ss and ff: every device's least V_SD over the swing at rated levels, with its V_DSsat
+HEADROOM := $(BUILD)/blocks/headroom
+headroom: netlist
+	rm -rf $(HEADROOM) && mkdir -p $(HEADROOM)
+	for corner in ss_1v62_0c ff_1v98_70c; do \
+	  $(MAKE) --no-print-directory blocks DECK=headroom_tb CORNER=$$corner > /dev/null && \
+	  grep "^code" $(BUILD)/blocks/headroom_tb/$${corner}_1_0/run.log | sed "s/^/$$corner /" || exit 1; \
+	done | tee $(HEADROOM)/result.txt
+	@test $$(grep -c swing $(HEADROOM)/result.txt) -eq 8 || { echo "headroom: a case did not finish"; exit 1; }
