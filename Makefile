@@ -6,7 +6,7 @@ BUILD := build
 NETLISTS := $(patsubst %,$(BUILD)/%.spice,$(CELLS))
 PYTHON ?= python3
 
-.PHONY: all netlist rtl gds model model-thd model-levels test signoff devices wake-glitch duty-cycle layout crossings blocks ib-spread flow clean headroom
+.PHONY: all netlist rtl gds model model-thd model-levels test signoff devices wake-glitch duty-cycle layout crossings blocks ib-spread flow clean headroom supply gain-mismatch
 
 all: netlist rtl gds model
 
@@ -130,3 +130,14 @@ headroom: netlist
 	  grep "^code" $(BUILD)/blocks/headroom_tb/$${corner}_1_0/run.log | sed "s/^/$$corner /" || exit 1; \
 	done | tee $(HEADROOM)/result.txt
 	@test $$(grep -c swing $(HEADROOM)/result.txt) -eq 8 || { echo "headroom: a case did not finish"; exit 1; }
+
+# out's quiescent level at every code and the supply rejection at codes 0 and 31, at each corner
+supply: netlist
+	for corner in tt_1v80_27c ss_1v62_0c ff_1v98_70c; do \
+	  $(MAKE) --no-print-directory blocks DECK=supply_tb CORNER=$$corner > /dev/null || exit 1; \
+	done
+	$(PYTHON) -m palmic.supplydoc $(BUILD)/blocks/supply_tb doc/output_level.rst
+
+# The gain bench over 30 fixed-seed mismatch samples at tt and ff, outside CI; writes doc/gain_mismatch.rst
+gain-mismatch: all
+	$(PYTHON) -m palmic.mismatch $(BUILD)/gain-mismatch
