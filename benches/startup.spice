@@ -1,12 +1,13 @@
-palmic-preamp startup: reference current after pd release and after supply ramps of 100 us and 10 ms
+palmic-preamp startup: reference current after pd release, after supply ramps of 100 us and 10 ms, and after 50 us supply dips to 0 V and 0.7 V
 .include drivers.spice
-.param vdd=1.8 code=31 ramp=1u pd_release=100u stop=300u
+.param vdd=1.8 code=31 ramp=1u pd_release=100u pd_level={vdd}
+.param steady=0 dip=1 edge=1u hold=50u low=0
 
 * the operating points take the dc values: full supply, pd low
-vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vsup vdd 0 dc {vdd} pwl(0 {steady*vdd} {ramp} {vdd} {dip} {vdd} {dip+edge} {low} {dip+edge+hold} {low} {dip+2*edge+hold} {vdd})
 vlsel lsel 0 0
 xdsel lsel sel driver
-vlpd lpd 0 dc 0 pwl(0 {vdd} {pd_release} {vdd} {pd_release+10n} 0)
+vlpd lpd 0 dc 0 pwl(0 {pd_level} {pd_release} {pd_level} {pd_release+10n} 0)
 xdpd lpd pd driver
 vlfast lfast 0 0
 xdfast lfast fast driver
@@ -60,5 +61,29 @@ print iref_op
 tran 2u 10.3m 0 2u
 meas tran t_start when v(vdd)=1.62 rise=1
 wrdata startup_3.txt i(vref) v(vdd)
+
+* supply dip to 0 V from 20 us, pd low throughout: 1 us edges, 50 us at the bottom. At ss vdd
+* starts at exactly 1.62 V, where ngspice's when finds no rise, so the search starts at the bottom.
+alterparam steady=1
+alterparam ramp=1u
+alterparam pd_level=0
+alterparam dip=20u
+reset
+op
+let iref_op = i(vref)
+print iref_op
+tran 0.1u 300u 0 0.1u
+meas tran t_start when v(vdd)=1.62 rise=1 from=21u
+wrdata startup_4.txt i(vref) v(vdd)
+
+* the same dip to 0.7 V
+alterparam low=0.7
+reset
+op
+let iref_op = i(vref)
+print iref_op
+tran 0.1u 300u 0 0.1u
+meas tran t_start when v(vdd)=1.62 rise=1 from=21u
+wrdata startup_5.txt i(vref) v(vdd)
 .endc
 .end

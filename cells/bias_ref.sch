@@ -114,12 +114,12 @@ C {lab_pin.sym} 20 2290 0 1 {name=l62 lab=sk}
 C {lab_pin.sym} -20 2320 0 0 {name=l63 lab=pg}
 C {lab_pin.sym} 20 2320 0 1 {name=l64 lab=sk}
 T {1/8 of a unit} -60 2365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2320 0 0 {name=M9 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2320 0 0 {name=M9 W=0.58 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 2290 0 1 {name=l65 lab=s}
 C {lab_pin.sym} 280 2350 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 240 2320 0 0 {name=l67 lab=pdx}
 C {lab_pin.sym} 280 2320 0 1 {name=l68 lab=vss}
-T {reset of s in power-down} 200 2365 0 0 0.2 0.2 {}
+T {reset of s in power-down, with M16 the former W = 1 on s} 200 2365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2320 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 2290 0 1 {name=l69 lab=s}
 C {lab_pin.sym} 520 2350 0 1 {name=l70 lab=vss}
@@ -154,3 +154,39 @@ C {lab_pin.sym} 1840 2350 0 1 {name=l88 lab=ib}
 C {lab_pin.sym} 1800 2320 0 0 {name=l89 lab=x}
 C {lab_pin.sym} 1840 2320 0 1 {name=l90 lab=vss}
 T {kick, off once s is high} 1760 2365 0 0 0.2 0.2 {}
+T {re-arm after a supply dip} -60 2480 0 0 0.2 0.2 {}
+T {M8 drains s only down to sk, which follows vdd, so a dip to about 0.7 V left s at the NOR threshold and the kick disarmed. m keeps its charge through a dip. Once vdd falls a threshold below m, M15 lifts r and M16 empties s, so the kick fires when the supply returns. M17 holds r low while the core carries current, in normal operation and in a dip too shallow to stop the core.} -60 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2660 0 0 {name=M18 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2630 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 20 2690 0 1 {name=l92 lab=m}
+C {lab_pin.sym} -20 2660 0 0 {name=l93 lab=m}
+C {lab_pin.sym} 20 2660 0 1 {name=l94 lab=m}
+T {diode, well at m so m holds} -60 2705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 2660 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 260 2630 0 1 {name=l95 lab=m}
+C {lab_pin.sym} 260 2690 0 1 {name=l96 lab=vss}
+T {ten times r} 200 2705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 2660 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2630 0 1 {name=l97 lab=m}
+C {lab_pin.sym} 540 2690 0 1 {name=l98 lab=r}
+C {lab_pin.sym} 500 2660 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 540 2660 0 1 {name=l100 lab=m}
+T {L = 0.15 for its lower threshold at ss} 460 2705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 2660 0 0 {name=M16 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 2630 0 1 {name=l101 lab=s}
+C {lab_pin.sym} 800 2690 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 760 2660 0 0 {name=l103 lab=r}
+C {lab_pin.sym} 800 2660 0 1 {name=l104 lab=vss}
+T {empties s within ns} 720 2705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2660 0 0 {name=M17 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2630 0 1 {name=l105 lab=r}
+C {lab_pin.sym} 1060 2690 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} 1020 2660 0 0 {name=l107 lab=ib}
+C {lab_pin.sym} 1060 2660 0 1 {name=l108 lab=vss}
+T {holds r low while the core runs} 980 2705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2660 0 0 {name=M19 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2630 0 1 {name=l109 lab=r}
+C {lab_pin.sym} 1320 2690 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} 1280 2660 0 0 {name=l111 lab=pdx}
+C {lab_pin.sym} 1320 2660 0 1 {name=l112 lab=vss}
+T {reset of r in power-down} 1240 2705 0 0 0.2 0.2 {}

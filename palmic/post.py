@@ -96,25 +96,32 @@ def thd(folder):
     return {"thd_pct": measure.thd(data[:, 0], data[:, 1], logged(folder, "tone_hz")[-1], periods=5)}
 
 
+STARTUP_RUNS = 5
+DIPS = (4, 5)
+
+
 def startup(folder):
     """Files startup_N.txt: time, the reference current and vdd, with the start time and the operating point in run.log.
 
-    Run 1 releases pd on a steady supply; runs 2 and 3 ramp the supply, timed from vdd crossing 1.62 V.
+    Run 1 releases pd on a steady supply, timed from pd. Runs 2 and 3 ramp the supply and runs 4 and 5
+    dip it with pd low, timed from vdd crossing 1.62 V on its way up.
     """
     final = logged(folder, "iref_op")
     starts = logged(folder, "t_start")
-    if len(final) != 3 or len(starts) != 3:
-        raise measure.MeasureError("run.log needs iref_op and t_start for each of three runs")
+    if len(final) != STARTUP_RUNS or len(starts) != STARTUP_RUNS:
+        raise measure.MeasureError(f"run.log needs iref_op and t_start for each of {STARTUP_RUNS} runs")
     worst = 0.0
     for run, (iref, start) in enumerate(zip(final, starts), 1):
         data = table(Path(folder) / f"startup_{run}.txt", 2)
-        time, current = data[:, 0], data[:, 1]
+        time, current, supply = data.T
         if run == 1:
             before = current[(time > 0.1 * start) & (time < start)]
             if before.size == 0:
                 raise measure.MeasureError("no samples before pd is released")
             if before.max() > 0.01 * iref:
                 raise measure.MeasureError(f"the reference carries {before.max() / iref:.1%} of its current before pd falls")
+        if run in DIPS:
+            check_dip(run, time, current, supply, iref, start)
         if abs(current[-1] - iref) > 0.1 * abs(iref):
             # a reference that never comes up is at least as late as the whole run after its start
             settled = time[-1] - start
@@ -124,6 +131,21 @@ def startup(folder):
             print(f"run {run}: {settled * 1e6:.4f} us to 90 % of {iref * 1e6:.4f} uA")
         worst = max(worst, settled * 1e6)
     return {"time_us": worst}
+
+
+def check_dip(run, time, current, supply, iref, start):
+    """A dip run counts only if the reference sat at its operating point before vdd fell."""
+    low = supply[time < start].min() if (time < start).any() else supply[0]
+    if low > 0.9 * supply[0]:
+        raise measure.MeasureError(f"run {run}: vdd does not dip before its start")
+    leaving = time[np.flatnonzero(supply < 0.99 * supply[0])[0]]
+    # the edge itself pulls charge through the ammeter, so the check stops short of it
+    steady = (time > 0.25 * leaving) & (time < 0.9 * leaving)
+    if not steady.any():
+        raise measure.MeasureError(f"run {run}: no samples before the dip")
+    if np.abs(current[steady] - iref).max() > 0.1 * abs(iref):
+        raise measure.MeasureError(f"run {run}: the reference is not at its operating point before the dip")
+    print(f"run {run}: dip from {supply[0]:.3f} V to {low:.3f} V")
 
 
 def noise(folder):

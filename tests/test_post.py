@@ -49,21 +49,36 @@ def test_gain_post_fails_on_a_missing_code(tmp_path):
     assert post.main(["post", "gain", str(tmp_path)]) == 1
 
 
-def write_startup(folder, before=0.0, runs=3, final=0.5e-6):
+def write_startup(folder, before=0.0, runs=5, final=0.5e-6, dip_before=0.5e-6, dip_rise=3e-6):
+    time = np.linspace(0, 300e-6, 3001)
     log = []
     for run in range(1, runs + 1):
-        time = np.linspace(0, 300e-6, 3001)
-        start = 100e-6
-        current = np.where(time < start, before, final * np.minimum((time - start) / 2e-6, 1.0))
-        np.savetxt(folder / f"startup_{run}.txt", np.column_stack([time, current, time, 0 * time + 1.8]))
+        if run < 4:
+            start = 100e-6
+            supply = 0 * time + 1.8
+            current = np.where(time < start, before, final * np.minimum((time - start) / 2e-6, 1.0))
+        else:
+            start = 71.9e-6
+            supply = np.interp(time, [0, 20e-6, 21e-6, 71e-6, 72e-6, 1], [1.8, 1.8, 0, 0, 1.8, 1.8])
+            rising = 0.5e-6 * np.clip((time - start) / dip_rise, 0, 1)
+            current = np.where(time < 20e-6, dip_before, np.where(time < start, 0, rising))
+        np.savetxt(folder / f"startup_{run}.txt", np.column_stack([time, current, time, supply]))
         log += ["iref_op = 5.000000e-07", f"t_start = {start:.6e}"]
     (folder / "run.log").write_text("\n".join(log) + "\n")
 
 
 def test_startup_post_gives_the_interpolated_time(tmp_path, capsys):
-    write_startup(tmp_path)
+    write_startup(tmp_path, dip_rise=1e-6)
     assert post.main(["post", "startup", str(tmp_path)]) == 0
     assert capsys.readouterr().out.strip().splitlines()[-1] == "time_us = 1.8"
+
+
+def test_startup_post_takes_the_slowest_dip(tmp_path, capsys):
+    write_startup(tmp_path, dip_rise=4e-6)
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "run 4: dip from 1.800 V to 0.000 V" in out
+    assert out.strip().splitlines()[-1] == "time_us = 3.6"
 
 
 def test_startup_post_fails_when_the_reference_runs_before_release(tmp_path):
@@ -72,7 +87,24 @@ def test_startup_post_fails_when_the_reference_runs_before_release(tmp_path):
 
 
 def test_startup_post_fails_without_all_runs(tmp_path):
-    write_startup(tmp_path, runs=2)
+    write_startup(tmp_path, runs=4)
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+
+
+def test_startup_post_fails_on_a_garbled_dip_run(tmp_path):
+    write_startup(tmp_path)
+    (tmp_path / "startup_5.txt").write_text("0 5e-7 0 1.8\n1e-7 x 1e-7 1.8\n")
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+
+
+def test_startup_post_fails_without_a_dip_run_file(tmp_path):
+    write_startup(tmp_path)
+    (tmp_path / "startup_4.txt").unlink()
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+
+
+def test_startup_post_fails_when_the_reference_is_off_before_the_dip(tmp_path):
+    write_startup(tmp_path, dip_before=0.0)
     assert post.main(["post", "startup", str(tmp_path)]) == 1
 
 
@@ -112,3 +144,9 @@ def test_startup_post_gives_the_whole_run_to_a_reference_that_stays_off(tmp_path
     write_startup(tmp_path, final=1e-9)
     assert post.main(["post", "startup", str(tmp_path)]) == 0
     assert capsys.readouterr().out.strip().splitlines()[-1] == "time_us = 200"
+
+
+def test_startup_post_gives_the_whole_run_to_a_dip_that_never_recovers(tmp_path, capsys):
+    write_startup(tmp_path, dip_rise=1.0)
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.strip().splitlines()[-1] == "time_us = 228.1"
