@@ -81,8 +81,38 @@ current and the chain gain goes as I_t1^0.5 I_t2 I_t3: a 1 % error of ib moves e
 0.25 dB. The K branch leaves the cell at ib and returns through the DAC's input diode, which closes
 the loop, so ib is the core current itself and no copy stage adds its own mismatch. Over 30
 fixed-seed mismatch samples at tt ib is 0.500 uA with a standard deviation of 0.54 % and a worst
-sample 1.03 % from the mean (``make ib-spread``). The start-up device senses current in the K
-branch and kicks ib until the core conducts.
+sample 1.03 % from the mean (``make ib-spread``).
+
+The start-up device copies 1/64 of the core current from the K branch into node s, which carries a
+small MIM capacitor, and the kick (an nfet from pg to ib, driven by the NOR of s and pdx) runs until
+s reaches the NOR's threshold. In power-down s is reset. A supply dip with pd low does not reset it,
+and the sense device drains s only down to the K branch's source node, which follows vdd, so a dip to
+0.7 V used to leave s at the NOR's threshold with the kick disarmed (see *Design failures*).
+
+We therefore re-arm the kick from the supply itself. Node m is charged from vdd by a diode-connected
+pfet whose well sits at m, so m keeps its charge when vdd falls. Once vdd is a threshold below m, a
+pfet of L = 0.15 um, whose threshold at ss 0 C is well below that of L = 0.5 um, lifts node r,
+and an nfet on r empties s, so the kick fires when the supply returns. An nfet on ib holds r low
+whenever the core carries current, in normal operation and in a dip too shallow to stop the core,
+and r is reset in power-down. While vdd is above m these devices carry only leakage, and standby at
+ff 1.98 V 70 C went from 0.62 nA to 0.85 nA (current bench, ``signoff sim``, revisions a0243d9 and
+aff8b39). The reset device of s was narrowed to W = 0.58 um, so that together with the 0.42 um nfet
+that empties s the drain width on s, and with it the kick's length, is the same as before.
+
+Start-up is timed from pd falling (release on a steady supply) or from vdd crossing 1.62 V on its
+way up (ramps and dips) until the reference current stays within 10 % of its operating point. The
+dips have 1 us edges, 50 us at the bottom and pd low. Figures in us, from the startup bench
+(``signoff sim``, schematic, revision aff8b39):
+
+.. csv-table::
+   :header: Corner, pd release, "100 us ramp", "10 ms ramp", "dip to 0 V", "dip to 0.7 V"
+
+   tt 1.80 V 27 C, 8.71, 2.63, 0, 8.20, 7.55
+   ss 1.62 V 0 C, 19.11, 8.44, 0, 18.38, 16.73
+   ff 1.98 V 70 C, 7.92, 0, 0, 7.49, 7.40
+
+At ff the reference still carries 57 nA at the bottom of the 0.7 V dip (under 10 nA at tt and ss), so r
+stays low and the reference comes back without the kick.
 
 DAC
 ---

@@ -314,3 +314,39 @@ Datasheet curves
 The noise bench's density file held a single point. Its .noise run uses a summary interval longer
 than the sweep, so that every part's integrated noise is kept, and ngspice then stores only one
 point of the spectrum. A second .noise run without the interval writes the density.
+
+Start-up kick disarmed after a supply dip
+-----------------------------------------
+
+With pd low, a 50 us supply dip left the start-up sense node s charged. The sense device drains s
+only down to the K branch's source node, which follows vdd, so after a dip to 0.7 V s sat at 0.70 V
+at tt and 0.72 V at ss, at the NOR's threshold, and the kick did not fire when the supply came back.
+The reference then restarted on its own, slowly or not at all. A copy of the startup bench with dips
+to 0.9, 0.7, 0.5, 0.3 and 0 V (1 us edges, 50 us at the bottom, not kept) on the former circuit
+(revision a0243d9) and on the re-armed one (aff8b39) gave these times from vdd crossing 1.62 V until
+the reference stayed within 10 %:
+
+.. csv-table::
+   :header: Dip to, "tt, former", "ss, former", "tt, re-armed", "ss, re-armed", "ff, re-armed"
+
+   0.9 V, 0.77 us, 3.99 us, 0.77 us, 3.99 us, 2.11 us
+   0.7 V, 17.6 us, 28.0 us, 7.55 us, 16.7 us, 7.40 us
+   0.5 V, 4.55 us, 66.5 us, 7.59 us, 17.3 us, 7.03 us
+   0.3 V, 5.25 us, "none in 178 us", 7.85 us, 17.8 us, 7.25 us
+   0 V, 6.61 us, 11.9 us, 8.20 us, 18.4 us, 7.49 us
+
+At tt the dips to 0.5 V and below let s fall under the threshold, so the former kick fired there,
+but at ss s stayed at 0.61 V to 0.72 V after the dips to 0.7, 0.5 and 0.3 V.
+
+Fix: a node m that keeps its charge through a dip feeds a detector, which empties s once vdd falls a
+threshold below m (see *Reference*). A first detector that took its charge from s itself never
+fired, because s follows vdd down. With a pfet of L = 0.5 um it did not fire at ss 0 C either, where
+m sits only 0.26 V below vdd, so the detector's pfet is L = 0.15 um. The nfet that empties s added
+drain capacitance to s, which lengthened the start-up after pd release at ss from 19.29 us to 19.41
+us, so the reset device of s was narrowed to keep the drain width on s, and r, which had floated to
+0.45 V in power-down, got a reset there. The dips to 0.9 V, and at ff the dip to 0.7 V, leave the
+core running and recover without the kick. The deeper dips at tt now take 1.6 us to 3 us longer than
+the former kick did, because the kick now runs until the core carries current, and all stay well
+inside the specification's 50 us. With the kick disconnected as in the planted fault, the dip to
+0 V did not recover at any corner within 178 us, the dip to 0.3 V took 107 us at tt and 56 us at ff
+and did not recover at ss, and the dip to 0.7 V took 18.0 us at tt and 28.7 us at ss.
