@@ -20,8 +20,10 @@ from . import results
 
 CONFIG = Path("benches/crossings.toml")
 LIMITS = Path("signoff/palmic_preamp.limits.toml")
-# bench of each block: bias_ref, input_stage, servo, the tail path at every code, stage 3 at code 0, standby
-BENCHES = ("startup", "crosstalk", "servo", "gain", "thd", "current")
+OWN = Path("signoff/palmic_preamp.toml")
+# bench of each block: bias_ref, input_stage, servo, the tail path at every code, stage 3 at code 0 and at
+# its rated swing, standby
+BENCHES = ("startup", "crosstalk", "servo", "gain", "thd", "thd_levels", "current")
 CORNERS = {
     "ss_1v62_0c_rclow": "ss, 1.62 V, 0 C, res and cap low",
     "ff_1v98_70c_rchigh": "ff, 1.98 V, 70 C, res and cap high",
@@ -67,7 +69,8 @@ def main(argv):
     if not log.is_file():
         print(f"crossings: {log} was not written", file=sys.stderr)
         return 1
-    rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"] if "samples" not in row}
+    specs = tomllib.loads(LIMITS.read_text())["spec"] + tomllib.loads(OWN.read_text()).get("spec", [])
+    rows = {row["name"]: row for row in specs if "samples" not in row}
     figures = printed(log.read_text())
     if not figures:
         print(f"crossings: {log} holds no figure", file=sys.stderr)
