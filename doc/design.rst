@@ -22,13 +22,14 @@ the README.
 
    bias_ref, "I_ref = 0.5 uA, K = 8", "R_ref = 237 kOhm", "", ""
    1 input_stage, "20 uA, selected pair only", "R_s = 5.74 kOhm per device (g_m R_s = 1), R_L1 = 15.8 kOhm, foot R_F = 7.5 kOhm", "+2.7 dB", "0.31 V"
-   2 gm_stage2, "10 uA (range 1) or 0.625 uA into a 1/16 pair (range 0)", "R_L2 = 133 kOhm, 2.5 uA bled per side", "+21 dB / -3 dB", "0.33 V"
-   3 gm_stage3, "t3b (small pair, codes 0 to 7) and t3 (large pair, codes 8 to 15), up to about 35 uA", "R_G = 50 kOhm and 5 pF, outside the IP", "about -5.5 dB to +17 dB", "about 0.06 V to 0.87 V"
+   2 gm_stage2, "10 uA (range 1) or 2 x 1.25 uA into a degenerated 1/4 pair (range 0)", "R_L2 = 134 kOhm, 2.5 uA bled per side", "+21 dB / -3 dB", "0.33 V"
+   3 gm_stage3, "t3a to t3d, one pair each, 1.2 uA to 16 uA in all", "nfet mirror into R_G = 50 kOhm and 5 pF, outside the IP", "about -5.8 dB to +16.6 dB", "io R_G = 0.56 V at every code"
 
-A stage's load drops A n U_T (2 A n U_T for the single-ended stage 3), so with n U_T = 57 mV the
-gain per stage is bounded by the headroom of the next stage's input. Stage 1 therefore has about
-3 dB, stage 2 keeps its 21 dB on loads that carry only half of its current (nfet sinks bleed the
-rest), and stage 3 carries the fine steps with at most 17 dB.
+A resistor-loaded stage drops A n U_T on its load, so with n U_T = 57 mV the gain per stage is
+bounded by the headroom of the next stage's input. Stage 1 therefore has about 3 dB, stage 2 keeps
+its 21 dB on loads that carry only half of its current (nfet sinks bleed the rest), and stage 3
+carries the fine steps with at most 17 dB. Stage 3 is the exception to the rule: its load current
+is io, set apart from the tail, so out sits at the same level at every code.
 
 Input stage
 -----------
@@ -53,24 +54,65 @@ Gain stages
 -----------
 
 Stage 2 has two pairs on the same cascodes and loads. In range 1 the large pair (W = 600 um,
-L = 3.5 um) carries 10 uA. In range 0 a pair of 1/16 of its size carries 1/16 of the tail, so both
-run at the same current density and the same slope factor, and the range step is 20 log 16 =
-24.08 dB at every corner. With one pair whose tail was cut by 16, the pair fell off the plateau and
-the step was 22.9 dB (see *Design failures*). In range 0 the DAC feeds the complement, 4.69 uA per
-side, into the loads through their own cascodes, so the loads carry 5 uA per side in both ranges
-and stage 2's output common mode does not follow the range bit. Nfet sinks of 2.5 uA per side,
-mirrored from the DAC's k2 current, bleed half of it, which puts the outputs at 0.33 V. The
+L = 3.5 um) carries 10 uA. In range 0 a pair of a quarter of its size runs on two tails of 1.25 uA,
+one per source (t2bp and t2bn), with a 275 kOhm res_high_po (Rdeg) between the sources. Both pairs
+run at the same density, and in range 0 g_m R_s = 3 per side, so the range 0 transconductance is a
+quarter of the bare pair's and the range step is 16 x 4 / 4 = 24.08 dB. Because g_m R_s is a
+current times a resistor over n U_T, it is again a device ratio times R_deg / R_ref, and the step
+tracks at every corner. The degeneration widens the range 0 pair's linear range about fourfold: at
+35 mV rms on the electret at code 0 the chain's THD fell from 3.6 % to 1.4 % at tt, and the
+specification's stretch row is now held by stage 3's small pair. The split tails also carry the eight
+units that the range 0 tail needed for matching. In range 0 the DAC feeds the complement, 3.75 uA
+per side, into the loads through their own cascodes, so the loads carry 5 uA per side in both
+ranges and stage 2's output common mode does not follow the range bit. Nfet sinks of 2.5 uA per
+side, mirrored from the DAC's k2 current, bleed half of it, which puts the outputs at 0.33 V. The
 cascodes' gates are at vss; their W/L is four times the pair's, so their V_SG is lower and the pair
 keeps about 0.4 V of V_SD.
 
-Stage 3 drives the load single-ended, A3 = I_t3 R_G / (4 n U_T). Its other drain feeds a 50 kOhm
-dummy so that both devices see similar drain voltages. The cascode gates sit at 0.18 V, made by
-the DAC's b3 current in a 190 kOhm resistor. Stage 3 has two pairs on the same cascodes and loads,
-as stage 2 has: a large pair (W = 360 um, L = 1.5 um) carries t3 at codes 8 to 15 of its fine code,
-and a pair of a quarter of its size carries t3b at codes 0 to 7. Over its sixteen codes the tail
-spans 14 times, and with one pair the lowest codes left the density at which n U_T tracks the
-reference (codes 0 and 16 were 1.4 dB high at ff 70 C). With two pairs both stay between 0.02 and
-0.07 uA per square.
+Stage 3 has four pairs on one pair of cascodes, one pair for each of the DAC's stage 3 tail groups:
+t3a (9 units, codes 0 to 7) and t3b (9 units, codes 4 to 7) on pairs of W = 45 um, L = 1.5 um, and
+t3c (36 units, codes 8 to 15) and t3d (36 units, codes 12 to 15) on pairs of W = 180 um. Every group
+runs at 0.2 units per um of pair, so every pair sees the same density at a given fine code, the
+steps between groups are unit ratios, and only the fine bits move the density (by 55/32). The n-side
+drain current is turned round by a self-cascoded nfet mirror (W = 32 um, L = 8 um below, W = 256 um,
+L = 2 um above) into out, so the whole differential current reaches R_G and
+A3 = I_t3 R_G / (2 n U_T): half the tail that a single-ended stage needs for the same gain. At balance
+the two halves cancel at out, and out's level is set by the DAC's io current alone, io R_G = 0.56 V at
+tt (0.52 V at ss 0 C, 0.63 V at ff 70 C), at every code within 2 mV (*Output level and supply
+rejection*). The cascode gates sit at b3 = 0.11 V, one master unit in 345 kOhm. Since b3 and out's
+level are both a master current in res_high_po, the cascodes track out's level by construction.
+
+A plain nfet mirror left 0.63 % of second harmonic at code 31 (see *Design failures*): its output's
+V_DS follows out while the diode's does not, and that product of signal current and signal voltage
+lands at twice the tone. The self-cascode raises the mirror's output resistance and brings the
+second harmonic to 0.13 %, and io was raised from 30 to 36 units to keep the mirror's output clear
+of its knee at ss. The stage 3 tails come from 15-unit diode of the stage 3 line, twice the old
+unit count, since the mirror halves the tail that each code needs.
+
+Headroom of stage 3, from ``make headroom`` at the circuit of revision b84599e (schematics, nominal
+samples). Each cell gives the least V_SD over the swing and, after the slash, the device's need,
+max(V_DSsat + 50 mV, 4 U_T), in mV. Codes 31 and 15 carry the THD rows' levels (about 160 mV and
+100 mV rms at out), code 8 10 mV and code 0 35 mV rms on the electret.
+
+.. csv-table::
+   :header: Corner, Code, out swing (V), Pair, "Cascode, p side", "Cascode, n side", Mirror output, "Tail, output device"
+
+   ss 1.62 V 0 C, 31, 0.30 to 0.73, 162 / 98, 433 / 105, 470 / 105, 185 / 94, 154 / 107
+   ss 1.62 V 0 C, 15, 0.38 to 0.65, 170 / 98, 503 / 105, 471 / 105, 262 / 94, 152 / 107
+   ss 1.62 V 0 C, 8, 0.49 to 0.54, 210 / 94, 546 / 94, 476 / 94, 392 / 94, 192 / 101
+   ss 1.62 V 0 C, 0, 0.49 to 0.54, 267 / 94, 488 / 94, 458 / 94, 404 / 94, 192 / 101
+   ff 1.98 V 70 C, 31, 0.40 to 0.85, 188 / 118, 213 / 123, 398 / 123, 244 / 118, 543 / 124
+   ff 1.98 V 70 C, 15, 0.49 to 0.77, 195 / 118, 290 / 123, 400 / 123, 330 / 118, 542 / 124
+   ff 1.98 V 70 C, 8, 0.60 to 0.65, 243 / 118, 322 / 118, 416 / 118, 472 / 118, 594 / 118
+   ff 1.98 V 70 C, 0, 0.60 to 0.65, 310 / 118, 255 / 118, 407 / 118, 486 / 118, 594 / 118
+
+Every saturated device keeps its need over the whole swing; the closest are the t3c tail's output
+device at ss (154 mV against 107 mV) and the p-side cascode at ff code 31 (213 mV against 123 mV).
+Two devices are not in this table because they do not run saturated by design: the lower device of
+each self-cascode (the mirror's, 107 mV at ss and 144 mV at ff code 31 against a V_DSsat of 109 mV
+and 161 mV, and the tail's unit devices, 143 mV and 185 mV) works in its linear region as the
+degeneration of the device above it, as in the DAC's other self-cascoded copies. The composite holds
+its current because its upper device is saturated.
 
 Reference
 ---------
@@ -122,30 +164,34 @@ current for a PMOS diode of four units (W = 2 um, L = 8 um, 0.3125 uA each, stro
 output is a whole number of those units, so each ratio is a device ratio. The nfet units are
 self-cascoded (L = 16 um below, a device of 16 times the W/L above), and so is the stage 3 line, so
 every copy sits at its diode's drain voltage. Without that, the copies sat 0.14 V away from their
-diodes at ss 0 C and every tail was about 3 % low. The stage 3 tails stay within 0.6 % down to
-0.25 V of V_SD.
+diodes at ss 0 C and every tail was about 3 % low.
 
 .. csv-table::
-   :header: Output, Units, Current, Switched by
+   :header: Output, Units, Current at tt, Switched by
 
    t1m / t1p, 64, 20 uA, "sel and pd"
    t2, 32, 10 uA, "range = 1"
-   t2b, 2, 0.625 uA, "range = 0"
-   c2p / c2n, 15 each, 4.69 uA, "range = 0"
+   t2bp / t2bn, 4 each, 1.25 uA each, "range = 0"
+   c2p / c2n, 12 each, 3.75 uA, "range = 0"
    k2, 16, 5 uA, pd
-   b3, 3, 0.94 uA, pd
+   b3, 1, 0.31 uA, pd
+   io, 36, 11.25 uA into out, pd
    is, "16 nfet units", "1 uA, sunk", pd
-   t3b, "9 + 9 of the stage 3 line", "codes 0 to 7", "g3 = 0, g2"
-   t3, "34 + 37 of the stage 3 line", "codes 8 to 15", "g3 = 1, g2"
+   t3a, "9 of the stage 3 line", "codes 0 to 7", "g3 = 0"
+   t3b, "9 of the stage 3 line", "codes 4 to 7", "g3 = 0, g2 = 1"
+   t3c, "36 of the stage 3 line", "codes 8 to 15", "g3 = 1"
+   t3d, "36 of the stage 3 line", "codes 12 to 15", "g3 = 1, g2 = 1"
 
 The two fine bits (g1, g0) switch nfet units of 32 + 6 + 8 + 9 (ratios 38/32, 46/32, 55/32) into the
-seven-unit diode of the stage 3 line. The weights are not exactly powers of 1.1885: the small pair
-runs at a slightly larger n U_T than the large one, and the large pair gives 0.25 dB to 0.4 dB more
-gain than the small one at equal density, so the base groups (9 and 34 units) and the fine weights
-were set from the chain's gain at tt. The master and the stage 3 line are filtered by 100 kOhm and
-50 kOhm with 10 pF, bypassed while fast is high so that the tails settle within 10 us of pd
-falling. In power-down every PMOS gate line is clamped to vdd, the input diode to vss, and the
-middle node of every self-cascoded group is held at its rail while the group is off.
+15-unit diode of the stage 3 line; the top devices of that line have W = 4 um per unit at L = 1 um.
+The fine weights are close to powers of 1.1885 (38/32 is 1.1875, 46/32 is 1.4375 against 1.4125, 55/32
+is 1.719 against 1.679); the larger two are a little high because stage 3's g_m/I_D falls as the fine
+code raises the density. The group sizes and fine weights were set from the chain's gain at the
+three corners together (see *Design failures*, gain error over the corners). The master and the stage
+3 line are filtered by 100 kOhm and 50 kOhm with 10 pF, bypassed while fast is high so that the
+tails settle within 10 us of pd falling. In power-down every PMOS gate line is clamped to vdd, the
+input diode to vss, and the middle node of every self-cascoded group is held at its rail while the
+group is off.
 
 Offset servo
 ------------
@@ -363,13 +409,11 @@ measured ones.
    "V_SG at tt / ss 0 C / ff 70 C", "0.80 / 0.95 / 0.65 V", "0.94 / 1.00 / 0.85 V at 0.03 uA/sq"
    "W/L for an inversion coefficient of 0.01, 5 uA", "3,300", "not reachable; the plateau starts near IC 1"
    "res_high_po", "(not given)", "325 Ohm/sq"
-   "A1 / A2 / A3 at code 31", "0 / +21 / +19.5 dB", "+2.7 / +21 / about +17 dB"
+   "A1 / A2 / A3 at code 31", "0 / +21 / +19.5 dB", "+2.7 / +21 / +16.6 dB"
    "stage 2 output DC", "0.40 V", "0.33 V, with bleed sinks"
    "stage 1 output DC", "73 mV", "0.31 V, with a foot resistor"
    "range step", "one pair, tail ratio 15.849", "two pairs in ratio 16, same density"
    "servo loop unity at tt, normal mode", "31 Hz", "14.7 Hz"
 
-Headroom at typical, from the block benches of the three stages (largest tails): stage 1 tail
-0.78 V, stage 2 tail 0.53 V, stage 3 tail 0.48 V, stage 3 pair 0.14 V and cascode 0.43 V. At ss
-1.62 V 0 C the stage 3 tail has 0.26 V at code 31, where its self-cascoded mirror still holds its
-current within 0.6 %.
+Stage 3's headroom at ss and ff is tabled under *Gain stages*. At typical stage 1's tail has
+0.78 V and stage 2's 0.53 V at their largest tails.

@@ -96,16 +96,16 @@ def thd(folder):
     return {"thd_pct": measure.thd(data[:, 0], data[:, 1], logged(folder, "tone_hz")[-1], periods=5)}
 
 
-# cases of thd_levels.spice, in its order
-THD_LEVEL_CASES = ("thd_code31_pct", "thd_code15_pct", "thd_35mv_pct")
+# files of thd_levels.spice and the figure of each
+THD_LEVEL_CASES = {"thd_code31.txt": "thd_code31_pct", "thd_code15.txt": "thd_code15_pct", "thd_code0.txt": "thd_35mv_pct"}
 
 
 def thd_levels(folder):
-    """Files thd_0.txt to thd_2.txt, one 1 kHz tone each: code 31 at 1.5 mV, code 15 at 15 mV, code 0 at 35 mV rms."""
+    """Files thd_codeN.txt, one 1 kHz tone each: code 31 at 1.5 mV, code 15 at 15 mV, code 0 at 35 mV rms."""
     tone = logged(folder, "tone_hz")[-1]
     figures = {}
-    for case, name in enumerate(THD_LEVEL_CASES):
-        data = table(Path(folder) / f"thd_{case}.txt", 1)
+    for file, name in THD_LEVEL_CASES.items():
+        data = table(Path(folder) / file, 1)
         figures[name] = measure.thd(data[:, 0], data[:, 1], tone, periods=5)
     return figures
 

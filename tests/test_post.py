@@ -148,9 +148,9 @@ def test_startup_post_gives_the_whole_run_to_a_reference_that_stays_off(tmp_path
 
 def write_levels(folder, thirds=(0.005, 0.02, 0.01), cases=3):
     time = np.arange(0, 6e-3, 1e-6)
-    for case in range(cases):
+    for case, code in enumerate((31, 15, 0)[:cases]):
         signal = 0.5 + 0.2 * np.sin(2 * np.pi * 1000 * time) + 0.2 * thirds[case] * np.sin(2 * np.pi * 3000 * time)
-        np.savetxt(folder / f"thd_{case}.txt", np.column_stack([time, signal]))
+        np.savetxt(folder / f"thd_code{code}.txt", np.column_stack([time, signal]))
     (folder / "run.log").write_text("tone_hz = 1.000000e+03\n")
 
 
