@@ -350,3 +350,86 @@ the former kick did, because the kick now runs until the core carries current, a
 inside the specification's 50 us. With the kick disconnected as in the planted fault, the dip to
 0 V did not recover at any corner within 178 us, the dip to 0.3 V took 107 us at tt and 56 us at ff
 and did not recover at ss, and the dip to 0.7 V took 18.0 us at tt and 28.7 us at ss.
+
+Stage 3 out of headroom at the top codes
+----------------------------------------
+
+Stage 3 drove R_G single-ended from one drain, so out's level was half the tail in R_G, 0.06 V at
+code 0 and 0.87 V at code 31 (0.97 V at ff 1.98 V 70 C). The cascode gates were a fixed 0.18 V.
+At ff and code 31 the pair's drain sat at 1.13 V, so the output cascode had 0.16 V of V_SD before
+any signal, and at 160 mV rms out it fell to 25 mV over a cycle: THD 6.4 % at ff against 1.2 % at
+tt. At ss 1.62 V 0 C the t3 tail's upper device had 74 mV. No fixed cascode bias fixes this, because
+the output's top excursion (0.97 V + 0.23 V) needs the pair's source at 1.44 V at ff, while the
+tail's compliance at ss caps that node near 1.35 V for the same stage 2 common mode.
+
+Fix: the n-side current is mirrored into out, so the tail no longer sets out's level. A separate
+DAC output io sets it to io R_G (0.52 V to 0.63 V over the corners) at every code, half the tail
+gives the same gain, and the upper devices of the tail's self-cascodes were halved in width so they
+take more of the tail's V_SD. The headroom table under *Gain stages* gives every device's margin.
+
+Plain nfet mirror in stage 3: second harmonic
+---------------------------------------------
+
+The first mirror (W = 32 um, L = 4 um, no cascode) gave THD 1.02 % at ss 0 C and code 31 (160 mV rms
+at out), 0.63 % of it second harmonic. A run with a current probe in each branch showed the mirror's
+input current clean (0.012 % second harmonic) and its output 0.63 %: the output's V_DS follows out
+while the diode's stays put, and with an effective Early voltage near 26 V the product of signal
+current and signal voltage lands at twice the tone. A longer plain mirror (L = 8 um) gave 0.43 %.
+
+Fix: a self-cascoded mirror (W = 32 um, L = 8 um below, W = 256 um, L = 2 um above) and io from 30 to
+36 units, which keeps the mirror's output 0.29 V above vss at ss at the bottom of the swing: 0.13 %
+second harmonic and 0.70 % THD at ss.
+
+Stage 2 range 0 compression
+---------------------------
+
+At code 0 with 35 mV rms on the electret, stage 2's range 0 pair (1/16 of the range 1 pair at 1/16 of
+its tail) sees about 48 mV rms, against a linear range of about 0.11 V, and the chain's THD was 3.6 %
+at tt and 4.1 % at ss on the model, the third harmonic alone 3.4 % on the transistors at tt.
+
+Fix: the range 0 pair is a quarter of the range 1 pair on two tails of 1.25 uA, one per source, with
+275 kOhm between the sources (g_m R_s = 3). Its gain is a quarter of the bare pair's, so the range
+step is unchanged, and its linear range is about four times wider. THD at 35 mV and code 0 is now
+1.39 % at tt, 1.60 % at ss and 1.14 % at ff on the transistors, set by stage 3's small pair.
+
+Step from code 15 to 16 over 2 dB at ff
+---------------------------------------
+
+With stage 3 mirror-loaded but still one small and one large pair, each pair's density spanned 3.3
+times over its eight codes. At ff 70 C g_m/I_D falls with density faster than at the other corners
+(n U_T rises from 58 mV to 65 mV between 0.01 and 0.1 uA per square), so within each range the gain
+error ran from +0.30 dB at code 0 to -0.18 dB at code 15, and the step from 15 to 16 was 2.10 dB at
+ff, over the specification's 2 dB.
+
+Fix: one pair per tail group, each at 0.2 units per um of pair, so every group runs at the same
+density and only the fine bits move it. The step from 15 to 16 is now 1.61 dB at ff.
+
+Gain error over the corners
+---------------------------
+
+The stretch row asks for 0.5 dB at every corner; the gain at ss sits about 0.6 dB below the gain at ff
+at every code (stage 3 alone moves 0.5 dB between them at code 0, from the n U_T of its pairs against
+the reference's). The weights were centred on the three corners together, with these results from
+the gain bench (``signoff sim``, schematics, input stage extracted):
+
+.. csv-table::
+   :header: Attempt, "tt / ss / ff (dB)", Largest step at ff
+
+   "two pairs in stage 3, groups 9 + 9 and 34 + 37, fine 6 + 8 + 9", "0.17 / 0.35 / 0.46", "2.10 dB (missed)"
+   "pair per group, groups 9 + 9 and 36 + 36, fine 6 + 7 + 9", "0.34 / 0.65 / 0.38", "1.85 dB"
+   "pair per group, groups 9 + 9 and 37 + 35, fine 6 + 8 + 9", "0.30 / 0.47 / 0.56", "1.75 dB"
+   "pair per group, groups 9 + 9 and 36 + 36, fine 6 + 8 + 9", "0.22 / 0.47 / 0.43", "1.64 dB"
+
+The last is built. Its worst code at ss is 0.47 dB, so the stretch row has 0.03 dB to spare there.
+
+Operating point at code 31 at ss with tight tolerances
+------------------------------------------------------
+
+The rated-level THD bench first carried the THD bench's tolerances (reltol 1e-4, vntol 1e-7,
+abstol 1e-13). Started from scratch at code 31 at ss 1.62 V 0 C, its operating point failed gmin and
+source stepping and fell back to the transient one, which left the servo far from its null (out at
+0.185 V) and gave 25 % THD. At the default tolerances the operating point converges and code 31 gives
+0.70 %. Codes 15 and 0 gave the same THD to four figures with either tolerance.
+
+Fix: the rated-level bench uses the default tolerances. The bench still voids a run whose operating
+point falls back, as every bench does.

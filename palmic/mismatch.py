@@ -46,7 +46,7 @@ def main(argv):
     out = Path(arguments[0] if arguments else "build/gain-mismatch")
     if "--report" not in argv:
         command = ["signoff", "sim", CONFIG, "gain", "--corner", ",".join(CORNERS), "--samples", str(SAMPLES),
-                   "-j", "8", "--out", str(out)]
+                   "-j", "6", "--out", str(out)]
         done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         out.mkdir(parents=True, exist_ok=True)
         (out / "mismatch.log").write_text(done.stdout)
