@@ -37,11 +37,36 @@ and their fixes:
    :widths: 30, 8, 32, 30
 
    "R11: the wake DC miss was ngspice's gmin on pA divider stacks, and the physical null held only by luck at ff 70 C", serious, "gmin 1e-15 for every bench; servo with one path from the OTA to the integrating node in both modes, fast-settle by switching a 37 pF capacitor whose plate a follower holds at the integrator's level, one 1/256 nfet divider, finite DC gain of about 60 dB", "Rows wake_dc and wake_dc_mismatch at every corner and sample; the servo bench's null in both modes, their difference and the non-scaling current in pA; benches/blocks/servo_leak_tb.spice with every divider junction doubled (-21.4 uV against -20.4 uV at ff 70 C)"
-   "R12: every tail shares the reference's mismatch, 2.1 dB to 3.0 dB low on one sample", serious, "Reference core of 252 um2 devices, the K branch closed through the DAC's input diode so no copy adds mismatch, self-cascoded copies; ib within 1.03 % of its mean over 30 samples (make ib-spread); t3 base of 34 units. t2b stays at two units, out of reach after three attempts (see Design failures)", "Rows gain_error_mismatch, step_min_mismatch, step_max_mismatch; make ib-spread"
+   "R12: every tail shares the reference's mismatch, 2.1 dB to 3.0 dB low on one sample", serious, "Reference core of 252 um2 devices, the K branch closed through the DAC's input diode so no copy adds mismatch, self-cascoded copies; ib within 1.03 % of its mean over 30 samples (make ib-spread); later repaired by R17: the range 0 tail is now eight units (t2bp and t2bn of four each), each stage 3 tail group has its own pair", "Rows gain_error_mismatch, step_min_mismatch, step_max_mismatch; make ib-spread"
    "R13: at ff 70 C stage 3's small tails leave the reference's density, codes 0 and 16 1.4 dB high", serious, "A second stage 3 pair of a quarter size carries codes 0 to 7, so both pairs stay between 0.02 and 0.07 uA per square", "Gain rows at ff_1v98_70c; make crossings"
    "R14: at ss 0 C every tail 3 % low against ib", serious, "Self-cascoded nfet units and stage 3 line, so every copy sits at its diode's drain voltage; tails within 0.6 % down to 0.25 V", "gain_error at ss_1v62_0c; make crossings"
    "R15: function rows from a settled .ac, and a startup bench that could not fail", serious, "function rows from the 2 kHz tone's gain in the wake transient after the sequencer woke the chain; startup with gear integration against the operating point, failing when the reference runs before pd falls, time interpolated", "Rows function, function_typical and reference_startup; the planted start-up fault; tests of the post scripts"
    "R16: the input at 1 % THD falls 15 times from code 0 to code 16", moderate, "The model carries each stage's compression as a tanh over a fitted linear range, and stage 3's swing limit; the datasheet gives the input and output at 1 % THD per code (17.6 mV to 2.0 mV at the input at tt)", "``make model-levels`` (*Model levels at 1 % THD*): the transistors at the model's 1 % input give 0.95 %, 0.98 %, 0.78 % and 1.15 % at codes 0, 8, 16 and 31"
+
+Review of the signed-off chain
+------------------------------
+
+The signed-off chain was read again at ss 1.62 V 0 C and ff 1.98 V 70 C, with extra decks where no
+row looked. Its findings R17 to R22 and their repairs follow. The repairs changed stage 3's topology
+(a mirror-loaded stage with its own output level) and stage 2's range 0 pair; those changes were
+checked here against R17 to R22's cases and every row, and were not put to a separate review of
+their own.
+
+.. csv-table::
+   :header: Case, Severity, Fix, Covered by
+   :widths: 30, 8, 32, 30
+
+   "R17: stage 3 out of headroom at the top codes, THD 6.4 % at ff and code 31, the t3 tail's upper device at 74 mV at ss", serious, "Stage 3's n side mirrored into out (self-cascoded nfet mirror), out's level set by a separate io current to io R_G at every code; half the tail for the same gain; b3 at 0.1 V; headroom table in *Design*", "Rows thd_code31 and thd_code15 at every corner (0.48 % to 0.70 % and 0.21 % to 0.33 %); ``make headroom`` (every saturated device above max(V_DSsat + 50 mV, 4 U_T) over the swing at ss and ff); 1 % THD table of the datasheet, worst of three corners"
+   "R18: the crosstalk figures were the simulator's floor", serious, "Both crosstalk decks put a package between board and die: 30 fF between the input pins, 0.5 pF per pad, a vss bond of 0.15 Ohm and 3 nH; the bare-die figure is printed as on_die_worst_db", "Rows crosstalk and stage_crosstalk judge the packaged figure (about -106 dB at every corner)"
+   "R19: model_gain compared the fit with its own data", serious, "Every model parameter from block benches at the row's corner; stage 3 from its even fine codes with the odd codes from the DAC's ratios and a fitted g_m/I_D law", "Row model_gain over all 32 codes, half of them predictions; the predicted codes' worst printed on its own"
+   "R20: 102.5 uA at ff 70 C", moderate, "The mirror-loaded stage 3 needs half the tail: 72 uA at tt and 93 uA at ff at code 31", "Row supply_corners (at most 100 uA at every corner) and row noise_5uv (4.1 uV)"
+   "R21: after a supply dip with pd low the start-up kick stayed disarmed", lesser, "A node that keeps its charge through a dip empties the start-up sense node once vdd falls a threshold below it, so the kick fires on recovery (0.23 nA more standby at ff)", "Startup bench with dips to 0 V and 0.7 V for 50 us (reference_startup, the worst of five runs); the planted start-up fault"
+   "R22: gain over mismatch judged at tt only", serious, "R17's headroom; one stage 3 pair per tail group so every group runs at the same density; weights centred on the three corners", "Rows gain_error_mismatch_ff, step_min_mismatch_ff and step_max_mismatch_ff over ten samples at ff_1v98_70c; ``make gain-mismatch`` (*Gain over mismatch*, 30 samples at tt and ff)"
+
+The review's notes are answered in the datasheet: out's level per code and corner, and the supply
+rejection at codes 0 and 31, come from ``make supply`` (*Output level and supply rejection*). Out's
+level no longer moves with the code (within 2 mV), so a code step no longer steps the following
+high-pass. The wake rows still judge 400 us to 1400 us only.
 
 Result of ``make wake-glitch``
 ------------------------------
