@@ -128,6 +128,17 @@ of codes 0 and 8, and of 16 and 24, lie on each other.
 .. image:: plots/thd_levels.png
    :width: 600
 
+Output level and supply rejection
+---------------------------------
+
+out sits at io R_G, a master current of the DAC in R_G, at every code: about 0.56 V at tt, 0.52 V at
+ss 0 C and 0.63 V at ff 70 C, moving by under 2 mV from code 0 to code 31, so a gain change does not
+step the output's DC. It follows the supply weakly, about -32 dB from vdd to out. A high-pass that
+follows this block sees these levels and this ripple.
+
+.. begin output
+.. end output
+
 Noise
 -----
 

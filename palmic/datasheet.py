@@ -18,6 +18,7 @@ from pathlib import Path
 
 DATASHEET = Path("doc/datasheet.rst")
 LEVELS = Path("doc/model_levels.rst")
+OUTPUT = Path("doc/output_level.rst")
 LIMITS = Path("signoff/palmic_preamp.limits.toml")
 PROJECT = Path("signoff/palmic_preamp.toml")
 PENDING = Path("signoff/pending")
@@ -105,7 +106,8 @@ def electrical(folder):
         if bench in ("sequencer", "flow"):
             where = "one run, no analog corner"
         elif "samples" in row:
-            where = f"{row['samples']} samples at tt"
+            at = ", ".join(CORNERS[corner] for corner in row.get("corners", [TYPICAL]))
+            where = f"{row['samples']} samples at {at}"
         elif "corners" in row:
             where = ", ".join(CORNERS[corner] for corner in row["corners"])
         else:
@@ -176,6 +178,21 @@ def thd_table():
     return lines
 
 
+def output_tables():
+    """The output level and supply rejection tables of make supply's document, as they stand."""
+    if not OUTPUT.is_file():
+        raise DatasheetError(f"{OUTPUT} is missing")
+    text = OUTPUT.read_text()
+    tables = re.findall(r"(\.\. csv-table::\n   :header: .*\n\n(?:   .*\n?)+)", text)
+    if len(tables) != 2:
+        raise DatasheetError(f"{OUTPUT} should hold two tables, the output level and the supply rejection")
+    level, rejection = tables
+    if len(re.findall(r"(?m)^   \d+, ", level)) != 32:
+        raise DatasheetError(f"{OUTPUT}: the output level table lacks a row for each of the 32 codes")
+    return ["out's quiescent level (V) at every code, from ``make supply``:", "", *level.rstrip().split("\n"), "",
+            "Supply rejection (dB), from ``make supply``:", "", *rejection.rstrip().split("\n")]
+
+
 def fill(text, name, lines):
     pattern = re.compile(rf"^(\.\. begin {name}\n)(.*?)^(\.\. end {name})$", re.S | re.M)
     if not pattern.search(text):
@@ -194,6 +211,7 @@ def main(argv):
         text = fill(text, "electrical", electrical(folder))
         text = fill(text, "limits", known_limits())
         text = fill(text, "thd", thd_table())
+        text = fill(text, "output", output_tables())
     except (DatasheetError, OSError, KeyError) as error:
         print(f"datasheet failed: {error}", file=sys.stderr)
         return 1
