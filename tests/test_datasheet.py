@@ -65,3 +65,29 @@ def test_garbled_value_fails(tmp_path):
     (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nnoise,tt_1v80_27c,four,uV,schematic\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.values(tmp_path)
+
+
+def output_document(codes=32):
+    level = "\n".join(f"   {code}, 0.56, 0.52, 0.63" for code in range(codes))
+    return (".. csv-table::\n   :header: Code, tt, ss, ff\n\n" + level + "\n\n"
+            ".. csv-table::\n   :header: Corner, Code, Frequency, vdd to out, Input-referred rejection\n\n"
+            "   tt, 0, 100 Hz, -32.1, 26.0\n")
+
+
+def test_output_tables_need_every_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "OUTPUT", write(tmp_path, output_document(codes=31)))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.output_tables()
+
+
+def test_output_tables_keep_both_tables(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "OUTPUT", write(tmp_path, output_document()))
+    lines = datasheet.output_tables()
+    assert "   31, 0.56, 0.52, 0.63" in lines
+    assert "   tt, 0, 100 Hz, -32.1, 26.0" in lines
+
+
+def test_output_tables_fail_without_the_document(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "OUTPUT", tmp_path / "missing.rst")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.output_tables()
