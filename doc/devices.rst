@@ -43,9 +43,9 @@ against the deep weak-inversion slope factor, which is why it is near 1 everywhe
    "reference core, K device (8 units)", 8 x 42 / 6, 0.5, 0.009, 57, 1.2, about 62, no
    "stage 1, each device", 820 / 2.5, 10, 0.030, 57, 1.3, about 45, no (R_L1 = 15.8 kOhm)
    "stage 2, range 1 pair", 600 / 3.5, 5, 0.029, 57, 1.2, about 57, yes
-   "stage 2, range 0 pair", 37.5 / 3.5, 0.31, 0.029, 57, 1.2, about 57, yes
-   "stage 3, large pair, code 15 or 31", 360 / 1.5, 17.4, 0.072, 59, 1.4, about 27, yes
-   "stage 3, small pair, code 7 or 23", 90 / 1.5, about 4, about 0.07, 59, 1.4, about 27, yes
+   "stage 3, each large pair (t3c, t3d), code 15 or 31", 180 / 1.5, 4.0, 0.033, 57, 1.3, about 27, yes
+   "stage 3, each small pair (t3a, t3b), code 7 or 23", 45 / 1.5, 1.0, 0.033, 57, 1.3, about 27, yes
+   "stage 2, range 0 pair (degenerated)", 150 / 3.5, 1.25, 0.029, 57, 1.2, about 57, yes
    "servo OTA", 16 / 1, 0.5, 0.031, 57, 1.2, 19, no
 
 Tables
