@@ -118,6 +118,8 @@ def main(argv):
     stretch = [name for name in wanted if rows[name].get("stretch")]
     if stretch:
         lines += ["Stretch rows gate nothing: " + ", ".join(stretch) + ".", ""]
+    lines += ["The gain over 30 fixed-seed mismatch samples at tt and at ff 1.98 V 70 C, with the mean and sigma of",
+              "every code's error, is in *Gain over mismatch* (``make gain-mismatch``).", ""]
     Path("doc/crossings.rst").write_text("\n".join(lines))
     print("\n".join(lines))
     return 0
