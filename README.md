@@ -6,8 +6,8 @@ pickup, and a select pin picks one. The gain runs from -6 dB to 40.5 dB in 32 st
 with under 7 uV rms of input noise from 100 Hz to 10 kHz, and the chain wakes from power-down in
 under 400 us for duty-cycled listening.
 
-Three PMOS transconductance stages are loaded by res_high_po resistors, and their tail currents set
-the gain. The tails are device ratios of the current of a PMOS beta-multiplier, so each stage gain
+Three PMOS transconductance stages drive res_high_po resistors, and their tail currents set the
+gain. The tails are device ratios of the current of a PMOS beta-multiplier, so each stage gain
 is a device ratio times a resistor ratio and tracks neither process nor temperature. The
 [datasheet](doc/datasheet.rst) gives the IP's pins, conditions and figures; the design is described
 in [doc/design.rst](doc/design.rst), the devices it rests on in [doc/devices.rst](doc/devices.rst).
@@ -15,13 +15,13 @@ in [doc/design.rst](doc/design.rst), the devices it rests on in [doc/devices.rst
 ```
  in_mic ─Rin─┬ clamps, 100 kΩ ─ S ─┐                servo (low-gm OTA on MIM)
  in_pzo ─Rin─┴ clamps, 1 MΩ ─── S ─┤ mute     ┌───────◄───────┐ senses o2p/o2n
-            ┌──────────────────────┴┐  ┌──────┴────┐  ┌────────────┐
-            │ input_stage, +2.7 dB  ├─►│ gm_stage2 ├─►│ gm_stage3  ├─► out ─ R_G 50 kΩ ∥ 5 pF
-            └──────────▲────────────┘  └─────▲─────┘  └─────▲──────┘
-                       │ tails               │ tails, cm    │ tail
-            ┌──────────┴─────────────────────┴──────────────┴──────┐
- sel,range, ► gain_dac: unit mirrors, one output array per tail    ◄── bias_ref (PTAT, pd, start-up)
- gain[3:0]  └──────────────────────────────────────────────────────┘
+            ┌──────────────────────┴┐  ┌──────┴────┐  ┌────────────────┐
+            │ input_stage, +2.7 dB  ├─►│ gm_stage2 ├─►│ gm_stage3,     ├─► out ─ R_G 50 kΩ ∥ 5 pF
+            └──────────▲────────────┘  └─────▲─────┘  │ nfet mirror    │    ▲ io sets out's level
+                       │ tails               │ tails  └─────▲──────────┘    │
+            ┌──────────┴─────────────────────┴──────────────┴───────────────┴──┐
+ sel,range, ► gain_dac: unit mirrors, one output array per tail, io             ◄── bias_ref (PTAT, pd,
+ gain[3:0]  └──────────────────────────────────────────────────────────────────┘    start-up re-arm)
  en, clk ─► wake_sequencer (SystemVerilog) ─► pd, fast
 ```
 
@@ -32,7 +32,7 @@ in [doc/design.rst](doc/design.rst), the devices it rests on in [doc/devices.rst
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 °C to 70 °C |
 | in_mic | analog in | electret microphone, AC-coupled off chip, biased to vss through 100 kΩ; total leakage into the pin, coupling capacitor included, at most 50 pA |
 | in_pzo | analog in | piezo contact pickup, biased to vss through 1 MΩ |
-| out | analog out | single-ended, into R_G = 50 kΩ res_high_po and 5 pF to vss |
+| out | analog out | single-ended, into R_G = 50 kΩ res_high_po and 5 pF to vss; its level is io R_G, about 0.56 V at every code |
 | sel | logic in | 0 selects in_mic, 1 selects in_pzo; the other input is muted |
 | range | logic in | 1 adds 24 dB in stage 2 |
 | gain[3:0] | logic in | 1.5 dB per LSB in stage 3 |
