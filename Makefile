@@ -112,11 +112,25 @@ ib-spread: netlist
 	  printf "ib over %d samples: mean %.4f uA, worst %.2f %% from the mean\n", NR, mean, worst}' $(IB_RUN)/samples.txt | tee $(IB_RUN)/result.txt
 
 # The fitted model's distortion against level, outside signoff, on the schematics: make model-thd [CORNER=...]
+# and make model-levels, which fits and checks the model at each of MODEL_CORNERS
+MODEL_CORNERS := tt_1v80_27c ss_1v62_0c ff_1v98_70c
+MODEL_DOC := $(BUILD)/model-doc
 model-thd: doc/model_thd.rst
 model-levels: doc/model_levels.rst
-doc/model_thd.rst doc/model_levels.rst: doc/model_%.rst: palmic/modeldoc.py palmic/modelbench.py $(NETLISTS) $(BUILD)/palmic_preamp.osdi
-	rm -rf $(BUILD)/model-doc/$* && mkdir -p $(BUILD)/model-doc/$*
-	benches/blocks/header.sh $(CORNER) 1 0 > $(BUILD)/model-doc/$*/header.spice
-	sed 's/^\*\*\.\(subckt\|ends\)/.\1/' $(NETLISTS) > $(BUILD)/model-doc/$*/cells.spice
-	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(BUILD)/model-doc/$*/.spiceinit
-	SPICE_USERINIT_DIR=$(abspath $(BUILD)/model-doc/$*) $(PYTHON) -m palmic.modeldoc $* $(BUILD)/model-doc/$* $@ $(CORNER)
+
+doc/model_thd.rst: palmic/modeldoc.py palmic/modelbench.py $(NETLISTS) $(BUILD)/palmic_preamp.osdi
+	rm -rf $(MODEL_DOC)/thd && mkdir -p $(MODEL_DOC)/thd
+	benches/blocks/header.sh $(CORNER) 1 0 > $(MODEL_DOC)/thd/header.spice
+	sed 's/^\*\*\.\(subckt\|ends\)/.\1/' $(NETLISTS) > $(MODEL_DOC)/thd/cells.spice
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(MODEL_DOC)/thd/.spiceinit
+	SPICE_USERINIT_DIR=$(abspath $(MODEL_DOC)/thd) $(PYTHON) -m palmic.modeldoc thd $(MODEL_DOC)/thd $@ $(CORNER)
+
+doc/model_levels.rst: palmic/modeldoc.py palmic/modelbench.py $(NETLISTS) $(BUILD)/palmic_preamp.osdi
+	rm -rf $(MODEL_DOC)/levels
+	for corner in $(MODEL_CORNERS); do \
+	  mkdir -p $(MODEL_DOC)/levels/$$corner && \
+	  benches/blocks/header.sh $$corner 1 0 > $(MODEL_DOC)/levels/$$corner/header.spice && \
+	  sed 's/^\*\*\.\(subckt\|ends\)/.\1/' $(NETLISTS) > $(MODEL_DOC)/levels/$$corner/cells.spice || exit 1; \
+	done
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > $(MODEL_DOC)/levels/.spiceinit
+	SPICE_USERINIT_DIR=$(abspath $(MODEL_DOC)/levels) $(PYTHON) -m palmic.modeldoc levels $(MODEL_DOC)/levels $@ $(MODEL_CORNERS)

@@ -1,4 +1,5 @@
-// Behavioural model of palmic_preamp: three gain stages with tanh compression, the offset servo, noise and power-down
+// Behavioural model of palmic_preamp: three gain stages with tanh compression, the offset servo, noise and power-down.
+// The default parameters are the model bench's fit from the block benches at tt_1v80_27c.
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -40,41 +41,34 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
     (*type="instance"*) parameter real vlin2 = 0.114 from (0:inf);
     (*type="instance"*) parameter real pole2_hz = 1e6 from (0:inf);
 
-    // stage 3 transconductance and tail, per code of g3 g2 g1 g0
-    (*type="instance"*) parameter real gm3_0 = 1.038e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_1 = 1.233e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_2 = 1.466e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_3 = 1.742e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_4 = 2.070e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_5 = 2.461e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_6 = 2.924e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_7 = 3.476e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_8 = 4.131e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_9 = 4.909e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_10 = 5.835e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_11 = 6.935e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_12 = 8.242e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_13 = 9.796e-05 from (0:inf);
-    (*type="instance"*) parameter real gm3_14 = 1.164e-04 from (0:inf);
-    (*type="instance"*) parameter real gm3_15 = 1.384e-04 from (0:inf);
-    (*type="instance"*) parameter real tail3_0 = 2.366e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_1 = 2.812e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_2 = 3.342e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_3 = 3.972e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_4 = 4.720e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_5 = 5.610e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_6 = 6.668e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_7 = 7.924e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_8 = 9.418e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_9 = 1.119e-05 from (0:inf);
-    (*type="instance"*) parameter real tail3_10 = 1.330e-05 from (0:inf);
-    (*type="instance"*) parameter real tail3_11 = 1.581e-05 from (0:inf);
-    (*type="instance"*) parameter real tail3_12 = 1.879e-05 from (0:inf);
-    (*type="instance"*) parameter real tail3_13 = 2.233e-05 from (0:inf);
-    (*type="instance"*) parameter real tail3_14 = 2.654e-05 from (0:inf);
-    (*type="instance"*) parameter real tail3_15 = 3.155e-05 from (0:inf);
+    // stage 3 tail per code of g3 g2 g1 g0, from the DAC
+    (*type="instance"*) parameter real tail3_0 = 1.1982e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_1 = 1.4226e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_2 = 1.7216e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_3 = 2.0578e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_4 = 2.3965e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_5 = 2.8452e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_6 = 3.4431e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_7 = 4.1157e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_8 = 4.7930e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_9 = 5.6903e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_10 = 6.8863e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_11 = 8.2313e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_12 = 9.5860e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_13 = 1.1381e-05 from (0:inf);
+    (*type="instance"*) parameter real tail3_14 = 1.3773e-05 from (0:inf);
+    (*type="instance"*) parameter real tail3_15 = 1.6463e-05 from (0:inf);
+    // stage 3 pair's g_m / I_D per tail group (g3 g2) at 1 uA, and its slope against ln(I_t3 / 1 uA)
+    (*type="instance"*) parameter real gm_id3_0 = 17.1 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_1 = 16.96 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_2 = 16.88 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_3 = 17.1 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_slope = -0.326;
+    // io into out, stage 3's pole, its swing limits and its output
+    (*type="instance"*) parameter real io3 = 11.24e-6 from [0:inf);
     (*type="instance"*) parameter real pole3_hz = 5e6 from (0:inf);
-    (*type="instance"*) parameter real headroom3 = 0.5 from (0:inf);
+    (*type="instance"*) parameter real headroom3 = 0.35 from (0:inf);
+    (*type="instance"*) parameter real floor3 = 0.1 from (0:inf);
     (*type="instance"*) parameter real r_out = 1e9 from (0:inf);
     (*type="instance"*) parameter real c_out = 0.2e-12 from [0:inf);
 
@@ -92,8 +86,8 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
     (*type="instance"*) parameter real i_standby = 5e-9 from [0:inf);
 
     real supply, half, on, level_sel, level_range, level_fast, level_pd;
-    real l3, l2, l1, l0, gm3, tail3, vlin3;
-    real enable_mic, enable_pzo, gain1, gain2, stage1_in, servo_tau, i_out;
+    real l3, l2, l1, l0, tail3, gm_id3, vlin3, swing3, i_source, i_sink;
+    real enable_mic, enable_pzo, gain1, gain2, stage1_in, servo_tau;
 
     analog function real level;
         input v, threshold, width;
@@ -150,26 +144,26 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
                                + V(servo_state, vss) * (1 / servo_dc_gain + 1e3 * (1 - on))
                                - on * V(stage2, vss);
 
-        // stage 3 by code
-        gm3 = `mix(l3,
-                  `mix(l2, `mix(l1, `mix(l0, gm3_0, gm3_1), `mix(l0, gm3_2, gm3_3)),
-                          `mix(l1, `mix(l0, gm3_4, gm3_5), `mix(l0, gm3_6, gm3_7))),
-                  `mix(l2, `mix(l1, `mix(l0, gm3_8, gm3_9), `mix(l0, gm3_10, gm3_11)),
-                          `mix(l1, `mix(l0, gm3_12, gm3_13), `mix(l0, gm3_14, gm3_15))));
+        // stage 3 tail by code, and its g_m / I_D by tail group and density
         tail3 = `mix(l3,
                     `mix(l2, `mix(l1, `mix(l0, tail3_0, tail3_1), `mix(l0, tail3_2, tail3_3)),
                             `mix(l1, `mix(l0, tail3_4, tail3_5), `mix(l0, tail3_6, tail3_7))),
                     `mix(l2, `mix(l1, `mix(l0, tail3_8, tail3_9), `mix(l0, tail3_10, tail3_11)),
                             `mix(l1, `mix(l0, tail3_12, tail3_13), `mix(l0, tail3_14, tail3_15))));
-        vlin3 = tail3 / (2 * gm3);
+        gm_id3 = `mix(l3, `mix(l2, gm_id3_0, gm_id3_1), `mix(l2, gm_id3_2, gm_id3_3))
+                 + gm_id3_slope * ln(tail3 / 1e-6);
+        vlin3 = 2 / gm_id3;
 
-        // stage 3: one side of the pair into the external load, limited by the tail
+        // Stage 3: the p side's drain current into out, the n side's mirrored out of it, and io
+        // into out. The source fades as out nears vdd, the mirror's sink as out nears vss.
         I(stage3_in, vss) <+ V(stage3_in, vss) + ddt(V(stage3_in, vss)) / (`M_TWO_PI * pole3_hz) - V(stage2, vss);
-        i_out = on * level(V(vdd, out), headroom3, logic_width) * 0.5 * tail3 * (1 + tanh(V(stage3_in, vss) / vlin3));
-        I(vdd, out) <+ i_out;
-        I(out, vss) <+ V(out, vss) / r_out + c_out * ddt(V(out, vss));
+        swing3 = tanh(V(stage3_in, vss) / vlin3);
+        i_source = on * level(V(vdd, out), headroom3, logic_width) * (io3 + 0.5 * tail3 * (1 + swing3));
+        i_sink = on * level(V(out, vss), floor3, logic_width) * 0.5 * tail3 * (1 - swing3);
+        I(vdd, out) <+ i_source;
+        I(out, vss) <+ i_sink + V(out, vss) / r_out + c_out * ddt(V(out, vss));
 
-        // supply current: the rest of the chain and the dummy side of stage 3
-        I(vdd, vss) <+ on * (i_core + tail3) - i_out + (1 - on) * i_standby;
+        // supply current: the rest of the chain, and the part of stage 3's tail and io that does not reach out
+        I(vdd, vss) <+ on * (i_core + tail3 + io3) - i_source + (1 - on) * i_standby;
     end
 endmodule

@@ -1,6 +1,7 @@
 """Figures taken from simulated waveforms and sweeps."""
 
 import numpy as np
+from scipy.optimize import brentq, least_squares, nnls
 
 
 class MeasureError(ValueError):
@@ -168,6 +169,153 @@ def settling_time(time, signal, final, start, band=0.1):
     share = error[last] / (error[last] - error[last + 1])
     settled = time[last] + share * (time[last + 1] - time[last])
     return float(max(settled - start, 0.0))
+
+
+# model fit: points, poles, corners, harmonics, noise
+
+def at_frequency(frequency, values, target):
+    """The row of `values` at `target`, which the sweep must hold to 0.1 %."""
+    frequency = np.asarray(frequency, float)
+    _check(frequency)
+    if np.any(frequency <= 0):
+        raise MeasureError("frequencies must be positive")
+    index = int(np.argmin(np.abs(np.log(frequency / target))))
+    if abs(frequency[index] / target - 1) > 1e-3:
+        raise MeasureError(f"no point at {target:g} Hz")
+    return values[index]
+
+
+def single_pole(frequency, response, reference_hz):
+    """Frequency of the one pole that best fits |response| from reference_hz up, in Hz."""
+    frequency, response = np.asarray(frequency, float), np.asarray(response, complex)
+    _check(frequency, np.abs(response))
+    if frequency.size != response.size:
+        raise MeasureError("frequency and response differ in length")
+    keep = frequency >= reference_hz * (1 - 1e-6)
+    if keep.sum() < 4:
+        raise MeasureError("too few points above the reference for a pole")
+    frequency, magnitude = frequency[keep], np.abs(response[keep])
+    if np.any(magnitude <= 0):
+        raise MeasureError("a response without magnitude")
+    level_db = 20 * np.log10(magnitude / magnitude[0])
+    top = frequency[-1]
+    if level_db[-1] > -0.01:
+        raise MeasureError(f"no measurable roll-off by {top:g} Hz")
+
+    # fitted as top / pole on a log scale, so that the pole stays positive
+    def error(parameters):
+        ratio = 10.0 ** parameters[0]
+        shape = -10 * np.log10(1 + (frequency / top * ratio) ** 2)
+        return shape - level_db + 10 * np.log10(1 + (frequency[0] / top * ratio) ** 2)
+
+    fit = least_squares(error, [0.0], bounds=([-4.0], [4.0]))
+    if not fit.success or not np.isfinite(fit.x[0]) or abs(fit.x[0]) >= 3.99:
+        raise MeasureError("the pole fit did not converge")
+    return float(top / 10.0 ** fit.x[0])
+
+
+def lower_corner(frequency, response):
+    """Lower -3 dB edge of a band-pass response against its peak."""
+    level_db = 20 * np.log10(np.abs(np.asarray(response, complex)))
+    _check(np.asarray(frequency, float), level_db)
+    return crossing(frequency, level_db, level_db.max() - 3.0, below=True)
+
+
+def harmonic(time, signal, frequency, order, periods):
+    """Amplitude of one harmonic over the last whole periods of a uniformly sampled record."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    _check(time, signal)
+    if time.size != signal.size:
+        raise MeasureError("time and signal differ in length")
+    start = time[-1] - periods / frequency
+    if start < time[0] - 1e-12:
+        raise MeasureError("the record is shorter than the asked periods")
+    keep = time >= start - 1e-12
+    window, values = time[keep][:-1], signal[keep][:-1]
+    values = values - values.mean()
+    return float(2 * np.abs(np.mean(values * np.exp(-2j * np.pi * order * frequency * window))))
+
+
+def third_harmonic(time, signal, frequency, periods=3):
+    """Third harmonic against the fundamental, as a ratio."""
+    fundamental = harmonic(time, signal, frequency, 1, periods)
+    if fundamental <= 0:
+        raise MeasureError("no fundamental")
+    return harmonic(time, signal, frequency, 3, periods) / fundamental
+
+
+def linear_range(time, stage_in, stage_out, frequency, periods=3):
+    """The tanh linear range V for which V tanh(stage_in / V) has stage_out's third harmonic.
+
+    The stage's own input waveform is used, so distortion from the stages before it is not
+    charged to this one.
+    """
+    time, stage_in, stage_out = (np.asarray(array, float) for array in (time, stage_in, stage_out))
+    _check(time, stage_in, stage_out)
+    if not time.size == stage_in.size == stage_out.size:
+        raise MeasureError("the waveforms differ in length")
+    target = third_harmonic(time, stage_out, frequency, periods)
+    centred = stage_in - stage_in.mean()
+    peak = np.max(np.abs(centred))
+    floor = third_harmonic(time, centred, frequency, periods)
+    if peak <= 0 or target <= floor + 1e-5:
+        raise MeasureError("the stage adds no measurable third harmonic")
+
+    def excess(log_range):
+        width = 10.0 ** log_range
+        return third_harmonic(time, width * np.tanh(centred / width), frequency, periods) - target
+
+    low, high = np.log10(peak) - 2, np.log10(peak) + 3
+    if excess(low) * excess(high) > 0:
+        raise MeasureError("no linear range gives the measured third harmonic")
+    return float(10.0 ** brentq(excess, low, high, xtol=1e-6))
+
+
+def noise_densities(frequency, density, gain=1.0):
+    """White density and flicker density at 1 Hz of a spectrum in V/sqrt(Hz), each times `gain`.
+
+    The power is fitted as white^2 + flicker^2 / f, each point weighted by its own size.
+    """
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    _check(frequency, density)
+    if frequency.size != density.size or frequency.size < 4 or np.any(density <= 0) or np.any(frequency <= 0):
+        raise MeasureError("the noise spectrum is short or not positive")
+    power = (density * gain) ** 2
+    basis = np.column_stack([np.ones_like(frequency), 1.0 / frequency]) / power[:, None]
+    solution, _ = nnls(basis, np.ones_like(frequency))
+    fitted = solution[0] + solution[1] / frequency
+    if not np.all(np.isfinite(solution)) or np.max(np.abs(fitted / power - 1)) > 0.5:
+        raise MeasureError("the noise fit does not follow the spectrum")
+    return float(np.sqrt(solution[0])), float(np.sqrt(solution[1]))
+
+
+def worst_difference(first, second):
+    """Largest |first - second| over two equal series, and its index."""
+    first, second = np.asarray(first, float), np.asarray(second, float)
+    _check(first, second)
+    if first.shape != second.shape or first.ndim != 1:
+        raise MeasureError("the two series differ in shape")
+    difference = np.abs(first - second)
+    return float(difference.max()), int(np.argmax(difference))
+
+
+def level_at_target(levels, thds, target):
+    """Input level where THD first reaches `target`, interpolated in log level and log THD between the bracketing runs."""
+    levels, thds = np.asarray(levels, float), np.asarray(thds, float)
+    _check(levels, thds)
+    if levels.shape != thds.shape:
+        raise MeasureError("levels and THD differ in length")
+    order = np.argsort(levels)
+    levels, thds = levels[order], thds[order]
+    if np.any(levels <= 0) or np.any(thds <= 0):
+        raise MeasureError("levels and THD must be positive")
+    above = np.flatnonzero(thds >= target)
+    if above.size == 0 or above[0] == 0:
+        raise MeasureError(f"the levels do not bracket {target:g} % THD")
+    high = above[0]
+    low = high - 1
+    share = np.log(target / thds[low]) / np.log(thds[high] / thds[low])
+    return float(np.exp(np.log(levels[low]) + share * np.log(levels[high] / levels[low])))
 
 
 FALLBACK = "source stepping failed"

@@ -39,6 +39,24 @@ def table(path, columns):
     return np.column_stack([data[:, 0], data[:, 1::2]])
 
 
+def complex_table(path, columns):
+    """A wrdata file of `columns` complex vectors: (frequency, array of shape (rows, columns))."""
+    data = load(path)
+    if data.shape[1] != 3 * columns or not np.all(np.isfinite(data)):
+        raise measure.MeasureError(f"{path}: expected {columns} complex vectors")
+    if not np.allclose(data[:, 0::3], data[:, [0]]):
+        raise measure.MeasureError(f"{path}: the scale columns disagree")
+    return data[:, 0], data[:, 1::3] + 1j * data[:, 2::3]
+
+
+def logged_values(text, name):
+    """Every number printed as 'name = number' in an ngspice log."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S*)\s*$", text)
+    if not found or not all(re.fullmatch(NUMBER, value) for value in found):
+        raise measure.MeasureError(f"the log has no number for {name}")
+    return [float(value) for value in found]
+
+
 def logged(folder, name):
     """Every value ngspice printed as 'name = number' in run.log."""
     log = Path(folder) / "run.log"

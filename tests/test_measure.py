@@ -220,3 +220,152 @@ def test_operating_point_fallbacks_are_counted():
           "Warning: spice3 gmin stepping failed\nWarning: source stepping failed\n"
     assert measure.operating_point_fallbacks(log) == 1
     assert measure.operating_point_fallbacks("Warning: spice3 gmin stepping failed\n") == 0
+
+
+# model fit
+
+def sweep(start=1e3, stop=1e6, points=31):
+    return np.logspace(np.log10(start), np.log10(stop), points)
+
+
+def record(amplitude=0.05, frequency=1000.0, periods=4, step=1e-6):
+    time = np.arange(int(round(periods / frequency / step)) + 1) * step
+    return time, amplitude * np.sin(2 * np.pi * frequency * time)
+
+
+def test_at_frequency_picks_the_row():
+    frequency = sweep()
+    values = np.arange(frequency.size)
+    assert measure.at_frequency(frequency, values, frequency[7]) == 7
+    with pytest.raises(MeasureError):
+        measure.at_frequency(frequency, values, 1.1e3)
+
+
+def test_single_pole_of_a_known_response():
+    frequency = sweep()
+    response = 3.0 / (1 + 1j * frequency / 3e5)
+    assert measure.single_pole(frequency, response, 1e3) == pytest.approx(3e5, rel=1e-3)
+
+
+def test_single_pole_tells_a_low_pole_from_a_high_one():
+    frequency = sweep()
+    low = measure.single_pole(frequency, 1 / (1 + 1j * frequency / 1e5), 1e3)
+    high = measure.single_pole(frequency, 1 / (1 + 1j * frequency / 2e6), 1e3)
+    assert low == pytest.approx(1e5, rel=1e-3) and high == pytest.approx(2e6, rel=1e-3)
+
+
+def test_single_pole_needs_a_roll_off():
+    frequency = sweep()
+    with pytest.raises(MeasureError):
+        measure.single_pole(frequency, 1 / (1 + 1j * frequency / 1e10), 1e3)
+
+
+@pytest.mark.parametrize("bad", [np.nan, 0.0])
+def test_single_pole_refuses_garbled_data(bad):
+    frequency = sweep()
+    response = 1 / (1 + 1j * frequency / 3e5)
+    response[5] = bad
+    with pytest.raises(MeasureError):
+        measure.single_pole(frequency, response, 1e3)
+
+
+def test_lower_corner_of_a_band_pass():
+    frequency = sweep(0.3, 1e6, 200)
+    s = 1j * frequency
+    response = 133e3 * (s / 14.0) / (1 + s / 14.0) / (1 + s / 3e5)
+    assert measure.lower_corner(frequency, response) == pytest.approx(14.0, rel=0.01)
+
+
+def test_linear_range_of_a_known_tanh():
+    time, stage_in = record()
+    stage_out = 11.0 * 0.12 * np.tanh(stage_in / 0.12)
+    assert measure.linear_range(time, stage_in, stage_out, 1000.0) == pytest.approx(0.12, rel=1e-3)
+
+
+def test_linear_range_does_not_charge_the_input_distortion():
+    time, stage_in = record()
+    stage_in = 0.2 * np.tanh(stage_in / 0.2)
+    stage_out = 0.3 * np.tanh(stage_in / 0.3)
+    assert measure.linear_range(time, stage_in, stage_out, 1000.0) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_linear_range_needs_distortion_from_the_stage():
+    time, stage_in = record()
+    with pytest.raises(MeasureError):
+        measure.linear_range(time, stage_in, 2 * stage_in, 1000.0)
+
+
+def test_linear_range_refuses_unequal_records():
+    time, stage_in = record()
+    with pytest.raises(MeasureError):
+        measure.linear_range(time, stage_in, np.tanh(stage_in[:-5]), 1000.0)
+
+
+def test_third_harmonic_of_a_known_signal():
+    time, signal = record(amplitude=1.0)
+    signal = signal + 0.02 * np.sin(3 * 2 * np.pi * 1000.0 * time + 0.3)
+    assert measure.third_harmonic(time, signal, 1000.0) == pytest.approx(0.02, rel=1e-3)
+
+
+def test_harmonic_amplitudes_by_order():
+    time, signal = record(amplitude=0.5)
+    signal = signal + 0.1 * np.cos(2 * 2 * np.pi * 1000.0 * time)
+    assert measure.harmonic(time, signal, 1000.0, 1, 3) == pytest.approx(0.5, rel=1e-3)
+    assert measure.harmonic(time, signal, 1000.0, 2, 3) == pytest.approx(0.1, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.harmonic(time, signal, 1000.0, 1, 5)
+
+
+def test_noise_densities_of_a_known_spectrum():
+    frequency = sweep(100, 1e4, 21)
+    density = np.sqrt(30e-9 ** 2 + 1.2e-6 ** 2 / frequency)
+    white, flicker = measure.noise_densities(frequency, density)
+    assert white == pytest.approx(30e-9, rel=1e-3) and flicker == pytest.approx(1.2e-6, rel=1e-3)
+
+
+def test_noise_densities_are_referred_by_the_gain():
+    frequency = sweep(100, 1e4, 21)
+    density = np.sqrt(30e-9 ** 2 + 1.2e-6 ** 2 / frequency)
+    white, flicker = measure.noise_densities(frequency, density, gain=2.0)
+    assert white == pytest.approx(60e-9, rel=1e-3) and flicker == pytest.approx(2.4e-6, rel=1e-3)
+
+
+def test_noise_densities_refuse_a_garbled_spectrum():
+    frequency = sweep(100, 1e4, 21)
+    density = np.full(frequency.size, 30e-9)
+    density[3] = -1.0
+    with pytest.raises(MeasureError):
+        measure.noise_densities(frequency, density)
+
+
+def test_worst_difference_in_both_orders():
+    model = np.zeros(32)
+    transistors = np.zeros(32)
+    model[3], transistors[20] = 0.2, 0.25
+    assert measure.worst_difference(model, transistors) == pytest.approx((0.25, 20))
+    assert measure.worst_difference(transistors, model) == pytest.approx((0.25, 20))
+    model[3] = -0.3
+    assert measure.worst_difference(model, transistors) == pytest.approx((0.3, 3))
+
+
+def test_worst_difference_needs_equal_series():
+    with pytest.raises(MeasureError):
+        measure.worst_difference(np.zeros(31), np.zeros(32))
+
+
+def test_level_at_target_of_a_square_law():
+    levels = np.array([1e-3, 2e-3, 4e-3, 8e-3])
+    thds = 0.1 * (levels / 1e-3) ** 2
+    assert measure.level_at_target(levels, thds, 1.0) == pytest.approx(1e-3 * np.sqrt(10), rel=1e-9)
+
+
+def test_level_at_target_ignores_the_order_of_the_runs():
+    levels = np.array([8e-3, 1e-3, 4e-3, 2e-3])
+    thds = 0.1 * (levels / 1e-3) ** 2
+    assert measure.level_at_target(levels, thds, 1.0) == pytest.approx(1e-3 * np.sqrt(10), rel=1e-9)
+
+
+@pytest.mark.parametrize("thds", [[0.1, 0.2, 0.5], [1.5, 2.0, 3.0], [0.1, np.nan, 3.0]])
+def test_level_at_target_needs_a_bracket(thds):
+    with pytest.raises(MeasureError):
+        measure.level_at_target([1e-3, 2e-3, 4e-3], thds, 1.0)

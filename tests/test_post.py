@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from palmic import post
+from palmic.measure import MeasureError
 
 
 def write_thd(folder, text=None):
@@ -112,3 +113,35 @@ def test_startup_post_gives_the_whole_run_to_a_reference_that_stays_off(tmp_path
     write_startup(tmp_path, final=1e-9)
     assert post.main(["post", "startup", str(tmp_path)]) == 0
     assert capsys.readouterr().out.strip().splitlines()[-1] == "time_us = 200"
+
+
+# readers for the model bench
+
+def test_complex_table_reads_complex_vectors(tmp_path):
+    path = tmp_path / "stage.txt"
+    path.write_text("1e3 1.0 0.5 1e3 2.0 -1.0\n2e3 1.5 0.0 2e3 0.0 3.0\n")
+    frequency, data = post.complex_table(path, 2)
+    assert list(frequency) == [1e3, 2e3]
+    assert data[0, 1] == 2.0 - 1.0j and data[1, 1] == 3.0j
+
+
+@pytest.mark.parametrize("text", ["1e3 1.0 0.5\n", "1e3 1.0 0.5 2e3 2.0 1.0\n", "1e3 nan 0.5 1e3 1.0 1.0\n",
+                                  "garbled\n"])
+def test_complex_table_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "stage.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        post.complex_table(path, 2)
+
+
+def test_complex_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        post.complex_table(tmp_path / "stage.txt", 2)
+
+
+def test_logged_values_in_order_and_refuses_garbled():
+    log = "o2_cm = 0.336\no2_cm = 0.337\nstage1_supply = nan\nstage2_supply = \n"
+    assert post.logged_values(log, "o2_cm") == [0.336, 0.337]
+    for name in ("stage1_supply", "stage2_supply", "stage3_supply"):
+        with pytest.raises(MeasureError):
+            post.logged_values(log, name)

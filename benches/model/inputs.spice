@@ -1,4 +1,4 @@
-* palmic-preamp model fit: pins held by drivers, electret and piezo sources
+* palmic-preamp model check: sel, pd and fast held low by their drivers
 vlsel lsel 0 0
 xdsel lsel sel driver
 vlpd lpd 0 0

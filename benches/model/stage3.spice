@@ -1,0 +1,70 @@
+* palmic-preamp model fit: gm_stage3 with io into R_G, its transconductance at the even fine codes, pole and tone
+* o2_cm (stage 2's output level) and tone_peak (its differential tone at code 0) are given by the model bench
+.include reference.spice
+
+vdrive drive 0 dc 0 ac 1 sin(0 {tone_peak} 1k 0 0 0)
+vcm cm 0 {o2_cm}
+edp o2p cm drive 0 0.5
+edn o2n cm drive 0 -0.5
+
+xs3 vdd_block 0 o2p o2n t3a t3b t3c t3d b3 out gm_stage3
+
+* io joins out as at the top level; the sensing source carries the stage's and io's current into R_G
+vjoin io out 0
+vsense out sense 0
+xload sense 0 load
+
+* outputs of the DAC that no block here uses, near their levels in range 1
+vt1m t1m 0 1.0
+vt1p t1p 0 1.0
+vt2 t2 0 1.27
+vt2bp t2bp 0 1.27
+vt2bn t2bn 0 1.27
+vc2p c2p 0 0.34
+vc2n c2n 0 0.34
+vk2 k2 0 0.66
+vis is 0 {vdd-1}
+
+.control
+set num_threads=1
+save v(drive) v(out) v(vdd) vsense#branch vblock#branch
+op
+let supply = v(vdd)
+set high = "$&supply"
+
+* the even fine codes only; the odd ones are left for the model to predict
+foreach code 0 2 4 6 8 10 12 14
+  alter vlg0 dc = 0
+  alter vlg1 dc = (floor($code / 2) - 2 * floor($code / 4)) * op1.supply
+  alter vlg2 dc = (floor($code / 4) - 2 * floor($code / 8)) * op1.supply
+  alter vlg3 dc = floor($code / 8) * op1.supply
+  op
+  let level = v(out)
+  let drawn = -i(vblock)
+  echo "out_dc_$code = $&level"
+  echo "stage3_supply_$code = $&drawn"
+  if $code = 14
+    ac dec 10 1k 10meg
+  else
+    ac lin 1 1k 1k
+  end
+  let current = i(vsense)
+  wrdata stage3_{$code}.txt v(drive) current
+end
+
+* code 0 with stage 2's tone at 35 mV rms from the electret
+alter vlg1 dc = 0
+alter vlg2 dc = 0
+alter vlg3 dc = 0
+tran 1u 5m 0 1u
+linearize v(drive) vsense#branch
+let current = i(vsense)
+wrdata stage3_tone.txt v(drive) current
+
+* standby from a transient, since the operating point in power-down does not always converge
+alter @vlpd[pwl] = [ 0 0 5u 0 5.01u $high ]
+tran 1u 100u 0 1u
+meas tran stage3_idle avg i(vblock) from=60u to=100u
+let drawn = -stage3_idle
+echo "stage3_standby = $&drawn"
+.endc
