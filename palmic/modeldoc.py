@@ -80,9 +80,9 @@ def thd_document(folder, root, osdi, corner):
              "then driven from the electret source with a 1 kHz tone. THD is taken over the last five periods of a",
              "40 ms transient and holds the second to ninth harmonics. The stages compress as tanh functions, so the",
              "third harmonic dominates and THD grows as the square of the level until the stages saturate. Stage 3",
-             "sets the limit in both ranges, since its linear range is only 2 n U_T, and in range 1 stage 2's 21 dB",
-             "bring it there at about a twelfth of the level. The model bench's own THD row uses a 7 ms run, as the",
-             "transistor bench does.", "",
+             "sets the limit in both ranges, since its linear range is only 2 n U_T, and range 1's 24 dB more in",
+             "stage 2 bring it there at a sixteenth of the level. The model bench's own THD row uses a 7 ms run, as",
+             "the transistor bench does.", "",
              "THD against input level", "-----------------------", "",
              "Input levels are rms at the electret's source, THD in percent.", ""]
     header = ["Input (mV)"] + [f"Code {code}" for code in SWEEP_CODES]

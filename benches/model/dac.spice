@@ -40,8 +40,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "dac_supply_$code = $&drawn"
 end
 
-* standby from a transient, since the operating point in power-down does not always converge
+* Standby, pd and fast high as the sequencer leaves them, from a transient because the
+* operating point in power-down does not always converge.
 alter @vlpd[pwl] = [ 0 0 5u 0 5.01u $high ]
+alter @vlfast[pwl] = [ 0 0 5u 0 5.01u $high ]
 tran 1u 100u 0 1u
 meas tran dac_idle avg i(vsup) from=60u to=100u
 let drawn = -dac_idle

@@ -3,9 +3,10 @@
 
 vlsel lsel 0 0
 xdsel lsel sel driver
-vlfast lfast 0 0
+* pd and fast follow their dc levels, and in a transient stay low until a bench alters their
+* waveforms for the standby run
+vlfast lfast 0 dc 0 pwl(0 0 1 0)
 xdfast lfast fast driver
-* pd stays low until a bench alters its waveform for the standby run
 vlpd lpd 0 dc 0 pwl(0 0 1 0)
 xdpd lpd pd driver
 

@@ -66,8 +66,10 @@ linearize v(in_mic) v(o1p) v(o1n)
 let stage1 = v(o1p) - v(o1n)
 wrdata stage1_tone.txt v(in_mic) stage1
 
-* standby from a transient, since the operating point in power-down does not always converge
+* Standby, pd and fast high as the sequencer leaves them, from a transient because the
+* operating point in power-down does not always converge.
 alter @vlpd[pwl] = [ 0 0 5u 0 5.01u $high ]
+alter @vlfast[pwl] = [ 0 0 5u 0 5.01u $high ]
 tran 1u 100u 0 1u
 meas tran stage1_idle avg i(vblock) from=60u to=100u
 let drawn = -stage1_idle

@@ -76,8 +76,10 @@ linearize v(drive) v(o2p) v(o2n)
 let stage2 = v(o2p) - v(o2n)
 wrdata stage2_tone.txt v(drive) stage2
 
-* standby from a transient, since the operating point in power-down does not always converge
+* Standby, pd and fast high as the sequencer leaves them, from a transient because the
+* operating point in power-down does not always converge.
 alter @vlpd[pwl] = [ 0 0 5u 0 5.01u $high ]
+alter @vlfast[pwl] = [ 0 0 5u 0 5.01u $high ]
 tran 1u 100u 0 1u
 meas tran stage2_idle avg i(vblock) from=60u to=100u
 let drawn = -stage2_idle

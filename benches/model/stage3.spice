@@ -61,8 +61,10 @@ linearize v(drive) vsense#branch
 let current = i(vsense)
 wrdata stage3_tone.txt v(drive) current
 
-* standby from a transient, since the operating point in power-down does not always converge
+* Standby, pd and fast high as the sequencer leaves them, from a transient because the
+* operating point in power-down does not always converge.
 alter @vlpd[pwl] = [ 0 0 5u 0 5.01u $high ]
+alter @vlfast[pwl] = [ 0 0 5u 0 5.01u $high ]
 tran 1u 100u 0 1u
 meas tran stage3_idle avg i(vblock) from=60u to=100u
 let drawn = -stage3_idle
