@@ -76,52 +76,53 @@ holds within 1 dB of nominal at every code, both inputs and every corner, and ea
 Output swing and distortion
 ---------------------------
 
-Stage 3 drives R_G single-ended from its tail, so the output can swing at most I_t3 R_G / 2 around
-its quiescent level, which rises with the fine code (about 0.06 V at the lowest tail to 0.87 V at
-the highest). The input that the chain takes at 1 % THD therefore falls steeply from code 0 to
-code 16, where the range step moves ahead of the smallest stage 3 tail. The table gives the input
-and output at 1 % THD (1 kHz, electret) for every code, from the model fitted at tt. At codes 0, 8,
-16 and 31 the transistor chain was run at the model's 1 % input, and its THD there is given beside
-it. THD against input level on the model is drawn below for codes 0, 8, 16, 24 and 31; the curves
-of codes 0 and 8, and of 16 and 24, lie on each other.
+Stage 3's output sits at io R_G (about 0.5 V) at every code and swings at most I_t3 R_G around
+it, and its pair's linear range is 2 n U_T at every code. The input that the chain takes at 1 % THD
+is therefore nearly the same for every code of a range, and falls by the 24 dB range step from
+code 15 to code 16. The table gives the input and output at 1 % THD (1 kHz, electret) for every
+code, the lowest of the three corners with the model fitted at each (ss 1.62 V 0 C throughout). At
+codes 0, 8, 15, 16, 24 and 31 the transistor chain was run at each corner's 1 % input, and the
+worst of its THD there is given beside it. THD against input level on the model at tt is drawn
+below for codes 0, 8, 16, 24 and 31; the curves of codes 0 and 8, and of 16 and 24, lie on each
+other.
 
 .. begin thd
 
 .. csv-table::
    :header: Code, Nominal gain (dB), Input at 1 % THD (mV rms), Output (mV rms), Transistors' THD at that input (%)
 
-   0, -6, 17.6, 8.4, 0.949
-   1, -4.5, 17.6, 9.93, –
-   2, -3, 17.7, 12, –
-   3, -1.5, 17.7, 14.2, –
-   4, 0, 17.7, 16.5, –
-   5, 1.5, 17.8, 19.5, –
-   6, 3, 17.8, 23.4, –
-   7, 4.5, 17.9, 27.8, –
-   8, 6, 17.5, 32.4, 0.978
-   9, 7.5, 17.5, 38.4, –
-   10, 9, 17.5, 46.4, –
-   11, 10.5, 17.5, 55.4, –
-   12, 12, 17.5, 67.3, –
-   13, 13.5, 17.5, 79.6, –
-   14, 15, 17.5, 96, –
-   15, 16.5, 17.6, 114, –
-   16, 18, 2.03, 15.5, 0.781
-   17, 19.5, 2.04, 18.4, –
-   18, 21, 2.06, 22.3, –
-   19, 22.5, 2.07, 26.6, –
-   20, 24, 2.08, 31, –
-   21, 25.5, 2.1, 36.8, –
-   22, 27, 2.12, 44.5, –
-   23, 28.5, 2.14, 53.2, –
-   24, 30, 1.97, 58.6, –
-   25, 31.5, 1.98, 69.5, –
-   26, 33, 1.98, 84.1, –
-   27, 34.5, 1.98, 101, –
-   28, 36, 1.99, 122, –
-   29, 37.5, 2, 145, –
-   30, 39, 2.01, 176, –
-   31, 40.5, 1.89, 196, 1.151
+   0, -6, 26.6, 12.2, 0.940
+   1, -4.5, 26.6, 14.5, –
+   2, -3, 26.7, 17.5, –
+   3, -1.5, 26.7, 20.9, –
+   4, 0, 26.9, 24.3, –
+   5, 1.5, 26.9, 28.9, –
+   6, 3, 26.9, 34.9, –
+   7, 4.5, 26.9, 41.7, –
+   8, 6, 26.9, 48.6, 0.916
+   9, 7.5, 26.9, 57.7, –
+   10, 9, 26.9, 69.8, –
+   11, 10.5, 27, 83.5, –
+   12, 12, 26.5, 97.5, –
+   13, 13.5, 26.5, 116, –
+   14, 15, 26.4, 140, –
+   15, 16.5, 26.2, 165, 0.999
+   16, 18, 1.84, 13.2, 0.929
+   17, 19.5, 1.84, 15.7, –
+   18, 21, 1.85, 19, –
+   19, 22.5, 1.85, 22.7, –
+   20, 24, 1.86, 26.5, –
+   21, 25.5, 1.86, 31.4, –
+   22, 27, 1.86, 38, –
+   23, 28.5, 1.87, 45.5, –
+   24, 30, 1.87, 53, 0.901
+   25, 31.5, 1.87, 62.9, –
+   26, 33, 1.87, 76.1, –
+   27, 34.5, 1.87, 90.9, –
+   28, 36, 1.83, 106, –
+   29, 37.5, 1.83, 126, –
+   30, 39, 1.82, 151, –
+   31, 40.5, 1.78, 177, 0.989
 
 .. end thd
 
@@ -173,7 +174,7 @@ schematics with estimated wire loads.
 
 .. begin run
 
-The figures in the tables below come from the signoff run of revision f397066 in .ci/run from a fresh clone on 2026-12-23 (8 cores, 926 s), whose signoff/palmic_preamp.toml ended SIGNOFF PASS; the 1 % THD table comes from make model-levels at revision 543fac1 (tt, schematics).
+The figures in the tables below come from the signoff run of revision f397066 in .ci/run from a fresh clone on 2026-12-23 (8 cores, 926 s), whose signoff/palmic_preamp.toml ended SIGNOFF PASS; the 1 % THD table comes from make model-levels at revision b509647 (three corners, schematics).
 
 .. end run
 

@@ -209,38 +209,91 @@ model/palmic_preamp.va (module palmic_preamp_model, compiled by OpenVAF into
 build/palmic_preamp.osdi) has the top level's pins in the same order, so it drops into any bench in
 place of the transistors. It is written as the chain's equations: each input's series resistor,
 bias resistor, clamps and gate capacitance, stage 1 and stage 2 as a gain times a tanh over a
-linear range, each with one pole, and stage 3 as a current into the external R_G. Stage 3's output
-current is half its tail times 1 + tanh(v / V_L3), with V_L3 = I_t3 / (2 g_m3), so its swing is
-limited by the tail as on silicon. The servo is an integrator on an internal node whose time
-constant fast switches, and pd resets it. Input-referred white and flicker noise sit at stage 1's
-input. Logic pins are read as smooth levels, because OpenVAF handles continuous-time models only.
+linear range, each with one pole, and stage 3 as the mirror-loaded pair it is. The p side's drain
+current and io flow into out, the n side's current is mirrored out of it, and the sum is::
 
-The model bench (``python3 -m palmic.modelbench``, the signoff bench named model) fits the model at
-each corner from transistor runs made there and then compares the two:
+    i_out = io + I_t3 tanh(v / V_L3),   V_L3 = 2 / (g_m/I_D) = 2 n U_T,
+
+so out sits at io R_G at every code and its swing is limited by the tail, as on silicon. The source
+fades within 0.35 V of vdd and the mirror's sink within 0.1 V of vss. The servo is an integrator on
+an internal node whose time constant fast switches, and pd resets it. Input-referred white and
+flicker noise sit at stage 1's input. Logic pins are read as smooth levels, because OpenVAF handles
+continuous-time models only. The default parameters are the tt fit of the run below.
+
+Stage 3's tail at each code is taken from the DAC, and its g_m from a law. Each device of the pair
+carries half the tail, so g_m3 = I_t3 (g_m/I_D) / 2, and g_m/I_D falls with the pair's density. Every
+tail group runs at the same density, so the density follows the fine code alone, but each group has
+pairs of its own (t3a alone, t3a with t3b, t3c alone, t3c with t3d) and the mirror carries a
+different current in each. The law is therefore::
+
+    g_m/I_D = k_group + s ln(I_t3 / 1 uA),
+
+with one offset k per group (gm_id3_0 to gm_id3_3) and one slope s (gm_id3_slope) shared by all.
+Its five parameters are fitted by least squares to stage 3's g_m at the eight even codes, where g0 is
+low. The odd codes, with fine ratios 38/32 and 55/32, are never simulated on the block and are
+predictions: 38/32 lies between the two fitted fine codes of its group and 55/32 beyond them. The
+slope moves with the corner (-0.07 per neper at ss 0 C, -0.33 at tt, -0.75 at ff 70 C), which is
+why the model is fitted at each corner rather than carried over from tt.
+
+Fitting
+^^^^^^^
+
+The model bench (``python3 -m palmic.modelbench``, the signoff bench named model) fits every
+parameter from block benches run at the bench's corner. Each bench instances bias_ref and gain_dac
+as the chain has them, with the estimated wire loads, puts the block under test on a supply of its
+own, and loads it with the next block. A DAC output that no block of the bench uses is held by a
+source near its level in the chain. The decks are in benches/model and run in this order, each
+given the output level and the 35 mV tone of the one before it:
 
 .. csv-table::
-   :header: Parameters, Fitted from
+   :header: Bench, Circuit, Parameters, Fitted from
 
-   "stage 1 gain per input, stage 2 gain per range", "stage output ratios at 1 kHz in the whole chain, codes 0, 15 and 16 to 31, and code 16 from the piezo"
-   "stage 3 g_m and tail per fine code", "out against o2 and the load's own impedance, and the output DC, at codes 16 to 31"
-   "three poles", "the same ratios from 1 kHz up, at code 31"
-   "servo corners, normal and fast-settle", "stage 2's response to a current injected at its outputs, in each mode"
-   "linear ranges of stages 1 and 2", "the third harmonic each stage adds to its own input waveform, 35 mV rms at code 0"
-   "white and flicker noise", ".noise at code 31, referred to the input"
-   "active and standby current", "a transient through power-down and wake"
+   dac.spice, "bias_ref and gain_dac alone, every output held (stage 3 tails at 1.3 V, io at 0.55 V)", "tail3_0 to tail3_15, io3", "the current into t3a to t3d at each of the 16 codes, and into io"
+   stage1.spice, "input_stage with the electret (its impedance noiseless) and piezo sources, loaded by gm_stage2", "gain1_mic, gain1_pzo, pole1_hz", "o1 against the pin at 1 kHz per input, divided by the model's input divider; a one-pole fit from 1 kHz to 10 MHz at code 31"
+   , , vlin1, "the third harmonic stage 1 adds to its own input, 35 mV rms from the electret at code 0"
+   stage2.spice, "gm_stage2 and the servo, driven differentially at stage 1's output level, loaded by gm_stage3 with io into R_G", "gain2_range1, gain2_range0, pole2_hz", "o2 against the drive at 1 kHz at codes 31 and 0, and the pole at code 31"
+   , , "servo_hz, servo_fast_hz", "the lower -3 dB edge of o2 for a current injected at o2, normal and fast-settle"
+   , , vlin2, "the third harmonic added to stage 1's tone from stage1.spice, at code 0"
+   stage3.spice, "gm_stage3 driven differentially at stage 2's output level, io and the load on out", "gm_id3_0 to gm_id3_3, gm_id3_slope, pole3_hz", "the current into the load against the drive at 1 kHz at the even codes, with the DAC's tails; the pole at code 14"
+   "stage1.spice, stage2.spice", "as above", "noise_white, noise_flicker", ".noise at code 31 of o1 (referred to the electret) and of o2 (referred to the drive), each referred to the model's stage 1 input and added in power"
+   all four, "as above", "i_core, i_standby", "the DAC's supply current at code 15 less stage 3's tail and io, plus each block's own supply; standby with pd and fast high, from a 100 us transient"
 
-It then runs the transistor chain at all 32 codes from the electret input and the fitted model at
-the same 32 codes, and prints the worst difference at 1 kHz (model_gain, at most 0.3 dB). In the
-clean-clone CI run of revision f84cfde (the README's table) this was 0.025 dB at tt, 0.050 dB at ss
-and 0.019 dB at ff. The bench also prints the model's THD at 35 mV rms and code 0 (the stretch row
-model_thd_35mv): 3.6 % at tt in that run against 3 %, with the transistors' third harmonic alone at
-3.4 % (the bench's own print). Stage 2 sets this in range 0.
+The bench then runs the whole transistor chain at all 32 codes from the electret's pin, beside the
+block benches, and the fitted model at the same 32 codes. It prints the worst difference at 1 kHz
+over all 32 codes as gain_error_db (the row model_gain, at most 0.3 dB), the worst over the 16 odd
+codes as predicted_error_db, and the model's THD at 35 mV rms and code 0 as thd_35mv_pct (the
+stretch row model_thd_35mv, at most 3 %). As a check of the law's linear range it also prints stage
+3's third harmonic in the stage 3 bench's tone run against that of tanh(v / V_L3) on the same drive.
+
+These are the figures of ``signoff sim signoff/palmic_preamp.toml model --samples 0 -j 1`` at each
+corner, at revision d5ff063 (input stage extracted, the other blocks as schematics):
+
+.. csv-table::
+   :header: Figure, tt 1.80 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C
+
+   "model_gain, all 32 codes (dB)", 0.019, 0.030, 0.014
+   "odd codes, predicted (dB)", 0.019, 0.030, 0.014
+   worst code, 15, 15, 3
+   "law against the even codes, worst in g_m (%)", 0.087, 0.137, 0.044
+   "model_thd_35mv, on the model (%)", 1.48, 1.69, 1.25
+   "stage 3's third harmonic at 35 mV, law / transistors (%)", 1.28 / 1.17, 1.45 / 1.33, 1.11 / 0.98
+   "wall time, two ngspice runs at once (min:s)", 4:05, 9:37, 5:23
+   "processor time (min:s)", 7:34, 12:30, 8:23
+
+The worst code is a predicted one at every corner, and the largest error is 0.030 dB, a tenth of the
+limit. The chain's 32 operating points take most of the wall time (4 min at tt, over 9 min at ss
+0 C), and the four block benches, which run beside it, take about 3 min together. The law reads
+stage 3's distortion about 10 % high, so the model's THD is conservative.
 
 Long records run on the model. ``make model-thd`` writes *Model distortion* (THD against input
-level at codes 0, 8, 16, 24 and 31, and spectra at code 0) and ``make model-levels`` writes *Model
-levels at 1 % THD* (the input and output at 1 % THD for every code, checked against the transistors
-at codes 0, 8, 16 and 31). Both are fitted at tt on the schematics. At the model's 1 % input the
-transistors give 0.95 %, 0.98 %, 0.78 % and 1.15 % at those four codes.
+level at codes 0, 8, 16, 24 and 31, and spectra at code 0, at tt), and ``make model-levels`` writes
+*Model levels at 1 % THD*. For the levels the model is fitted at each of the three corners from that
+corner's block benches, the input at 1 % THD is searched for every code, and the table gives the
+lowest input and output over the corners. At codes 0, 8, 15, 16, 24 and 31 the transistor chain is
+then run at each corner's 1 % input. Both documents run on the schematics, and their records name
+the revision. The lowest input is at ss 0 C for every code (26 mV to 27 mV in range 0, 1.8 mV to
+1.9 mV in range 1), and at the model's 1 % input the transistors give 0.86 % to 1.00 % at every
+corner and code checked.
 
 Routed sequencer
 ----------------

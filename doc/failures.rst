@@ -314,3 +314,20 @@ Datasheet curves
 The noise bench's density file held a single point. Its .noise run uses a summary interval longer
 than the sweep, so that every part's integrated noise is kept, and ngspice then stores only one
 point of the spectrum. A second .noise run without the interval writes the density.
+
+Model from block benches
+------------------------
+
+These were met while moving the model's fit from the chain to block benches
+(palmic/modelbench.py, benches/model).
+
+.. csv-table::
+   :header: What failed, Cause, Fix
+
+   "On the mirror-loaded stage 3 the old fit still met model_gain, with stage 3's tail read as 22.5 uA at every code (``signoff sim`` at tt, revision b84599e)", "The fit took the tail from out's DC level, which now sits at io R_G whatever the code, so the model's linear range for stage 3 was about nine times too wide: 0.23 % of third harmonic from stage 3 at 35 mV against 1.39 % at out on the transistors", "Tails from the DAC bench and V_L3 = 2 n U_T from the g_m/I_D law; at tt the law gives 1.28 % against 1.17 % from stage 3 alone on the transistors"
+   "The stage 3 bench's run was void at ss 1.62 V 0 C", "Its operating point in power-down, taken for the standby current, did not converge (gmin and source stepping failed)", "Standby from a 100 us transient in which pd rises at 5 us, in every block bench"
+   "Standby of the input stage read 54 nA at ff 1.98 V 70 C", "Only pd was raised, and with fast low the input stage's logic and clamps, its only devices on vdd, draw that much at ff, as they do awake", "pd and fast rise together, as the sequencer leaves them in power-down; 38 pA at ff (model bench, revision d5ff063)"
+
+On the present circuit the stretch row model_thd_35mv is met, at 1.48 % at tt, 1.69 % at ss and
+1.25 % at ff (model bench, revision d5ff063). Stage 3 now sets the chain's distortion at code 0, and
+the model reads it about 10 % high.

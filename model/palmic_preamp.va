@@ -30,60 +30,60 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
     (*type="instance"*) parameter real clamp_slope = 0.04 from (0:inf);
 
     // stage 1, per input
-    (*type="instance"*) parameter real gain1_mic = 1.365 from (0:inf);
-    (*type="instance"*) parameter real gain1_pzo = 1.365 from (0:inf);
-    (*type="instance"*) parameter real vlin1 = 0.15 from (0:inf);
-    (*type="instance"*) parameter real pole1_hz = 2e6 from (0:inf);
+    (*type="instance"*) parameter real gain1_mic = 1.377 from (0:inf);
+    (*type="instance"*) parameter real gain1_pzo = 1.377 from (0:inf);
+    (*type="instance"*) parameter real vlin1 = 0.3289 from (0:inf);
+    (*type="instance"*) parameter real pole1_hz = 1.168e+06 from (0:inf);
 
     // stage 2, per range
-    (*type="instance"*) parameter real gain2_range0 = 0.708 from (0:inf);
-    (*type="instance"*) parameter real gain2_range1 = 11.22 from (0:inf);
-    (*type="instance"*) parameter real vlin2 = 0.114 from (0:inf);
-    (*type="instance"*) parameter real pole2_hz = 1e6 from (0:inf);
+    (*type="instance"*) parameter real gain2_range0 = 0.71 from (0:inf);
+    (*type="instance"*) parameter real gain2_range1 = 11.31 from (0:inf);
+    (*type="instance"*) parameter real vlin2 = 0.9615 from (0:inf);
+    (*type="instance"*) parameter real pole2_hz = 3.229e+05 from (0:inf);
 
     // stage 3 tail per code of g3 g2 g1 g0, from the DAC
-    (*type="instance"*) parameter real tail3_0 = 1.1982e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_1 = 1.4226e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_2 = 1.7216e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_3 = 2.0578e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_4 = 2.3965e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_5 = 2.8452e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_6 = 3.4431e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_7 = 4.1157e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_8 = 4.7930e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_9 = 5.6903e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_10 = 6.8863e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_11 = 8.2313e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_12 = 9.5860e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_13 = 1.1381e-05 from (0:inf);
-    (*type="instance"*) parameter real tail3_14 = 1.3773e-05 from (0:inf);
-    (*type="instance"*) parameter real tail3_15 = 1.6463e-05 from (0:inf);
+    (*type="instance"*) parameter real tail3_0 = 1.198e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_1 = 1.423e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_2 = 1.722e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_3 = 2.058e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_4 = 2.396e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_5 = 2.845e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_6 = 3.443e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_7 = 4.116e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_8 = 4.793e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_9 = 5.69e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_10 = 6.886e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_11 = 8.231e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_12 = 9.586e-06 from (0:inf);
+    (*type="instance"*) parameter real tail3_13 = 1.138e-05 from (0:inf);
+    (*type="instance"*) parameter real tail3_14 = 1.377e-05 from (0:inf);
+    (*type="instance"*) parameter real tail3_15 = 1.646e-05 from (0:inf);
     // stage 3 pair's g_m / I_D per tail group (g3 g2) at 1 uA, and its slope against ln(I_t3 / 1 uA)
-    (*type="instance"*) parameter real gm_id3_0 = 17.1 from (0:inf);
-    (*type="instance"*) parameter real gm_id3_1 = 16.96 from (0:inf);
-    (*type="instance"*) parameter real gm_id3_2 = 16.88 from (0:inf);
-    (*type="instance"*) parameter real gm_id3_3 = 17.1 from (0:inf);
-    (*type="instance"*) parameter real gm_id3_slope = -0.326;
+    (*type="instance"*) parameter real gm_id3_0 = 17.16 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_1 = 17.23 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_2 = 17.39 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_3 = 17.86 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_slope = -0.3265;
     // io into out, stage 3's pole, its swing limits and its output
-    (*type="instance"*) parameter real io3 = 11.24e-6 from [0:inf);
-    (*type="instance"*) parameter real pole3_hz = 5e6 from (0:inf);
+    (*type="instance"*) parameter real io3 = 1.124e-05 from [0:inf);
+    (*type="instance"*) parameter real pole3_hz = 3.576e+06 from (0:inf);
     (*type="instance"*) parameter real headroom3 = 0.35 from (0:inf);
     (*type="instance"*) parameter real floor3 = 0.1 from (0:inf);
     (*type="instance"*) parameter real r_out = 1e9 from (0:inf);
     (*type="instance"*) parameter real c_out = 0.2e-12 from [0:inf);
 
     // offset servo
-    (*type="instance"*) parameter real servo_hz = 14.0 from (0:inf);
-    (*type="instance"*) parameter real servo_fast_hz = 5.4e3 from (0:inf);
+    (*type="instance"*) parameter real servo_hz = 14.14 from (0:inf);
+    (*type="instance"*) parameter real servo_fast_hz = 8103 from (0:inf);
     (*type="instance"*) parameter real servo_dc_gain = 1e3 from (0:inf);
 
     // input-referred noise, white density and flicker density at 1 Hz
-    (*type="instance"*) parameter real noise_white = 25e-9 from [0:inf);
-    (*type="instance"*) parameter real noise_flicker = 1e-6 from [0:inf);
+    (*type="instance"*) parameter real noise_white = 3.125e-08 from [0:inf);
+    (*type="instance"*) parameter real noise_flicker = 1.077e-06 from [0:inf);
 
     // supply current without stage 3's tail, and in power-down
-    (*type="instance"*) parameter real i_core = 38e-6 from [0:inf);
-    (*type="instance"*) parameter real i_standby = 5e-9 from [0:inf);
+    (*type="instance"*) parameter real i_core = 4.554e-05 from [0:inf);
+    (*type="instance"*) parameter real i_standby = 8.139e-10 from [0:inf);
 
     real supply, half, on, level_sel, level_range, level_fast, level_pd;
     real l3, l2, l1, l0, tail3, gm_id3, vlin3, swing3, i_source, i_sink;

@@ -129,7 +129,7 @@ project's machines and is not part of this repository.
 | `make crossings` | each block's shortest bench at the range crossings, written to doc/crossings.rst |
 | `make ib-spread` | the reference current over 30 fixed-seed mismatch samples |
 | `make model` | the Verilog-A model, compiled by OpenVAF into build/palmic_preamp.osdi (part of `make`) |
-| `make model-thd`, `make model-levels` | THD against level, and the level at 1 % THD per code, on the model fitted at tt, written to doc/model_thd.rst and doc/model_levels.rst |
+| `make model-thd`, `make model-levels` | THD against level on the model fitted at tt, and the level at 1 % THD per code, worst of the three corners with the model fitted at each and the transistors checked at six codes, written to doc/model_thd.rst and doc/model_levels.rst |
 | `make duty-cycle` | twenty duty-cycled wakes of the model with the sequencer, written to doc/duty_cycle.rst |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, in build/flow |
 | `python3 -m palmic.plots RUN/spec doc/plots`, `python3 -m palmic.datasheet RUN "NAME"` | the datasheet's plots and tables from a finished signoff run |
