@@ -2,7 +2,7 @@ Duty-cycled wakes
 =================
 
 This record is written by ``make duty-cycle`` (``python3 -m palmic.dutycycle``), here at revision
-f0be77b. Edit the generator, not this file.
+cf7fe33. Edit the generator, not this file.
 
 The Verilog-A model of the preamplifier was woken 20 times in one transient, with the wake
 sequencer in Icarus driving pd and fast through d_cosim and a 100 kHz clock. The electret input
@@ -12,7 +12,7 @@ sequencer's edges are checked against its specified sequence over the whole reco
 sequencer bench.
 
 Each wake is judged from 400 us to 1400 us after en rises, against the settled output DC
-(788.711 mV) and tone amplitude (72.965 mV) of the model with pd and fast low.
+(561.972 mV) and tone amplitude (74.767 mV) of the model with pd and fast low.
 The DC must stay within 2 mV of its settled value and the amplitude within 0.5 dB.
 In the table, the standby is the time en was low before the wake, and the period runs from the
 wake's enable to the next one.
@@ -23,26 +23,26 @@ Results
 ====  =============  ============  ===========  ====  =============  ====================  =========  ======
 Wake  en rises (ms)  Standby (ms)  Period (ms)  Duty  DC error (mV)  Amplitude error (dB)  Gain (dB)  Result
 ====  =============  ============  ===========  ====  =============  ====================  =========  ======
-1     0.105          power-on      3.00         50%   0.421          0.018                 40.44      met
-2     3.105          1.50          15.00        10%   0.423          0.018                 40.44      met
-3     18.105         13.50         5.00         30%   0.430          0.018                 40.44      met
-4     23.105         3.50          7.50         20%   0.432          0.018                 40.44      met
-5     30.605         6.00          3.75         40%   0.435          0.018                 40.44      met
-6     34.355         2.25          15.00        10%   0.506          0.020                 40.44      met
-7     49.355         13.50         5.00         30%   0.511          0.020                 40.44      met
-8     54.355         3.50          7.50         20%   0.513          0.020                 40.44      met
-9     61.855         6.00          3.75         40%   0.515          0.020                 40.44      met
-10    65.605         2.25          3.00         50%   0.446          0.018                 40.44      met
-11    68.605         1.50          5.00         30%   0.446          0.018                 40.44      met
-12    73.605         3.50          7.50         20%   0.449          0.018                 40.44      met
-13    81.105         6.00          3.75         40%   0.450          0.018                 40.44      met
-14    84.855         2.25          3.00         50%   0.521          0.020                 40.44      met
-15    87.855         1.50          15.00        10%   0.522          0.020                 40.44      met
-16    102.855        13.50         7.50         20%   0.525          0.020                 40.44      met
-17    110.355        6.00          3.75         40%   0.526          0.020                 40.44      met
-18    114.105        2.25          3.00         50%   0.457          0.018                 40.44      met
-19    117.105        1.50          15.00        10%   0.458          0.018                 40.44      met
-20    132.105        13.50         last               0.460          0.018                 40.44      met
+1     0.105          power-on      3.00         50%   0.431          0.017                 40.66      met
+2     3.105          1.50          15.00        10%   0.433          0.017                 40.66      met
+3     18.105         13.50         5.00         30%   0.440          0.017                 40.66      met
+4     23.105         3.50          7.50         20%   0.442          0.017                 40.66      met
+5     30.605         6.00          3.75         40%   0.445          0.017                 40.66      met
+6     34.355         2.25          15.00        10%   0.519          0.019                 40.65      met
+7     49.355         13.50         5.00         30%   0.524          0.019                 40.65      met
+8     54.355         3.50          7.50         20%   0.526          0.019                 40.65      met
+9     61.855         6.00          3.75         40%   0.528          0.019                 40.65      met
+10    65.605         2.25          3.00         50%   0.456          0.017                 40.66      met
+11    68.605         1.50          5.00         30%   0.457          0.017                 40.66      met
+12    73.605         3.50          7.50         20%   0.460          0.017                 40.66      met
+13    81.105         6.00          3.75         40%   0.460          0.017                 40.66      met
+14    84.855         2.25          3.00         50%   0.534          0.019                 40.65      met
+15    87.855         1.50          15.00        10%   0.535          0.019                 40.65      met
+16    102.855        13.50         7.50         20%   0.538          0.019                 40.65      met
+17    110.355        6.00          3.75         40%   0.540          0.019                 40.65      met
+18    114.105        2.25          3.00         50%   0.468          0.017                 40.66      met
+19    117.105        1.50          15.00        10%   0.469          0.017                 40.66      met
+20    132.105        13.50         last               0.471          0.017                 40.66      met
 ====  =============  ============  ===========  ====  =============  ====================  =========  ======
 
 Failures
