@@ -128,12 +128,15 @@ project's machines and is not part of this repository.
 | `make wake-glitch` | the wake bench at typical with a 5 us drop of enable after ready |
 | `make crossings` | each block's shortest bench at the range crossings, written to doc/crossings.rst |
 | `make ib-spread` | the reference current over 30 fixed-seed mismatch samples |
+| `make gain-mismatch` | the gain bench over 30 fixed-seed mismatch samples at tt and ff, mean and sigma per code, written to doc/gain_mismatch.rst |
+| `make headroom` | stage 3's least V_SD over the swing at rated levels against each device's need, at ss and ff (build/blocks/headroom/result.txt) |
+| `make supply` | out's level at every code and the supply rejection at codes 0 and 31, at each corner, written to doc/output_level.rst |
 | `make model` | the Verilog-A model, compiled by OpenVAF into build/palmic_preamp.osdi (part of `make`) |
 | `make model-thd`, `make model-levels` | THD against level on the model fitted at tt, and the level at 1 % THD per code, worst of the three corners with the model fitted at each and the transistors checked at six codes, written to doc/model_thd.rst and doc/model_levels.rst |
 | `make duty-cycle` | twenty duty-cycled wakes of the model with the sequencer, written to doc/duty_cycle.rst |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, in build/flow |
 | `python3 -m palmic.plots RUN/spec doc/plots`, `python3 -m palmic.datasheet RUN "NAME"` | the datasheet's plots and tables from a finished signoff run |
-| `make blocks DECK=... CORNER=...` | chain_gain_tb, gain_dac_tb or ib_spread_tb of benches/blocks at one corner; the other block testbenches run from the project root with ngspice (the servo's through benches/blocks/run_servo_tb.sh) |
+| `make blocks DECK=... CORNER=...` | chain_gain_tb, gain_dac_tb, ib_spread_tb, headroom_tb or supply_tb of benches/blocks at one corner; the other block testbenches run from the project root with ngspice (the servo's through benches/blocks/run_servo_tb.sh) |
 | `bash .ci/run` | what CI runs: install, build, test, sign off both configurations |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
