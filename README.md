@@ -46,56 +46,66 @@ CMOS levels: a high of 1.62 V or more holds standby on any supply in range.
 
 Every figure below comes from the whole circuit with the input stage as its extracted layout
 (Magic, capacitance only) and the other blocks as schematics with estimated wire loads, from the
-signoff run of revision f397066 in `.ci/run` from a fresh clone on 2026-12-23 (8 cores), tabulated by
-`python3 -m palmic.results build/signoff/palmic_preamp`. A mismatch row holds ten (gain, thd) or
-five (wake) fixed-seed samples at tt. Every binding row is met at every corner and on every sample,
-and the run ends SIGNOFF PASS. [signoff/pending](signoff/pending) holds one item of the project's
-own, which no row judges: review R12's eight units for t2b, out of reach after three attempts (see
-*Design failures*). The model rows compare the Verilog-A model,
-fitted at each corner, with the transistors; the sequencer rows come from its self-checking bench
-on the model and its reset test, and the flow rows from the routed sequencer. Two stretch rows are
-missed and gate nothing: 0.5 dB gain error at ff 1.98 V 70 C, and THD at 35 mV rms on the model,
-where the transistors' third harmonic alone is over 3 % at tt and ss. standby_logic is the
-project's own row: standby with every logic high at 1.62 V. Four planted faults are caught: the
-reference's start-up kick (startup), the servo's fast-settle capacitor at a quarter of its area
-(servo_margin), a sequencer that samples en instead of clearing with it (sequencer_bench) and, in
-`signoff/input_stage.toml`, an input gate wired to the reference bus (LVS). The drawn input stage
-alone ends SIGNOFF PASS: DRC clean, LVS matched and stage_crosstalk at -217 dB or lower at every
-corner (the simulator's floor).
+signoff run of revision ea23856 in `.ci/run` from a fresh clone on 2026-12-23 (8 cores, 2,312 s),
+tabulated by `python3 -m palmic.results build/signoff/palmic_preamp`. A mismatch row holds ten (gain,
+thd) or five (wake) fixed-seed samples at tt, and the three rows ending in _ff ten gain samples at ff
+1.98 V 70 C. Every binding row is met at every corner and on every sample, both stretch rows are met
+at every corner, and the run ends SIGNOFF PASS; [signoff/pending](signoff/pending) is empty. The
+crosstalk rows include a package (30 fF between the input pins, 0.5 pF per pad and a shared vss bond
+wire); the bare die reads -217 dB or lower, the simulator's floor. The model rows compare the
+Verilog-A model, fitted at each corner from block benches, with the transistor chain at all 32
+codes, half of them predicted by the model's stage 3 law. The sequencer rows come from its
+self-checking bench on the model and its reset test, and the flow rows from the routed sequencer.
+The last seven rows are the project's own: standby with every logic high at 1.62 V, the supply
+current held at 100 uA and the noise at 5 uV at every corner, THD at codes 31 and 15 at their rated
+levels and at 35 mV rms on the transistors (a stretch row), and the gain over mismatch at ff. Four
+planted faults are caught: the reference's start-up kick (startup), the servo's fast-settle
+capacitor at a quarter of its area (servo_margin), a sequencer that samples en instead of clearing
+with it (sequencer_bench) and, in `signoff/input_stage.toml`, an input gate wired to the reference
+bus (LVS). The drawn input stage alone ends SIGNOFF PASS: DRC clean, LVS matched and
+stage_crosstalk at -106 dB at every corner with the package.
 
 | Row | Limit | tt 1.80 V 27 C | ss 1.62 V 0 C | ff 1.98 V 70 C | mismatch, worst | Status |
 |---|---|---|---|---|---|---|
-| gain_error | max 1 dB | 0.3678 | 0.4305 | 0.5267 | – | met |
-| gain_error_mismatch | max 1 dB | – | – | – | 0.6452 | met |
-| step_min | min 1 dB | 1.272 | 1.138 | 1.236 | – | met |
-| step_max | max 2 dB | 1.674 | 1.709 | 1.845 | – | met |
-| step_min_mismatch | min 1 dB | – | – | – | 1.239 | met |
-| step_max_mismatch | max 2 dB | – | – | – | 1.719 | met |
-| band_low | max 100 Hz | 38 | 33.21 | 45.27 | – | met |
-| band_high | min 10000 Hz | 2.213e+05 | 1.885e+05 | 2.658e+05 | – | met |
-| gain_error_stretch | max 0.5 dB | 0.3678 | 0.4305 | 0.5267 | – | stretch, missed |
-| noise | max 7 uV | 4.192 | 4.186 | 4.227 | – | met |
-| crosstalk | max -60 dB | -239.7 | -239.9 | -217.1 | – | met |
-| wake_dc | max 2 mV | 1.087 | 0.9576 | 1.538 | – | met |
-| wake_amplitude | max 0.5 dB | 0.01581 | 0.01741 | 0.05808 | – | met |
-| wake_dc_mismatch | max 2 mV | – | – | – | 1.317 | met |
-| wake_amplitude_mismatch | max 0.5 dB | – | – | – | 0.01822 | met |
-| function_typical | max 1 dB | 0.331 | – | – | – | met |
-| function | max 1 dB | 0.331 | 0.1967 | 0.1898 | – | met |
-| standby | max 0.5 uA | 6.63e-05 | 1.45e-05 | 0.0006233 | – | met |
-| supply | max 100 uA | 80.92 | – | – | – | met |
-| thd | max 1 % | 0.3157 | 0.368 | 0.2505 | – | met |
-| thd_mismatch | max 1 % | – | – | – | 0.5392 | met |
-| servo_margin | min 60 deg | 70.13 | 72.51 | 66.92 | – | met |
-| reference_startup | max 50 us | 8.76 | 19.29 | 7.98 | – | met |
-| model_gain | max 0.3 dB | 0.02458 | 0.04965 | 0.01903 | – | met |
-| model_thd_35mv | max 3 % | 3.614 | 4.109 | 3.005 | – | stretch, missed |
+| gain_error | max 1 dB | 0.2234 | 0.4704 | 0.4308 | – | met |
+| gain_error_mismatch | max 1 dB | – | – | – | 0.6874 | met |
+| step_min | min 1 dB | 1.344 | 1.095 | 1.414 | – | met |
+| step_max | max 2 dB | 1.634 | 1.662 | 1.636 | – | met |
+| step_min_mismatch | min 1 dB | – | – | – | 1.057 | met |
+| step_max_mismatch | max 2 dB | – | – | – | 1.647 | met |
+| band_low | max 100 Hz | 38.08 | 33.25 | 45.41 | – | met |
+| band_high | min 10000 Hz | 2.189e+05 | 1.899e+05 | 2.462e+05 | – | met |
+| gain_error_stretch | max 0.5 dB | 0.2234 | 0.4704 | 0.4308 | – | stretch, met |
+| noise | max 7 uV | 4.075 | 4.092 | 4.097 | – | met |
+| crosstalk | max -60 dB | -106.1 | -105.9 | -106.4 | – | met |
+| wake_dc | max 2 mV | 1.096 | 0.9449 | 1.718 | – | met |
+| wake_amplitude | max 0.5 dB | 0.01926 | 0.02146 | 0.01719 | – | met |
+| wake_dc_mismatch | max 2 mV | – | – | – | 1.284 | met |
+| wake_amplitude_mismatch | max 0.5 dB | – | – | – | 0.02027 | met |
+| function_typical | max 1 dB | 0.2049 | – | – | – | met |
+| function | max 1 dB | 0.2049 | 0.08813 | 0.3906 | – | met |
+| standby | max 0.5 uA | 6.95e-05 | 1.464e-05 | 0.000865 | – | met |
+| supply | max 100 uA | 73.24 | – | – | – | met |
+| thd | max 1 % | 0.117 | 0.1385 | 0.09331 | – | met |
+| thd_mismatch | max 1 % | – | – | – | 0.6653 | met |
+| servo_margin | min 60 deg | 70.06 | 72.44 | 66.86 | – | met |
+| reference_startup | max 50 us | 8.709 | 19.05 | 7.856 | – | met |
+| model_gain | max 0.3 dB | 0.01898 | 0.02949 | 0.01409 | – | met |
+| model_thd_35mv | max 3 % | 1.483 | 1.692 | 1.251 | – | stretch, met |
 | sequencer_bench | max 0  | 0 | – | – | – | met |
 | sequencer_reset | max 0  | 0 | – | – | – | met |
 | flow_violations | max 0  | 0 | – | – | – | met |
 | flow_slack_slow | min 0 ns | 0.7513 | – | – | – | met |
 | flow_slack_fast | min 0 ns | 0.2361 | – | – | – | met |
-| standby_logic | max 0.5 uA | 6.195e-05 | 1.45e-05 | 0.00109 | – | met |
+| gain_error_mismatch_ff | max 1 dB | – | – | – | 0.5573 | met |
+| step_min_mismatch_ff | min 1 dB | – | – | – | 1.351 | met |
+| step_max_mismatch_ff | max 2 dB | – | – | – | 1.695 | met |
+| standby_logic | max 0.5 uA | 6.514e-05 | 1.464e-05 | 0.001332 | – | met |
+| supply_corners | max 100 uA | 73.24 | 59.97 | 92.81 | – | met |
+| noise_5uv | max 5 uV | 4.075 | 4.092 | 4.097 | – | met |
+| thd_code31 | max 1 % | 0.6052 | 0.7043 | 0.4816 | – | met |
+| thd_code15 | max 1 % | 0.2751 | 0.3329 | 0.2126 | – | met |
+| thd_35mv_transistors | max 3 % | 1.387 | 1.603 | 1.137 | – | stretch, met |
 
 The curves below come from the same run at tt (input stage extracted), drawn by
 `python3 -m palmic.plots build/signoff/palmic_preamp/spec doc/plots`; the
@@ -141,6 +151,7 @@ project's machines and is not part of this repository.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
-prints. Both configurations of this revision end SIGNOFF PASS. On 8 cores a whole `.ci/run` of
-this revision, from a fresh clone, took 15 minutes (926 s), nearly all of it in the two
-`signoff run` calls.
+prints. Both configurations of revision ea23856 end SIGNOFF PASS. On 8 cores its whole `.ci/run`,
+from a fresh clone, took 39 minutes (2,312 s), nearly all of it in the two `signoff run` calls; that
+is over the 30 minutes CI aims at, mostly the gain bench's twenty mismatch samples (tt and ff) and
+the model bench's 32-code transistor chain at ss.
