@@ -272,8 +272,8 @@ unknown flops, one with en high and then low and the other the other way round. 
 and counts x or z on pd, fast and ready 1 ns after every clock edge, rising and falling, over
 120 cycles.
 
-In the clean-clone CI run of revision f84cfde the bench finds no failure and the reset test no
-unknown. Every wake is within 0.89 mV and 0.020 dB of settled, with a gain of 40.44 dB. A planted fault that samples en in the synchroniser
+In the clean-clone CI run of revision ea23856 the bench finds no failure and the reset test no
+unknown. Every wake is within 0.92 mV and 0.019 dB of settled, with a gain of 40.65 dB on the model fitted at tt. A planted fault that samples en in the synchroniser
 instead of clearing with it (tests/faults/sequencer_enable_synchronous.patch) gave 97 failures
 when the bench was built (``signoff sim`` on a patched copy).
 Twenty duty-cycled wakes are recorded in *Duty-cycled wakes* (``make duty-cycle``).
@@ -381,7 +381,7 @@ flow/run.py takes rtl/wake_sequencer.sv through the kit's stock OpenROAD flow on
 en and rst_n only clear the flops and are false paths. The script reads the route's DRC and antenna
 counts and the final report's slew, capacitance and fanout counts, and writes each corner's worst
 setup and hold slack with a hook of its own (flow/corner_slack.tcl), since the stock final report
-gives only the worst over both corners. In the clean-clone CI run of revision f84cfde the worst
+gives only the worst over both corners. In the clean-clone CI run of revision ea23856 the worst
 slack is hold, on the synchroniser: 0.75 ns at the slow corner and 0.24 ns at the fast one. The flow's ``make lvs`` fails as installed and is not
 run.
 
