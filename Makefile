@@ -141,14 +141,16 @@ headroom: netlist
 	rm -rf $(HEADROOM) && mkdir -p $(HEADROOM)
 	for corner in ss_1v62_0c ff_1v98_70c; do \
 	  $(MAKE) --no-print-directory blocks DECK=headroom_tb CORNER=$$corner > /dev/null && \
+	  ! grep -q "Error\|stepping failed" $(BUILD)/blocks/headroom_tb/$${corner}_1_0/run.log && \
 	  grep "^code" $(BUILD)/blocks/headroom_tb/$${corner}_1_0/run.log | sed "s/^/$$corner /" || exit 1; \
-	done | tee $(HEADROOM)/result.txt
+	done > $(HEADROOM)/result.txt; status=$$?; cat $(HEADROOM)/result.txt; exit $$status
 	@test $$(grep -c swing $(HEADROOM)/result.txt) -eq 8 || { echo "headroom: a case did not finish"; exit 1; }
 
 # out's quiescent level at every code and the supply rejection at codes 0 and 31, at each corner
 supply: netlist
 	for corner in tt_1v80_27c ss_1v62_0c ff_1v98_70c; do \
-	  $(MAKE) --no-print-directory blocks DECK=supply_tb CORNER=$$corner > /dev/null || exit 1; \
+	  $(MAKE) --no-print-directory blocks DECK=supply_tb CORNER=$$corner > /dev/null && \
+	  ! grep -q "Error\|stepping failed" $(BUILD)/blocks/supply_tb/$${corner}_1_0/run.log || exit 1; \
 	done
 	$(PYTHON) -m palmic.supplydoc $(BUILD)/blocks/supply_tb doc/output_level.rst
 

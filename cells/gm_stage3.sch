@@ -14,7 +14,7 @@ C {iopin.sym} -420 -400 0 0 {name=p_t3b lab=t3b}
 C {iopin.sym} -420 -420 0 0 {name=p_t3d lab=t3d}
 C {iopin.sym} -400 -380 0 0 {name=p_b3 lab=b3}
 C {opin.sym} -400 -360 0 0 {name=p_out lab=out}
-T {large pair, codes 8 to 15: 0.02 to 0.07 uA/sq, around the reference core density} -60 120 0 0 0.2 0.2 {}
+T {large base pair on t3c, codes 8 to 15: 0.020 to 0.033 uA/sq over the fine code, on the plateau} -60 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=M1c W=180 L=1.5 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l1 lab=drain_n}
 C {lab_pin.sym} 20 210 0 1 {name=l2 lab=t3c}
@@ -26,20 +26,20 @@ C {lab_pin.sym} 280 270 0 1 {name=l5 lab=drain_p}
 C {lab_pin.sym} 280 210 0 1 {name=l6 lab=t3c}
 C {lab_pin.sym} 240 240 0 0 {name=l7 lab=o2n}
 C {lab_pin.sym} 280 240 0 1 {name=l8 lab=t3c}
-T {as M1} 200 285 0 0 0.2 0.2 {}
-T {small pair, codes 0 to 7: 1/4 of the large one at 1/4 of its tail, so codes 0 to 7 span the same densities as codes 8 to 15} -60 580 0 0 0.2 0.2 {}
+T {as M1c} 200 285 0 0 0.2 0.2 {}
+T {small base pair on t3a, codes 0 to 7: 1/4 of the large pair at 1/4 of its tail, so the same density} -60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=M1a W=45 L=1.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l9 lab=drain_n}
 C {lab_pin.sym} 20 670 0 1 {name=l10 lab=t3a}
 C {lab_pin.sym} -20 700 0 0 {name=l11 lab=o2p}
 C {lab_pin.sym} 20 700 0 1 {name=l12 lab=t3a}
-T {1/4 of M1} -60 745 0 0 0.2 0.2 {}
+T {1/4 of M1c} -60 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 700 0 0 {name=M2a W=45 L=1.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 730 0 1 {name=l13 lab=drain_p}
 C {lab_pin.sym} 280 670 0 1 {name=l14 lab=t3a}
 C {lab_pin.sym} 240 700 0 0 {name=l15 lab=o2n}
 C {lab_pin.sym} 280 700 0 1 {name=l16 lab=t3a}
-T {1/4 of M2} 200 745 0 0 0.2 0.2 {}
+T {1/4 of M2c} 200 745 0 0 0.2 0.2 {}
 T {cascodes, nfet mirror and b3} -60 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1160 0 0 {name=M3 W=180 L=1.5 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1190 0 1 {name=l17 lab=mirror}
@@ -57,7 +57,7 @@ C {sky130_fd_pr/res_high_po.sym} 780 1160 0 0 {name=R2 W=0.35 L=345 model=res_hi
 C {lab_pin.sym} 780 1130 0 1 {name=l28 lab=b3}
 C {lab_pin.sym} 780 1190 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 760 1160 0 0 {name=l30 lab=vss}
-T {345k at one 0.31 uA unit: b3 near 0.1 V, pair and cascode both 0.2 V clear at ss and ff} 720 1205 0 0 0.2 0.2 {}
+T {345k at one 0.31 uA unit: b3 near 0.1 V; least V_SD over the swing 0.16 V on the pair at ss, 0.21 V on the cascode at ff (make headroom)} 720 1205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1160 0 0 {name=C3 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1130 0 1 {name=l31 lab=b3}
 C {lab_pin.sym} 1040 1190 0 1 {name=l32 lab=vss}
@@ -80,13 +80,13 @@ C {lab_pin.sym} 20 1550 0 1 {name=ln1_2973 lab=vss}
 C {lab_pin.sym} 20 1490 0 1 {name=ln2_5728 lab=mx}
 C {lab_pin.sym} -20 1520 0 0 {name=ln3_7997 lab=mirror}
 C {lab_pin.sym} 20 1520 0 1 {name=ln4_3773 lab=vss}
-T {mirror diode, 256 um2, IC about 1 at code 31} -60 1565 0 0 0.2 0.2 {}
+T {mirror diode, 256 um2, L = 8 for matching and output resistance; V_DSsat 0.11 V at code 31 at ss} -60 1565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1520 0 0 {name=M5c W=256 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1550 0 1 {name=ln5_6332 lab=mx}
 C {lab_pin.sym} 280 1490 0 1 {name=ln6_5033 lab=mirror}
 C {lab_pin.sym} 240 1520 0 0 {name=ln7_6563 lab=mirror}
 C {lab_pin.sym} 280 1520 0 1 {name=ln8_8538 lab=vss}
-T {top of the diode, W/L 32x, keeps M5 at M6 drain level} 200 1565 0 0 0.2 0.2 {}
+T {top of the diode, W/L 32x M5, as M6c so both composites match} 200 1565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1520 0 0 {name=M6 W=32 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1550 0 1 {name=ln9_1063 lab=vss}
 C {lab_pin.sym} 540 1490 0 1 {name=ln10_1636 lab=ox}

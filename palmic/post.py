@@ -152,6 +152,11 @@ def startup(folder):
                 raise measure.MeasureError("no samples before pd is released")
             if before.max() > 0.01 * iref:
                 raise measure.MeasureError(f"the reference carries {before.max() / iref:.1%} of its current before pd falls")
+        if run > 1:
+            # a failed .meas keeps the last run's time, so the start must sit on this run's own crossing
+            crossing = np.interp(start, time, supply)
+            if abs(crossing - 1.62) > 0.02:
+                raise measure.MeasureError(f"run {run}: vdd is {crossing:.3f} V at t_start, not 1.62 V")
         if run in DIPS:
             check_dip(run, time, current, supply, iref, start)
         if abs(current[-1] - iref) > 0.1 * abs(iref):

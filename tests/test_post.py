@@ -56,7 +56,7 @@ def write_startup(folder, before=0.0, runs=5, final=0.5e-6, dip_before=0.5e-6, d
     for run in range(1, runs + 1):
         if run < 4:
             start = 100e-6
-            supply = 0 * time + 1.8
+            supply = 0 * time + 1.8 if run == 1 else np.minimum(time / start * 1.62, 1.8)
             current = np.where(time < start, before, final * np.minimum((time - start) / 2e-6, 1.0))
         else:
             start = 71.9e-6
@@ -66,6 +66,14 @@ def write_startup(folder, before=0.0, runs=5, final=0.5e-6, dip_before=0.5e-6, d
         np.savetxt(folder / f"startup_{run}.txt", np.column_stack([time, current, time, supply]))
         log += ["iref_op = 5.000000e-07", f"t_start = {start:.6e}"]
     (folder / "run.log").write_text("\n".join(log) + "\n")
+
+
+def test_startup_post_fails_on_a_start_off_its_own_crossing(tmp_path):
+    write_startup(tmp_path)
+    log = (tmp_path / "run.log").read_text().splitlines()
+    log[3] = "t_start = 7.190000e-05"
+    (tmp_path / "run.log").write_text("\n".join(log) + "\n")
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
 
 
 def test_startup_post_gives_the_interpolated_time(tmp_path, capsys):
