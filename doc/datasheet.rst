@@ -16,6 +16,10 @@ device ratio times a resistor ratio, with no trim. An offset servo nulls the cha
 SystemVerilog wake sequencer releases power-down and holds the servo in its fast-settle mode while
 the chain wakes.
 
+The figures in this datasheet, in its text as in its tables, come from the fresh-clone signoff run
+of revision ea23856 (input stage extracted, the other blocks schematics) unless another run is
+named beside them.
+
 Pins
 ----
 

@@ -60,7 +60,8 @@ run at the same density, and in range 0 g_m R_s = 3 per side, so the range 0 tra
 quarter of the bare pair's and the range step is 16 x 4 / 4 = 24.08 dB. Because g_m R_s is a
 current times a resistor over n U_T, it is again a device ratio times R_deg / R_ref, and the step
 tracks at every corner. The degeneration widens the range 0 pair's linear range about fourfold: at
-35 mV rms on the electret at code 0 the chain's THD fell from 3.6 % to 1.4 % at tt, and the
+35 mV rms on the electret at code 0 the chain's THD fell from 3.6 % (the model, run f397066) to 1.4 %
+(the transistors, rated-level THD bench in the run of ea23856) at tt, and the
 specification's stretch row is now held by stage 3's small pair. The split tails also carry the eight
 units that the range 0 tail needed for matching. In range 0 the DAC feeds the complement, 3.75 uA
 per side, into the loads through their own cascodes, so the loads carry 5 uA per side in both

@@ -47,7 +47,8 @@ Review of the signed-off chain
 ------------------------------
 
 The signed-off chain was read again at ss 1.62 V 0 C and ff 1.98 V 70 C, with extra decks where no
-row looked. Its findings R17 to R22 and their repairs follow. The repairs changed stage 3's topology
+row looked. Its findings R17 to R22 and their repairs follow; the figures in the last column are from the
+fresh-clone signoff run of revision ea23856. The repairs changed stage 3's topology
 (a mirror-loaded stage with its own output level) and stage 2's range 0 pair; those changes were
 checked here against R17 to R22's cases and every row, and were not put to a separate review of
 their own.

@@ -34,7 +34,9 @@ Pairs at their largest tails
 
 Each g_m pair at its largest tail, with its density, the plateau figures read from the tables below
 at the nearest length, and whether its drain is cascoded. The inversion coefficient is the EKV one
-against the deep weak-inversion slope factor, which is why it is near 1 everywhere (see above).
+against the deep weak-inversion slope factor, which is why it is near 1 everywhere (see above). The
+stage 3 and range 0 rows take their currents from ``make blocks DECK=chain_gain_tb`` at tt at revision
+b84599e.
 
 .. csv-table::
    :header: Pair, W / L (um), I_D (uA), I_D/(W/L) (uA), n U_T (mV), IC, V_A (V), Cascoded

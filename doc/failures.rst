@@ -370,7 +370,8 @@ take more of the tail's V_SD. The headroom table under *Gain stages* gives every
 Plain nfet mirror in stage 3: second harmonic
 ---------------------------------------------
 
-The first mirror (W = 32 um, L = 4 um, no cascode) gave THD 1.02 % at ss 0 C and code 31 (160 mV rms
+The figures of this entry come from scratch copies of the THD bench on the mirror's candidates (not
+kept), between revisions a0243d9 and b84599e. The first mirror (W = 32 um, L = 4 um, no cascode) gave THD 1.02 % at ss 0 C and code 31 (160 mV rms
 at out), 0.63 % of it second harmonic. A run with a current probe in each branch showed the mirror's
 input current clean (0.012 % second harmonic) and its output 0.63 %: the output's V_DS follows out
 while the diode's stays put, and with an effective Early voltage near 26 V the product of signal
@@ -410,7 +411,8 @@ Gain error over the corners
 The stretch row asks for 0.5 dB at every corner; the gain at ss sits about 0.6 dB below the gain at ff
 at every code (stage 3 alone moves 0.5 dB between them at code 0, from the n U_T of its pairs against
 the reference's). The weights were centred on the three corners together, with these results from
-the gain bench (``signoff sim``, schematics, input stage extracted):
+the gain bench (``signoff sim``, schematics, input stage extracted; the first three on uncommitted
+states between revisions a0243d9 and b84599e, the last on b84599e itself):
 
 .. csv-table::
    :header: Attempt, "tt / ss / ff (dB)", Largest step at ff
