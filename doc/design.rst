@@ -90,7 +90,7 @@ second harmonic to 0.13 %, and io was raised from 30 to 36 units to keep the mir
 of its knee at ss. The stage 3 tails come from 15-unit diode of the stage 3 line, twice the old
 unit count, since the mirror halves the tail that each code needs.
 
-Headroom of stage 3, from ``make headroom`` at the circuit of revision b84599e (schematics, nominal
+Headroom of stage 3, from ``make headroom`` at revision df62213 (schematics, nominal
 samples). Each cell gives the least V_SD over the swing and, after the slash, the device's need,
 max(V_DSsat + 50 mV, 4 U_T), in mV. Codes 31 and 15 carry the THD rows' levels (about 160 mV and
 100 mV rms at out), code 8 10 mV and code 0 35 mV rms on the electret.

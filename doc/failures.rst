@@ -452,3 +452,13 @@ These were met while moving the model's fit from the chain to block benches
 On the present circuit the stretch row model_thd_35mv is met, at 1.48 % at tt, 1.69 % at ss and
 1.25 % at ff (model bench, revision d5ff063). Stage 3 now sets the chain's distortion at code 0, and
 the model reads it about 10 % high.
+
+Two symbols on one spot in the DAC schematic
+--------------------------------------------
+
+The second range 0 tail group (M24n) was first placed at the spot of a gate clamp (M21b) in
+cells/gain_dac.sch, so their pins landed on each other and xschem joined unrelated nets (it exited
+with status 10, and make stopped). No simulation ran on that netlist.
+
+Fix: the group was moved to a free spot, and each new device of this revision was checked in the
+netlist for its intended nodes before any bench ran.
