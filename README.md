@@ -46,7 +46,8 @@ CMOS levels: a high of 1.62 V or more holds standby on any supply in range.
 
 Every figure below comes from the whole circuit with the input stage as its extracted layout
 (Magic, capacitance only) and the other blocks as schematics with estimated wire loads, from the
-signoff run of revision ea23856 in `.ci/run` from a fresh clone on 2026-12-23 (8 cores, 2,312 s),
+signoff run of revision ea23856 in `.ci/run` from a fresh clone on 2026-12-23 (8 cores, 2,312 s;
+a fresh clone of 8d8a0ca, whose changes after it are checks and documents, gave the same table in 1,914 s),
 tabulated by `python3 -m palmic.results build/signoff/palmic_preamp`. A mismatch row holds ten (gain,
 thd) or five (wake) fixed-seed samples at tt, and the three rows ending in _ff ten gain samples at ff
 1.98 V 70 C. Every binding row is met at every corner and on every sample, both stretch rows are met
@@ -151,7 +152,7 @@ project's machines and is not part of this repository.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
-prints. Both configurations of revision ea23856 end SIGNOFF PASS. On 8 cores its whole `.ci/run`,
-from a fresh clone, took 39 minutes (2,312 s), nearly all of it in the two `signoff run` calls; that
+prints. Both configurations of revisions ea23856 and 8d8a0ca end SIGNOFF PASS. On 8 cores a whole
+`.ci/run` from a fresh clone took 32 to 39 minutes (1,914 s and 2,312 s), nearly all of it in the two `signoff run` calls; that
 is over the 30 minutes CI aims at, mostly the gain bench's twenty mismatch samples (tt and ff) and
 the model bench's 32-code transistor chain at ss.
