@@ -27,9 +27,9 @@ xdfast lfast fast driver
 
 xbias vdd vss pd ib bias_ref
 * io has no stage 3 here: its current returns to the die's vss
-xdac vdd vss pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2bp t2bn c2p c2n t3a t3b t3c t3d is k2 b3 vss gain_dac
+xdac vdd vss pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b t2b c2p c2n t3a t3b t3c t3d is k2 rep vss gain_dac
 xin vdd vss in_mic in_pzo t1m t1p fast sel o1p o1n input_stage
-xs2 vdd vss o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n gm_stage2
+xs2 vdd vss o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
 
 * routing between the blocks, the top level's estimate
 cw1 ib vss 20f

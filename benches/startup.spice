@@ -18,11 +18,11 @@ xpzo emf in_pzo 0 piezo
 * the whole chain, with an ammeter in the reference output
 xbias vdd 0 pd ib_ref bias_ref
 vref ib_ref ib 0
-xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2bp t2bn c2p c2n t3a t3b t3c t3d is k2 b3 out gain_dac
+xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b t2b c2p c2n t3a t3b t3c t3d is k2 rep out gain_dac
 xin vdd 0 in_mic in_pzo t1m t1p fast sel o1p o1n input_stage
-xs2 vdd 0 o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n gm_stage2
-xs3 vdd 0 o2p o2n t3a t3b t3c t3d b3 out gm_stage3
-xservo vdd 0 pd fast o2p o2n is servo
+xs2 vdd 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
+xs3 vdd 0 o2p o2n t3a t3b t3c t3d rep out gm_stage3
+xservo vdd 0 pd fast o2p o2n is out rep g3 g2 servo
 xload out 0 load
 
 * gear integration: under trapezoidal steps the ammeter's branch current drifts at ff 70 C while

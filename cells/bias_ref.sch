@@ -41,11 +41,17 @@ C {lab_pin.sym} -20 700 0 0 {name=l19 lab=pg}
 C {lab_pin.sym} 20 700 0 1 {name=l20 lab=vdd}
 T {unit, 0.071 uA/sq at 0.5 uA, 252 um2 for matching} -60 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 700 0 0 {name=M2[7:0] W=42 L=6 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 730 0 1 {name=l21 lab=ib}
+C {lab_pin.sym} 280 730 0 1 {name=l21 lab=kc}
 C {lab_pin.sym} 280 670 0 1 {name=l22 lab=sk}
 C {lab_pin.sym} 240 700 0 0 {name=l23 lab=pg}
 C {lab_pin.sym} 280 700 0 1 {name=l24 lab=sk}
-T {K = 8 units, well at own source, drain is the output} 200 745 0 0 0.2 0.2 {}
+T {K = 8 units, well at own source} 200 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 950 0 0 {name=M2c W=448 L=0.5 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 980 0 1 {name=l21c lab=ib}
+C {lab_pin.sym} 280 920 0 1 {name=l22c lab=kc}
+C {lab_pin.sym} 240 950 0 0 {name=l23c lab=pg}
+C {lab_pin.sym} 280 950 0 1 {name=l24c lab=kc}
+T {self-cascode of the K branch, W/L 16 x: holds the core's V_SD near 0.16 V, so ib no longer follows vdd through the core's r_o; its drain is the output} 200 995 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 700 0 0 {name=R1 W=1.41 L=260.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 670 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 520 730 0 1 {name=l26 lab=ref1}
@@ -72,7 +78,7 @@ C {lab_pin.sym} 1580 730 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1540 700 0 0 {name=l39 lab=ib}
 C {lab_pin.sym} 1580 700 0 1 {name=l40 lab=vss}
 T {copy of the DAC input diode, which closes the core} 1500 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 700 0 0 {name=M4[7:0] W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 700 0 0 {name=M4[7:0] W=8 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 670 0 1 {name=l41 lab=pg}
 C {lab_pin.sym} 1840 730 0 1 {name=l42 lab=pgx}
 C {lab_pin.sym} 1800 700 0 0 {name=l43 lab=ib}

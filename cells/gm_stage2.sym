@@ -27,11 +27,8 @@ L 4 -100 10 -80 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=t2 dir=inout}
 T {t2} -75 4 0 0 0.15 0.15 {}
 L 4 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=t2bp dir=inout}
-T {t2bp} -75 14 0 0 0.15 0.15 {}
-L 4 -100 30 -80 30 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=t2bn dir=inout}
-T {t2bn} -75 24 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=t2b dir=inout}
+T {t2b} -75 14 0 0 0.15 0.15 {}
 L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=c2p dir=inout}
 T {c2p} -75 34 0 0 0.15 0.15 {}

@@ -12,8 +12,8 @@ C {iopin.sym} -400 -420 0 0 {name=p_t3c lab=t3c}
 C {iopin.sym} -400 -400 0 0 {name=p_t3a lab=t3a}
 C {iopin.sym} -420 -400 0 0 {name=p_t3b lab=t3b}
 C {iopin.sym} -420 -420 0 0 {name=p_t3d lab=t3d}
-C {iopin.sym} -400 -380 0 0 {name=p_b3 lab=b3}
 C {opin.sym} -400 -360 0 0 {name=p_out lab=out}
+C {iopin.sym} -400 -340 0 0 {name=p_rep lab=rep}
 T {large base pair on t3c, codes 8 to 15: 0.020 to 0.033 uA/sq over the fine code, on the plateau} -60 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=M1c W=180 L=1.5 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l1 lab=drain_n}
@@ -53,11 +53,31 @@ C {lab_pin.sym} 280 1130 0 1 {name=l22 lab=drain_p}
 C {lab_pin.sym} 240 1160 0 0 {name=l23 lab=b3}
 C {lab_pin.sym} 280 1160 0 1 {name=l24 lab=drain_p}
 T {shared by both pairs, same density as the pair} 200 1205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 1160 0 0 {name=R2 W=0.35 L=345 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 780 1130 0 1 {name=l28 lab=b3}
-C {lab_pin.sym} 780 1190 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 760 1160 0 0 {name=l30 lab=vss}
-T {345k at one 0.31 uA unit: b3 near 0.1 V; least V_SD over the swing 0.16 V on the pair at ss, 0.21 V on the cascode at ff (make headroom)} 720 1205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 780 1500 0 0 {name=Rr1 W=1.41 L=215.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 1470 0 1 {name=lr1 lab=b3}
+C {lab_pin.sym} 780 1530 0 1 {name=lr2 lab=vss}
+C {lab_pin.sym} 760 1500 0 0 {name=lrb1 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 1500 0 0 {name=Rr2 W=1.41 L=215.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 1470 0 1 {name=lr3 lab=rep_2}
+C {lab_pin.sym} 900 1530 0 1 {name=lr4 lab=b3}
+C {lab_pin.sym} 880 1500 0 0 {name=lrb2 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1020 1500 0 0 {name=Rr3 W=1.41 L=215.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 1470 0 1 {name=lr5 lab=rep_3}
+C {lab_pin.sym} 1020 1530 0 1 {name=lr6 lab=rep_2}
+C {lab_pin.sym} 1000 1500 0 0 {name=lrb3 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1140 1500 0 0 {name=Rr4 W=1.41 L=215.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 1470 0 1 {name=lr7 lab=rep_4}
+C {lab_pin.sym} 1140 1530 0 1 {name=lr8 lab=rep_3}
+C {lab_pin.sym} 1120 1500 0 0 {name=lrb4 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1260 1500 0 0 {name=Rr5 W=1.41 L=215.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 1470 0 1 {name=lr9 lab=rep_5}
+C {lab_pin.sym} 1260 1530 0 1 {name=lr10 lab=rep_4}
+C {lab_pin.sym} 1240 1500 0 0 {name=lrb5 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1380 1500 0 0 {name=Rr6 W=1.41 L=215.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1380 1470 0 1 {name=lr11 lab=rep}
+C {lab_pin.sym} 1380 1530 0 1 {name=lr12 lab=rep_5}
+C {lab_pin.sym} 1360 1500 0 0 {name=lrb6 lab=vss}
+T {replica of out's level: six master units enter rep and flow through six segments of R_G's size, so rep = io R_G; the cascode bias b3 taps one segment, near 0.094 V} 720 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1160 0 0 {name=C3 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1130 0 1 {name=l31 lab=b3}
 C {lab_pin.sym} 1040 1190 0 1 {name=l32 lab=vss}

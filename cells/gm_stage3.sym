@@ -36,8 +36,8 @@ L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=t3d dir=inout}
 T {t3d} -75 54 0 0 0.15 0.15 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=b3 dir=inout}
-T {b3} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=rep dir=inout}
+T {rep} -75 74 0 0 0.15 0.15 {}
 L 4 80 -50 100 -50 {}
 B 5 97.5 -52.5 102.5 -47.5 {name=out dir=out}
 T {out} 75 -56 0 1 0.15 0.15 {}

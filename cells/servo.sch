@@ -11,6 +11,10 @@ C {ipin.sym} -200 -340 0 0 {name=p4 lab=fast}
 C {iopin.sym} -200 -320 0 0 {name=p5 lab=o2p}
 C {iopin.sym} -200 -300 0 0 {name=p6 lab=o2n}
 C {iopin.sym} -200 -280 0 0 {name=p7 lab=is}
+C {ipin.sym} -200 -260 0 0 {name=p8 lab=out}
+C {ipin.sym} -200 -240 0 0 {name=p9 lab=rep}
+C {ipin.sym} -200 -220 0 0 {name=p10 lab=g3}
+C {ipin.sym} -200 -200 0 0 {name=p11 lab=g2}
 T {control inverters} 0 -80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MLP1 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
@@ -146,74 +150,74 @@ C {lab_pin.sym} 5220 330 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 5220 300 0 1 {name=l88 lab=vss}
 T {injector reference, low enough for the follower's pair at ss 0 C} 5240 340 0 0 0.2 0.2 {}
 T {input pair and load} 0 520 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l89 lab=tail}
-C {lab_pin.sym} -20 600 0 0 {name=l90 lab=o2p}
+C {lab_pin.sym} -20 600 0 0 {name=l90 lab=out}
 C {lab_pin.sym} 20 630 0 1 {name=l91 lab=d1}
 C {lab_pin.sym} 20 600 0 1 {name=l92 lab=tail}
-T {0.01 uA/sq at L = 2, in the plateau of the reference core, so gm tracks 1/R_ref} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP2 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {senses out; 10 nA/sq, 64 um2 because its offset lands on out's level}  40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 600 0 0 {name=MP2 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l93 lab=tail}
-C {lab_pin.sym} 380 600 0 0 {name=l94 lab=o2n}
+C {lab_pin.sym} 380 600 0 0 {name=l94 lab=rep}
 C {lab_pin.sym} 420 630 0 1 {name=l95 lab=d2}
 C {lab_pin.sym} 420 600 0 1 {name=l96 lab=tail}
-T {0.01 uA/sq at L = 2, in the plateau of the reference core, so gm tracks 1/R_ref} 440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN1 W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {senses rep, the replica of out's level} 440 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN1 W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l97 lab=d1}
 C {lab_pin.sym} 780 600 0 0 {name=l98 lab=d1}
 C {lab_pin.sym} 820 630 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l100 lab=vss}
 T {load, strong inversion for matching} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN2 W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN2 W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l101 lab=d2}
 C {lab_pin.sym} 1180 600 0 0 {name=l102 lab=d2}
 C {lab_pin.sym} 1220 630 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=l104 lab=vss}
 T {load, strong inversion for matching} 1240 640 0 0 0.2 0.2 {}
 T {subtraction} 0 820 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MN1A W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MN1A W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l105 lab=y1}
 C {lab_pin.sym} -20 900 0 0 {name=l106 lab=d1}
 C {lab_pin.sym} 20 930 0 1 {name=l107 lab=vss}
 C {lab_pin.sym} 20 900 0 1 {name=l108 lab=vss}
 T {takes I1 from y1} 40 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MN2A W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MN2A W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l109 lab=p2}
 C {lab_pin.sym} 380 900 0 0 {name=l110 lab=d2}
 C {lab_pin.sym} 420 930 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 420 900 0 1 {name=l112 lab=vss}
 T {copy of I2} 440 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MP2D W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MP2D W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 870 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 780 900 0 0 {name=l114 lab=p2}
 C {lab_pin.sym} 820 930 0 1 {name=l115 lab=p2}
 C {lab_pin.sym} 820 900 0 1 {name=l116 lab=vdd}
 T {fold of I2} 840 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MP2A W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MP2A W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 1180 900 0 0 {name=l118 lab=p2}
 C {lab_pin.sym} 1220 930 0 1 {name=l119 lab=y1}
 C {lab_pin.sym} 1220 900 0 1 {name=l120 lab=vdd}
 T {gives I2 to y1} 1240 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MN2B W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=MN2B W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l121 lab=y2}
 C {lab_pin.sym} 1580 900 0 0 {name=l122 lab=d2}
 C {lab_pin.sym} 1620 930 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 1620 900 0 1 {name=l124 lab=vss}
 T {takes I2 from y2} 1640 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MN1C W=1 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MN1C W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=l125 lab=p1}
 C {lab_pin.sym} 1980 900 0 0 {name=l126 lab=d1}
 C {lab_pin.sym} 2020 930 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 2020 900 0 1 {name=l128 lab=vss}
 T {copy of I1} 2040 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=MP1D W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 900 0 0 {name=MP1D W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 870 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 2380 900 0 0 {name=l130 lab=p1}
 C {lab_pin.sym} 2420 930 0 1 {name=l131 lab=p1}
 C {lab_pin.sym} 2420 900 0 1 {name=l132 lab=vdd}
 T {fold of I1} 2440 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MP1A W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MP1A W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 870 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 2780 900 0 0 {name=l134 lab=p1}
 C {lab_pin.sym} 2820 930 0 1 {name=l135 lab=y2}
@@ -256,35 +260,35 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l158 lab=y2}
 C {lab_pin.sym} 2020 1230 0 1 {name=l159 lab=sb[7]}
 C {lab_pin.sym} 2020 1200 0 1 {name=l160 lab=vss}
 T {self-cascode, holds the stack top near 0.12 V} 2040 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MF1 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MF1 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 2380 1200 0 0 {name=l162 lab=f}
 C {lab_pin.sym} 2420 1230 0 1 {name=l163 lab=fc1}
 C {lab_pin.sym} 2420 1200 0 1 {name=l164 lab=vdd}
-T {mirror input; 2 um2 keeps the servo offset near 6 mV (1 sigma) with its pole above the fast crossover} 2440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MFC1 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {mirror input, 0.5 um2: its pole must stay above the fast crossover at 1/2048, where f carries a few pA} 2440 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MFC1 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 1 {name=l165 lab=fc1}
 C {lab_pin.sym} 2780 1200 0 0 {name=l166 lab=is}
 C {lab_pin.sym} 2820 1230 0 1 {name=l167 lab=f}
 C {lab_pin.sym} 2820 1200 0 1 {name=l168 lab=vdd}
 T {cascode, both mirror halves at the same V_SD} 2840 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MF2 W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MF2 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1170 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 3180 1200 0 0 {name=l170 lab=f}
 C {lab_pin.sym} 3220 1230 0 1 {name=l171 lab=fc}
 C {lab_pin.sym} 3220 1200 0 1 {name=l172 lab=vdd}
 T {turns the y2 share into a source on x} 3240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1200 0 0 {name=MFC W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1200 0 0 {name=MFC W=0.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 1170 0 1 {name=l173 lab=fc}
 C {lab_pin.sym} 3580 1200 0 0 {name=l174 lab=is}
 C {lab_pin.sym} 3620 1230 0 1 {name=l175 lab=x}
 C {lab_pin.sym} 3620 1200 0 1 {name=l176 lab=vdd}
 T {cascode, high output resistance on x} 3640 1240 0 0 0.2 0.2 {}
 T {integrator} 0 1420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CS model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CS model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l177 lab=x}
 C {lab_pin.sym} 0 1530 0 1 {name=l178 lab=vss}
-T {with the parasitics of x, about 1/500 of the normal capacitance} 40 1540 0 0 0.2 0.2 {}
+T {sets the fast-settle crossover at code 31 near 6 kHz at tt with the division at 256; lower fine codes settle slower, in proportion to stage 3's gain} 40 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=CB model=cap_mim_m3_1 W=137 L=137 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1470 0 1 {name=l179 lab=w}
 C {lab_pin.sym} 400 1530 0 1 {name=l180 lab=vss}
@@ -373,3 +377,109 @@ C {devices/capa.sym} 1200 2100 0 0 {name=CW3 m=1 value=20f footprint=1206 device
 C {lab_pin.sym} 1200 2070 0 1 {name=l231 lab=o2n}
 C {lab_pin.sym} 1200 2130 0 1 {name=l232 lab=vss}
 T {wire load estimate} 1240 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MYA1 W=13 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=lMYA1d lab=y1}
+C {lab_pin.sym} 20 2630 0 1 {name=lMYA1s lab=sy1_1}
+C {lab_pin.sym} -20 2600 0 0 {name=lMYA1g lab=y1}
+C {lab_pin.sym} 20 2600 0 1 {name=lMYA1b lab=vss}
+T {as 32 diode units, short for little capacitance on y, while g3 or g2 is high} 40 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2600 0 0 {name=MSA13 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2570 0 1 {name=lMSA13d lab=sy1_1}
+C {lab_pin.sym} 320 2630 0 1 {name=lMSA13s lab=ny1}
+C {lab_pin.sym} 280 2600 0 0 {name=lMSA13g lab=g3}
+C {lab_pin.sym} 320 2600 0 1 {name=lMSA13b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2600 0 0 {name=MSA12 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2570 0 1 {name=lMSA12d lab=sy1_1}
+C {lab_pin.sym} 620 2630 0 1 {name=lMSA12s lab=ny1}
+C {lab_pin.sym} 580 2600 0 0 {name=lMSA12g lab=g2}
+C {lab_pin.sym} 620 2600 0 1 {name=lMSA12b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2600 0 0 {name=MYA2 W=26 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2570 0 1 {name=lMYA2d lab=y1}
+C {lab_pin.sym} 920 2630 0 1 {name=lMYA2s lab=sy1_2}
+C {lab_pin.sym} 880 2600 0 0 {name=lMYA2g lab=y1}
+C {lab_pin.sym} 920 2600 0 1 {name=lMYA2b lab=vss}
+T {as 64 units while g3 is high} 940 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=MSA23 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 1 {name=lMSA23d lab=sy1_2}
+C {lab_pin.sym} 1220 2630 0 1 {name=lMSA23s lab=ny1}
+C {lab_pin.sym} 1180 2600 0 0 {name=lMSA23g lab=g3}
+C {lab_pin.sym} 1220 2600 0 1 {name=lMSA23b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2600 0 0 {name=MYA3 W=52 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2570 0 1 {name=lMYA3d lab=y1}
+C {lab_pin.sym} 1520 2630 0 1 {name=lMYA3s lab=sy1_3}
+C {lab_pin.sym} 1480 2600 0 0 {name=lMYA3g lab=y1}
+C {lab_pin.sym} 1520 2600 0 1 {name=lMYA3b lab=vss}
+T {as 128 units while g3 and g2 are high} 1540 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2600 0 0 {name=MSA33 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2570 0 1 {name=lMSA33d lab=sy1_3}
+C {lab_pin.sym} 1820 2630 0 1 {name=lMSA33s lab=sy1_4}
+C {lab_pin.sym} 1780 2600 0 0 {name=lMSA33g lab=g3}
+C {lab_pin.sym} 1820 2600 0 1 {name=lMSA33b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2600 0 0 {name=MSA32 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2570 0 1 {name=lMSA32d lab=sy1_4}
+C {lab_pin.sym} 2120 2630 0 1 {name=lMSA32s lab=ny1}
+C {lab_pin.sym} 2080 2600 0 0 {name=lMSA32g lab=g2}
+C {lab_pin.sym} 2120 2600 0 1 {name=lMSA32b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2900 0 0 {name=MYB1 W=13 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2870 0 1 {name=lMYB1d lab=y2}
+C {lab_pin.sym} 20 2930 0 1 {name=lMYB1s lab=sy2_1}
+C {lab_pin.sym} -20 2900 0 0 {name=lMYB1g lab=y2}
+C {lab_pin.sym} 20 2900 0 1 {name=lMYB1b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2900 0 0 {name=MSB13 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2870 0 1 {name=lMSB13d lab=sy2_1}
+C {lab_pin.sym} 320 2930 0 1 {name=lMSB13s lab=ny2}
+C {lab_pin.sym} 280 2900 0 0 {name=lMSB13g lab=g3}
+C {lab_pin.sym} 320 2900 0 1 {name=lMSB13b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2900 0 0 {name=MSB12 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2870 0 1 {name=lMSB12d lab=sy2_1}
+C {lab_pin.sym} 620 2930 0 1 {name=lMSB12s lab=ny2}
+C {lab_pin.sym} 580 2900 0 0 {name=lMSB12g lab=g2}
+C {lab_pin.sym} 620 2900 0 1 {name=lMSB12b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2900 0 0 {name=MYB2 W=26 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2870 0 1 {name=lMYB2d lab=y2}
+C {lab_pin.sym} 920 2930 0 1 {name=lMYB2s lab=sy2_2}
+C {lab_pin.sym} 880 2900 0 0 {name=lMYB2g lab=y2}
+C {lab_pin.sym} 920 2900 0 1 {name=lMYB2b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2900 0 0 {name=MSB23 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2870 0 1 {name=lMSB23d lab=sy2_2}
+C {lab_pin.sym} 1220 2930 0 1 {name=lMSB23s lab=ny2}
+C {lab_pin.sym} 1180 2900 0 0 {name=lMSB23g lab=g3}
+C {lab_pin.sym} 1220 2900 0 1 {name=lMSB23b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2900 0 0 {name=MYB3 W=52 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2870 0 1 {name=lMYB3d lab=y2}
+C {lab_pin.sym} 1520 2930 0 1 {name=lMYB3s lab=sy2_3}
+C {lab_pin.sym} 1480 2900 0 0 {name=lMYB3g lab=y2}
+C {lab_pin.sym} 1520 2900 0 1 {name=lMYB3b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2900 0 0 {name=MSB33 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 2870 0 1 {name=lMSB33d lab=sy2_3}
+C {lab_pin.sym} 1820 2930 0 1 {name=lMSB33s lab=sy2_4}
+C {lab_pin.sym} 1780 2900 0 0 {name=lMSB33g lab=g3}
+C {lab_pin.sym} 1820 2900 0 1 {name=lMSB33b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2900 0 0 {name=MSB32 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2870 0 1 {name=lMSB32d lab=sy2_4}
+C {lab_pin.sym} 2120 2930 0 1 {name=lMSB32s lab=ny2}
+C {lab_pin.sym} 2080 2900 0 0 {name=lMSB32g lab=g2}
+C {lab_pin.sym} 2120 2900 0 1 {name=lMSB32b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3300 0 0 {name=MYB1P W=2.5 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3330 0 1 {name=lMYB1Pd lab=y1}
+C {lab_pin.sym} 20 3270 0 1 {name=lMYB1Ps lab=vdd}
+C {lab_pin.sym} -20 3300 0 0 {name=lMYB1Pg lab=is}
+C {lab_pin.sym} 20 3300 0 1 {name=lMYB1Pb lab=vdd}
+T {standing current into both dividers, 1/8 unit each, so their copies keep their poles at 1/2048} 40 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3300 0 0 {name=MYB2P W=2.5 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 3330 0 1 {name=lMYB2Pd lab=y2}
+C {lab_pin.sym} 320 3270 0 1 {name=lMYB2Ps lab=vdd}
+C {lab_pin.sym} 280 3300 0 0 {name=lMYB2Pg lab=is}
+C {lab_pin.sym} 320 3300 0 1 {name=lMYB2Pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2600 0 0 {name=MSN1 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 2570 0 1 {name=lMSN1d lab=ny1}
+C {lab_pin.sym} 2420 2630 0 1 {name=lMSN1s lab=vss}
+C {lab_pin.sym} 2380 2600 0 0 {name=lMSN1g lab=fastb}
+C {lab_pin.sym} 2420 2600 0 1 {name=lMSN1b lab=vss}
+T {extra diodes only in normal mode: fast-settle keeps 1/256, and CS sets its speed} 2440 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2900 0 0 {name=MSN2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 2870 0 1 {name=lMSN2d lab=ny2}
+C {lab_pin.sym} 2420 2930 0 1 {name=lMSN2s lab=vss}
+C {lab_pin.sym} 2380 2900 0 0 {name=lMSN2g lab=fastb}
+C {lab_pin.sym} 2420 2900 0 1 {name=lMSN2b lab=vss}
+T {In normal mode the division into x is about 256, 512, 1024 or 2048 for stage 3's groups t3a, t3a + t3b, t3c, t3c + t3d (extra diodes on y1 and y2): the loop runs through stage 3, whose gain doubles from group to group, so its crossover stays within the fine codes' 4.7 dB. The OTA keeps its whole tail, so its offset and its inner poles do not move with the code.} -100 2450 0 0 0.2 0.2 {}

@@ -20,17 +20,17 @@ xpzo emf_pzo in_pzo 0 piezo
 * the chain, with ammeters in the reference and tail lines
 xbias vdd 0 pd ib_ref bias_ref
 vib ib_ref ib 0
-xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m_d t1p t2_d t2bp_d t2bn c2p c2n t3a_d t3b_d t3c_d t3d_d is k2 b3 out gain_dac
+xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m_d t1p t2_d t2bp_d t2bp_d c2p c2n t3a_d t3b_d t3c_d t3d_d is k2 rep out gain_dac
 vt1m t1m_d t1m 0
 vt2 t2_d t2 0
-vt2b t2bp_d t2bp 0
+vt2b t2bp_d t2b 0
 vt3a t3a_d t3a 0
 vt3b t3b_d t3b 0
 vt3c t3c_d t3c 0
 vt3d t3d_d t3d 0
 xin vdd 0 in_mic in_pzo t1m t1p fast sel o1p o1n input_stage
-xs2 vdd 0 o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n gm_stage2
-xs3 vdd 0 o2p o2n t3a t3b t3c t3d b3 out gm_stage3
+xs2 vdd 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
+xs3 vdd 0 o2p o2n t3a t3b t3c t3d rep out gm_stage3
 xload out 0 load
 
 * servo stand-in: the servo's 1 uA, and a DC-only null of o2 that is open at 1 kHz

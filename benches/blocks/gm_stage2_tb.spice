@@ -36,7 +36,7 @@ Vinn cm inn dc 0 ac 0.5
 Rinp inp o1p 16.1k
 Rinn inn o1n 16.1k
 
-X1 vdd 0 o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n gm_stage2
+X1 vdd 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
 
 * stage 3 input pair at its largest tail as the load
 I3 s3 0 {-30.5u*ptat}

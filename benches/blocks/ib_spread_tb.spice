@@ -15,7 +15,7 @@ xdfast lfast fast driver
 * reference into the DAC, whose input diode closes the core
 xbias vdd 0 pd ib_ref bias_ref
 vib ib_ref ib 0
-xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2bp t2bn c2p c2n t3a t3b t3c t3d is k2 b3 io gain_dac
+xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b t2b c2p c2n t3a t3b t3c t3d is k2 rep io gain_dac
 vio io 0 0.5
 
 * tails held at their typical levels at code 31

@@ -43,7 +43,7 @@ Vinn cm inn dc {offset_o1/2} ac 0
 Rinp inp o1p 16.1k
 Rinn inn o1n 16.1k
 
-X2 vdd 0 o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n gm_stage2
+X2 vdd 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
 
 * stage 3 input pair at its largest tail as the load
 I3 s3 0 {-30.5u*ptat}
@@ -62,7 +62,7 @@ Vfast fast_src 0 dc {fast_level} pwl(0 {logic} 280u {logic} 280.01u 0)
 Rpd pd_src pd 1k
 Rfast fast_src fast 1k
 
-X1 vdd_servo 0 pd fast servo_p servo_n is servo
+X1 vdd_servo 0 pd fast servo_p servo_n is out rep g3 g2 servo
 
 * leakage probe, open unless altered: x held, servo inputs shorted
 Vhold hold_node 0 0.3

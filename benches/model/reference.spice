@@ -15,7 +15,7 @@ vsup vdd 0 {vdd}
 vblock vdd_block 0 {vdd}
 
 xbias vdd 0 pd ib bias_ref
-xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2bp t2bn c2p c2n t3a t3b t3c t3d is k2 b3 io gain_dac
+xdac vdd 0 pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2b t2b c2p c2n t3a t3b t3c t3d is k2 rep io gain_dac
 
 * routing, as estimated at the top level
 cw1 ib 0 20f

@@ -11,7 +11,7 @@ cw6 o1p 0 40f
 cw7 o1n 0 40f
 
 * the load: stage 2 on its own outputs
-xs2 vdd 0 o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n gm_stage2
+xs2 vdd 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
 cw8 o2p 0 60f
 cw9 o2n 0 60f
 

@@ -8,8 +8,8 @@ vcm cm 0 {o1_cm}
 edp o1p cm drive 0 0.5
 edn o1n cm drive 0 -0.5
 
-xs2 vdd_block 0 o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n gm_stage2
-xservo vdd_block 0 pd fast o2p o2n is servo
+xs2 vdd_block 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
+xservo vdd_block 0 pd fast o2p o2n is out rep g3 g2 servo
 cw8 o2p 0 60f
 cw9 o2n 0 60f
 
@@ -18,7 +18,7 @@ iinjp 0 o2p dc 0 ac 0
 iinjn o2n 0 dc 0 ac 0
 
 * the load: stage 3 with io into R_G
-xs3 vdd 0 o2p o2n t3a t3b t3c t3d b3 io gm_stage3
+xs3 vdd 0 o2p o2n t3a t3b t3c t3d rep io gm_stage3
 xload io 0 load
 
 * outputs of the DAC that no block here uses, near their levels in the chain

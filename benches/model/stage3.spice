@@ -7,7 +7,7 @@ vcm cm 0 {o2_cm}
 edp o2p cm drive 0 0.5
 edn o2n cm drive 0 -0.5
 
-xs3 vdd_block 0 o2p o2n t3a t3b t3c t3d b3 out gm_stage3
+xs3 vdd_block 0 o2p o2n t3a t3b t3c t3d rep out gm_stage3
 
 * io joins out as at the top level; the sensing source carries the stage's and io's current into R_G
 vjoin io out 0
