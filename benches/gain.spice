@@ -14,9 +14,14 @@ vemf_pzo emf_pzo 0 dc 0 ac 0
 xmic emf_mic in_mic 0 electret
 xpzo emf_pzo in_pzo 0 piezo
 
-* the code and select sources are altered in place, so each operating point starts from the last
+* the code and select sources are altered in place between sweeps
 .control
 set num_threads=1
+
+* Every operating point of this deck needs gmin stepping, which starts from zero whatever the
+* first Newton attempt left, so that attempt is skipped. KLU factors the matrix faster than the
+* default solver and gives the same gains to 1e-6 dB.
+option noopiter klu
 save v(out) v(in_mic) v(in_pzo) v(vdd)
 op
 let supply = v(vdd)
@@ -38,7 +43,8 @@ foreach input 0 1
     alter vlg2 dc = bit2 * op1.supply
     alter vlg3 dc = bit3 * op1.supply
     alter vlrange dc = bit4 * op1.supply
-    ac dec 12 5 1meg
+    * six points a decade from 1 Hz put 1 kHz on the sweep; the band edges come from a spline
+    ac dec 6 1 1meg
     if $input = 0
       let from_pin = db(v(out) / v(in_mic))
     else

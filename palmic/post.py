@@ -83,9 +83,9 @@ def operating_points(folder):
 
 
 def gain_at_1k(path):
-    """Gain from the pin at 1 kHz, in dB, from one ac_SEL_CODE.txt file."""
+    """Gain from the pin at 1 kHz, in dB, from one ac_SEL_CODE.txt file, whose sweep must hold 1 kHz."""
     data = table(path, 2)
-    return float(np.interp(3.0, np.log10(data[:, 0]), data[:, 1]))
+    return float(measure.at_frequency(data[:, 0], data[:, 1], 1000.0))
 
 
 def gain(folder):
@@ -98,7 +98,7 @@ def gain(folder):
             frequency, pin_db, source_db = data.T
             codes.append(code)
             at_1k.append(gain_at_1k(Path(folder) / f"ac_{sel}_{code}.txt"))
-            low, high = measure.band_edges(frequency, source_db)
+            low, high = measure.spline_band_edges(frequency, source_db)
             worst["low_edge_hz"] = max(worst["low_edge_hz"], low)
             worst["high_edge_hz"] = min(worst["high_edge_hz"], high)
         error, step_min, step_max = measure.gain_figures(codes, at_1k)

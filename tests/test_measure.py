@@ -369,3 +369,63 @@ def test_level_at_target_ignores_the_order_of_the_runs():
 def test_level_at_target_needs_a_bracket(thds):
     with pytest.raises(MeasureError):
         measure.level_at_target([1e-3, 2e-3, 4e-3], thds, 1.0)
+
+
+# band edges on a coarse sweep
+
+def coarse_band(low=40.0, high=200e3, per_decade=6):
+    frequency = np.logspace(0, 6, 6 * per_decade + 1)
+    s = 1j * frequency
+    response = (s / low) / (1 + s / low) / (1 + s / high) ** 2
+    return frequency, 20 * np.log10(np.abs(response)) + 40
+
+
+def exact_edges(low=40.0, high=200e3):
+    def level(frequency):
+        s = 1j * frequency
+        return 20 * np.log10(abs((s / low) / (1 + s / low) / (1 + s / high) ** 2)) + 40
+
+    target = level(1000.0) - 3.0
+    return brentq(lambda f: level(f) - target, 1.0, 1000.0), brentq(lambda f: level(f) - target, 1000.0, 1e6)
+
+
+def test_spline_band_edges_of_a_known_response():
+    assert measure.spline_band_edges(*coarse_band()) == pytest.approx(exact_edges(), rel=2e-4)
+
+
+def test_spline_band_edges_beat_straight_lines_on_the_same_sweep():
+    frequency, gain = coarse_band(per_decade=4)
+    spline = np.array(measure.spline_band_edges(frequency, gain)) / exact_edges() - 1
+    straight = np.array(measure.band_edges(frequency, gain)) / exact_edges() - 1
+    assert np.all(np.abs(spline) < 0.2 * np.abs(straight))
+
+
+def test_spline_band_edges_keep_their_order():
+    low, high = measure.spline_band_edges(*coarse_band(low=300.0, high=3000.0))
+    assert (low, high) == pytest.approx(exact_edges(low=300.0, high=3000.0), rel=1e-3)
+
+
+def test_spline_band_edges_need_the_reference_on_the_sweep():
+    frequency, gain = coarse_band()
+    keep = np.abs(frequency - 1000.0) > 1.0
+    with pytest.raises(MeasureError):
+        measure.spline_band_edges(frequency[keep], gain[keep])
+
+
+def test_spline_band_edge_missing_is_an_error():
+    frequency, gain = coarse_band(low=0.5)
+    with pytest.raises(MeasureError):
+        measure.spline_band_edges(frequency[6:], gain[6:])
+
+
+@pytest.mark.parametrize("damage", ["nan", "falling", "short"])
+def test_spline_band_edges_refuse_garbled_sweeps(damage):
+    frequency, gain = coarse_band()
+    if damage == "nan":
+        gain[10] = np.nan
+    elif damage == "falling":
+        frequency, gain = frequency[::-1], gain[::-1]
+    else:
+        frequency, gain = frequency[17:20], gain[17:20]
+    with pytest.raises(MeasureError):
+        measure.spline_band_edges(frequency, gain)

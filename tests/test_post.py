@@ -213,3 +213,37 @@ def test_logged_values_in_order_and_refuses_garbled():
     for name in ("stage1_supply", "stage2_supply", "stage3_supply"):
         with pytest.raises(MeasureError):
             post.logged_values(log, name)
+
+
+def write_gain(folder, codes=range(32), start=0.0, error=0.0):
+    frequency = np.logspace(start, start + 6, 37)
+    s = 1j * frequency
+    shape = 20 * np.log10(np.abs((s / 40) / (1 + s / 40) / (1 + s / 2e5)))
+    shape -= np.interp(3.0, np.log10(frequency), shape)
+    for sel in (0, 1):
+        for code in codes:
+            gain = -6.0 + 1.5 * code + (error if (sel, code) == (1, 20) else 0.0)
+            np.savetxt(folder / f"ac_{sel}_{code}.txt",
+                       np.column_stack([frequency, gain + shape, frequency, gain + shape - 0.1]))
+    (folder / "run.log").write_text("No. of Data Rows : 37\n")
+
+
+def test_gain_post_gives_the_figures_of_a_known_ladder(tmp_path, capsys):
+    write_gain(tmp_path, error=-0.4)
+    assert post.main(["post", "gain", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["error_db"]) == pytest.approx(0.4, abs=1e-6)
+    assert float(figures["step_min_db"]) == pytest.approx(1.1, abs=1e-6)
+    assert float(figures["step_max_db"]) == pytest.approx(1.9, abs=1e-6)
+    low, high = float(figures["low_edge_hz"]), float(figures["high_edge_hz"])
+    assert low == pytest.approx(40.0, rel=0.01) and high == pytest.approx(2e5, rel=0.01)
+
+
+def test_gain_post_fails_without_a_1khz_point(tmp_path):
+    write_gain(tmp_path, start=0.1)
+    assert post.main(["post", "gain", str(tmp_path)]) == 1
+
+
+def test_gain_post_fails_on_a_missing_code_of_the_sweep(tmp_path):
+    write_gain(tmp_path, codes=[code for code in range(32) if code != 17])
+    assert post.main(["post", "gain", str(tmp_path)]) == 1
