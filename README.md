@@ -128,6 +128,11 @@ sky130A kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and matplotlib
 module for the layout picture), and the sign-off command `signoff`, which is installed on the
 project's machines and is not part of this repository.
 
+`.ci/run` installs the Python packages into a virtual environment (`$HOME/.venvs/palmic-preamp`,
+or `$PALMIC_VENV`) and puts its bin/ first on PATH, because Debian's python3 refuses a plain `pip
+install`. Working by hand, activate the same environment before make, pytest or signoff, since the
+benches run `python3 -m palmic...` with whichever python3 comes first on PATH.
+
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem cells into build/, compiles the sequencer for d_cosim and draws the input stage (build/layout/input_stage.gds) |
