@@ -13,8 +13,7 @@ vsched lsched 0 pwl(0 0 3500u 0 3500.01u {vdd})
 voffset lsel lsched {vdd*settled_sel}
 xdsel lsel sel driver
 
-* clock and reset for the sequencer; clock edges rise on multiples of 10 us; each run has its own enable
-vclk lclk 0 pulse(0 {vdd} 10u 10n 10n 4.99u 10u)
+* reset for the sequencer; each run has its own clock and enable
 vrst lrst 0 pwl(0 0 3u 0 3.01u {vdd})
 xdclk lclk clk driver
 xdrst lrst rst_n driver

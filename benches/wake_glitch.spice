@@ -3,6 +3,8 @@
 
 * one wake, then enable drops for 5 us between clock edges; the second wake is measured
 ven len 0 pwl(0 0 225u 0 225.01u {vdd} 800.5u {vdd} 800.51u 0 805.5u 0 805.51u {vdd})
+* the clock runs throughout, rising on multiples of 10 us
+vclk lclk 0 pulse(0 {vdd} 10u 10n 10n 4.99u 10u)
 
 aadc [clk rst_n en] [dclk drst den] bridge_in
 * one threshold: a band of unknown between two would give Icarus a posedge at 0 to x and again at x to 1

@@ -7,6 +7,9 @@ ven len 0 pwl(0 0 225u 0 225.01u {vdd} 1650u {vdd} 1650.01u 0
 + 3725u 0 3725.01u {vdd} 5150u {vdd} 5150.01u 0
 + 5475u 0 5475.01u {vdd})
 
+* The 100 kHz clock (vclk on lclk) is written by palmic.wakebench: bursts of 42 ticks from 5 us
+* before each enable, rising on multiples of 10 us, as a PWL whose every corner is a time point.
+
 aadc [clk rst_n en] [dclk drst den] bridge_in
 * one threshold: a band of unknown between two would give Icarus a posedge at 0 to x and again at x to 1
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)

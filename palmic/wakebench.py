@@ -1,7 +1,7 @@
 """The wake bench: a transient with the sequencer and the settled operating point, in two ngspice runs.
 
-d_cosim serves one analysis a run, so the settled operating point and .ac run apart from the
-transient, on the same models, seed and netlist, and so on the same mismatch sample.
+d_cosim serves one analysis a run, so the settled operating points and .ac of both inputs run apart
+from the transient, on the same models, seed and netlist, and so on the same mismatch sample.
 Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set).
 """
 
@@ -18,9 +18,30 @@ NOMINAL_DB = 40.5  # code 31
 RUNS = {"tran": ((1, 0), (2, 0), (3, 1), (4, 1)),  # (enable edge, input: 0 electret, 1 piezo)
         "glitch": ((2, 0),)}
 
+# The sequencer counts only from en to ready, and en low clears it at once, so the transient's clock
+# runs in bursts around each enable of wake_tran.spice. Clock edges through the measurement windows
+# would only add time steps, more than doubling the run time, though no node of the chain sees them.
+CLOCK_BURSTS = ((220e-6, 42), (1970e-6, 42), (3720e-6, 42), (5470e-6, 42))  # first rising edge, ticks
+
 
 def run(folder, name, lines):
     return ngspice.run(folder, name, lines, "wake bench")
+
+
+def clock(bursts, period=10e-6, edge=10e-9):
+    """The sequencer's clock as PWL lines: 10 ns edges, high for half the period.
+
+    A PULSE source does not always stop at the end of its edges, and then d_cosim sees the clock
+    up to 0.2 us late; every corner of a PWL is a time point.
+    """
+    points = ["0 0"]
+    for first, ticks in bursts:
+        for tick in range(ticks):
+            rise = first + tick * period
+            points += [f"{rise:.9g} 0", f"{rise + edge:.9g} {{vdd}}", f"{rise + period / 2:.9g} {{vdd}}",
+                       f"{rise + period / 2 + edge:.9g} 0"]
+    rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return ["vclk lclk 0 pwl(" + rows[0]] + ["+ " + row for row in rows[1:]] + ["+ )"]
 
 
 def value(text, name):
@@ -50,15 +71,15 @@ def main(argv):
         model.symlink_to(root / "build" / "wake_sequencer.vvp")
         if not model.resolve().is_file():
             raise measure.MeasureError("build/wake_sequencer.vvp is missing: run make")
+        stimulus = clock(CLOCK_BURSTS) if kind == "tran" else []
         tran = run(folder, kind, common + ['.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]',
-                                           f".include {root}/benches/wake_{kind}.spice"])
-        dc, amplitude, settled_gains = [], [], []
-        for which, name in enumerate(("mic", "pzo")):
-            settled = run(folder, f"settled_{name}", common + [f".include {root}/benches/wake_settled.spice",
-                                                                f".param settled_sel={which}"])
-            dc.append(value(settled, "settled_dc")[-1])
-            amplitude.append(value(settled, "settled_amp")[-1])
-            settled_gains.append(value(settled, f"gain_from_{name}")[-1])
+                                           *stimulus, f".include {root}/benches/wake_{kind}.spice"])
+        settled = run(folder, "settled", common + [f".include {root}/benches/wake_settled.spice"])
+        dc, amplitude = value(settled, "settled_dc"), value(settled, "settled_amp")
+        from_mic, from_pzo = value(settled, "gain_from_mic"), value(settled, "gain_from_pzo")
+        if not len(dc) == len(amplitude) == len(from_mic) == len(from_pzo) == 2:
+            raise measure.MeasureError("the settled run needs an operating point and .ac on each input")
+        settled_gains = [from_mic[0], from_pzo[1]]
         print("settled gain at 2 kHz: " + ", ".join(f"{gain:.3f} dB" for gain in settled_gains))
         data = post.table(folder / "wake.txt", 3)
         dc_errors, amplitude_errors, gain_errors = [], [], []
