@@ -31,6 +31,8 @@ xload out 0 load
 
 .control
 set num_threads=1
+* KLU gave the sparse solver's five runs to five digits at ff 1.98 V 70 C
+option klu
 save i(vref) v(vdd) v(pd)
 
 * pd released at 100 us on a steady supply
