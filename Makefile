@@ -154,6 +154,9 @@ supply: netlist
 	done
 	$(PYTHON) -m palmic.supplydoc $(BUILD)/blocks/supply_tb doc/output_level.rst
 
-# The gain bench over 30 fixed-seed mismatch samples at tt and ff, outside CI; writes doc/gain_mismatch.rst
+# 30 fixed-seed mismatch samples, the gain bench at tt and ff and the points bench at ss, outside CI;
+# writes doc/gain_mismatch.rst
+MISMATCH_SAMPLES ?= 30
+MISMATCH_JOBS ?= 6
 gain-mismatch: all
-	$(PYTHON) -m palmic.mismatch $(BUILD)/gain-mismatch
+	$(PYTHON) -m palmic.mismatch $(BUILD)/gain-mismatch --samples $(MISMATCH_SAMPLES) --jobs $(MISMATCH_JOBS)

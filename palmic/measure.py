@@ -324,3 +324,20 @@ FALLBACK = "source stepping failed"
 def operating_point_fallbacks(log_text):
     """How many operating points of a run fell back to ngspice's transient one."""
     return sum(1 for line in log_text.splitlines() if FALLBACK in line.lower())
+
+
+def level_step(levels, codes):
+    """Largest difference of a per-code level between any two of `codes`; levels holds every code from 0 up."""
+    levels = np.asarray(levels, float)
+    _check(levels)
+    if levels.ndim != 1 or not all(0 <= code < levels.size for code in codes) or len(codes) < 2:
+        raise MeasureError("the levels do not hold every asked code")
+    chosen = levels[list(codes)]
+    return float(chosen.max() - chosen.min())
+
+
+def worst_gain_db(gains_db):
+    """The highest of several gains in dB; a gain that is not a finite number fails."""
+    gains_db = np.asarray(gains_db, float)
+    _check(gains_db)
+    return float(gains_db.max())

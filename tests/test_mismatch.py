@@ -28,3 +28,34 @@ def test_statistics_finds_the_worst_step_in_either_order():
 def test_statistics_needs_32_codes():
     with pytest.raises(measure.MeasureError):
         mismatch.statistics(np.zeros((3, 31)))
+
+
+def test_level_statistics_at_the_level_codes():
+    first, second = np.full(32, 0.56), np.full(32, 0.56)
+    first[31] = 0.60
+    second[16] = 0.55
+    second[7] = 0.9
+    for order in ((first, second), (second, first)):
+        figures = mismatch.level_statistics(np.vstack(order), [0.6, 1.4])
+        assert list(figures["high"]) == pytest.approx([0.56, 0.56, 0.56, 0.60])
+        assert list(figures["low"]) == pytest.approx([0.56, 0.56, 0.55, 0.56])
+        assert figures["mean"][3] == pytest.approx(0.58)
+        assert figures["step_max"] == pytest.approx(0.04)
+        assert figures["thd_max"] == pytest.approx(1.4)
+        assert figures["thd_over_1pct"] == 1
+
+
+def test_level_statistics_needs_a_thd_per_sample():
+    with pytest.raises(measure.MeasureError):
+        mismatch.level_statistics(np.full((3, 32), 0.56), [0.5, 0.6])
+    with pytest.raises(measure.MeasureError):
+        mismatch.level_statistics(np.full((3, 31), 0.56), [0.5, 0.6, 0.7])
+
+
+def test_report_fails_on_a_missing_sample(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    for corner in mismatch.CORNERS:
+        for sample in range(2):
+            (tmp_path / "run" / "spec" / "gain" / f"{corner}_sample_{sample}").mkdir(parents=True)
+    assert mismatch.main(["mismatch", str(tmp_path / "run"), "--samples", "3", "--report"]) == 1
+    assert not (tmp_path / "doc").exists()

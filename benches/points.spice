@@ -1,0 +1,65 @@
+palmic-preamp points: gain at 1 kHz and out's level at every code, THD at code 31 and the supply's gain to out
+.include drivers.spice
+.include ../spice/palmic_preamp.spice
+.param vdd=1.8 level=1.5m
+
+vsup vdd 0 dc {vdd} ac 0
+xdut vdd 0 in_mic in_pzo out sel range g3 g2 g1 g0 pd fast palmic_preamp
+xload out 0 load
+
+vlsel lsel 0 0
+xdsel lsel sel driver
+vlpd lpd 0 0
+xdpd lpd pd driver
+vlfast lfast 0 0
+xdfast lfast fast driver
+
+vemf emf 0 dc 0 ac 1 sin(0 {level*sqrt(2)} 1k 0 0 0)
+xmic emf in_mic 0 electret
+vemf_pzo emf_pzo 0 0
+xpzo emf_pzo in_pzo 0 piezo
+
+* the code sources are altered in place; each op and ac solves its operating point afresh
+.control
+set num_threads=1
+* KLU halves this deck's time and gives the sparse solver's figures to 1e-8 (this deck runs no .noise)
+option klu
+save v(out) v(in_mic) v(vdd)
+let supply = @vsup[dc]
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let c = $code
+  alter vlg0 dc = (c - 2 * floor(c / 2)) * supply
+  alter vlg1 dc = (floor(c / 2) - 2 * floor(c / 4)) * supply
+  alter vlg2 dc = (floor(c / 4) - 2 * floor(c / 8)) * supply
+  alter vlg3 dc = (floor(c / 8) - 2 * floor(c / 16)) * supply
+  alter vlrange dc = floor(c / 16) * supply
+  op
+  let level_v = v(out)
+  print level_v
+  ac lin 1 1k 1k
+  let gain_1k_db = real(db(v(out) / v(in_mic)))
+  print gain_1k_db
+
+  * supply to out with the electret quiet; ac lin 2 gives its first point only, so one ac each
+  if $code = 0 or $code = 31
+    alter vemf ac = 0
+    alter vsup ac = 1
+    ac lin 1 100 100
+    let vdd_100_db = real(db(v(out)))
+    print vdd_100_db
+    ac lin 1 1k 1k
+    let vdd_1k_db = real(db(v(out)))
+    print vdd_1k_db
+    alter vsup ac = 0
+    alter vemf ac = 1
+  end
+end
+
+* still at code 31: the tone settles from its own operating point, as in thd_levels
+tran 1u 7m 0 1u
+linearize v(out)
+wrdata thd_code31.txt v(out)
+let tone_hz = 1000
+print tone_hz
+.endc
+.end
