@@ -22,7 +22,8 @@ xpzo emf_pzo in_pzo 0 piezo
 * the code sources are altered in place; each op and ac solves its operating point afresh
 .control
 set num_threads=1
-* KLU halves this deck's time and gives the sparse solver's figures to 1e-8 (this deck runs no .noise)
+* KLU halves this deck's time and gave the sparse solver's level, gain and THD to six digits at tt.
+* It must stay out of .noise decks, where it breaks the analysis.
 option klu
 save v(out) v(in_mic) v(vdd)
 let supply = @vsup[dc]
