@@ -210,7 +210,7 @@ def noise(folder):
     return {"top5_pct": 100 * sum(value ** 2 for _, value in largest) / total ** 2}
 
 
-# points.spice: every code in order, then codes 0 and 31 for the supply
+# codes of the level step and of the supply points in points.spice
 LEVEL_CODES = (0, 15, 16, 31)
 SUPPLY_CODES = (0, 31)
 
