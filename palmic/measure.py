@@ -359,3 +359,20 @@ def spline_band_edges(frequency, gain_db, reference_hz=1000.0):
         else:
             raise MeasureError(f"the response does not cross {level:.2f} dB {'below' if below else 'above'} its peak")
     return edges[0], edges[1]
+
+
+def level_step(levels, codes):
+    """Largest difference of a per-code level between any two of `codes`; levels holds every code from 0 up."""
+    levels = np.asarray(levels, float)
+    _check(levels)
+    if levels.ndim != 1 or not all(0 <= code < levels.size for code in codes) or len(codes) < 2:
+        raise MeasureError("the levels do not hold every asked code")
+    chosen = levels[list(codes)]
+    return float(chosen.max() - chosen.min())
+
+
+def worst_gain_db(gains_db):
+    """The highest of several gains in dB; a gain that is not a finite number fails."""
+    gains_db = np.asarray(gains_db, float)
+    _check(gains_db)
+    return float(gains_db.max())
