@@ -41,36 +41,38 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
     (*type="instance"*) parameter real vlin2 = 0.9615 from (0:inf);
     (*type="instance"*) parameter real pole2_hz = 3.229e+05 from (0:inf);
 
-    // stage 3 tail per code of g3 g2 g1 g0, from the DAC
-    (*type="instance"*) parameter real tail3_0 = 1.198e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_1 = 1.423e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_2 = 1.722e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_3 = 2.058e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_4 = 2.396e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_5 = 2.845e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_6 = 3.443e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_7 = 4.116e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_8 = 4.793e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_9 = 5.69e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_10 = 6.886e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_11 = 8.231e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_12 = 9.586e-06 from (0:inf);
-    (*type="instance"*) parameter real tail3_13 = 1.138e-05 from (0:inf);
-    (*type="instance"*) parameter real tail3_14 = 1.377e-05 from (0:inf);
-    (*type="instance"*) parameter real tail3_15 = 1.646e-05 from (0:inf);
+    // Stage 3 tail: line units of each group (g3 g2) times the fine weight (g1 g0) over the first
+    // one, with one unit current per group. The counts are the DAC's devices and are never fitted.
+    (*type="instance"*) parameter real unit3_0 = 1.331e-07 from (0:inf);
+    (*type="instance"*) parameter real unit3_1 = 1.331e-07 from (0:inf);
+    (*type="instance"*) parameter real unit3_2 = 1.331e-07 from (0:inf);
+    (*type="instance"*) parameter real unit3_3 = 1.331e-07 from (0:inf);
+    (*type="instance"*) parameter real units3_0 = 9 from (0:inf);
+    (*type="instance"*) parameter real units3_1 = 18 from (0:inf);
+    (*type="instance"*) parameter real units3_2 = 36 from (0:inf);
+    (*type="instance"*) parameter real units3_3 = 72 from (0:inf);
+    (*type="instance"*) parameter real fine3_0 = 32 from (0:inf);
+    (*type="instance"*) parameter real fine3_1 = 38 from (0:inf);
+    (*type="instance"*) parameter real fine3_2 = 46 from (0:inf);
+    (*type="instance"*) parameter real fine3_3 = 55 from (0:inf);
     // stage 3 pair's g_m / I_D per tail group (g3 g2) at 1 uA, and its slope against ln(I_t3 / 1 uA)
-    (*type="instance"*) parameter real gm_id3_0 = 17.16 from (0:inf);
-    (*type="instance"*) parameter real gm_id3_1 = 17.23 from (0:inf);
-    (*type="instance"*) parameter real gm_id3_2 = 17.39 from (0:inf);
-    (*type="instance"*) parameter real gm_id3_3 = 17.86 from (0:inf);
-    (*type="instance"*) parameter real gm_id3_slope = -0.3265;
-    // io into out, stage 3's pole, its swing limits and its output
+    (*type="instance"*) parameter real gm_id3_0 = 17.17 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_1 = 17.26 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_2 = 17.44 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_3 = 17.92 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_slope = -0.3506;
+    // io into out, stage 3's pole, its output limits and its output
     (*type="instance"*) parameter real io3 = 1.124e-05 from [0:inf);
     (*type="instance"*) parameter real pole3_hz = 3.576e+06 from (0:inf);
-    (*type="instance"*) parameter real headroom3 = 0.35 from (0:inf);
+    (*type="instance"*) parameter real ceiling3 = 1.301 from (0:inf);
+    (*type="instance"*) parameter real ceiling3_width = 0.04244 from (0:inf);
+    (*type="instance"*) parameter real headroom_io = 0.04671 from (0:inf);
+    (*type="instance"*) parameter real headroom_io_width = 0.0464 from (0:inf);
     (*type="instance"*) parameter real floor3 = 0.1 from (0:inf);
     (*type="instance"*) parameter real r_out = 1e9 from (0:inf);
     (*type="instance"*) parameter real c_out = 0.2e-12 from [0:inf);
+    // DC offset at stage 3's input, added to o2p - o2n; zero for a nominal part
+    (*type="instance"*) parameter real offset3 = 0;
 
     // offset servo
     (*type="instance"*) parameter real servo_hz = 14.14 from (0:inf);
@@ -83,11 +85,11 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
 
     // supply current without stage 3's tail, and in power-down
     (*type="instance"*) parameter real i_core = 4.554e-05 from [0:inf);
-    (*type="instance"*) parameter real i_standby = 8.139e-10 from [0:inf);
+    (*type="instance"*) parameter real i_standby = 8.164e-10 from [0:inf);
 
     real supply, half, on, level_sel, level_range, level_fast, level_pd;
-    real l3, l2, l1, l0, tail3, gm_id3, vlin3, swing3, i_source, i_sink;
-    real enable_mic, enable_pzo, gain1, gain2, stage1_in, servo_tau;
+    real l3, l2, l1, l0, tail3, gm_id3, vlin3, swing3, i_p, i_n, i_io, i_source, i_sink;
+    real enable_mic, enable_pzo, gain1, gain2, stage1_in, servo_sense, servo_tau;
 
     analog function real level;
         input v, threshold, width;
@@ -139,27 +141,30 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
 
         // Servo integrator. Fast-settle switches capacitance, so the time constant moves and
         // the state stays continuous. Power-down resets the state.
+        servo_sense = V(stage2, vss);
         servo_tau = `mix(level_fast, 1 / servo_hz, 1 / servo_fast_hz) / `M_TWO_PI;
         I(servo_state, vss) <+ servo_tau * ddt(V(servo_state, vss))
                                + V(servo_state, vss) * (1 / servo_dc_gain + 1e3 * (1 - on))
-                               - on * V(stage2, vss);
+                               - on * servo_sense;
 
         // stage 3 tail by code, and its g_m / I_D by tail group and density
-        tail3 = `mix(l3,
-                    `mix(l2, `mix(l1, `mix(l0, tail3_0, tail3_1), `mix(l0, tail3_2, tail3_3)),
-                            `mix(l1, `mix(l0, tail3_4, tail3_5), `mix(l0, tail3_6, tail3_7))),
-                    `mix(l2, `mix(l1, `mix(l0, tail3_8, tail3_9), `mix(l0, tail3_10, tail3_11)),
-                            `mix(l1, `mix(l0, tail3_12, tail3_13), `mix(l0, tail3_14, tail3_15))));
+        tail3 = `mix(l3, `mix(l2, unit3_0 * units3_0, unit3_1 * units3_1), `mix(l2, unit3_2 * units3_2, unit3_3 * units3_3))
+                * `mix(l1, `mix(l0, fine3_0, fine3_1), `mix(l0, fine3_2, fine3_3)) / fine3_0;
         gm_id3 = `mix(l3, `mix(l2, gm_id3_0, gm_id3_1), `mix(l2, gm_id3_2, gm_id3_3))
                  + gm_id3_slope * ln(tail3 / 1e-6);
         vlin3 = 2 / gm_id3;
 
         // Stage 3: the p side's drain current into out, the n side's mirrored out of it, and io
-        // into out. The source fades as out nears vdd, the mirror's sink as out nears vss.
+        // into out. The p side fades as its cascode and pair leave saturation near ceiling3, and the
+        // tail it cannot pass is steered to the n side, because the tail is a current source. io
+        // fades near vdd and the mirror's sink near vss.
         I(stage3_in, vss) <+ V(stage3_in, vss) + ddt(V(stage3_in, vss)) / (`M_TWO_PI * pole3_hz) - V(stage2, vss);
-        swing3 = tanh(V(stage3_in, vss) / vlin3);
-        i_source = on * level(V(vdd, out), headroom3, logic_width) * (io3 + 0.5 * tail3 * (1 + swing3));
-        i_sink = on * level(V(out, vss), floor3, logic_width) * 0.5 * tail3 * (1 - swing3);
+        swing3 = tanh((V(stage3_in, vss) + offset3) / vlin3);
+        i_p = level(ceiling3, V(out, vss), 2 * ceiling3_width) * 0.5 * tail3 * (1 + swing3);
+        i_n = tail3 - i_p;
+        i_io = level(V(vdd, out), headroom_io, 2 * headroom_io_width) * io3;
+        i_source = on * (i_io + i_p);
+        i_sink = on * level(V(out, vss), floor3, logic_width) * i_n;
         I(vdd, out) <+ i_source;
         I(out, vss) <+ i_sink + V(out, vss) / r_out + c_out * ddt(V(out, vss));
 

@@ -2,7 +2,7 @@
 
 Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set). Prints
 gain_error_db (model against transistors at 1 kHz, worst of 32 codes), predicted_error_db (the
-worst of the 16 odd codes, whose stage 3 the block benches never saw) and thd_35mv_pct (the model).
+worst of the 16 odd codes, whose stage 3 tail and g_m no fit has seen) and thd_35mv_pct (the model).
 """
 
 import os
@@ -18,9 +18,19 @@ TONE_HZ = 1000.0
 THD_RMS = 35e-3
 INJECTION = 1e-9  # differential ac current into stage 2's outputs
 EVEN_CODES = tuple(range(0, 16, 2))
+ODD_CODES = tuple(range(1, 16, 2))
 POLE3_CODE = 14
+CEILING_CODE = 14
 GROUPS = 4  # stage 3 tail groups, picked by g3 and g2
 REFERENCE_CURRENT = 1e-6  # g_m / I_D is fitted against ln(I_t3 / 1 uA)
+
+# the DAC's stage 3 devices: line units per group (t3a, t3a + t3b, t3c, t3c + t3d) and the nfet
+# units into the line's diode per fine code (g1 g0)
+GROUP_UNITS = (9, 18, 36, 72)
+FINE_WEIGHTS = (32, 38, 46, 55)
+
+# an output edge is fitted where 1 % to 50 % of the current is lost
+EDGE_LOSS = (0.01, 0.5)
 
 # model defaults the fit leaves alone; the input divider follows from them
 R_SERIES = 500.0
@@ -42,6 +52,71 @@ def divider(r_bias, r_series=R_SERIES):
 
 def group(code):
     return code // 4
+
+
+# stage 3 tail
+
+def line_units(code):
+    """Units of the stage 3 line at a code of g3 g2 g1 g0, counted at the first fine weight."""
+    return GROUP_UNITS[group(code)] * FINE_WEIGHTS[code % 4] / FINE_WEIGHTS[0]
+
+
+def device_counts():
+    """The DAC's counts as the model's parameters; they are design values, never fitted."""
+    counts = {f"units3_{index}": float(units) for index, units in enumerate(GROUP_UNITS)}
+    counts.update({f"fine3_{index}": float(weight) for index, weight in enumerate(FINE_WEIGHTS)})
+    return counts
+
+
+def unit_currents(tails):
+    """One line unit's current per tail group, by least squares over the codes in `tails` ({code: tail}).
+
+    Returns the four unit currents and the worst relative residual over the given codes.
+    """
+    codes = sorted(tails)
+    values = np.array([tails[code] for code in codes], float)
+    measure._check(values)
+    if any(code < 0 or code > 15 for code in codes) or np.any(values <= 0):
+        raise measure.MeasureError("stage 3 tails need codes 0 to 15 and positive currents")
+    units, residual = [], 0.0
+    for index in range(GROUPS):
+        members = [code for code in codes if group(code) == index]
+        if not members:
+            raise measure.MeasureError(f"no tail measured in group {index}")
+        counts = np.array([line_units(code) for code in members])
+        measured = np.array([tails[code] for code in members])
+        unit = float(counts @ measured / (counts @ counts))
+        units.append(unit)
+        residual = max(residual, float(np.max(np.abs(unit * counts / measured - 1))))
+    return units, residual
+
+
+def stage3_tail(parameters, code):
+    """I_t3 at a code of g3 g2 g1 g0: its group's unit current times its unit count."""
+    return parameters[f"unit3_{group(code)}"] * line_units(code)
+
+
+# output edges
+
+def output_edge(voltage, loss):
+    """Edge and e-fold width of a current loss that rises with voltage as 1 / (1 + exp((edge - v) / width)).
+
+    Fitted on the logit where 1 % to 50 % is lost; the sweep must pass both.
+    """
+    voltage, loss = np.asarray(voltage, float), np.asarray(loss, float)
+    measure._check(voltage, loss)
+    if voltage.shape != loss.shape or voltage.ndim != 1:
+        raise measure.MeasureError("voltage and loss differ in shape")
+    low, high = EDGE_LOSS
+    if np.any(np.diff(voltage) <= 0) or loss[0] >= low or loss.max() < high:
+        raise measure.MeasureError("the sweep does not rise across the edge")
+    keep = (loss > low) & (loss < high)
+    if keep.sum() < 4:
+        raise measure.MeasureError("too few points on the edge")
+    slope, intercept = np.polyfit(voltage[keep], np.log(loss[keep] / (1 - loss[keep])), 1)
+    if slope <= 0:
+        raise measure.MeasureError("the loss does not rise with voltage")
+    return float(-intercept / slope), float(1 / slope)
 
 
 # stage 3 law
@@ -69,20 +144,27 @@ def stage3_law(tails, transconductances, codes):
 
 def stage3_transconductance(parameters, code):
     """g_m3 at a code of g3 g2 g1 g0, by the model's law."""
-    tail = parameters[f"tail3_{code}"]
+    tail = stage3_tail(parameters, code)
     return 0.5 * tail * (parameters[f"gm_id3_{group(code)}"] + parameters["gm_id3_slope"] * np.log(tail / REFERENCE_CURRENT))
 
 
 # fits
 
 def fit(folder, logs):
-    """Every model parameter from the block benches' files and logs in `folder`."""
-    folder = Path(folder)
-    parameters = {}
+    """Every model parameter from the block benches' files and logs in `folder`.
 
-    # DAC alone: stage 3 tail per code, io, its own current
-    for code in range(16):
-        parameters[f"tail3_{code}"] = post.logged_values(logs["dac"], f"tail3_{code}")[-1]
+    Returns the parameters and the fits' own figures: the tail and law residuals at the even codes,
+    and the odd codes' predicted tails against the DAC's.
+    """
+    folder = Path(folder)
+    parameters, checks = {}, {}
+
+    # DAC alone: unit currents from the even codes, io, its own current
+    tails = {code: post.logged_values(logs["dac"], f"tail3_{code}")[-1] for code in range(16)}
+    units, checks["unit_residual"] = unit_currents({code: tails[code] for code in EVEN_CODES})
+    for index, unit in enumerate(units):
+        parameters[f"unit3_{index}"] = unit
+    checks["odd_tails"] = max(abs(stage3_tail(parameters, code) / tails[code] - 1) for code in ODD_CODES)
     parameters["io3"] = post.logged_values(logs["dac"], "io_15")[-1]
 
     # stage 1, per input, with gm_stage2 as its load
@@ -115,11 +197,22 @@ def fit(folder, logs):
         transconductances.append(abs(measure.at_frequency(frequency, current / drive, TONE_HZ)))
         if code == POLE3_CODE:
             parameters["pole3_hz"] = measure.single_pole(frequency, current / drive, TONE_HZ)
-    tails = [parameters[f"tail3_{code}"] for code in EVEN_CODES]
-    slope, offsets, residual = stage3_law(tails, transconductances, EVEN_CODES)
+    modelled = [stage3_tail(parameters, code) for code in EVEN_CODES]
+    slope, offsets, checks["law_residual"] = stage3_law(modelled, transconductances, EVEN_CODES)
     parameters["gm_id3_slope"] = slope
     for index, offset in enumerate(offsets):
         parameters[f"gm_id3_{index}"] = offset
+
+    # Output edges at code 14 with the pair balanced. The p side's loss is steered to the n side, so
+    # the stage's own current falls by the whole loss; io's edge is kept as headroom below vdd.
+    data = post.table(folder / "stage3_ceiling.txt", 3)
+    out, stage, io = data[:, 1], data[:, 2], data[:, 3]
+    level = post.logged_values(logs["stage3"], f"out_dc_{CEILING_CODE}")[-1]
+    supply = post.logged_values(logs["stage3"], "stage3_vdd")[-1]
+    loss = (np.interp(level, out, stage) - stage) / stage3_tail(parameters, CEILING_CODE)
+    parameters["ceiling3"], parameters["ceiling3_width"] = output_edge(out, loss)
+    edge, parameters["headroom_io_width"] = output_edge(out, 1 - io / np.interp(level, out, io))
+    parameters["headroom_io"] = supply - edge
 
     # linear ranges, each from the stage's own input and output at 35 mV rms from the electret
     data = post.table(folder / "stage1_tone.txt", 2)
@@ -137,9 +230,9 @@ def fit(folder, logs):
 
     # supply current: the DAC's without the tails stage 3 and io carry, and each block's own
     own = sum(post.logged_values(logs[name], f"{name}_supply")[-1] for name in ("stage1", "stage2"))
-    own += post.logged_values(logs["stage3"], f"stage3_supply_{EVEN_CODES[-1]}")[-1]
+    own += post.logged_values(logs["stage3"], f"stage3_supply_{CEILING_CODE}")[-1]
     dac = post.logged_values(logs["dac"], "dac_supply_15")[-1]
-    parameters["i_core"] = dac - parameters["tail3_15"] - parameters["io3"] + own
+    parameters["i_core"] = dac - tails[15] - parameters["io3"] + own
     parameters["i_standby"] = sum(post.logged_values(logs[name], f"{name}_standby")[-1]
                                   for name in ("dac", "stage1", "stage2", "stage3"))
 
@@ -150,14 +243,14 @@ def fit(folder, logs):
     for code in range(16):
         if stage3_transconductance(parameters, code) <= 0:
             raise measure.MeasureError(f"the stage 3 law gives no g_m at code {code}")
-    return parameters, residual
+    return parameters, checks
 
 
 def stage3_check(folder, parameters):
     """Stage 3's third harmonic at code 0 by the model's law against the transistors', both in percent."""
     data = post.table(Path(folder) / "stage3_tone.txt", 2)
     time, drive, current = data.T
-    width = parameters["tail3_0"] / stage3_transconductance(parameters, 0)
+    width = stage3_tail(parameters, 0) / stage3_transconductance(parameters, 0)
     modelled = measure.third_harmonic(time, np.tanh((drive - drive.mean()) / width), TONE_HZ)
     return 100 * modelled, 100 * measure.third_harmonic(time, current, TONE_HZ)
 
@@ -169,7 +262,7 @@ def simulate(folder, name, lines):
 
 
 def instance_line(parameters):
-    terms = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
+    terms = " ".join(f"{name}={value:.9g}" for name, value in {**device_counts(), **parameters}.items())
     return f"ndut vdd 0 in_mic in_pzo out sel range g3 g2 g1 g0 pd fast palmic_fitted {terms}"
 
 
@@ -211,12 +304,14 @@ def fitted_model(folder, root, header, netlist, logs=None):
     """Fits the model from the block benches' runs in `folder`, writes fitted.txt and prints the parameters."""
     if logs is None:
         logs = block_benches(folder, root, header, netlist)
-    parameters, residual = fit(folder, logs)
+    parameters, checks = fit(folder, logs)
     lines = [f"{name} {value:.9g}" for name, value in parameters.items()]
     (folder / "fitted.txt").write_text("\n".join(lines) + "\n")
     for line in lines:
         print(f"fitted {line}")
-    print(f"stage 3 law against its own even codes: worst {100 * residual:.3f} % in g_m")
+    print(f"stage 3 tails by unit count against the DAC: worst {100 * checks['unit_residual']:.3f} % at the "
+          f"even codes, {100 * checks['odd_tails']:.3f} % at the odd codes (predicted)")
+    print(f"stage 3 law against its own even codes: worst {100 * checks['law_residual']:.3f} % in g_m")
     return parameters
 
 

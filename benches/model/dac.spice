@@ -20,17 +20,16 @@ vio io 0 0.55
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
+let supply = @vsup[dc]
 set high = "$&supply"
 
 * range 1 at every stage 3 code; the supply current leaves out the tails the blocks sink
-alter vlrange dc = op1.supply
+alter vlrange dc = const.supply
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vlg0 dc = ($code - 2 * floor($code / 2)) * op1.supply
-  alter vlg1 dc = (floor($code / 2) - 2 * floor($code / 4)) * op1.supply
-  alter vlg2 dc = (floor($code / 4) - 2 * floor($code / 8)) * op1.supply
-  alter vlg3 dc = floor($code / 8) * op1.supply
+  alter vlg0 dc = ($code - 2 * floor($code / 2)) * const.supply
+  alter vlg1 dc = (floor($code / 2) - 2 * floor($code / 4)) * const.supply
+  alter vlg2 dc = (floor($code / 4) - 2 * floor($code / 8)) * const.supply
+  alter vlg3 dc = floor($code / 8) * const.supply
   op
   let tail = i(vt3a) + i(vt3b) + i(vt3c) + i(vt3d)
   let level = i(vio)

@@ -41,7 +41,6 @@ wrdata stage1_mic.txt v(in_mic) stage1
 alter vlsel dc = op1.supply
 alter vemf_mic ac = 0
 alter vemf_pzo ac = 1
-op
 ac lin 1 1k 1k
 let stage1 = v(o1p) - v(o1n)
 wrdata stage1_pzo.txt v(in_pzo) stage1

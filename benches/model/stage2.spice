@@ -50,7 +50,6 @@ alter iinjp ac = 0.5n
 alter iinjn ac = 0.5n
 foreach mode 0 1
   alter vlfast dc = $mode * op1.supply
-  op
   ac dec 20 0.3 1meg
   let stage2 = v(o2p) - v(o2n)
   wrdata servo_{$mode}.txt stage2
@@ -66,7 +65,6 @@ alter vlg1 dc = 0
 alter vlg2 dc = 0
 alter vlg3 dc = 0
 alter vlrange dc = 0
-op
 ac lin 1 1k 1k
 let stage2 = v(o2p) - v(o2n)
 wrdata stage2_range0.txt v(drive) stage2

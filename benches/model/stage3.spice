@@ -1,4 +1,4 @@
-* palmic-preamp model fit: gm_stage3 with io into R_G, its transconductance at the even fine codes, pole and tone
+* palmic-preamp model fit: gm_stage3 with io into R_G, its transconductance at the even fine codes, pole, output ceiling and tone
 * o2_cm (stage 2's output level) and tone_peak (its differential tone at code 0) are given by the model bench
 .include reference.spice
 
@@ -14,6 +14,11 @@ vjoin io out 0
 vsense out sense 0
 xload sense 0 load
 
+* out is held through rhold for the ceiling sweep only; at 1 TOhm it leaves the load alone
+vhold hold 0 dc 0
+vheld hold held 0
+rhold held out 1e12
+
 * outputs of the DAC that no block here uses, near their levels in range 1
 vt1m t1m 0 1.0
 vt1p t1p 0 1.0
@@ -28,22 +33,22 @@ vis is 0 {vdd-1}
 .control
 set num_threads=1
 save v(drive) v(out) v(vdd) vsense#branch vblock#branch
-op
-let supply = v(vdd)
+let supply = @vsup[dc]
 set high = "$&supply"
 
-* the even fine codes only; the odd ones are left for the model to predict
+* The even fine codes only; the odd ones are left for the model to predict. Each ac runs its own
+* operating point, so only code 14 takes one more, for the supply current.
 foreach code 0 2 4 6 8 10 12 14
   alter vlg0 dc = 0
-  alter vlg1 dc = (floor($code / 2) - 2 * floor($code / 4)) * op1.supply
-  alter vlg2 dc = (floor($code / 4) - 2 * floor($code / 8)) * op1.supply
-  alter vlg3 dc = floor($code / 8) * op1.supply
-  op
-  let level = v(out)
-  let drawn = -i(vblock)
-  echo "out_dc_$code = $&level"
-  echo "stage3_supply_$code = $&drawn"
+  alter vlg1 dc = (floor($code / 2) - 2 * floor($code / 4)) * const.supply
+  alter vlg2 dc = (floor($code / 4) - 2 * floor($code / 8)) * const.supply
+  alter vlg3 dc = floor($code / 8) * const.supply
   if $code = 14
+    op
+    let level = v(out)
+    let drawn = -i(vblock)
+    echo "out_dc_$code = $&level"
+    echo "stage3_supply_$code = $&drawn"
     ac dec 10 1k 10meg
   else
     ac lin 1 1k 1k
@@ -51,6 +56,17 @@ foreach code 0 2 4 6 8 10 12 14
   let current = i(vsense)
   wrdata stage3_{$code}.txt v(drive) current
 end
+
+* Ceiling at code 14 with the pair balanced: out is held and swept up to vdd, and the stage's own
+* current (without io) and io's are written against it.
+echo "stage3_vdd = $high"
+alter rhold 1
+save v(out) i(vsense) i(vjoin) i(vheld)
+dc vhold 0.5 $high 10m
+let stage = i(vsense) - i(vjoin) - i(vheld)
+wrdata stage3_ceiling.txt v(out) stage i(vjoin)
+alter rhold 1e12
+save v(drive) v(out) v(vdd) vsense#branch vblock#branch
 
 * code 0 with stage 2's tone at 35 mV rms from the electret
 alter vlg1 dc = 0
