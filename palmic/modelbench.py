@@ -203,16 +203,16 @@ def fit(folder, logs):
     for index, offset in enumerate(offsets):
         parameters[f"gm_id3_{index}"] = offset
 
-    # Output edges at code 14 with the pair balanced. The p side's loss is steered to the n side, so
-    # the stage's own current falls by the whole loss; io's edge is kept as headroom below vdd.
-    data = post.table(folder / "stage3_ceiling.txt", 3)
-    out, stage, io = data[:, 1], data[:, 2], data[:, 3]
+    # Output edges: stage 3's at code 14 with the pair balanced, io's on the DAC alone. The p side's
+    # loss is steered to the n side, so the stage's own current falls by the whole loss.
+    data = post.table(folder / "stage3_ceiling.txt", 2)
+    out, stage = data[:, 1], data[:, 2]
     level = post.logged_values(logs["stage3"], f"out_dc_{CEILING_CODE}")[-1]
-    supply = post.logged_values(logs["stage3"], "stage3_vdd")[-1]
     loss = (np.interp(level, out, stage) - stage) / stage3_tail(parameters, CEILING_CODE)
     parameters["ceiling3"], parameters["ceiling3_width"] = output_edge(out, loss)
-    edge, parameters["headroom_io_width"] = output_edge(out, 1 - io / np.interp(level, out, io))
-    parameters["headroom_io"] = supply - edge
+    data = post.table(folder / "dac_io.txt", 1)
+    edge, parameters["headroom_io_width"] = output_edge(data[:, 0], 1 - data[:, 1] / parameters["io3"])
+    parameters["headroom_io"] = post.logged_values(logs["dac"], "dac_vdd")[-1] - edge
 
     # linear ranges, each from the stage's own input and output at 35 mV rms from the electret
     data = post.table(folder / "stage1_tone.txt", 2)

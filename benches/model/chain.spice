@@ -7,9 +7,9 @@ vemf_pzo emf_pzo 0 dc 0 ac 0
 xmic emf_mic in_mic 0 electret
 xpzo emf_pzo in_pzo 0 piezo
 
-* Every operating point here is found by gmin stepping, since ngspice's first Newton pass from its
-* junction guesses never converges on the whole chain, so that pass is skipped. KLU cuts each
-* iteration's time; the deck has no noise analysis, which KLU would break.
+* Skip ngspice's first Newton pass, which never converges on the whole chain from its junction
+* guesses (every operating point here comes from gmin stepping). KLU is faster here, and the deck
+* has no noise analysis, which KLU would break.
 .options klu noopiter
 
 .control

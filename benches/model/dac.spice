@@ -1,4 +1,4 @@
-* palmic-preamp model fit: gain_dac with bias_ref alone, stage 3 tails, io and supply current at every code
+* palmic-preamp model fit: gain_dac with bias_ref alone, stage 3 tails, io and supply current at every code, io's headroom
 .include reference.spice
 
 * every output held near its level in the chain
@@ -17,6 +17,9 @@ vt3b t3b 0 1.3
 vt3c t3c 0 1.3
 vt3d t3d 0 1.3
 vio io 0 0.55
+
+* KLU is faster here, and the deck has no noise analysis, which KLU would break
+.options klu
 
 .control
 set num_threads=1
@@ -38,6 +41,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "io_$code = $&level"
   echo "dac_supply_$code = $&drawn"
 end
+
+* io's headroom at code 15: io held by a source swept over the top 0.4 V below vdd
+echo "dac_vdd = $high"
+let bottom = supply - 0.4
+set bottom = "$&bottom"
+dc vio $bottom $high 10m
+wrdata dac_io.txt i(vio)
 
 * Standby, pd and fast high as the sequencer leaves them, from a transient because the
 * operating point in power-down does not always converge.

@@ -30,9 +30,12 @@ vc2n c2n 0 0.34
 vk2 k2 0 0.66
 vis is 0 {vdd-1}
 
+* KLU is faster here, and the deck has no noise analysis, which KLU would break
+.options klu
+
 .control
 set num_threads=1
-save v(drive) v(out) v(vdd) vsense#branch vblock#branch
+save v(drive) v(out) v(vdd) v(t3c) vsense#branch vblock#branch
 let supply = @vsup[dc]
 set high = "$&supply"
 
@@ -46,8 +49,11 @@ foreach code 0 2 4 6 8 10 12 14
   if $code = 14
     op
     let level = v(out)
+    let top = v(t3c) + 0.1
     let drawn = -i(vblock)
     echo "out_dc_$code = $&level"
+    set bottom = "$&level"
+    set top = "$&top"
     echo "stage3_supply_$code = $&drawn"
     ac dec 10 1k 10meg
   else
@@ -57,14 +63,15 @@ foreach code 0 2 4 6 8 10 12 14
   wrdata stage3_{$code}.txt v(drive) current
 end
 
-* Ceiling at code 14 with the pair balanced: out is held and swept up to vdd, and the stage's own
-* current (without io) and io's are written against it.
-echo "stage3_vdd = $high"
+* Ceiling at code 14 with the pair balanced: out is held and swept from its level to 0.1 V above
+* the tail node, past the point where the p side's cascode and pair leave saturation, and the
+* stage's own current (without io) is written against it. Higher up the pair conducts backwards
+* and the sweep's points stop converging from one another.
 alter rhold 1
 save v(out) i(vsense) i(vjoin) i(vheld)
-dc vhold 0.5 $high 10m
+dc vhold $bottom $top 10m
 let stage = i(vsense) - i(vjoin) - i(vheld)
-wrdata stage3_ceiling.txt v(out) stage i(vjoin)
+wrdata stage3_ceiling.txt v(out) stage
 alter rhold 1e12
 save v(drive) v(out) v(vdd) vsense#branch vblock#branch
 
