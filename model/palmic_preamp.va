@@ -41,8 +41,9 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
     (*type="instance"*) parameter real vlin2 = 0.9615 from (0:inf);
     (*type="instance"*) parameter real pole2_hz = 3.229e+05 from (0:inf);
 
-    // Stage 3 tail: line units of each group (g3 g2) times the fine weight (g1 g0) over the first
-    // one, with one unit current per group. The counts are the DAC's devices and are never fitted.
+    // Stage 3 tail: one unit current per group (g3 g2), times the group's units of the stage 3
+    // line and the fine weight (g1 g0) over the first one. The counts are the DAC's devices and
+    // are never fitted.
     (*type="instance"*) parameter real unit3_0 = 1.331e-07 from (0:inf);
     (*type="instance"*) parameter real unit3_1 = 1.331e-07 from (0:inf);
     (*type="instance"*) parameter real unit3_2 = 1.331e-07 from (0:inf);
@@ -60,15 +61,18 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
     (*type="instance"*) parameter real gm_id3_1 = 17.26 from (0:inf);
     (*type="instance"*) parameter real gm_id3_2 = 17.44 from (0:inf);
     (*type="instance"*) parameter real gm_id3_3 = 17.92 from (0:inf);
-    (*type="instance"*) parameter real gm_id3_slope = -0.3506;
-    // io into out, stage 3's pole, its output limits and its output
+    (*type="instance"*) parameter real gm_id3_slope = -0.3507;
+    // io into out, stage 3's pole
     (*type="instance"*) parameter real io3 = 1.124e-05 from [0:inf);
     (*type="instance"*) parameter real pole3_hz = 3.576e+06 from (0:inf);
-    (*type="instance"*) parameter real ceiling3 = 1.301 from (0:inf);
-    (*type="instance"*) parameter real ceiling3_width = 0.04244 from (0:inf);
-    (*type="instance"*) parameter real headroom_io = 0.04671 from (0:inf);
-    (*type="instance"*) parameter real headroom_io_width = 0.0464 from (0:inf);
+    // Output limits: out where the p side has lost half its current, io's edge below vdd, each
+    // with the e-fold width of the loss, and where the mirror's sink fades
+    (*type="instance"*) parameter real ceiling3 = 1.305 from (0:inf);
+    (*type="instance"*) parameter real ceiling3_width = 0.04352 from (0:inf);
+    (*type="instance"*) parameter real headroom_io = 0.04685 from (0:inf);
+    (*type="instance"*) parameter real headroom_io_width = 0.04637 from (0:inf);
     (*type="instance"*) parameter real floor3 = 0.1 from (0:inf);
+    // output node
     (*type="instance"*) parameter real r_out = 1e9 from (0:inf);
     (*type="instance"*) parameter real c_out = 0.2e-12 from [0:inf);
     // DC offset at stage 3's input, added to o2p - o2n; zero for a nominal part
@@ -85,7 +89,7 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
 
     // supply current without stage 3's tail, and in power-down
     (*type="instance"*) parameter real i_core = 4.554e-05 from [0:inf);
-    (*type="instance"*) parameter real i_standby = 8.164e-10 from [0:inf);
+    (*type="instance"*) parameter real i_standby = 8.163e-10 from [0:inf);
 
     real supply, half, on, level_sel, level_range, level_fast, level_pd;
     real l3, l2, l1, l0, tail3, gm_id3, vlin3, swing3, i_p, i_n, i_io, i_source, i_sink;
