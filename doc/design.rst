@@ -287,30 +287,66 @@ build/palmic_preamp.osdi) has the top level's pins in the same order, so it drop
 place of the transistors. It is written as the chain's equations: each input's series resistor,
 bias resistor, clamps and gate capacitance, stage 1 and stage 2 as a gain times a tanh over a
 linear range, each with one pole, and stage 3 as the mirror-loaded pair it is. The p side's drain
-current and io flow into out, the n side's current is mirrored out of it, and the sum is::
+current i_p and io flow into out, and the n side's current i_n is mirrored out of it::
 
-    i_out = io + I_t3 tanh(v / V_L3),   V_L3 = 2 / (g_m/I_D) = 2 n U_T,
+    i_p = f(out) I_t3 (1 + tanh((v + V_os3) / V_L3)) / 2,   i_n = I_t3 - i_p,   V_L3 = 2 / (g_m/I_D),
 
-so out sits at io R_G at every code and its swing is limited by the tail, as on silicon. The source
-fades within 0.35 V of vdd and the mirror's sink within 0.1 V of vss. The servo is an integrator on
-an internal node whose time constant fast switches, and pd resets it. Input-referred white and
-flicker noise sit at stage 1's input. Logic pins are read as smooth levels, because OpenVAF handles
-continuous-time models only. The default parameters are the tt fit of the run below.
+    f(out) = 1 / (1 + exp((out - V_ceil) / w)),
 
-Stage 3's tail at each code is taken from the DAC, and its g_m from a law. Each device of the pair
-carries half the tail, so g_m3 = I_t3 (g_m/I_D) / 2, and g_m/I_D falls with the pair's density. Every
-tail group runs at the same density, so the density follows the fine code alone, but each group has
-pairs of its own (t3a alone, t3a with t3b, t3c alone, t3c with t3d) and the mirror carries a
-different current in each. The law is therefore::
+so out sits at io R_G at every code and its swing is limited by the tail, as on silicon. Near the
+top of the swing the p-side cascode and then the pair device leave saturation and i_p falls. The
+tail is a current source, so what the p side loses is steered to the n side and mirrored out of
+out, and the stage's own current falls by the whole loss. V_ceil (ceiling3) and w (ceiling3_width)
+are fitted at the bench's corner (see *Fitting*). io fades in the same way at headroom_io below
+vdd, and the mirror's sink within 0.1 V of vss. The servo is an integrator on an internal node
+whose time constant fast switches, and pd resets it. Input-referred white and flicker noise sit at
+stage 1's input. Logic pins are read as smooth levels, because OpenVAF handles continuous-time
+models only. The default parameters are the tt fit of the run below.
+
+V_os3 (offset3) is a DC offset at stage 3's input, 0 by default, which is the nominal part. The
+servo nulls o2p - o2n and not stage 3's own offset, so on a part with an offset, out's level moves
+by I_t3 tanh(V_os3 / V_L3) R_G and the tanh is driven off centre, which adds second harmonic. The
+1 % THD search can be run on such a part, for example with 2 mV, in the folders that
+``make model-levels`` prepares::
+
+    SPICE_USERINIT_DIR=$PWD/build/model-doc/levels python3 -m palmic.modeldoc levels \
+        build/model-doc/levels build/model-doc/levels_2mv.rst \
+        tt_1v80_27c ss_1v62_0c ff_1v98_70c --offset3 0.002
+
+The transistors are not run beside a model with an offset.
+
+Stage 3's tail at each code is a unit count times a unit current. The counts are the DAC's devices
+(*DAC*): 9, 18, 36 and 72 units of the stage 3 line for g3 g2 = 00, 01, 10 and 11 (units3_0 to
+units3_3), times the fine weight 32, 38, 46 or 55 for g1 g0 (fine3_0 to fine3_3) over 32. Each
+group has one unit current (unit3_0 to unit3_3), the current of one line unit at the first fine
+weight. Stage 3's g_m comes from a law. Each device of the pair carries half the tail, so
+g_m3 = I_t3 (g_m/I_D) / 2, and g_m/I_D falls with the pair's density. Every tail group runs at the
+same density, so the density follows the fine code alone, but each group has pairs of its own (t3a
+alone, t3a with t3b, t3c alone, t3c with t3d) and the mirror carries a different current in each.
+The law is therefore::
 
     g_m/I_D = k_group + s ln(I_t3 / 1 uA),
 
 with one offset k per group (gm_id3_0 to gm_id3_3) and one slope s (gm_id3_slope) shared by all.
-Its five parameters are fitted by least squares to stage 3's g_m at the eight even codes, where g0 is
-low. The odd codes, with fine ratios 38/32 and 55/32, are never simulated on the block and are
-predictions: 38/32 lies between the two fitted fine codes of its group and 55/32 beyond them. The
-slope moves with the corner (-0.07 per neper at ss 0 C, -0.33 at tt, -0.75 at ff 70 C), which is
-why the model is fitted at each corner rather than carried over from tt.
+The slope moves with the corner (-0.11 per neper at ss 0 C, -0.35 at tt, -0.77 at ff 70 C), which
+is why the model is fitted at each corner rather than carried over from tt.
+
+What is fitted and what is predicted
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Every fit uses the even stage 3 codes only (g0 low). The DAC's tails and stage 3's g_m at the odd
+codes enter no fit, so at an odd code the tail, g_m/I_D and the gain are all predictions: 38/32
+lies between the two fitted fine weights of its group and 55/32 beyond them. The DAC bench still
+reads the odd codes' tails, and the bench prints them against the unit counts as a check.
+
+.. csv-table::
+   :header: Kind, Parameters, Source
+
+   fitted at the bench's corner, "unit3_0 to unit3_3, io3, gain1_mic, gain1_pzo, pole1_hz, vlin1, gain2_range0, gain2_range1, pole2_hz, vlin2, servo_hz, servo_fast_hz, gm_id3_0 to gm_id3_3, gm_id3_slope, pole3_hz, ceiling3, ceiling3_width, headroom_io, headroom_io_width, noise_white, noise_flicker, i_core, i_standby", "block benches, see *Fitting*"
+   design values, "units3_0 to units3_3, fine3_0 to fine3_3, r_series, r_bias_mic, r_bias_pzo", "the schematics"
+   set by hand, "c_gate, clamp_current, clamp_slope, floor3, r_out, c_out, servo_dc_gain, logic_width, supply_min", "rough values that move no gain figure"
+   per part, offset3, "0 for the nominal part"
+   predicted, "tail, g_m/I_D and gain at the 16 odd codes; every chain gain; THD at every level", "compared with the transistor chain by the model bench and *Model levels at 1 % THD*"
 
 Fitting
 ^^^^^^^
@@ -325,13 +361,14 @@ given the output level and the 35 mV tone of the one before it:
 .. csv-table::
    :header: Bench, Circuit, Parameters, Fitted from
 
-   dac.spice, "bias_ref and gain_dac alone, every output held (stage 3 tails at 1.3 V, io at 0.55 V)", "tail3_0 to tail3_15, io3", "the current into t3a to t3d at each of the 16 codes, and into io"
+   dac.spice, "bias_ref and gain_dac alone, every output held (stage 3 tails at 1.3 V, io at 0.55 V)", "unit3_0 to unit3_3, io3", "the current into t3a to t3d at the eight even codes, by least squares on the unit counts per group, and into io"
    stage1.spice, "input_stage with the electret (its impedance noiseless) and piezo sources, loaded by gm_stage2", "gain1_mic, gain1_pzo, pole1_hz", "o1 against the pin at 1 kHz per input, divided by the model's input divider; a one-pole fit from 1 kHz to 10 MHz at code 31"
    , , vlin1, "the third harmonic stage 1 adds to its own input, 35 mV rms from the electret at code 0"
    stage2.spice, "gm_stage2 and the servo, driven differentially at stage 1's output level, loaded by gm_stage3 with io into R_G", "gain2_range1, gain2_range0, pole2_hz", "o2 against the drive at 1 kHz at codes 31 and 0, and the pole at code 31"
    , , "servo_hz, servo_fast_hz", "the lower -3 dB edge of o2 for a current injected at o2, normal and fast-settle"
    , , vlin2, "the third harmonic added to stage 1's tone from stage1.spice, at code 0"
-   stage3.spice, "gm_stage3 driven differentially at stage 2's output level, io and the load on out", "gm_id3_0 to gm_id3_3, gm_id3_slope, pole3_hz", "the current into the load against the drive at 1 kHz at the even codes, with the DAC's tails; the pole at code 14"
+   stage3.spice, "gm_stage3 driven differentially at stage 2's output level, io and the load on out", "gm_id3_0 to gm_id3_3, gm_id3_slope, pole3_hz", "the current into the load against the drive at 1 kHz at the even codes, with the tails from the unit currents; the pole at code 14"
+   , , "ceiling3, ceiling3_width, headroom_io, headroom_io_width", "code 14 with the pair balanced and out held by a source swept from 0.5 V to vdd in 10 mV steps: the stage's own current (io left out) and io's, each fitted as f(out) on the logit where 1 % to 50 % is lost"
    "stage1.spice, stage2.spice", "as above", "noise_white, noise_flicker", ".noise at code 31 of o1 (referred to the electret) and of o2 (referred to the drive), each referred to the model's stage 1 input and added in power"
    all four, "as above", "i_core, i_standby", "the DAC's supply current at code 15 less stage 3's tail and io, plus each block's own supply; standby with pd and fast high, from a 100 us transient"
 
@@ -342,25 +379,43 @@ codes as predicted_error_db, and the model's THD at 35 mV rms and code 0 as thd_
 stretch row model_thd_35mv, at most 3 %). As a check of the law's linear range it also prints stage
 3's third harmonic in the stage 3 bench's tone run against that of tanh(v / V_L3) on the same drive.
 
+Each ac analysis finds its own operating point, so the chain runs no separate one. Every operating
+point of the whole chain comes from gmin stepping, because ngspice's first Newton pass from its
+junction guesses never converges there, so the chain deck skips that pass (noopiter) and solves on
+KLU. The block benches keep ngspice's default solver, because KLU breaks .noise.
+
 These are the figures of ``signoff sim signoff/palmic_preamp.toml model --samples 0 -j 1`` at each
-corner, at revision d5ff063 (input stage extracted, the other blocks as schematics):
+corner, at revision 77d0361 (input stage extracted, the other blocks as schematics):
 
 .. csv-table::
    :header: Figure, tt 1.80 V 27 C, ss 1.62 V 0 C, ff 1.98 V 70 C
 
-   "model_gain, all 32 codes (dB)", 0.019, 0.030, 0.014
-   "odd codes, predicted (dB)", 0.019, 0.030, 0.014
+   "model_gain, all 32 codes (dB)", 0.019, 0.029, 0.014
+   "even codes, fitted (dB)", 0.013, 0.027, 0.010
+   "odd codes, predicted (dB)", 0.019, 0.029, 0.014
    worst code, 15, 15, 3
+   "tails by unit count against the DAC, even / odd codes, worst (%)", 0.036 / 0.045, 0.048 / 0.061, 0.032 / 0.040
    "law against the even codes, worst in g_m (%)", 0.087, 0.137, 0.044
+   "ceiling3 / ceiling3_width (V)", 1.305 / 0.044, 1.331 / 0.041, 1.256 / 0.045
+   "headroom_io / headroom_io_width (V)", 0.047 / 0.046, 0.040 / 0.043, 0.058 / 0.052
    "model_thd_35mv, on the model (%)", 1.48, 1.69, 1.25
    "stage 3's third harmonic at 35 mV, law / transistors (%)", 1.28 / 1.17, 1.45 / 1.33, 1.11 / 0.98
-   "wall time, two ngspice runs at once (min:s)", 4:05, 9:37, 5:23
-   "processor time (min:s)", 7:34, 12:30, 8:23
+   "wall time, two ngspice runs at once (min:s)", 2:27, 2:34, 2:41
+   "processor time (s)", 226, 258, 222
 
-The worst code is a predicted one at every corner, and the largest error is 0.030 dB, a tenth of the
-limit. The chain's 32 operating points take most of the wall time (4 min at tt, over 9 min at ss
-0 C), and the four block benches, which run beside it, take about 3 min together. The law reads
-stage 3's distortion about 10 % high, so the model's THD is conservative.
+The worst code is a predicted one at every corner, and the largest error is 0.029 dB, a tenth of the
+limit. The unit counts give the odd codes' tails to within 0.061 % of the DAC's (0.005 dB). The
+fitted ceiling lies 0.63 V to 0.82 V above out's level, far above the swing of the THD rows (out
+peaks about 0.25 V above its level at code 31 and 1 % THD), so for a nominal part it moves none of
+the bench's figures. It matters for a part with an offset and for a record driven into clipping.
+The law reads stage 3's distortion about 10 % high, so the model's THD is conservative.
+
+At revision f191b48, which ran a separate operating point before every ac analysis on the default
+solver, the same command took 286 s of processor time at tt and 485 s at ss 0 C (2:59 and 5:49 of
+wall time), of which the chain took 174 s and 344 s of wall time. Wall and processor times move by
+about a quarter with what else the machine runs, so the chain decks of both revisions were also run
+side by side at ss 0 C. The old deck took 425 s of processor time and the new one 118 s, and their
+32 gains agree to 2e-7 dB. The block benches now take most of the time.
 
 Long records run on the model. ``make model-thd`` writes *Model distortion* (THD against input
 level at codes 0, 8, 16, 24 and 31, and spectra at code 0, at tt), and ``make model-levels`` writes
@@ -368,9 +423,18 @@ level at codes 0, 8, 16, 24 and 31, and spectra at code 0, at tt), and ``make mo
 corner's block benches, the input at 1 % THD is searched for every code, and the table gives the
 lowest input and output over the corners. At codes 0, 8, 15, 16, 24 and 31 the transistor chain is
 then run at each corner's 1 % input. Both documents run on the schematics, and their records name
-the revision. The lowest input is at ss 0 C for every code (26 mV to 27 mV in range 0, 1.8 mV to
-1.9 mV in range 1), and at the model's 1 % input the transistors give 0.86 % to 1.00 % at every
-corner and code checked.
+the revision and the model they ran.
+
+*Model distortion* was regenerated with this model. Below clipping its figures agree with those of
+the earlier model (revision d5ff063) to the third digit. At code 31 from 5 mV up, where out clips,
+THD is up to 2 points higher, because the p side's loss is now steered to the n side. *Model levels
+at 1 % THD* was not regenerated and still comes from revision b509647, whose model read the DAC's
+tail at all 16 codes, faded io and the p side together at vdd - 0.35 V and had no offset. At 1 %
+THD out peaks at least 0.3 V below the new ceiling (closest at ff 70 C), where the fitted edge takes
+about 0.1 % of the p side's current, so its figures are expected to move little for a nominal part,
+but no run has checked that. In that record the lowest input is
+at ss 0 C for every code (26 mV to 27 mV in range 0, 1.8 mV to 1.9 mV in range 1), and at the
+model's 1 % input the transistors give 0.86 % to 1.00 % at every corner and code checked.
 
 Routed sequencer
 ----------------
