@@ -425,16 +425,16 @@ lowest input and output over the corners. At codes 0, 8, 15, 16, 24 and 31 the t
 then run at each corner's 1 % input. Both documents run on the schematics, and their records name
 the revision and the model they ran.
 
-*Model distortion* was regenerated with this model. Below clipping its figures agree with those of
-the earlier model (revision d5ff063) to the third digit. At code 31 from 5 mV up, where out clips,
-THD is up to 2 points higher, because the p side's loss is now steered to the n side. *Model levels
-at 1 % THD* was not regenerated and still comes from revision b509647, whose model read the DAC's
-tail at all 16 codes, faded io and the p side together at vdd - 0.35 V and had no offset. At 1 %
-THD out peaks at least 0.3 V below the new ceiling (closest at ff 70 C), where the fitted edge takes
-about 0.1 % of the p side's current, so its figures are expected to move little for a nominal part,
-but no run has checked that. In that record the lowest input is
-at ss 0 C for every code (26 mV to 27 mV in range 0, 1.8 mV to 1.9 mV in range 1), and at the
-model's 1 % input the transistors give 0.86 % to 1.00 % at every corner and code checked.
+*Model distortion* was regenerated with this model at revision 2d94557. Below clipping its figures
+agree with those of the earlier model (revision d5ff063) to the third digit. At code 31 from 5 mV
+up, where out clips, THD is up to 2 points higher, because the p side's loss is now steered to the n
+side. *Model levels at 1 % THD* was not regenerated and still comes from revision b509647, whose
+model read the DAC's tail at all 16 codes, faded io and the p side together at vdd - 0.35 V and had
+no offset. At 1 % THD out peaks at least 0.3 V below the new ceiling (closest at ff 70 C), where the
+fitted edge takes about 0.1 % of the p side's current, so its figures are expected to move little
+for a nominal part, but no run has checked that. In that record the lowest input is at ss 0 C for
+every code (26 mV to 27 mV in range 0, 1.8 mV to 1.9 mV in range 1), and at the model's 1 % input
+the transistors give 0.86 % to 1.00 % at every corner and code checked.
 
 Routed sequencer
 ----------------
