@@ -22,9 +22,10 @@ xpzo emf_pzo in_pzo 0 piezo
 * the code sources are altered in place; each op and ac solves its operating point afresh
 .control
 set num_threads=1
-* KLU halves this deck's time and gave the sparse solver's level, gain and THD to six digits at tt.
+* KLU halves this deck's time and gave the sparse solver's level, gain and THD to six digits at tt;
+* noopiter skips the plain Newton attempt that fails at every operating point here.
 * It must stay out of .noise decks, where it breaks the analysis.
-option klu
+option noopiter klu
 save v(out) v(in_mic) v(vdd)
 let supply = @vsup[dc]
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -34,9 +35,12 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter vlg2 dc = (floor(c / 4) - 2 * floor(c / 8)) * supply
   alter vlg3 dc = (floor(c / 8) - 2 * floor(c / 16)) * supply
   alter vlrange dc = floor(c / 16) * supply
-  op
-  let level_v = v(out)
-  print level_v
+  * out's level where the row looks: the ends of each range
+  if $code = 0 or $code = 15 or $code = 16 or $code = 31
+    op
+    let level_v = v(out)
+    print level_v
+  end
   ac lin 1 1k 1k
   let gain_1k_db = real(db(v(out) / v(in_mic)))
   print gain_1k_db

@@ -10,7 +10,7 @@ palmic-preamp stage crosstalk: extracted input stage at code 31, each input driv
 .subckt gain_dac vdd vss pd fast sel range g3 g2 g1 g0 ib t1m t1p t2 t2bp t2bn c2p c2n t3a t3b t3c t3d is k2 b3 io
 .include ../build/gain_dac.spice
 .ends
-.subckt gm_stage2 vdd vss o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n
+.subckt gm_stage2 vdd vss o1p o1n t2 t2b c2p c2n k2 o2p o2n
 .include ../build/gm_stage2.spice
 .ends
 
@@ -36,8 +36,7 @@ cw1 ib vss 20f
 cw2 t1m vss 30f
 cw3 t1p vss 30f
 cw4 t2 vss 30f
-cw4b t2bp vss 10f
-cw4c t2bn vss 10f
+cw4b t2b vss 20f
 cw6 o1p vss 40f
 cw7 o1n vss 40f
 cw8 o2p vss 60f

@@ -107,13 +107,13 @@ C {lab_pin.sym} 2380 300 0 0 {name=l58 lab=is}
 C {lab_pin.sym} 2420 330 0 1 {name=l59 lab=ftail}
 C {lab_pin.sym} 2420 300 0 1 {name=l60 lab=vdd}
 T {follower tail, 2 uA, puts its pole with CB well above the fast crossover} 2440 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 300 0 0 {name=MPQ1 W=1.25 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 300 0 0 {name=MPQ1 W=1.25 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 2780 300 0 0 {name=l62 lab=is}
 C {lab_pin.sym} 2820 330 0 1 {name=l63 lab=y1}
 C {lab_pin.sym} 2820 300 0 1 {name=l64 lab=vdd}
 T {rest current, 42 nA} 2840 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 300 0 0 {name=MPQ2 W=1.25 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 300 0 0 {name=MPQ2 W=1.25 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 270 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 3180 300 0 0 {name=l66 lab=is}
 C {lab_pin.sym} 3220 330 0 1 {name=l67 lab=y2}
@@ -248,47 +248,47 @@ C {lab_pin.sym} 1180 1200 0 0 {name=l150 lab=y2}
 C {lab_pin.sym} 1220 1230 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 1220 1200 0 1 {name=l152 lab=vss}
 T {32-unit diode} 1240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MXB[7:0] W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 1 {name=l153 lab=sb[7:0]}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MXB[1:0] W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 1 {name=l153 lab=sb[1:0]}
 C {lab_pin.sym} 1580 1200 0 0 {name=l154 lab=y2}
-C {lab_pin.sym} 1620 1230 0 1 {name=l155 lab=sb[6:0],vss}
+C {lab_pin.sym} 1620 1230 0 1 {name=l155 lab=sb[0],vss}
 C {lab_pin.sym} 1620 1200 0 1 {name=l156 lab=vss}
-T {8 units in series, 1/256 of y2} 1640 1240 0 0 0.2 0.2 {}
+T {2 units in series, 1/64 of y2; the pull-up divides by 4 more, so f carries four times the current and keeps its pole} 1640 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MXCB W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l157 lab=f}
 C {lab_pin.sym} 1980 1200 0 0 {name=l158 lab=y2}
-C {lab_pin.sym} 2020 1230 0 1 {name=l159 lab=sb[7]}
+C {lab_pin.sym} 2020 1230 0 1 {name=l159 lab=sb[1]}
 C {lab_pin.sym} 2020 1200 0 1 {name=l160 lab=vss}
 T {self-cascode, holds the stack top near 0.12 V} 2040 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MF1 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MF1[3:0] W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1170 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 2380 1200 0 0 {name=l162 lab=f}
 C {lab_pin.sym} 2420 1230 0 1 {name=l163 lab=fc1}
 C {lab_pin.sym} 2420 1200 0 1 {name=l164 lab=vdd}
-T {mirror input, 0.5 um2: its pole must stay above the fast crossover at 1/2048, where f carries a few pA} 2440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MFC1 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {mirror input, 4 x the output: the offset goes as its mismatch times the rest current, which MPQ keeps small} 2440 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MFC1[3:0] W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 1170 0 1 {name=l165 lab=fc1}
 C {lab_pin.sym} 2780 1200 0 0 {name=l166 lab=is}
 C {lab_pin.sym} 2820 1230 0 1 {name=l167 lab=f}
 C {lab_pin.sym} 2820 1200 0 1 {name=l168 lab=vdd}
 T {cascode, both mirror halves at the same V_SD} 2840 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MF2 W=0.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1200 0 0 {name=MF2 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 1170 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 3180 1200 0 0 {name=l170 lab=f}
 C {lab_pin.sym} 3220 1230 0 1 {name=l171 lab=fc}
 C {lab_pin.sym} 3220 1200 0 1 {name=l172 lab=vdd}
 T {turns the y2 share into a source on x} 3240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 1200 0 0 {name=MFC W=0.5 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 1200 0 0 {name=MFC W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 1170 0 1 {name=l173 lab=fc}
 C {lab_pin.sym} 3580 1200 0 0 {name=l174 lab=is}
 C {lab_pin.sym} 3620 1230 0 1 {name=l175 lab=x}
 C {lab_pin.sym} 3620 1200 0 1 {name=l176 lab=vdd}
 T {cascode, high output resistance on x} 3640 1240 0 0 0.2 0.2 {}
 T {integrator} 0 1420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CS model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CS model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l177 lab=x}
 C {lab_pin.sym} 0 1530 0 1 {name=l178 lab=vss}
-T {sets the fast-settle crossover at code 31 near 6 kHz at tt with the division at 256; lower fine codes settle slower, in proportion to stage 3's gain} 40 1540 0 0 0.2 0.2 {}
+T {sets the fast-settle crossover at code 31 near 4.5 kHz at tt with the division at 256; lower fine codes settle slower, in proportion to stage 3's gain} 40 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=CB model=cap_mim_m3_1 W=137 L=137 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1470 0 1 {name=l179 lab=w}
 C {lab_pin.sym} 400 1530 0 1 {name=l180 lab=vss}
@@ -460,17 +460,6 @@ C {lab_pin.sym} 2120 2870 0 1 {name=lMSB32d lab=sy2_4}
 C {lab_pin.sym} 2120 2930 0 1 {name=lMSB32s lab=ny2}
 C {lab_pin.sym} 2080 2900 0 0 {name=lMSB32g lab=g2}
 C {lab_pin.sym} 2120 2900 0 1 {name=lMSB32b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3300 0 0 {name=MYB1P W=2.5 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3330 0 1 {name=lMYB1Pd lab=y1}
-C {lab_pin.sym} 20 3270 0 1 {name=lMYB1Ps lab=vdd}
-C {lab_pin.sym} -20 3300 0 0 {name=lMYB1Pg lab=is}
-C {lab_pin.sym} 20 3300 0 1 {name=lMYB1Pb lab=vdd}
-T {standing current into both dividers, 1/8 unit each, so their copies keep their poles at 1/2048} 40 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 3300 0 0 {name=MYB2P W=2.5 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 3330 0 1 {name=lMYB2Pd lab=y2}
-C {lab_pin.sym} 320 3270 0 1 {name=lMYB2Ps lab=vdd}
-C {lab_pin.sym} 280 3300 0 0 {name=lMYB2Pg lab=is}
-C {lab_pin.sym} 320 3300 0 1 {name=lMYB2Pb lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 2600 0 0 {name=MSN1 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 2570 0 1 {name=lMSN1d lab=ny1}
 C {lab_pin.sym} 2420 2630 0 1 {name=lMSN1s lab=vss}

@@ -82,6 +82,10 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
     (*type="instance"*) parameter real servo_hz = 14.14 from (0:inf);
     (*type="instance"*) parameter real servo_fast_hz = 8103 from (0:inf);
     (*type="instance"*) parameter real servo_dc_gain = 1e3 from (0:inf);
+    // The servo holds out at rep_level. Its crossovers are fitted at code 31, where stage 3's gain
+    // from o2 to out is servo_gain; in normal mode it divides by 2 per tail group below the top one.
+    (*type="instance"*) parameter real rep_level = 0.528 from (0:inf);
+    (*type="instance"*) parameter real servo_gain = 6.8 from (0:inf);
 
     // input-referred noise, white density and flicker density at 1 Hz
     (*type="instance"*) parameter real noise_white = 3.125e-08 from [0:inf);
@@ -143,9 +147,10 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
         I(stage2, vss) <+ V(stage2, vss) + ddt(V(stage2, vss)) / (`M_TWO_PI * pole2_hz)
                           - (gain2 * vlin2 * tanh(V(stage1, vss) / vlin2) - V(servo_state, vss));
 
-        // Servo integrator. Fast-settle switches capacitance, so the time constant moves and
-        // the state stays continuous. Power-down resets the state.
-        servo_sense = V(stage2, vss);
+        // Servo integrator on out against rep_level. Fast-settle switches capacitance, so the time
+        // constant moves and the state stays continuous. Power-down resets the state.
+        servo_sense = (V(out, vss) - rep_level)
+                      / (servo_gain * `mix(level_fast, `mix(l3, `mix(l2, 0.125, 0.25), `mix(l2, 0.5, 1)), 1));
         servo_tau = `mix(level_fast, 1 / servo_hz, 1 / servo_fast_hz) / `M_TWO_PI;
         I(servo_state, vss) <+ servo_tau * ddt(V(servo_state, vss))
                                + V(servo_state, vss) * (1 / servo_dc_gain + 1e3 * (1 - on))

@@ -45,21 +45,22 @@ def statistics(gains):
 
 
 def level_statistics(levels, thds):
-    """levels: (samples, 32) of out's level in V; thds: THD at code 31 per sample, in %.
+    """levels: (samples, len(post.LEVEL_CODES)) of out's level in V at those codes; thds: THD at code 31 per sample, in %.
 
     Per code of post.LEVEL_CODES the mean, sigma, lowest and highest level, the largest move between
     those codes on one sample, and the THD's mean, highest and count over 1 %.
     """
     levels, thds = np.asarray(levels, dtype=float), np.asarray(thds, dtype=float)
-    if levels.ndim != 2 or levels.shape[1] != 32 or levels.shape[0] < 2 or thds.shape != (levels.shape[0],):
-        raise measure.MeasureError("need at least two samples of 32 levels and one THD each")
-    chosen = levels[:, list(post.LEVEL_CODES)]
+    codes = len(post.LEVEL_CODES)
+    if levels.ndim != 2 or levels.shape[1] != codes or levels.shape[0] < 2 or thds.shape != (levels.shape[0],):
+        raise measure.MeasureError(f"need at least two samples of {codes} levels and one THD each")
+    chosen = levels
     return {
         "mean": chosen.mean(axis=0),
         "sigma": chosen.std(axis=0, ddof=1),
         "low": chosen.min(axis=0),
         "high": chosen.max(axis=0),
-        "step_max": max(measure.level_step(sample, post.LEVEL_CODES) for sample in levels),
+        "step_max": max(measure.level_step(sample, range(codes)) for sample in levels),
         "thd_mean": float(thds.mean()),
         "thd_max": float(thds.max()),
         "thd_over_1pct": int(np.sum(thds > 1.0)),
@@ -134,7 +135,7 @@ def main(argv):
         "on the schematics with the input stage extracted. The gain is taken from the electret input at 1 kHz",
         "and its error is against nominal, in dB. At tt and ff it comes from the gain bench, which interpolates",
         "1 kHz within its sweep. At ss it comes from the points bench, which solves at 1 kHz itself and on the",
-        "same samples gives out's quiescent level at every code and THD at code 31 for 1.5 mV rms.",
+        "same samples gives out's quiescent level at codes 0, 15, 16 and 31 and THD at code 31 for 1.5 mV rms.",
         f"This page was written by ``make gain-mismatch`` (``python3 -m palmic.mismatch``) on {date.today().isoformat()}",
         f"at revision {revision}.",
         "",

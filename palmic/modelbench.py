@@ -203,6 +203,11 @@ def fit(folder, logs):
     for index, offset in enumerate(offsets):
         parameters[f"gm_id3_{index}"] = offset
 
+    # the servo's level, and stage 3's gain at code 31, where its crossovers are fitted, into rep's
+    # resistance (rep_level / io3 stands for R_G at the bench's corner)
+    parameters["rep_level"] = post.logged_values(logs["stage3"], "rep_dc")[-1]
+    parameters["servo_gain"] = stage3_transconductance(parameters, 15) * parameters["rep_level"] / parameters["io3"]
+
     # Output edges: stage 3's at code 14 with the pair balanced, io's on the DAC alone. The p side's
     # loss is steered to the n side, so the stage's own current falls by the whole loss.
     data = post.table(folder / "stage3_ceiling.txt", 2)

@@ -216,14 +216,15 @@ SUPPLY_CODES = (0, 31)
 
 
 def read_points(folder):
-    """points.spice's values: out's level (V) and the 1 kHz gain from the electret (dB) per code, vdd to out in dB
-    keyed by (code, Hz), and THD at code 31 in percent."""
+    """points.spice's values: out's level (V) at each of LEVEL_CODES, the 1 kHz gain from the electret (dB) per
+    code, vdd to out in dB keyed by (code, Hz), and THD at code 31 in percent."""
     levels = logged(folder, "level_v")
     gains = logged(folder, "gain_1k_db")
     supply_100 = logged(folder, "vdd_100_db")
     supply_1k = logged(folder, "vdd_1k_db")
-    if len(levels) != 32 or len(gains) != 32:
-        raise measure.MeasureError(f"run.log holds {len(levels)} levels and {len(gains)} gains, not 32 of each")
+    if len(levels) != len(LEVEL_CODES) or len(gains) != 32:
+        raise measure.MeasureError(f"run.log holds {len(levels)} levels and {len(gains)} gains, "
+                                   f"not {len(LEVEL_CODES)} and 32")
     if len(supply_100) != len(SUPPLY_CODES) or len(supply_1k) != len(SUPPLY_CODES):
         raise measure.MeasureError(f"run.log needs the supply's gain at codes {SUPPLY_CODES} at 100 Hz and 1 kHz")
     supply = {}
@@ -239,14 +240,14 @@ def points(folder):
     levels, gains, supply, thd_31 = read_points(folder)
     error, step_min, step_max = measure.gain_figures(range(32), gains)
     print("gain at 1 kHz, dB: " + " ".join(f"{value:.3f}" for value in gains))
-    print("out's level, V: " + " ".join(f"{value:.4f}" for value in levels))
+    print("out's level, V: " + " ".join(f"{code}: {value:.4f}" for code, value in zip(LEVEL_CODES, levels)))
     for (code, frequency), value in supply.items():
         print(f"vdd to out at code {code}, {frequency} Hz: {value:.2f} dB")
     return {
         "error_db": error,
         "step_min_db": step_min,
         "step_max_db": step_max,
-        "out_step_mv": 1e3 * measure.level_step(levels, LEVEL_CODES),
+        "out_step_mv": 1e3 * measure.level_step(levels, range(len(LEVEL_CODES))),
         "thd_code31_pct": thd_31,
         "vdd_to_out_db": measure.worst_gain_db(list(supply.values())),
     }

@@ -31,10 +31,9 @@ def test_statistics_needs_32_codes():
 
 
 def test_level_statistics_at_the_level_codes():
-    first, second = np.full(32, 0.56), np.full(32, 0.56)
-    first[31] = 0.60
-    second[16] = 0.55
-    second[7] = 0.9
+    first, second = np.full(4, 0.56), np.full(4, 0.56)
+    first[3] = 0.60
+    second[2] = 0.55
     for order in ((first, second), (second, first)):
         figures = mismatch.level_statistics(np.vstack(order), [0.6, 1.4])
         assert list(figures["high"]) == pytest.approx([0.56, 0.56, 0.56, 0.60])
@@ -47,9 +46,9 @@ def test_level_statistics_at_the_level_codes():
 
 def test_level_statistics_needs_a_thd_per_sample():
     with pytest.raises(measure.MeasureError):
-        mismatch.level_statistics(np.full((3, 32), 0.56), [0.5, 0.6])
+        mismatch.level_statistics(np.full((3, 4), 0.56), [0.5, 0.6])
     with pytest.raises(measure.MeasureError):
-        mismatch.level_statistics(np.full((3, 31), 0.56), [0.5, 0.6, 0.7])
+        mismatch.level_statistics(np.full((3, 3), 0.56), [0.5, 0.6, 0.7])
 
 
 def test_report_fails_on_a_missing_sample(tmp_path, monkeypatch):

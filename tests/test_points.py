@@ -42,7 +42,9 @@ def write_points(folder, levels=None, gains=None, supply=(-50.0, -48.0, -44.0, -
     gains = -6.0 + 1.5 * np.arange(32) if gains is None else gains
     log = []
     for code in range(32):
-        log += [f"level_v = {levels[code]:.10e}", f"gain_1k_db = {gains[code]:.10e}"]
+        if code in (0, 15, 16, 31):
+            log.append(f"level_v = {levels[code]:.10e}")
+        log.append(f"gain_1k_db = {gains[code]:.10e}")
         if code in (0, 31):
             index = 0 if code == 0 else 2
             log += [f"vdd_100_db = {supply[index]:.10e}", f"vdd_1k_db = {supply[index + 1]:.10e}"]

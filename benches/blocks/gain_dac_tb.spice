@@ -22,8 +22,7 @@ vio io 0 0.5
 vt1m t1m 0 {node_t1}
 vt1p t1p 0 {node_t1}
 vt2 t2 0 {node_t2}
-vt2b t2bp 0 {node_t2}
-vt2bn t2bn 0 {node_t2}
+vt2b t2b 0 {node_t2}
 vt3 t3c 0 {node_t3}
 vt3b t3a 0 {node_t3}
 vt3x t3b 0 {node_t3}
@@ -31,7 +30,7 @@ vt3y t3d 0 {node_t3}
 vc2p c2p 0 0.4
 vc2n c2n 0 0.4
 vk2 k2 0 0.6
-vb3 b3 0 0.2
+vrep rep 0 0.56
 vis vdd is 0.6
 
 .control
@@ -64,10 +63,10 @@ foreach r 1 0
   let c2p_per_ib = i(vc2p) / i(vib)
   let is_per_ib = i(vis) / i(vib)
   let k2_per_ib = i(vk2) / i(vib)
-  let b3_per_ib = i(vb3) / i(vib)
+  let rep_per_ib = i(vrep) / i(vib)
   let dac_ua = -i(vsup) * 1e6
   echo "range $r ib_ua = $&ib_ua t1m = $&t1m_per_ib t2 = $&t2_per_ib t2b = $&t2b_per_ib c2p = $&c2p_per_ib"
-  echo "range $r is = $&is_per_ib k2 = $&k2_per_ib b3 = $&b3_per_ib supply_ua = $&dac_ua"
+  echo "range $r is = $&is_per_ib k2 = $&k2_per_ib rep = $&rep_per_ib supply_ua = $&dac_ua"
 end
 
 * compliance at code 15: tail current at each V_SD against its value at the code 31 level

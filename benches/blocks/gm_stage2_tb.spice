@@ -1,6 +1,6 @@
 gm_stage2 block testbench
 
-.subckt gm_stage2 vdd vss o1p o1n t2 t2bp t2bn c2p c2n k2 o2p o2n
+.subckt gm_stage2 vdd vss o1p o1n t2 t2b c2p c2n k2 o2p o2n
 .include build/gm_stage2.spice
 .ends
 
@@ -12,8 +12,7 @@ Vdd vdd 0 {supply}
 Vbench vdd_bench 0 {supply}
 
 * range 0 pair tail, off in these runs
-Rt2bp t2bp vdd 1g
-Rt2bn t2bn vdd 1g
+Rt2b t2b vdd 1g
 
 * gain_dac stand-in: pfet mirrors fed by ideal currents, range 1 to start
 It2 bias_t2 0 {10u*ptat}

@@ -47,7 +47,7 @@ foreach code 31 15 8 0
   alter vlrange dc = floor(code / 16) * supply
   op
   let ut4 = 4 * 8.617e-5 * (273.15 + $temp)
-  echo "code $code quiescent: out $&v(out) pair drain $&v(xdut.xs3.drain_p) t3a $&v(xdut.t3a) t3c $&v(xdut.t3c) o2 $&v(xdut.o2p) b3 $&v(xdut.b3) mirror $&v(xdut.xs3.mirror) 4 U_T $&ut4"
+  echo "code $code quiescent: out $&v(out) pair drain $&v(xdut.xs3.drain_p) t3a $&v(xdut.t3a) t3c $&v(xdut.t3c) o2 $&v(xdut.o2p) b3 $&v(xdut.xs3.b3) mirror $&v(xdut.xs3.mirror) 4 U_T $&ut4"
   echo "code $code vdsat: pair_c $&@m.xdut.xs3.xm2c.msky130_fd_pr__pfet_01v8[vdsat] pair_a $&@m.xdut.xs3.xm2a.msky130_fd_pr__pfet_01v8[vdsat] cascode $&@m.xdut.xs3.xm4.msky130_fd_pr__pfet_01v8[vdsat] mirror_top $&@m.xdut.xs3.xm6c.msky130_fd_pr__nfet_01v8[vdsat] mirror_bottom $&@m.xdut.xs3.xm6.msky130_fd_pr__nfet_01v8[vdsat] tail_top_c $&@m.xdut.xdac.xm32c.msky130_fd_pr__pfet_01v8[vdsat] tail_top_a $&@m.xdut.xdac.xm30c.msky130_fd_pr__pfet_01v8[vdsat]"
   tran 2u 6m 0 2u
   let pair_c = v(xdut.t3c) - v(xdut.xs3.drain_p)

@@ -22,8 +22,7 @@ vio io 0 0.5
 vt1m t1m 0 0.95
 vt1p t1p 0 0.95
 vt2 t2 0 1.25
-vt2b t2bp 0 1.25
-vt2bn t2bn 0 1.25
+vt2b t2b 0 1.25
 vt3a t3a 0 1.3
 vt3b t3b 0 1.3
 vt3 t3c 0 1.3
@@ -31,7 +30,7 @@ vt3d t3d 0 1.3
 vc2p c2p 0 0.4
 vc2n c2n 0 0.4
 vk2 k2 0 0.6
-vb3 b3 0 0.2
+vrep rep 0 0.56
 vis vdd is 0.6
 
 .control

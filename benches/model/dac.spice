@@ -5,12 +5,11 @@
 vt1m t1m 0 1.0
 vt1p t1p 0 1.0
 vt2 t2 0 1.27
-vt2bp t2bp 0 1.27
-vt2bn t2bn 0 1.27
+vt2b t2b 0 1.27
 vc2p c2p 0 0.34
 vc2n c2n 0 0.34
 vk2 k2 0 0.66
-vb3 b3 0 0.1
+vrep rep 0 0.56
 vis is 0 {vdd-1}
 vt3a t3a 0 1.3
 vt3b t3b 0 1.3

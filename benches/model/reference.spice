@@ -22,8 +22,7 @@ cw1 ib 0 20f
 cw2 t1m 0 30f
 cw3 t1p 0 30f
 cw4 t2 0 30f
-cw4b t2bp 0 10f
-cw4c t2bn 0 10f
+cw4b t2b 0 20f
 cw5a t3a 0 10f
 cw5b t3b 0 10f
 cw5c t3c 0 30f

@@ -9,7 +9,8 @@ edp o1p cm drive 0 0.5
 edn o1n cm drive 0 -0.5
 
 xs2 vdd_block 0 o1p o1n t2 t2b c2p c2n k2 o2p o2n gm_stage2
-xservo vdd_block 0 pd fast o2p o2n is out rep g3 g2 servo
+* the servo senses stage 3's output against rep, as in the chain
+xservo vdd_block 0 pd fast o2p o2n is io rep g3 g2 servo
 cw8 o2p 0 60f
 cw9 o2n 0 60f
 

@@ -23,8 +23,7 @@ rhold held out 1e12
 vt1m t1m 0 1.0
 vt1p t1p 0 1.0
 vt2 t2 0 1.27
-vt2bp t2bp 0 1.27
-vt2bn t2bn 0 1.27
+vt2b t2b 0 1.27
 vc2p c2p 0 0.34
 vc2n c2n 0 0.34
 vk2 k2 0 0.66
@@ -35,7 +34,7 @@ vis is 0 {vdd-1}
 
 .control
 set num_threads=1
-save v(drive) v(out) v(vdd) v(t3c) vsense#branch vblock#branch
+save v(drive) v(out) v(rep) v(vdd) v(t3c) vsense#branch vblock#branch
 let supply = @vsup[dc]
 set high = "$&supply"
 
@@ -49,6 +48,8 @@ foreach code 0 2 4 6 8 10 12 14
   if $code = 14
     op
     let level = v(out)
+    let replica = v(rep)
+    echo "rep_dc = $&replica"
     let top = v(t3c) + 0.1
     let drawn = -i(vblock)
     echo "out_dc_$code = $&level"
