@@ -307,19 +307,19 @@ C {lab_pin.sym} 1220 1500 0 1 {name=l188 lab=vss}
 T {CB follows x during fast} 1240 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MT1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 1 {name=l189 lab=x}
-C {lab_pin.sym} 1580 1500 0 0 {name=l190 lab=pd}
+C {lab_pin.sym} 1580 1500 0 0 {name=l190 lab=reset}
 C {lab_pin.sym} 1620 1530 0 1 {name=l191 lab=mid}
 C {lab_pin.sym} 1620 1500 0 1 {name=l192 lab=vss}
-T {reset T-switch} 1640 1540 0 0 0.2 0.2 {}
+T {reset T-switch, held closed about 15 us past power-down so that x starts at ref once ref has come up} 1640 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MT2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 1 {name=l193 lab=mid}
-C {lab_pin.sym} 1980 1500 0 0 {name=l194 lab=pd}
+C {lab_pin.sym} 1980 1500 0 0 {name=l194 lab=reset}
 C {lab_pin.sym} 2020 1530 0 1 {name=l195 lab=ref}
 C {lab_pin.sym} 2020 1500 0 1 {name=l196 lab=vss}
 T {reset T-switch} 2040 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=MT3 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 1470 0 1 {name=l197 lab=mid}
-C {lab_pin.sym} 2380 1500 0 0 {name=l198 lab=pdb}
+C {lab_pin.sym} 2380 1500 0 0 {name=l198 lab=resetb}
 C {lab_pin.sym} 2420 1530 0 1 {name=l199 lab=h}
 C {lab_pin.sym} 2420 1500 0 1 {name=l200 lab=vss}
 T {holds the T middle at the level of x} 2440 1540 0 0 0.2 0.2 {}
@@ -471,4 +471,40 @@ C {lab_pin.sym} 2420 2870 0 1 {name=lMSN2d lab=ny2}
 C {lab_pin.sym} 2420 2930 0 1 {name=lMSN2s lab=vss}
 C {lab_pin.sym} 2380 2900 0 0 {name=lMSN2g lab=fastb}
 C {lab_pin.sym} 2420 2900 0 1 {name=lMSN2b lab=vss}
+T {reset stretch} -100 3650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3800 0 0 {name=MRP W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3830 0 1 {name=lMRPd lab=stretch}
+C {lab_pin.sym} 20 3770 0 1 {name=lMRPs lab=vdd}
+C {lab_pin.sym} -20 3800 0 0 {name=lMRPg lab=pdb}
+C {lab_pin.sym} 20 3800 0 1 {name=lMRPb lab=vdd}
+T {charges the stretch node in power-down} 40 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3800 0 0 {name=MRN W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 3770 0 1 {name=lMRNd lab=stretch}
+C {lab_pin.sym} 320 3830 0 1 {name=lMRNs lab=vss}
+C {lab_pin.sym} 280 3800 0 0 {name=lMRNg lab=nbias}
+C {lab_pin.sym} 320 3800 0 1 {name=lMRNb lab=vss}
+T {about 30 nA once the servo's bias is up} 340 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3800 0 0 {name=CR model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 3770 0 1 {name=lCR1 lab=stretch}
+C {lab_pin.sym} 600 3830 0 1 {name=lCR2 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 3800 0 0 {name=MRI1P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 3830 0 1 {name=lMRI1Pd lab=resetb}
+C {lab_pin.sym} 920 3770 0 1 {name=lMRI1Ps lab=vdd}
+C {lab_pin.sym} 880 3800 0 0 {name=lMRI1Pg lab=stretch}
+C {lab_pin.sym} 920 3800 0 1 {name=lMRI1Pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3800 0 0 {name=MRI1N W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3770 0 1 {name=lMRI1Nd lab=resetb}
+C {lab_pin.sym} 1220 3830 0 1 {name=lMRI1Ns lab=vss}
+C {lab_pin.sym} 1180 3800 0 0 {name=lMRI1Ng lab=stretch}
+C {lab_pin.sym} 1220 3800 0 1 {name=lMRI1Nb lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3800 0 0 {name=MRI2P W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 3830 0 1 {name=lMRI2Pd lab=reset}
+C {lab_pin.sym} 1520 3770 0 1 {name=lMRI2Ps lab=vdd}
+C {lab_pin.sym} 1480 3800 0 0 {name=lMRI2Pg lab=resetb}
+C {lab_pin.sym} 1520 3800 0 1 {name=lMRI2Pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 3800 0 0 {name=MRI2N W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 3770 0 1 {name=lMRI2Nd lab=reset}
+C {lab_pin.sym} 1820 3830 0 1 {name=lMRI2Ns lab=vss}
+C {lab_pin.sym} 1780 3800 0 0 {name=lMRI2Ng lab=resetb}
+C {lab_pin.sym} 1820 3800 0 1 {name=lMRI2Nb lab=vss}
 T {In normal mode the division into x is about 256, 512, 1024 or 2048 for stage 3's groups t3a, t3a + t3b, t3c, t3c + t3d (extra diodes on y1 and y2): the loop runs through stage 3, whose gain doubles from group to group, so its crossover stays within the fine codes' 4.7 dB. The OTA keeps its whole tail, so its offset and its inner poles do not move with the code.} -100 2450 0 0 0.2 0.2 {}
