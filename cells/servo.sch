@@ -285,10 +285,10 @@ C {lab_pin.sym} 3620 1230 0 1 {name=l175 lab=x}
 C {lab_pin.sym} 3620 1200 0 1 {name=l176 lab=vdd}
 T {cascode, high output resistance on x} 3640 1240 0 0 0.2 0.2 {}
 T {integrator} 0 1420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CS model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CS model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l177 lab=x}
 C {lab_pin.sym} 0 1530 0 1 {name=l178 lab=vss}
-T {sets the fast-settle crossover at code 31 near 4.5 kHz at tt with the division at 256; lower fine codes settle slower, in proportion to stage 3's gain} 40 1540 0 0 0.2 0.2 {}
+T {sets the fast-settle crossover at code 31 near 3.6 kHz at tt with the division at 256; lower fine codes settle slower, in proportion to stage 3's gain} 40 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=CB model=cap_mim_m3_1 W=137 L=137 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1470 0 1 {name=l179 lab=w}
 C {lab_pin.sym} 400 1530 0 1 {name=l180 lab=vss}
@@ -377,12 +377,12 @@ C {devices/capa.sym} 1200 2100 0 0 {name=CW3 m=1 value=20f footprint=1206 device
 C {lab_pin.sym} 1200 2070 0 1 {name=l231 lab=o2n}
 C {lab_pin.sym} 1200 2130 0 1 {name=l232 lab=vss}
 T {wire load estimate} 1240 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MYA1 W=13 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MYA1 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 1 {name=lMYA1d lab=y1}
 C {lab_pin.sym} 20 2630 0 1 {name=lMYA1s lab=sy1_1}
-C {lab_pin.sym} -20 2600 0 0 {name=lMYA1g lab=y1}
+C {lab_pin.sym} -20 2600 0 0 {name=lMYA1g lab=gy1}
 C {lab_pin.sym} 20 2600 0 1 {name=lMYA1b lab=vss}
-T {as 32 diode units, short for little capacitance on y, while g3 or g2 is high} 40 2640 0 0 0.2 0.2 {}
+T {as 32 diode units while g3 or g2 is high; gates switched, so in fast-settle y carries only their drains} 40 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2600 0 0 {name=MSA13 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 2570 0 1 {name=lMSA13d lab=sy1_1}
 C {lab_pin.sym} 320 2630 0 1 {name=lMSA13s lab=ny1}
@@ -393,10 +393,10 @@ C {lab_pin.sym} 620 2570 0 1 {name=lMSA12d lab=sy1_1}
 C {lab_pin.sym} 620 2630 0 1 {name=lMSA12s lab=ny1}
 C {lab_pin.sym} 580 2600 0 0 {name=lMSA12g lab=g2}
 C {lab_pin.sym} 620 2600 0 1 {name=lMSA12b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2600 0 0 {name=MYA2 W=26 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2600 0 0 {name=MYA2 W=32 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 2570 0 1 {name=lMYA2d lab=y1}
 C {lab_pin.sym} 920 2630 0 1 {name=lMYA2s lab=sy1_2}
-C {lab_pin.sym} 880 2600 0 0 {name=lMYA2g lab=y1}
+C {lab_pin.sym} 880 2600 0 0 {name=lMYA2g lab=gy1}
 C {lab_pin.sym} 920 2600 0 1 {name=lMYA2b lab=vss}
 T {as 64 units while g3 is high} 940 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=MSA23 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -404,10 +404,10 @@ C {lab_pin.sym} 1220 2570 0 1 {name=lMSA23d lab=sy1_2}
 C {lab_pin.sym} 1220 2630 0 1 {name=lMSA23s lab=ny1}
 C {lab_pin.sym} 1180 2600 0 0 {name=lMSA23g lab=g3}
 C {lab_pin.sym} 1220 2600 0 1 {name=lMSA23b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2600 0 0 {name=MYA3 W=52 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2600 0 0 {name=MYA3 W=64 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 2570 0 1 {name=lMYA3d lab=y1}
 C {lab_pin.sym} 1520 2630 0 1 {name=lMYA3s lab=sy1_3}
-C {lab_pin.sym} 1480 2600 0 0 {name=lMYA3g lab=y1}
+C {lab_pin.sym} 1480 2600 0 0 {name=lMYA3g lab=gy1}
 C {lab_pin.sym} 1520 2600 0 1 {name=lMYA3b lab=vss}
 T {as 128 units while g3 and g2 are high} 1540 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2600 0 0 {name=MSA33 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -420,10 +420,10 @@ C {lab_pin.sym} 2120 2570 0 1 {name=lMSA32d lab=sy1_4}
 C {lab_pin.sym} 2120 2630 0 1 {name=lMSA32s lab=ny1}
 C {lab_pin.sym} 2080 2600 0 0 {name=lMSA32g lab=g2}
 C {lab_pin.sym} 2120 2600 0 1 {name=lMSA32b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2900 0 0 {name=MYB1 W=13 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2900 0 0 {name=MYB1 W=16 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2870 0 1 {name=lMYB1d lab=y2}
 C {lab_pin.sym} 20 2930 0 1 {name=lMYB1s lab=sy2_1}
-C {lab_pin.sym} -20 2900 0 0 {name=lMYB1g lab=y2}
+C {lab_pin.sym} -20 2900 0 0 {name=lMYB1g lab=gy2}
 C {lab_pin.sym} 20 2900 0 1 {name=lMYB1b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2900 0 0 {name=MSB13 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 2870 0 1 {name=lMSB13d lab=sy2_1}
@@ -435,20 +435,20 @@ C {lab_pin.sym} 620 2870 0 1 {name=lMSB12d lab=sy2_1}
 C {lab_pin.sym} 620 2930 0 1 {name=lMSB12s lab=ny2}
 C {lab_pin.sym} 580 2900 0 0 {name=lMSB12g lab=g2}
 C {lab_pin.sym} 620 2900 0 1 {name=lMSB12b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2900 0 0 {name=MYB2 W=26 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2900 0 0 {name=MYB2 W=32 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 2870 0 1 {name=lMYB2d lab=y2}
 C {lab_pin.sym} 920 2930 0 1 {name=lMYB2s lab=sy2_2}
-C {lab_pin.sym} 880 2900 0 0 {name=lMYB2g lab=y2}
+C {lab_pin.sym} 880 2900 0 0 {name=lMYB2g lab=gy2}
 C {lab_pin.sym} 920 2900 0 1 {name=lMYB2b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2900 0 0 {name=MSB23 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2870 0 1 {name=lMSB23d lab=sy2_2}
 C {lab_pin.sym} 1220 2930 0 1 {name=lMSB23s lab=ny2}
 C {lab_pin.sym} 1180 2900 0 0 {name=lMSB23g lab=g3}
 C {lab_pin.sym} 1220 2900 0 1 {name=lMSB23b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2900 0 0 {name=MYB3 W=52 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2900 0 0 {name=MYB3 W=64 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 2870 0 1 {name=lMYB3d lab=y2}
 C {lab_pin.sym} 1520 2930 0 1 {name=lMYB3s lab=sy2_3}
-C {lab_pin.sym} 1480 2900 0 0 {name=lMYB3g lab=y2}
+C {lab_pin.sym} 1480 2900 0 0 {name=lMYB3g lab=gy2}
 C {lab_pin.sym} 1520 2900 0 1 {name=lMYB3b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2900 0 0 {name=MSB33 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 2870 0 1 {name=lMSB33d lab=sy2_3}
@@ -507,4 +507,25 @@ C {lab_pin.sym} 1820 3770 0 1 {name=lMRI2Nd lab=reset}
 C {lab_pin.sym} 1820 3830 0 1 {name=lMRI2Ns lab=vss}
 C {lab_pin.sym} 1780 3800 0 0 {name=lMRI2Ng lab=resetb}
 C {lab_pin.sym} 1820 3800 0 1 {name=lMRI2Nb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2600 0 0 {name=MGA W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 2570 0 1 {name=lMGAd lab=y1}
+C {lab_pin.sym} 2720 2630 0 1 {name=lMGAs lab=gy1}
+C {lab_pin.sym} 2680 2600 0 0 {name=lMGAg lab=fastb}
+C {lab_pin.sym} 2720 2600 0 1 {name=lMGAb lab=vss}
+T {gates of the extra diodes on y in normal mode, at vss in fast-settle} 2740 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2600 0 0 {name=MGA0 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2570 0 1 {name=lMGA0d lab=gy1}
+C {lab_pin.sym} 3020 2630 0 1 {name=lMGA0s lab=vss}
+C {lab_pin.sym} 2980 2600 0 0 {name=lMGA0g lab=fast}
+C {lab_pin.sym} 3020 2600 0 1 {name=lMGA0b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 2900 0 0 {name=MGB W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 2870 0 1 {name=lMGBd lab=y2}
+C {lab_pin.sym} 2720 2930 0 1 {name=lMGBs lab=gy2}
+C {lab_pin.sym} 2680 2900 0 0 {name=lMGBg lab=fastb}
+C {lab_pin.sym} 2720 2900 0 1 {name=lMGBb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2900 0 0 {name=MGB0 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2870 0 1 {name=lMGB0d lab=gy2}
+C {lab_pin.sym} 3020 2930 0 1 {name=lMGB0s lab=vss}
+C {lab_pin.sym} 2980 2900 0 0 {name=lMGB0g lab=fast}
+C {lab_pin.sym} 3020 2900 0 1 {name=lMGB0b lab=vss}
 T {In normal mode the division into x is about 256, 512, 1024 or 2048 for stage 3's groups t3a, t3a + t3b, t3c, t3c + t3d (extra diodes on y1 and y2): the loop runs through stage 3, whose gain doubles from group to group, so its crossover stays within the fine codes' 4.7 dB. The OTA keeps its whole tail, so its offset and its inner poles do not move with the code.} -100 2450 0 0 0.2 0.2 {}
