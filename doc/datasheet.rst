@@ -92,6 +92,12 @@ worst of its THD there is given beside it. THD against input level on the model 
 below for codes 0, 8, 16, 24 and 31; the curves of codes 0 and 8, and of 16 and 24, lie on each
 other.
 
+The table is for nominal parts. Over mismatch it is checked at two points by rows of the signoff
+run: THD at code 0 for 10 mV rms over ten samples at tt (thd_mismatch) and at code 31 for 1.5 mV
+rms, about 160 mV rms at out, over ten samples at ss 1.62 V 0 C (thd_code31_mismatch). Both are
+within 1 % on every sample in the run named in *Electrical characteristics*, because the servo now keeps stage 3's
+pair balanced and out at its level on every part.
+
 .. begin thd
 
 .. csv-table::
@@ -138,10 +144,13 @@ other.
 Output level and supply rejection
 ---------------------------------
 
-out sits at io R_G, a master current of the DAC in R_G, at every code: about 0.56 V at tt, 0.52 V at
-ss 0 C and 0.63 V at ff 70 C, moving by under 2 mV from code 0 to code 31, so a gain change does not
-step the output's DC. It follows the supply weakly, about -32 dB from vdd to out. A high-pass that
-follows this block sees these levels and this ripple.
+The servo holds out at rep, a replica of io R_G built from six master units of the DAC in six
+segments of R_G's size, at every code: about 0.53 V at tt, 0.48 V at ss 0 C and 0.59 V at ff 70 C.
+It moves by under 2 mV from code 0 to code 31 on a nominal part and by under 10 mV on any part
+(row out_step_mismatch), so a gain change does not step the output's DC. The servo's own offset
+(3 mV to 8 mV) moves the level of a given part, the same at every code. vdd reaches out at about
+-47 dB, the limit being -46 dB (row vdd_to_out). A high-pass that follows this block sees these
+levels and this ripple.
 
 .. begin output
 

@@ -22,14 +22,15 @@ the README.
 
    bias_ref, "I_ref = 0.5 uA, K = 8", "R_ref = 237 kOhm", "", ""
    1 input_stage, "20 uA, selected pair only", "R_s = 5.74 kOhm per device (g_m R_s = 1), R_L1 = 15.8 kOhm, foot R_F = 7.5 kOhm", "+2.7 dB", "0.31 V"
-   2 gm_stage2, "10 uA (range 1) or 2 x 1.25 uA into a degenerated 1/4 pair (range 0)", "R_L2 = 134 kOhm, 2.5 uA bled per side", "+21 dB / -3 dB", "0.33 V"
-   3 gm_stage3, "t3a to t3d, one pair each, 1.2 uA to 16 uA in all", "nfet mirror into R_G = 50 kOhm and 5 pF, outside the IP", "about -5.8 dB to +16.6 dB", "io R_G = 0.56 V at every code"
+   2 gm_stage2, "10 uA (range 1) or 2.5 uA into a quarter-size pair on a quarter of o1 (range 0)", "R_L2 = 141 kOhm, 2.5 uA bled per side", "+21.5 dB / -2.6 dB", "0.35 V"
+   3 gm_stage3, "t3a to t3d, one pair each, 1.2 uA to 16 uA in all", "nfet mirror into R_G = 50 kOhm and 5 pF, outside the IP", "about -5.8 dB to +16.6 dB", "held at rep = io R_G, 0.53 V"
 
 A resistor-loaded stage drops A n U_T on its load, so with n U_T = 57 mV the gain per stage is
 bounded by the headroom of the next stage's input. Stage 1 therefore has about 3 dB, stage 2 keeps
 its 21 dB on loads that carry only half of its current (nfet sinks bleed the rest), and stage 3
 carries the fine steps with at most 17 dB. Stage 3 is the exception to the rule: its load current
-is io, set apart from the tail, so out sits at the same level at every code.
+is io, set apart from the tail, and the servo holds out at a replica of io R_G, so out sits at the
+same level at every code.
 
 Input stage
 -----------
@@ -54,21 +55,29 @@ Gain stages
 -----------
 
 Stage 2 has two pairs on the same cascodes and loads. In range 1 the large pair (W = 600 um,
-L = 3.5 um) carries 10 uA. In range 0 a pair of a quarter of its size runs on two tails of 1.25 uA,
-one per source (t2bp and t2bn), with a 275 kOhm res_high_po (Rdeg) between the sources. Both pairs
-run at the same density, and in range 0 g_m R_s = 3 per side, so the range 0 transconductance is a
-quarter of the bare pair's and the range step is 16 x 4 / 4 = 24.08 dB. Because g_m R_s is a
-current times a resistor over n U_T, it is again a device ratio times R_deg / R_ref, and the step
-tracks at every corner. The degeneration widens the range 0 pair's linear range about fourfold: at
-35 mV rms on the electret at code 0 the chain's THD fell from 3.6 % (the model, run f397066) to 1.4 %
-(the transistors, rated-level THD bench in the run of ea23856) at tt, and the
-specification's stretch row is now held by stage 3's small pair. The split tails also carry the eight
-units that the range 0 tail needed for matching. In range 0 the DAC feeds the complement, 3.75 uA
-per side, into the loads through their own cascodes, so the loads carry 5 uA per side in both
-ranges and stage 2's output common mode does not follow the range bit. Nfet sinks of 2.5 uA per
-side, mirrored from the DAC's k2 current, bleed half of it, which puts the outputs at 0.33 V. The
-cascodes' gates are at vss; their W/L is four times the pair's, so their V_SG is lower and the pair
-keeps about 0.4 V of V_SD.
+L = 3.5 um) carries 10 uA. In range 0 a pair of a quarter of its size runs on a quarter of its tail
+(the DAC's two 4-unit outputs, joined as t2b), so both pairs run at the same density and the small
+pair's g_m is a quarter of the large one's. Its gates do not take o1 itself but a quarter of it,
+from a string of eight equal 200 kOhm res_high_po segments across o1p and o1n with taps at 3/8 and
+5/8. The range step is therefore 4 (a device ratio) times 4 (a resistor ratio), 24.08 dB, with no
+product of a current and a resistor left in it, so it no longer moves with the tail's, g_m/I_D's or
+a resistor's own error. The earlier degenerated pair (g_m R_s = 3) moved range 0's gain by 0.75
+times any such error, which range 1 did not share, and over mismatch at ss the step from code 15 to
+16 fell below 1 dB (see *Design failures*). Over four mismatch samples at ss 1.62 V 0 C that step now
+lies between 1.20 dB and 1.70 dB (dev points deck, this revision).
+
+The divider keeps range 0's linear range. The small pair sees a quarter of the swing that the
+degenerated pair saw at its gates, which is the same fourfold widening: at 35 mV rms on the electret
+at code 0 the chain's THD is that of the stretch rows in the README. The string loads each side of
+stage 1 with 800 kOhm, 2 % of R_L1, and R_L2 was lengthened from 134 kOhm to 141 kOhm to re-centre
+the gain at the three corners together. With the small pair's gate capacitance the divider's pole is
+above 150 kHz at ss, so band_high is still set elsewhere.
+
+In range 0 the DAC feeds the complement, 3.75 uA per side, into the loads through their own
+cascodes, so the loads carry 5 uA per side in both ranges and stage 2's output common mode does not
+follow the range bit. Nfet sinks of 2.5 uA per side, mirrored from the DAC's k2 current, bleed half
+of it, which puts the outputs at 0.35 V. The cascodes' gates are at vss; their W/L is four times the
+pair's, so their V_SG is lower and the pair keeps about 0.4 V of V_SD.
 
 Stage 3 has four pairs on one pair of cascodes, one pair for each of the DAC's stage 3 tail groups:
 t3a (9 units, codes 0 to 7) and t3b (9 units, codes 4 to 7) on pairs of W = 45 um, L = 1.5 um, and
@@ -78,10 +87,13 @@ steps between groups are unit ratios, and only the fine bits move the density (b
 drain current is turned round by a self-cascoded nfet mirror (W = 32 um, L = 8 um below, W = 256 um,
 L = 2 um above) into out, so the whole differential current reaches R_G and
 A3 = I_t3 R_G / (2 n U_T): half the tail that a single-ended stage needs for the same gain. At balance
-the two halves cancel at out, and out's level is set by the DAC's io current alone, io R_G = 0.56 V at
-tt (0.52 V at ss 0 C, 0.63 V at ff 70 C), at every code within 2 mV (*Output level and supply
-rejection*). The cascode gates sit at b3 = 0.11 V, one master unit in 345 kOhm. Since b3 and out's
-level are both a master current in res_high_po, the cascodes track out's level by construction.
+the two halves cancel at out, and io R_G sets out's level. The servo (below) holds out at rep, six
+master units in six res_high_po segments of R_G's own size, which is io R_G by construction: 0.53 V
+at tt, 0.48 V at ss 0 C and 0.59 V at ff 70 C. Because the servo senses out itself, stage 3's pair
+stays balanced and out stays put over mismatch. Over four samples at ss out moved by at most 0.4 mV
+between codes 0, 15, 16 and 31 (the old open-loop level moved by up to 74 mV). The cascode gates sit
+at b3, one segment up the same string (0.094 V at tt), so they track out's level. io and the rep
+units are self-cascoded like the tails, because an uncascoded io let vdd reach out at -32 dB.
 
 A plain nfet mirror left 0.63 % of second harmonic at code 31 (see *Design failures*): its output's
 V_DS follows out while the diode's does not, and that product of signal current and signal voltage
@@ -124,7 +136,16 @@ current and the chain gain goes as I_t1^0.5 I_t2 I_t3: a 1 % error of ib moves e
 0.25 dB. The K branch leaves the cell at ib and returns through the DAC's input diode, which closes
 the loop, so ib is the core current itself and no copy stage adds its own mismatch. Over 30
 fixed-seed mismatch samples at tt ib is 0.500 uA with a standard deviation of 0.54 % and a worst
-sample 1.03 % from the mean (``make ib-spread``).
+sample 1.03 % from the mean (``make ib-spread``, before the cascode below).
+
+Every current in the chain, and so out's level io R_G, follows ib, and ib used to follow vdd by about
+4 % per volt through the K branch's r_o: its drain sits at the DAC's diode while its source follows
+vdd. That alone set vdd's gain to out at -33 dB at code 0, whatever io's own output resistance. The K
+branch now has a self-cascode (W = 448 um, L = 0.5 um, 16 times its W/L, well at its own source),
+which holds the core devices' V_SD near 0.16 V, and the master copies in the DAC have upper devices
+of W = 8 um, L = 8 um. vdd's gain to out is now -47 dB to -49 dB at codes 0 and 31 at 100 Hz and
+1 kHz at the three corners (points deck, nominal). The cascode moved ln K a little, because the core
+devices no longer see unequal V_SD, and stage 2's loads were re-centred for it.
 
 The start-up device copies 1/64 of the core current from the K branch into node s, which carries a
 small MIM capacitor, and the kick (an nfet from pg to ib, driven by the NOR of s and pdx) runs until
@@ -172,11 +193,11 @@ diodes at ss 0 C and every tail was about 3 % low.
 
    t1m / t1p, 64, 20 uA, "sel and pd"
    t2, 32, 10 uA, "range = 1"
-   t2bp / t2bn, 4 each, 1.25 uA each, "range = 0"
+   t2bp / t2bn, 4 each (joined as t2b), 2.5 uA, "range = 0"
    c2p / c2n, 12 each, 3.75 uA, "range = 0"
    k2, 16, 5 uA, pd
-   b3, 1, 0.31 uA, pd
-   io, 36, 11.25 uA into out, pd
+   b3 (rep at the top level), "6, self-cascoded", 1.9 uA into rep, pd
+   io, "36, self-cascoded", 11.25 uA into out, pd
    is, "16 nfet units", "1 uA, sunk", pd
    t3a, "9 of the stage 3 line", "codes 0 to 7", "g3 = 0"
    t3b, "9 of the stage 3 line", "codes 4 to 7", "g3 = 0, g2 = 1"
@@ -197,42 +218,60 @@ group is off.
 Offset servo
 ------------
 
-The servo senses o2p against o2n, whose common mode is fixed at every code, and injects a
-differential current back into them. Its OTA pair runs in the reference core's density band at a
-fixed current, so its g_m tracks 1/R_ref. The two pair currents are subtracted first and then
-divided by 256 on both sides by nfet units only (a 32-unit diode against 8 units in series behind a
-self-cascode), and a cascoded pfet mirror turns one side into a source. The integrating node x is
-reached by this one path in both modes, so the null is the same in both.
+The servo holds out at rep. Its OTA senses out against rep and injects a differential current into
+stage 2's outputs, so the whole gain sits inside its loop and both out's level and stage 3's balance
+are held over mismatch, whatever stage 1's, stage 2's or stage 3's offset. Sensing o2p against o2n,
+as the first design did, nulled o2 only to the OTA's own offset, and stage 3 multiplied that residual
+by up to 6.8 at out (the level moved by 76 mV, 1 sigma, at code 31). Now the OTA's offset lands on
+out's level once, at every code alike.
 
-Fast-settle switches capacitance, not the divider. While fast is high, only the small capacitance
-of x integrates, and a 2 uA unity follower holds the plate of the 37 pF MIM capacitor at the level
-of x. When fast falls, that capacitor joins x already charged to its voltage, and the step is a few
-uV. The pull-up mirror behind the divider carries only 0.2 nA to 0.4 nA, and any ratio error there
-is referred back to the OTA's input multiplied by the division, so its devices are 2 um2 each: at
-0.21 um2 one mismatch sample left 42 mV at o2 (see *Design failures*). The cascodes give the loop a finite DC gain of about 60 dB, which costs no measurable null and
-lets the operating point converge by ngspice's own stepping at every corner. In power-down a
-T-switch resets x, with its middle node held at the follower's output.
+The OTA pair (W = 16 um, L = 4 um) runs at one unit, 83 nA, in deep weak inversion, so its V_SG
+leaves its tail room above out at ss. The two pair currents are subtracted first, each side carrying
+a small rest current from MPQ1 and MPQ2 (1/8 unit), and then divided into the integrating node x: the
+sink side by a 32-unit diode against 8 units in series, the source side by 2 units in series and a
+4:1 pull-up mirror of 0.42 um x 0.5 um units. The offset goes as the pull-up's ratio error times the
+rest current, which is why that current is small, and the pull-up's input keeps four times the
+current of its output so that its pole stays above the fast-settle crossover. Over six mismatch
+samples at tt the null at out spread by 3 to 8 mV, the same within 1.5 mV at codes 3 and 31.
 
-.. csv-table::
-   :header: Corner, "Null, fast / normal (uV)", "Margin, fast / normal", "Unity, normal / fast", Non-scaling current on x
+Stage 3's gain is inside the loop and doubles from one tail group to the next, so in normal mode the
+division into x doubles too: extra diodes on both y nodes, switched by g3 and g2, give about 256,
+512, 1024 or 2048 for the groups t3a, t3a + t3b, t3c and t3c + t3d. The crossover then stays
+within the fine codes' 4.7 dB, near 12 Hz at tt at every code, and band_low is the same at codes 16
+and 31. While fast is high a switch removes the extra diodes, the division is 256 at every code, and
+a 19 um x 19 um MIM capacitor on x sets the fast crossover at code 31. Fast-settle therefore runs in
+proportion to stage 3's gain: 4.3 kHz at code 31 and 0.55 kHz at code 3 at tt (3.0 kHz and 0.38 kHz
+at ss). At the lowest codes the inputs' offsets reach out only through stage 3's gain of 0.5, so what
+is left at out when fast falls is small, but it settles in normal mode (about 13 ms at tt). Dividing
+by the group in fast-settle too was tried, and the starved nodes behind the division cost the fast
+loop 20 deg of phase margin (see *Design failures*).
 
-   ss 1.62 V 0 C, 111.3 / 110.7, 72.5 / 90.4 deg, 9.9 Hz / 5.4 kHz, 0.57 pA
-   tt 1.80 V 27 C, 190.0 / 189.0, 70.1 / 90.4 deg, 14.0 Hz / 7.4 kHz, 1.25 pA
-   ff 1.98 V 70 C, 280.2 / 260.0, 66.9 / 90.4 deg, 20.6 Hz / 10.4 kHz, 1.88 pA
+Fast-settle switches capacitance, as before. While fast is high only the capacitance of x
+integrates, and a 2 uA unity follower holds the plate of the 37 pF MIM capacitor at the level of x.
+When fast falls that capacitor joins x already charged to its voltage. In power-down a T-switch
+resets x to ref, the injection pair's reference, and a stretch of about 15 us (a 0.5 pF node that
+the servo's own bias empties) keeps it closed until ref has come up. Without the stretch x started at
+0 V against a ref of 0.4 V, and the fast loop, which now has the larger capacitor, could not slew it
+back before fast fell.
 
-These come from the servo bench (``signoff sim``, schematic, nominal samples). The non-scaling current
-is what a source holding x at its normal-mode null carries with the servo's inputs shorted. With
-every divider junction doubled (a second device with its drain and source tied at each,
-benches/blocks/servo_leak_tb.spice at ff 70 C) the shift between the modes is -21.4 uV at o2 against
--20.4 uV without, well under the 0.25 mV allowed.
+.. csv-table:: Servo at code 31 and code 3, servo bench on the schematics, nominal samples, this revision
+   :header: Corner, "Unity, normal, code 31 / 3", "Unity, fast, code 31 / 3", "Margin, fast, code 31", "Null shift, fast to normal"
+
+   ss 1.62 V 0 C, 7.7 Hz / 7.6 Hz, 2.96 kHz / 0.38 kHz, 73.0 deg, 0.04 mV
+   tt 1.80 V 27 C, 12.9 Hz / 11.0 Hz, 4.26 kHz / 0.55 kHz, 70.2 deg, 0.11 mV
+   ff 1.98 V 70 C, 22.4 Hz / 16.5 Hz, 6.29 kHz / 0.82 kHz, 65.8 deg, -0.54 mV
+
+The normal-mode margin is 90 deg at every corner and code. The null shift between the modes is at out
+itself, and it is what the wake rows see.
 
 Wake
 ----
 
 The wake sequencer counts the 100 kHz clock after en rises: pd falls on the second tick, fast falls
 on tick 28 and ready rises on tick 36. A low en, however short, sets pd and fast at once and
-restarts the count. During the 270 us of fast-settle the inputs are muted and the servo's loop
-crosses unity at 5.4 kHz to 10.4 kHz, so stage 2's offset is nulled long before fast falls.
+restarts the count. During the 270 us of fast-settle the inputs are muted and, at code 31, the
+servo's loop crosses unity at 3.0 kHz to 6.3 kHz, so out is at rep well before fast falls. At lower
+codes fast-settle is slower in proportion to stage 3's gain (see *Offset servo*).
 
 Sequencer bench
 ---------------
@@ -299,13 +338,16 @@ tail is a current source, so what the p side loses is steered to the n side and 
 out, and the stage's own current falls by the whole loss. V_ceil (ceiling3) and w (ceiling3_width)
 are fitted at the bench's corner (see *Fitting*). io fades in the same way at headroom_io below
 vdd, and the mirror's sink within 0.1 V of vss. The servo is an integrator on an internal node
-whose time constant fast switches, and pd resets it. Input-referred white and flicker noise sit at
+that senses out against rep_level and corrects stage 2's output, and pd resets it. Its crossovers
+servo_hz and servo_fast_hz are fitted at code 31, where stage 3's gain is servo_gain; in normal mode
+the sensed error is scaled by 2 per tail group below the top one, as the circuit's division is, and
+in fast-settle it is not, so the model's fast-settle slows at the low codes as the circuit's does. Input-referred white and flicker noise sit at
 stage 1's input. Logic pins are read as smooth levels, because OpenVAF handles continuous-time
 models only. The default parameters are the tt fit of the run below.
 
 V_os3 (offset3) is a DC offset at stage 3's input, 0 by default, which is the nominal part. The
-servo nulls o2p - o2n and not stage 3's own offset, so on a part with an offset, out's level moves
-by I_t3 tanh(V_os3 / V_L3) R_G and the tanh is driven off centre, which adds second harmonic. The
+servo holds out at rep_level, so on a part with an offset the servo moves o2 until stage 3 is
+balanced again, and the offset shows only as a slower settling of that correction. The
 1 % THD search can be run on such a part, for example with 2 mV, in the folders that
 ``make model-levels`` prepares::
 
@@ -342,7 +384,7 @@ reads the odd codes' tails, and the bench prints them against the unit counts as
 .. csv-table::
    :header: Kind, Parameters, Source
 
-   fitted at the bench's corner, "unit3_0 to unit3_3, io3, gain1_mic, gain1_pzo, pole1_hz, vlin1, gain2_range0, gain2_range1, pole2_hz, vlin2, servo_hz, servo_fast_hz, gm_id3_0 to gm_id3_3, gm_id3_slope, pole3_hz, ceiling3, ceiling3_width, headroom_io, headroom_io_width, noise_white, noise_flicker, i_core, i_standby", "block benches, see *Fitting*"
+   fitted at the bench's corner, "unit3_0 to unit3_3, io3, gain1_mic, gain1_pzo, pole1_hz, vlin1, gain2_range0, gain2_range1, pole2_hz, vlin2, servo_hz, servo_fast_hz, rep_level, servo_gain, gm_id3_0 to gm_id3_3, gm_id3_slope, pole3_hz, ceiling3, ceiling3_width, headroom_io, headroom_io_width, noise_white, noise_flicker, i_core, i_standby", "block benches, see *Fitting*"
    design values, "units3_0 to units3_3, fine3_0 to fine3_3, r_series, r_bias_mic, r_bias_pzo", "the schematics"
    set by hand, "c_gate, clamp_current, clamp_slope, floor3, r_out, c_out, servo_dc_gain, logic_width, supply_min", "rough values that move no gain figure"
    per part, offset3, "0 for the nominal part"
@@ -365,9 +407,9 @@ given the output level and the 35 mV tone of the one before it:
    stage1.spice, "input_stage with the electret (its impedance noiseless) and piezo sources, loaded by gm_stage2", "gain1_mic, gain1_pzo, pole1_hz", "o1 against the pin at 1 kHz per input, divided by the model's input divider; a one-pole fit from 1 kHz to 10 MHz at code 31"
    , , vlin1, "the third harmonic stage 1 adds to its own input, 35 mV rms from the electret at code 0"
    stage2.spice, "gm_stage2 and the servo, driven differentially at stage 1's output level, loaded by gm_stage3 with io into R_G", "gain2_range1, gain2_range0, pole2_hz", "o2 against the drive at 1 kHz at codes 31 and 0, and the pole at code 31"
-   , , "servo_hz, servo_fast_hz", "the lower -3 dB edge of o2 for a current injected at o2, normal and fast-settle"
+   , , "servo_hz, servo_fast_hz", "the lower -3 dB edge of o2 for a current injected at o2, normal and fast-settle, with the servo sensing stage 3's output against rep at code 31"
    , , vlin2, "the third harmonic added to stage 1's tone from stage1.spice, at code 0"
-   stage3.spice, "gm_stage3 driven differentially at stage 2's output level, io and the load on out", "gm_id3_0 to gm_id3_3, gm_id3_slope, pole3_hz", "the current into the load against the drive at 1 kHz at the even codes, with the tails from the unit currents; the pole at code 14"
+   stage3.spice, "gm_stage3 driven differentially at stage 2's output level, io and the load on out", "gm_id3_0 to gm_id3_3, gm_id3_slope, pole3_hz, rep_level, servo_gain", "the current into the load against the drive at 1 kHz at the even codes, with the tails from the unit currents; the pole and rep's level at code 14; servo_gain is the law's g_m3 at code 31 times rep_level / io3"
    , , "ceiling3, ceiling3_width, headroom_io, headroom_io_width", "code 14 with the pair balanced and out held by a source swept from 0.5 V to vdd in 10 mV steps: the stage's own current (io left out) and io's, each fitted as f(out) on the logit where 1 % to 50 % is lost"
    "stage1.spice, stage2.spice", "as above", "noise_white, noise_flicker", ".noise at code 31 of o1 (referred to the electret) and of o2 (referred to the drive), each referred to the model's stage 1 input and added in power"
    all four, "as above", "i_core, i_standby", "the DAC's supply current at code 15 less stage 3's tail and io, plus each block's own supply; standby with pd and fast high, from a 100 us transient"

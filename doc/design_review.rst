@@ -36,7 +36,7 @@ and their fixes:
    :header: Case, Severity, Fix, Covered by
    :widths: 30, 8, 32, 30
 
-   "R11: the wake DC miss was ngspice's gmin on pA divider stacks, and the physical null held only by luck at ff 70 C", serious, "gmin 1e-15 for every bench; servo with one path from the OTA to the integrating node in both modes, fast-settle by switching a 37 pF capacitor whose plate a follower holds at the integrator's level, one 1/256 nfet divider, finite DC gain of about 60 dB", "Rows wake_dc and wake_dc_mismatch at every corner and sample; the servo bench's null in both modes, their difference and the non-scaling current in pA; benches/blocks/servo_leak_tb.spice with every divider junction doubled (-21.4 uV against -20.4 uV at ff 70 C)"
+   "R11: the wake DC miss was ngspice's gmin on pA divider stacks, and the physical null held only by luck at ff 70 C", serious, "gmin 1e-15 for every bench; servo with one path from the OTA to the integrating node in both modes, fast-settle by switching a 37 pF capacitor whose plate a follower holds at the integrator's level, one 1/256 nfet divider, finite DC gain of about 60 dB", "Rows wake_dc and wake_dc_mismatch at every corner and sample; the servo bench's null in both modes, their difference and the non-scaling current in pA; a block testbench (removed with the o2-sensing servo) with every divider junction doubled (-21.4 uV against -20.4 uV at ff 70 C)"
    "R12: every tail shares the reference's mismatch, 2.1 dB to 3.0 dB low on one sample", serious, "Reference core of 252 um2 devices, the K branch closed through the DAC's input diode so no copy adds mismatch, self-cascoded copies; ib within 1.03 % of its mean over 30 samples (make ib-spread); later repaired by R17: the range 0 tail is now eight units (t2bp and t2bn of four each), each stage 3 tail group has its own pair", "Rows gain_error_mismatch, step_min_mismatch, step_max_mismatch; make ib-spread"
    "R13: at ff 70 C stage 3's small tails leave the reference's density, codes 0 and 16 1.4 dB high", serious, "A second stage 3 pair of a quarter size carries codes 0 to 7, so both pairs stay between 0.02 and 0.07 uA per square", "Gain rows at ff_1v98_70c; make crossings"
    "R14: at ss 0 C every tail 3 % low against ib", serious, "Self-cascoded nfet units and stage 3 line, so every copy sits at its diode's drain voltage; tails within 0.6 % down to 0.25 V", "gain_error at ss_1v62_0c; make crossings"
@@ -63,6 +63,10 @@ their own.
    "R20: 102.5 uA at ff 70 C", moderate, "The mirror-loaded stage 3 needs half the tail: 72 uA at tt and 93 uA at ff at code 31", "Row supply_corners (at most 100 uA at every corner) and row noise_5uv (4.1 uV)"
    "R21: after a supply dip with pd low the start-up kick stayed disarmed", lesser, "A node that keeps its charge through a dip empties the start-up sense node once vdd falls a threshold below it, so the kick fires on recovery (0.23 nA more standby at ff)", "Startup bench with dips to 0 V and 0.7 V for 50 us (reference_startup, the worst of five runs); the planted start-up fault"
    "R22: gain over mismatch judged at tt only", serious, "R17's headroom; one stage 3 pair per tail group so every group runs at the same density; weights centred on the three corners", "Rows gain_error_mismatch_ff, step_min_mismatch_ff and step_max_mismatch_ff over ten samples at ff_1v98_70c; ``make gain-mismatch`` (*Gain over mismatch*, 30 samples at tt and ff)"
+   "R23: out's level and stage 3's operating point were open loop; the servo's residual at o2 reached out times stage 3's gain (out at code 31 between 0.43 V and 0.71 V over 30 samples at tt, THD at code 31 up to 2.2 %)", serious, "The servo senses out against rep, a replica of io R_G (six master units in six segments of R_G's size), and still injects into stage 2's outputs; normal-mode division scaled with stage 3's tail group so the crossover stays near 12 Hz at every code; fast-settle at 1/256 with a larger capacitor on x; a small rest current and a 4:1 pull-up for a null spread of 3 mV to 8 mV at out; the reset of x stretched past power-down", "Rows out_step_mismatch (at most 10 mV between codes 0, 15, 16 and 31) and thd_code31_mismatch (1.5 mV rms at code 31, at most 1 %), each over ten samples at ss_1v62_0c; servo_margin at codes 31 and 3; wake rows; ``make gain-mismatch`` records out's level and THD over 30 samples at ss"
+   "R24: the range step was no longer a ratio; over mismatch at ss the step from code 15 to 16 fell to 0.87 dB and the gain erred by 1.29 dB", serious, "Range 0 pair undegenerated at a quarter of the size and tail, on a quarter of o1 from a string of eight equal res_high_po segments: the step is 4 x 4 again", "Rows gain_error_mismatch_ss, step_min_mismatch_ss and step_max_mismatch_ss over ten samples at ss_1v62_0c, on the points bench's operating points and 1 kHz points"
+   "R25: io was an uncascoded array on out; vdd reached out at -32 dB", moderate, "io and the rep units self-cascoded as the tails are; the larger path was the reference current's own supply sensitivity, so the reference's K branch got a self-cascode and the DAC's master copies longer upper devices", "Row vdd_to_out (at most -46 dB at codes 0 and 31, 100 Hz and 1 kHz) at every corner"
+   "R26: the model's odd codes were not predictions; its ceiling and offset were missing", moderate, "Each code's stage 3 tail from its unit count times unit currents fitted at the even codes; the p-side cascode's ceiling fitted from a sweep; an offset parameter at stage 3's input; the model's servo holds out at the replica level", "Row model_gain over 32 codes with the odd codes predicted (predicted_error_db printed); *Model* in the design notes lists what is fitted and what is predicted"
 
 The review's notes are answered in the datasheet: out's level per code and corner, and the supply
 rejection at codes 0 and 31, come from ``make supply`` (*Output level and supply rejection*). Out's

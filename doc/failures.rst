@@ -210,7 +210,7 @@ fast-settle capacitance CS grew from 3 um to 4 um a side to keep the fast loop's
 Servo rebuilt with one path to the integrating node
 ---------------------------------------------------
 
-These were met while rebuilding the servo (servo bench and benches/blocks/servo_tb.spice).
+These were met while rebuilding the servo (servo bench and a block testbench of the servo, removed with the o2-sensing servo).
 
 .. csv-table::
    :header: What failed, Cause, Fix
@@ -462,3 +462,24 @@ with status 10, and make stopped). No simulation ran on that netlist.
 
 Fix: the group was moved to a free spot, and each new device of this revision was checked in the
 netlist for its intended nodes before any bench ran.
+
+Out's level and the range step held over mismatch
+-------------------------------------------------
+
+These were met while moving the servo from o2 to out, replacing the degenerated range 0 pair and
+cascoding io. Runs are ``signoff sim`` of the servo, thd and wake benches and a short points deck
+(operating point and 1 kHz gain at every code) on the schematics, with the kit's mismatch where
+samples are named, at the revisions between 9dd1c6f and this one.
+
+.. csv-table::
+   :header: What failed, Cause, Fix
+
+   "Servo on out, attempt 1: OTA tail scaled per stage 3 group (8 to 1 eighth units). At ss one sample ran its integrator into the rail at code 0 and out stayed 15 mV below rep; at code 31 it latched at out = 0.14 V", "The OTA's offset at out, 24 mV on that sample, needed twice that at o2 at code 0 (stage 3's gain 0.5), beyond the injection's range. With 4x larger OTA devices the fast-settle margin at code 31 fell to 52 deg at tt and 44 deg at ff, because the OTA's inner nodes ran at 10 nA", "Tail kept whole; the code's scaling moved to the division into x"
+   "Attempt 2: division into x scaled per group in both modes (extra diodes on y1 and y2). Fast-settle margin at code 31: 44 deg at tt, 33 deg at ff, 53 deg at ss", "The pull-up's input node f and the sink stack carried 1/8 of their current at code 31, and f's pole fell to about 8 kHz, beside the 6 kHz crossover; a pull-up scaled on its copy side put 44 um2 of gate on f and cost code 3 its margin too", "Division scaled in normal mode only; in fast-settle 1/256 at every code and a larger capacitor on x (attempt 3)"
+   "Attempt 3 with one rep unit: over mismatch at ss the gain at code 0 was 1.9 dB low on one sample, with o2 held 40 mV off balance", "One master unit against io's 36 and a servo offset of about 10 mV left up to 0.4 uA for stage 3's pair to sink at code 0, where its tail is 1.2 uA", "Six rep units into six R_G-sized segments, and the servo's offset cut (next row)"
+   "Null at out spread by 15 mV (1 sigma) over six samples at tt; neither a 16x larger OTA pair nor 4x larger mirrors moved it", "Both y nodes carry the rest current of MPQ1 and MPQ2 (about 40 nA), and the pull-up's ratio error times that current is referred to the OTA's input at full size", "Rest current cut to 1/8 unit and a 4:1 pull-up of 0.42 um x 0.5 um units: spread 3 to 8 mV; thd_mismatch at tt 0.72 % worst of six (1.18 % before)"
+   "Pull-up of one 1.68 um device against one of 0.42 um gave a crossover of 16 kHz and a null of 1 mV", "At L = 0.5 um the current does not scale with W, so the ratio was far from 4", "Four 0.42 um units against one"
+   "Extra y diodes at L = 0.5 um gave a third of the current their W/L promised (normal crossover at code 31 of 31 Hz against 12 Hz at code 3)", "Short-channel devices in weak inversion", "W scaled by 3.2 from that run: 13, 26 and 52 um"
+   "Wake at ss: out stayed at 0.13 V for over 1 ms after enable, dc error 340 mV", "In power-down x was reset to ref, which is 0 V then; after pd fell x had to climb 0.4 V, and with the larger fast capacitor the loop slewed at 0.3 V/ms", "The reset T-switch is held about 15 us past power-down by a stretch node, so x starts at ref: wake dc error 0.3 to 1.6 mV at the three corners"
+   "vdd's gain to out stayed at -33 dB at code 0 with io cascoded", "ib itself moved 4 %/V with vdd through the reference's K branch, and every current with it", "Self-cascode on the K branch and longer upper devices in the DAC's master copies: -47 dB to -49 dB. Longer upper devices on every nfet copy hung 50 pF on ib and made 1 kHz worse than 100 Hz, so only the master's were lengthened"
+   "The degenerated range 0 pair (g_m R_s = 3) let the step from code 15 to 16 fall to 0.87 dB over mismatch at ss", "Range 0's gain moved as 0.75 times any error in its tail, g_m/I_D or R_deg, which range 1 did not share", "Undegenerated quarter pair on a quarter of o1 from a res_high_po string: 1.20 dB to 1.70 dB over four samples at ss"

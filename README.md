@@ -14,11 +14,12 @@ in [doc/design.rst](doc/design.rst), the devices it rests on in [doc/devices.rst
 
 ```
  in_mic ─Rin─┬ clamps, 100 kΩ ─ S ─┐                servo (low-gm OTA on MIM)
- in_pzo ─Rin─┴ clamps, 1 MΩ ─── S ─┤ mute     ┌───────◄───────┐ senses o2p/o2n
+ in_pzo ─Rin─┴ clamps, 1 MΩ ─── S ─┤ mute     ┌───────◄───────┐ senses out against rep
             ┌──────────────────────┴┐  ┌──────┴────┐  ┌────────────────┐
             │ input_stage, +2.7 dB  ├─►│ gm_stage2 ├─►│ gm_stage3,     ├─► out ─ R_G 50 kΩ ∥ 5 pF
-            └──────────▲────────────┘  └─────▲─────┘  │ nfet mirror    │    ▲ io sets out's level
-                       │ tails               │ tails  └─────▲──────────┘    │
+            └──────────▲────────────┘  └─────▲─────┘  │ nfet mirror,   │    ▲ io into out, held at rep
+                       │ tails               │ tails  │ rep = io R_G   │    │
+                       │                     │        └─────▲──────────┘    │
             ┌──────────┴─────────────────────┴──────────────┴───────────────┴──┐
  sel,range, ► gain_dac: unit mirrors, one output array per tail, io             ◄── bias_ref (PTAT, pd,
  gain[3:0]  └──────────────────────────────────────────────────────────────────┘    start-up re-arm)
@@ -32,9 +33,9 @@ in [doc/design.rst](doc/design.rst), the devices it rests on in [doc/devices.rst
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 °C to 70 °C |
 | in_mic | analog in | electret microphone, AC-coupled off chip, biased to vss through 100 kΩ; total leakage into the pin, coupling capacitor included, at most 50 pA |
 | in_pzo | analog in | piezo contact pickup, biased to vss through 1 MΩ |
-| out | analog out | single-ended, into R_G = 50 kΩ res_high_po and 5 pF to vss; its level is io R_G, about 0.56 V at every code |
+| out | analog out | single-ended, into R_G = 50 kΩ res_high_po and 5 pF to vss; the servo holds it at rep, a replica of io R_G, about 0.53 V at tt at every code |
 | sel | logic in | 0 selects in_mic, 1 selects in_pzo; the other input is muted |
-| range | logic in | 1 adds 24 dB in stage 2 |
+| range | logic in | 1 adds 24 dB in stage 2 (a device ratio of 4 times a resistor ratio of 4) |
 | gain[3:0] | logic in | 1.5 dB per LSB in stage 3 |
 | pd | logic in | power-down, from the sequencer |
 | fast | logic in | servo fast-settle and input mute, from the sequencer |
@@ -144,7 +145,7 @@ benches run `python3 -m palmic...` with whichever python3 comes first on PATH.
 | `make wake-glitch` | the wake bench at typical with a 5 us drop of enable after ready |
 | `make crossings` | each block's shortest bench at the range crossings, written to doc/crossings.rst |
 | `make ib-spread` | the reference current over 30 fixed-seed mismatch samples |
-| `make gain-mismatch` | the gain bench over 30 fixed-seed mismatch samples at tt and ff, mean and sigma per code, written to doc/gain_mismatch.rst |
+| `make gain-mismatch` | the gain bench over 30 fixed-seed mismatch samples at tt and ff and the points bench over 30 at ss 1.62 V 0 C (out's level at codes 0, 15, 16 and 31 and THD at code 31 beside the gain), written to doc/gain_mismatch.rst |
 | `make headroom` | stage 3's least V_SD over the swing at rated levels against each device's need, at ss and ff (build/blocks/headroom/result.txt) |
 | `make supply` | out's level at every code and the supply rejection at codes 0 and 31, at each corner, written to doc/output_level.rst |
 | `make model` | the Verilog-A model, compiled by OpenVAF into build/palmic_preamp.osdi (part of `make`) |
@@ -152,7 +153,7 @@ benches run `python3 -m palmic...` with whichever python3 comes first on PATH.
 | `make duty-cycle` | twenty duty-cycled wakes of the model with the sequencer, written to doc/duty_cycle.rst |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, in build/flow |
 | `python3 -m palmic.plots RUN/spec doc/plots`, `python3 -m palmic.datasheet RUN "NAME"` | the datasheet's plots and tables from a finished signoff run |
-| `make blocks DECK=... CORNER=...` | chain_gain_tb, gain_dac_tb, ib_spread_tb, headroom_tb or supply_tb of benches/blocks at one corner; the other block testbenches run from the project root with ngspice (the servo's through benches/blocks/run_servo_tb.sh) |
+| `make blocks DECK=... CORNER=...` | chain_gain_tb, gain_dac_tb, ib_spread_tb, headroom_tb or supply_tb of benches/blocks at one corner; the other block testbenches run from the project root with ngspice |
 | `bash .ci/run` | what CI runs: install, build, test, sign off both configurations |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
