@@ -77,3 +77,41 @@ Run by ``make wake-glitch`` at tt, 1.8 V, 27 C on the schematic netlists (input 
 sequencer powered the chain down and woke it afresh: fast fell 274.5 us after enable came back, and
 over 400 us to 1400 us the output DC was 0.29 mV from its settled value and the 2 kHz tone's
 amplitude within 0.016 dB, against 2 mV and 0.5 dB. The glitch case of R3 is therefore met.
+
+Review of the replica servo and the quarter-divided range 0 pair
+-----------------------------------------------------------------
+
+The change that answers R23 to R26 was read again by reviewers who had no part in it, with the aim
+of breaking it. The servo now senses out against rep, a replica of out's level, and still injects
+into stage 2's outputs, with a division into x that follows stage 3's group in normal mode and a
+larger fast-settle capacitor. Stage 2's range 0 pair is undegenerated on a quarter of o1 from a
+resistor string, and io, the replica units and the reference's K branch are self-cascoded.
+
+Every figure below is from revision 20aeaf1 with the input stage extracted and the other blocks as
+schematics. The wake, servo, points, thd and current figures come from ``signoff sim
+signoff/palmic_preamp.toml BENCH --corner CORNER --samples N`` with the tool's fixed seeds, and
+sample N runs with seed N. The rest come from one of those runs' decks with its control block
+changed (tone, codes or saved nodes, seed kept), run by ngspice in build/review.
+
+.. csv-table::
+   :header: Case, Severity, Evidence, Proposed fix, Covered by
+   :widths: 18, 7, 37, 23, 15
+
+   "R27: no wake settles; x starts 0.3 V from its null and fast-settle slews too slowly to reach it", serious, "Wake bench on nominal parts (``--samples 0``): wake_dc 353 mV to 375 mV at tt, 332 mV to 348 mV at ss, 296 mV to 309 mV at ff (limit 2 mV); wake_amplitude 1.3 dB to 8.0 dB; the function rows 1.04 dB at ff and up to 7.9 dB at ss. Two samples at ff (``--samples 2``) gave 37 mV to 380 mV. The nominal ff wake rerun with x saved shows the cause. In power-down the T-switch holds x at ref, and ref itself is at 1 mV. When pd falls, ref rises to 305 mV within 20 us and leaves x 320 mV below it. In fast-settle x then slews at 0.66 mV/us, which is the OTA's saturated current, divided by 256, charging the 19 x 19 um CS. It is still 88 mV low when fast falls. CB joins at that level and the normal-mode loop barely moves it within the millisecond that is judged.", "Keep x reset until ref is up, for example with a reset that the sequencer releases one tick after pd. Also give fast-settle a slew rate that covers the null's spread in 250 us: either let the OTA's current reach x undivided in fast-settle, or bring CS back towards 4 x 4 um and set the fast crossover another way.", "wake_dc, wake_amplitude, function and function_typical at every corner; wake_dc_mismatch"
+   "R28: the servo's loop gain, null and margin spread widely over mismatch", serious, "Servo bench at ff with six samples: fast-settle unity at code 31 from 4.14 kHz to 8.65 kHz (6.29 kHz nominal), so the margin falls to 59.8 deg on sample 4 (limit 60 deg). Over the same six samples the null out - rep runs from -8.9 mV to +7.2 mV and the non-scaling current on x reaches 65 pA (5.4 pA nominal). The contributions were not separated. The likely cause is the 4:1 pull-up, whose devices are the smallest in the loop (0.42 x 0.5 um) and carry about 1/256 of a unit deep in weak inversion, where a mirror's ratio error is the whole threshold mismatch over n U_T.", "Pull-up devices of at least 2 um2, which *Design* (*Offset servo*) already found necessary for the first servo, with both sides divided by nfet units only. The rest current can stay small. Run servo_margin over ten samples at ff.", "servo_margin, nominal parts only"
+   "R29: the null moves when fast falls at the upper stage 3 groups", serious, "Same servo run: the shift between the fast and normal nulls at code 31 runs from -1.77 mV (sample 2) to +0.24 mV at out, -0.54 mV nominal, against -16 uV to -30 uV at code 3, where normal mode adds no diode. The extra L = 0.5 um diodes on y1 and y2 give each side its own division in normal mode only, so the single path of R11 is gone. Sample 2's shift alone takes most of the 2 mV wake budget once R27 is repaired.", "Scale the normal-mode crossover with switched MIM segments of CB per stage 3 group and leave the divider alone, so that both modes divide through the same devices.", "null_shift_uv of the servo bench, which no row judges; wake_dc_mismatch"
+   "R30: out's level follows the signal", moderate, "The sensing pair sees out's whole swing, while by our estimate the rest current limits its linear range to about +-9 mV. A saturated OTA whose two output currents differ rectifies the tone. On ss sample 1 at code 31, with a 100 ms transient, a 0.71 mV rms tone at 1 kHz moved out's mean 8.3 mV from rep, still rising. Adding half that amplitude at 2 kHz (peaks +153 mV and -78 mV) moved it 19.7 mV. On ss sample 5 at thd_code31's 1.5 mV rms, out's mean went from -4.2 mV at 7 ms to -13.0 mV at 100 ms, still moving, and THD rose from 0.863 % to 0.941 %. The row reads the first 7 ms only.", "Sense out through a res_high_po and MIM low-pass that fast-settle bypasses, or degenerate the sensing pair so that its linear range covers out's rated swing. Judge THD at code 31 after the servo has settled (100 ms).", "thd_code31_mismatch, which does not see the drift"
+   "R31: vdd reaches out at -46.0 dB at ss on one sample", moderate, "Points bench at ss with six samples: vdd_to_out from -47.65 dB to -46.00 dB (sample 4, code 0, 1 kHz; limit -46 dB), and -46.99 dB nominal. On sample 4 rep moves at -46.5 dB and out at -46.0 dB, while o2 moves at -72 dB. The path is therefore the DAC unit current that io and the replica share, not the chain. Its gain at code 0 rises by about 2 dB from 100 Hz to 1 kHz.", "Find and cut the unit line's supply path at 1 kHz, then run vdd_to_out over ten samples at ss.", "vdd_to_out, nominal parts only"
+   "R32: the servo holds out's level by unbalancing stage 3, most at the lowest code", moderate, "Thd bench at ss with six samples: THD at code 0 and 10 mV rms from 0.17 % to 0.77 % (0.19 % nominal). It follows the standing offset at o2 that the servo sets at code 0 to bring out to rep, from the same samples' operating points: 0.9 mV, 1.0 mV, 3.8 mV, 5.8 mV, 9.5 mV and 12.5 mV give 0.17 %, 0.17 %, 0.23 %, 0.47 %, 0.49 % and 0.77 %. Stage 3's g_m is least at code 0, so the same error current between io and the replica needs the largest offset there.", "Correct out's level at out, not at stage 3's input, for example with a servo-driven share of io, and keep the injection at o2 for stage 2's offset. Run thd_mismatch at ss as well as at tt.", "thd_mismatch (tt only)"
+   "R33: the quarter divider's noise in range 0", lesser, "Nominal ss, .noise of the points deck: 54.4 uV rms input noise at code 15, of which the eight 200 kOhm segments give 21.6 uV (16 % of the power). At code 31 the range 0 pair is off and the input noise is 4.11 uV.", "None for the rows, which judge noise at maximum gain. If range 0's noise matters, a string of a quarter the resistance halves that share at four times stage 1's load.", "noise and noise_5uv at code 31 only"
+   "R34: range step and gain at ss over mismatch (R24), out's level between codes (R23)", sound, "Same points run: every step is between 1.11 dB and 1.71 dB, the step from code 15 to 16 between 1.11 dB and 1.32 dB (1.30 dB nominal), and the gain error is at most 0.86 dB (sample 3, with every code low by 0.41 dB to 0.86 dB). Out's level is 0.471 V to 0.497 V, and it moves at most 1.03 mV between codes 0, 15, 16 and 31.", sound, "gain_error_mismatch_ss, step_min_mismatch_ss, step_max_mismatch_ss, out_step_mismatch"
+   "R35: quarter divider's pole and loading", sound, "Nominal ss, .ac of the points deck at codes 15 and 31: the taps fall 1 dB at 234 kHz and 3 dB at 458 kHz against a quarter of o1, and 0.008 dB at 20 kHz. The chain's upper -3 dB edge is 193 kHz at code 15 and 206 kHz at code 31.", sound, "band_high at every corner"
+   "R36: supply and standby at ff with the replica and the new cascodes", sound, "Current bench at ff, nominal: 92.4 uA at code 31 (limit 100 uA), standby 0.85 nA, and 1.31 nA with every logic input high.", sound, "supply_corners, standby, standby_logic"
+
+The operating range of x is sound once settled. At ff its null lies 2.5 mV to 15 mV from ref at codes
+0, 16 and 31 on the nominal part and on sample 1 (the servo deck's operating point with x held at ref
+gives out within 33 mV of rep). During a wake, though, x starts near vss (R27). The lowest codes were
+not woken. Their fast-settle crossover is lower than at code 31 (537 Hz to 1.12 kHz at code 3 over the
+six ff samples, and less again at codes 0 and 16), and R27 dominates there as well. The wake bench at ss and tt ran on nominal parts only, and
+the thd, points and noise figures at tt, any extracted block other than the input stage, the start-up
+bench and the model were not run in this review.
