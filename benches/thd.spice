@@ -17,6 +17,8 @@ xpzo emf_pzo in_pzo 0 piezo
 
 .control
 set num_threads=1
+* no plain Newton attempt (it fails at every operating point here) and KLU, as in the gain bench
+option noopiter klu
 save v(out)
 tran 1u 7m 0 1u
 linearize v(out)

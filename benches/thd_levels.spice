@@ -17,6 +17,8 @@ xpzo emf_pzo in_pzo 0 piezo
 * each case sets its code and level and resets the circuit
 .control
 set num_threads=1
+* no plain Newton attempt (it fails at every operating point here) and KLU, as in the gain bench
+option noopiter klu
 save v(out) v(vdd)
 foreach code 31 15 0
   alterparam code = $code
