@@ -17,7 +17,7 @@ SystemVerilog wake sequencer releases power-down and holds the servo in its fast
 the chain wakes.
 
 The figures in this datasheet, in its text as in its tables, come from the fresh-clone signoff run
-of revision ea23856 (input stage extracted, the other blocks schematics) unless another run is
+of revision ebd1567 (input stage extracted, the other blocks schematics) unless another run is
 named beside them.
 
 Pins
@@ -30,7 +30,7 @@ Pins
    vss, supply, ground
    in_mic, analog in, "electret microphone, AC-coupled off chip; biased to vss through 100 kOhm"
    in_pzo, analog in, "piezo contact pickup, direct; biased to vss through 1 MOhm"
-   out, analog out, "single-ended output current into R_G = 50 kOhm (res_high_po) and 5 pF to vss, at io R_G (about 0.56 V) at every code"
+   out, analog out, "single-ended output current into R_G = 50 kOhm (res_high_po) and 5 pF to vss, held by the servo at a replica of io R_G (about 0.53 V at tt) at every code"
    sel, logic in, "0 selects in_mic, 1 selects in_pzo; the other input is muted"
    range, logic in, "1 adds 24 dB in stage 2"
    "g3, g2, g1, g0", logic in, "gain bits of stage 3, 1.5 dB per LSB"
@@ -103,38 +103,38 @@ pair balanced and out at its level on every part.
 .. csv-table::
    :header: Code, Nominal gain (dB), Input at 1 % THD (mV rms), Output (mV rms), Transistors' THD at that input (%)
 
-   0, -6, 26.6, 12.2, 0.940
-   1, -4.5, 26.6, 14.5, –
-   2, -3, 26.7, 17.5, –
-   3, -1.5, 26.7, 20.9, –
-   4, 0, 26.9, 24.3, –
-   5, 1.5, 26.9, 28.9, –
-   6, 3, 26.9, 34.9, –
-   7, 4.5, 26.9, 41.7, –
-   8, 6, 26.9, 48.6, 0.916
-   9, 7.5, 26.9, 57.7, –
-   10, 9, 26.9, 69.8, –
-   11, 10.5, 27, 83.5, –
-   12, 12, 26.5, 97.5, –
-   13, 13.5, 26.5, 116, –
-   14, 15, 26.4, 140, –
-   15, 16.5, 26.2, 165, 0.999
-   16, 18, 1.84, 13.2, 0.929
-   17, 19.5, 1.84, 15.7, –
-   18, 21, 1.85, 19, –
-   19, 22.5, 1.85, 22.7, –
-   20, 24, 1.86, 26.5, –
-   21, 25.5, 1.86, 31.4, –
-   22, 27, 1.86, 38, –
-   23, 28.5, 1.87, 45.5, –
-   24, 30, 1.87, 53, 0.901
-   25, 31.5, 1.87, 62.9, –
-   26, 33, 1.87, 76.1, –
-   27, 34.5, 1.87, 90.9, –
-   28, 36, 1.83, 106, –
-   29, 37.5, 1.83, 126, –
-   30, 39, 1.82, 151, –
-   31, 40.5, 1.78, 177, 0.989
+   0, -6, 24.9, 11.5, 1.011
+   1, -4.5, 24.9, 13.7, –
+   2, -3, 24.9, 16.6, –
+   3, -1.5, 24.9, 19.8, –
+   4, 0, 25, 23, –
+   5, 1.5, 25, 27.3, –
+   6, 3, 25, 33.1, –
+   7, 4.5, 25, 39.6, –
+   8, 6, 25.1, 46, 0.981
+   9, 7.5, 25.1, 54.6, –
+   10, 9, 25.1, 66.2, –
+   11, 10.5, 25.1, 79.1, –
+   12, 12, 24.9, 92.1, –
+   13, 13.5, 24.9, 109, –
+   14, 15, 24.8, 132, –
+   15, 16.5, 24.3, 154, 1.025
+   16, 18, 1.75, 13, 1.020
+   17, 19.5, 1.75, 15.4, –
+   18, 21, 1.75, 18.6, –
+   19, 22.5, 1.75, 22.3, –
+   20, 24, 1.76, 25.9, –
+   21, 25.5, 1.76, 30.8, –
+   22, 27, 1.76, 37.3, –
+   23, 28.5, 1.76, 44.6, –
+   24, 30, 1.76, 51.8, 0.978
+   25, 31.5, 1.76, 61.6, –
+   26, 33, 1.76, 74.5, –
+   27, 34.5, 1.76, 89.1, –
+   28, 36, 1.75, 104, –
+   29, 37.5, 1.75, 123, –
+   30, 39, 1.72, 147, –
+   31, 40.5, 1.65, 168, 1.022
 
 .. end thd
 
@@ -159,67 +159,68 @@ out's quiescent level (V) at every code, from ``make supply``:
 .. csv-table::
    :header: Code, tt_1v80_27c, ss_1v62_0c, ff_1v98_70c
 
-   0, 0.5623, 0.5141, 0.6261
-   1, 0.5623, 0.5141, 0.6261
-   2, 0.5623, 0.5142, 0.6261
-   3, 0.5624, 0.5142, 0.6261
-   4, 0.5624, 0.5142, 0.6262
-   5, 0.5624, 0.5142, 0.6262
-   6, 0.5625, 0.5143, 0.6263
-   7, 0.5626, 0.5143, 0.6263
-   8, 0.5626, 0.5144, 0.6264
-   9, 0.5627, 0.5145, 0.6265
-   10, 0.5628, 0.5146, 0.6266
-   11, 0.5630, 0.5147, 0.6268
-   12, 0.5631, 0.5148, 0.6270
-   13, 0.5633, 0.5150, 0.6272
-   14, 0.5636, 0.5152, 0.6275
-   15, 0.5640, 0.5155, 0.6279
-   16, 0.5623, 0.5141, 0.6261
-   17, 0.5623, 0.5141, 0.6261
-   18, 0.5623, 0.5142, 0.6261
-   19, 0.5624, 0.5142, 0.6261
-   20, 0.5624, 0.5142, 0.6262
-   21, 0.5624, 0.5142, 0.6262
-   22, 0.5625, 0.5143, 0.6263
-   23, 0.5626, 0.5143, 0.6263
-   24, 0.5626, 0.5144, 0.6264
-   25, 0.5627, 0.5145, 0.6265
-   26, 0.5628, 0.5146, 0.6266
-   27, 0.5630, 0.5147, 0.6268
-   28, 0.5631, 0.5148, 0.6270
-   29, 0.5633, 0.5150, 0.6272
-   30, 0.5636, 0.5152, 0.6275
-   31, 0.5640, 0.5155, 0.6279
+   0, 0.5268, 0.4828, 0.5858
+   1, 0.5268, 0.4828, 0.5858
+   2, 0.5268, 0.4828, 0.5858
+   3, 0.5268, 0.4828, 0.5858
+   4, 0.5269, 0.4828, 0.5857
+   5, 0.5269, 0.4828, 0.5857
+   6, 0.5269, 0.4828, 0.5857
+   7, 0.5269, 0.4828, 0.5857
+   8, 0.5269, 0.4828, 0.5856
+   9, 0.5269, 0.4828, 0.5856
+   10, 0.5269, 0.4828, 0.5856
+   11, 0.5269, 0.4828, 0.5856
+   12, 0.5270, 0.4828, 0.5852
+   13, 0.5270, 0.4828, 0.5852
+   14, 0.5270, 0.4828, 0.5852
+   15, 0.5270, 0.4828, 0.5852
+   16, 0.5268, 0.4828, 0.5858
+   17, 0.5268, 0.4828, 0.5858
+   18, 0.5268, 0.4828, 0.5858
+   19, 0.5268, 0.4828, 0.5858
+   20, 0.5269, 0.4828, 0.5857
+   21, 0.5269, 0.4828, 0.5857
+   22, 0.5269, 0.4828, 0.5857
+   23, 0.5269, 0.4828, 0.5857
+   24, 0.5269, 0.4828, 0.5856
+   25, 0.5269, 0.4828, 0.5856
+   26, 0.5269, 0.4828, 0.5856
+   27, 0.5269, 0.4828, 0.5856
+   28, 0.5270, 0.4828, 0.5852
+   29, 0.5270, 0.4828, 0.5852
+   30, 0.5270, 0.4828, 0.5852
+   31, 0.5270, 0.4828, 0.5852
 
 Supply rejection (dB), from ``make supply``:
 
 .. csv-table::
    :header: Corner, Code, Frequency, vdd to out, Input-referred rejection
 
-   tt_1v80_27c, 0, 100 Hz, -32.1, 26.0
-   tt_1v80_27c, 0, 1 kHz, -32.1, 26.1
-   tt_1v80_27c, 31, 100 Hz, -34.9, 75.4
-   tt_1v80_27c, 31, 1 kHz, -34.9, 75.6
-   ss_1v62_0c, 0, 100 Hz, -31.9, 25.5
-   ss_1v62_0c, 0, 1 kHz, -31.9, 25.5
-   ss_1v62_0c, 31, 100 Hz, -34.5, 74.8
-   ss_1v62_0c, 31, 1 kHz, -34.5, 74.8
-   ff_1v98_70c, 0, 100 Hz, -32.4, 26.4
-   ff_1v98_70c, 0, 1 kHz, -32.4, 26.6
-   ff_1v98_70c, 31, 100 Hz, -35.2, 75.9
-   ff_1v98_70c, 31, 1 kHz, -35.4, 76.3
+   tt_1v80_27c, 0, 100 Hz, -48.5, 42.5
+   tt_1v80_27c, 0, 1 kHz, -47.4, 41.4
+   tt_1v80_27c, 31, 100 Hz, -58.0, 98.7
+   tt_1v80_27c, 31, 1 kHz, -52.9, 93.7
+   ss_1v62_0c, 0, 100 Hz, -49.1, 42.9
+   ss_1v62_0c, 0, 1 kHz, -47.0, 40.8
+   ss_1v62_0c, 31, 100 Hz, -59.9, 100.5
+   ss_1v62_0c, 31, 1 kHz, -50.7, 91.3
+   ff_1v98_70c, 0, 100 Hz, -47.6, 41.9
+   ff_1v98_70c, 0, 1 kHz, -46.9, 41.2
+   ff_1v98_70c, 31, 100 Hz, -55.5, 96.2
+   ff_1v98_70c, 31, 1 kHz, -53.3, 94.2
 
 .. end output
 
 Noise
 -----
 
-The input-referred noise at code 31 is 4.08 uV to 4.10 uV rms from 100 Hz to 10 kHz over the three
+The input-referred noise at code 31 is 4.10 uV to 4.12 uV rms from 100 Hz to 10 kHz over the three
 corners, with the electret's 2.2 kOhm included as a noiseless impedance. The density is about
-118 nV/rtHz at 100 Hz, 49 nV/rtHz at 1 kHz and 34 nV/rtHz at 10 kHz, so flicker noise dominates
+113 nV/rtHz at 100 Hz, 50 nV/rtHz at 1 kHz and 35 nV/rtHz at 10 kHz, so flicker noise dominates
 below a few kHz. The largest contributions at tt are stage 2's nfet current sinks (12 % each) and
-its input pair (6 % each); the noise bench prints its five largest devices.
+its input pair (6 % each), then the servo's injection sink on o2n (4.9 %); the noise bench
+prints its five largest devices.
 
 .. image:: plots/noise.png
    :width: 600
@@ -228,10 +229,11 @@ Wake and power-down
 -------------------
 
 With pd high, every current source is off and the supply current is under 1 nA at ff 70 C. Awake
-at code 31 the chain draws 73.2 uA at tt, 60.0 uA at ss 1.62 V 0 C and 92.8 uA at ff 1.98 V 70 C;
+at code 31 the chain draws 73.1 uA at tt, 60.0 uA at ss 1.62 V 0 C and 92.4 uA at ff 1.98 V 70 C;
 every current scales as n U_T ln K / R_ref, so it follows temperature and the resistor's corner. After
 en rises the sequencer drops pd on the second clock tick, keeps fast high until tick 28 (280 us),
-during which the inputs are muted and the servo's loop is about 400 times faster, and raises ready
+during which the inputs are muted and the servo's loop is about 300 times faster at code 31 (less at
+lower codes, see *Known limits*), and raises ready
 at tick 36. A low en, however short, sets pd and fast at once and starts a whole new wake. By
 400 us after enable the output DC is within 2 mV and a 2 kHz tone within 0.5 dB of their settled
 values.
@@ -259,7 +261,7 @@ schematics with estimated wire loads.
 
 .. begin run
 
-The figures in the tables below come from the signoff run of revision ea23856 in ``.ci/run`` from a fresh clone on 2026-12-23 (8 cores).
+The figures in the tables below come from the signoff run of revision ebd1567 in .ci/run from a fresh clone on 2026-12-24.
 
 .. end run
 
@@ -269,45 +271,51 @@ The figures in the tables below come from the signoff run of revision ea23856 in
    :header: Row, Limit, Unit, Min, Typ, Max, Where judged, Source, Status
    :widths: 14, 10, 6, 8, 8, 8, 14, 16, 8
 
-   "gain_error", "max 1", "dB", "0.2234", "0.2234", "0.4704", "three corners", "transistors, input stage extracted", "met"
-   "gain_error_mismatch", "max 1", "dB", "0.1872", "–", "0.6874", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
-   "step_min", "min 1", "dB", "1.095", "1.344", "1.414", "three corners", "transistors, input stage extracted", "met"
-   "step_max", "max 2", "dB", "1.634", "1.634", "1.662", "three corners", "transistors, input stage extracted", "met"
-   "step_min_mismatch", "min 1", "dB", "1.057", "–", "1.36", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
-   "step_max_mismatch", "max 2", "dB", "1.615", "–", "1.647", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
-   "band_low", "max 100", "Hz", "33.25", "38.08", "45.41", "three corners", "transistors, input stage extracted", "met"
-   "band_high", "min 10000", "Hz", "1.899e+05", "2.189e+05", "2.462e+05", "three corners", "transistors, input stage extracted", "met"
-   "gain_error_stretch", "max 0.5", "dB", "0.2234", "0.2234", "0.4704", "three corners", "transistors, input stage extracted", "stretch, met"
-   "noise", "max 7", "uV", "4.075", "4.075", "4.097", "three corners", "transistors, input stage extracted", "met"
+   "gain_error", "max 1", "dB", "0.2387", "0.3525", "0.5168", "three corners", "transistors, input stage extracted", "met"
+   "gain_error_mismatch", "max 1", "dB", "0.2114", "–", "0.5752", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
+   "step_min", "min 1", "dB", "1.27", "1.341", "1.426", "three corners", "transistors, input stage extracted", "met"
+   "step_max", "max 2", "dB", "1.595", "1.642", "1.667", "three corners", "transistors, input stage extracted", "met"
+   "step_min_mismatch", "min 1", "dB", "1.211", "–", "1.339", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
+   "step_max_mismatch", "max 2", "dB", "1.638", "–", "1.686", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
+   "band_low", "max 100", "Hz", "32.04", "36.54", "45.47", "three corners", "transistors, input stage extracted", "met"
+   "band_high", "min 10000", "Hz", "1.846e+05", "2.152e+05", "2.535e+05", "three corners", "transistors, input stage extracted", "met"
+   "gain_error_stretch", "max 0.5", "dB", "0.2387", "0.3525", "0.5168", "three corners", "transistors, input stage extracted", "stretch, missed"
+   "noise", "max 7", "uV", "4.101", "4.101", "4.119", "three corners", "transistors, input stage extracted", "met"
    "crosstalk", "max -60", "dB", "-106.4", "-106.1", "-105.9", "three corners", "transistors, input stage extracted", "met"
-   "wake_dc", "max 2", "mV", "0.03983", "1.096", "1.718", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
-   "wake_amplitude", "max 0.5", "dB", "0.01639", "0.01926", "0.02146", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
-   "wake_dc_mismatch", "max 2", "mV", "0.0562", "–", "1.284", "5 samples at tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
-   "wake_amplitude_mismatch", "max 0.5", "dB", "0.01737", "–", "0.02027", "5 samples at tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
-   "function_typical", "max 1", "dB", "0.1672", "0.2049", "0.2049", "tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
-   "function", "max 1", "dB", "0.0483", "0.2049", "0.3906", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
-   "standby", "max 0.5", "uA", "1.464e-05", "6.95e-05", "0.000865", "three corners", "transistors, input stage extracted", "met"
-   "supply", "max 100", "uA", "73.24", "73.24", "73.24", "tt 1.80 V 27 C", "transistors, input stage extracted", "met"
-   "thd", "max 1", "%", "0.09331", "0.117", "0.1385", "three corners", "transistors, input stage extracted", "met"
-   "thd_mismatch", "max 1", "%", "0.1126", "–", "0.6653", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
-   "servo_margin", "min 60", "deg", "66.86", "70.06", "72.44", "three corners", "transistors, input stage extracted", "met"
-   "reference_startup", "max 50", "us", "7.856", "8.709", "19.05", "three corners", "transistors, input stage extracted", "met"
-   "model_gain", "max 0.3", "dB", "0.01409", "0.01898", "0.02949", "three corners", "model fitted per corner, against transistors", "met"
-   "model_thd_35mv", "max 3", "%", "1.251", "1.483", "1.692", "three corners", "model fitted per corner, against transistors", "stretch, met"
+   "wake_dc", "max 2", "mV", "0.03278", "0.5544", "1.452", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_amplitude", "max 0.5", "dB", "0.03249", "0.03517", "0.03553", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_dc_mismatch", "max 2", "mV", "0.07873", "–", "1.761", "5 samples at tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_amplitude_mismatch", "max 0.5", "dB", "0.02987", "–", "0.04294", "5 samples at tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
+   "function_typical", "max 1", "dB", "0.2776", "0.3147", "0.3147", "tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
+   "function", "max 1", "dB", "0.0982", "0.3147", "0.4661", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
+   "standby", "max 0.5", "uA", "1.095e-05", "5.588e-05", "0.0008525", "three corners", "transistors, input stage extracted", "met"
+   "supply", "max 100", "uA", "73.06", "73.06", "73.06", "tt 1.80 V 27 C", "transistors, input stage extracted", "met"
+   "thd", "max 1", "%", "0.1291", "0.1596", "0.1858", "three corners", "transistors, input stage extracted", "met"
+   "thd_mismatch", "max 1", "%", "0.1381", "–", "0.6863", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
+   "servo_margin", "min 60", "deg", "70.06", "73.74", "76.03", "three corners", "transistors, input stage extracted", "met"
+   "reference_startup", "max 50", "us", "9.674", "10.17", "20.82", "three corners", "transistors, input stage extracted", "met"
+   "model_gain", "max 0.3", "dB", "0.02371", "0.0246", "0.02988", "three corners", "model fitted per corner, against transistors", "met"
+   "model_thd_35mv", "max 3", "%", "1.459", "1.702", "1.913", "three corners", "model fitted per corner, against transistors", "stretch, met"
    "sequencer_bench", "max 0", "", "0", "0", "0", "one run, no analog corner", "RTL in Icarus, with the model", "met"
    "sequencer_reset", "max 0", "", "0", "0", "0", "one run, no analog corner", "RTL in Icarus, with the model", "met"
    "flow_violations", "max 0", "", "0", "0", "0", "one run, no analog corner", "routed sequencer, stock flow", "met"
    "flow_slack_slow", "min 0", "ns", "0.7513", "0.7513", "0.7513", "one run, no analog corner", "routed sequencer, stock flow", "met"
    "flow_slack_fast", "min 0", "ns", "0.2361", "0.2361", "0.2361", "one run, no analog corner", "routed sequencer, stock flow", "met"
-   "gain_error_mismatch_ff", "max 1", "dB", "0.1606", "–", "0.5573", "10 samples at ff 1.98 V 70 C", "transistors, input stage extracted", "met"
-   "step_min_mismatch_ff", "min 1", "dB", "1.351", "–", "1.423", "10 samples at ff 1.98 V 70 C", "transistors, input stage extracted", "met"
-   "step_max_mismatch_ff", "max 2", "dB", "1.627", "–", "1.695", "10 samples at ff 1.98 V 70 C", "transistors, input stage extracted", "met"
-   "standby_logic", "max 0.5", "uA", "1.464e-05", "6.514e-05", "0.001332", "three corners", "transistors, input stage extracted", "met"
-   "supply_corners", "max 100", "uA", "59.97", "73.24", "92.81", "three corners", "transistors, input stage extracted", "met"
-   "noise_5uv", "max 5", "uV", "4.075", "4.075", "4.097", "three corners", "transistors, input stage extracted", "met"
-   "thd_code31", "max 1", "%", "0.4816", "0.6052", "0.7043", "three corners", "transistors, input stage extracted", "met"
-   "thd_code15", "max 1", "%", "0.2126", "0.2751", "0.3329", "three corners", "transistors, input stage extracted", "met"
-   "thd_35mv_transistors", "max 3", "%", "1.137", "1.387", "1.603", "three corners", "transistors, input stage extracted", "stretch, met"
+   "gain_error_mismatch_ff", "max 1", "dB", "0.1275", "–", "0.7202", "10 samples at ff 1.98 V 70 C", "transistors, input stage extracted", "met"
+   "step_min_mismatch_ff", "min 1", "dB", "1.375", "–", "1.429", "10 samples at ff 1.98 V 70 C", "transistors, input stage extracted", "met"
+   "step_max_mismatch_ff", "max 2", "dB", "1.591", "–", "1.633", "10 samples at ff 1.98 V 70 C", "transistors, input stage extracted", "met"
+   "gain_error_mismatch_ss", "max 1", "dB", "0.2091", "–", "0.8479", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
+   "step_min_mismatch_ss", "min 1", "dB", "1.123", "–", "1.273", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
+   "step_max_mismatch_ss", "max 2", "dB", "1.659", "–", "1.709", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
+   "thd_code31_mismatch", "max 1", "%", "0.7222", "–", "0.8597", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
+   "out_step_mismatch", "max 10", "mV", "0.01861", "–", "0.9774", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
+   "vdd_to_out", "max -46", "dB", "-47.39", "-47.39", "-46.86", "three corners", "transistors, input stage extracted", "met"
+   "standby_logic", "max 0.5", "uA", "1.095e-05", "5.151e-05", "0.001319", "three corners", "transistors, input stage extracted", "met"
+   "supply_corners", "max 100", "uA", "60.04", "73.06", "92.38", "three corners", "transistors, input stage extracted", "met"
+   "noise_5uv", "max 5", "uV", "4.101", "4.101", "4.119", "three corners", "transistors, input stage extracted", "met"
+   "thd_code31", "max 1", "%", "0.589", "0.7035", "0.8065", "three corners", "transistors, input stage extracted", "met"
+   "thd_code15", "max 1", "%", "0.3125", "0.358", "0.4037", "three corners", "transistors, input stage extracted", "met"
+   "thd_35mv_transistors", "max 3", "%", "1.389", "1.672", "1.912", "three corners", "transistors, input stage extracted", "stretch, met"
 
 .. end electrical
 
@@ -334,12 +342,25 @@ an open switch.
 Known limits
 ------------
 
-No limit of the specification is missed, and both stretch rows are met at every corner (gain
-within 0.5 dB, and THD at 35 mV rms and code 0 on the model, 1.25 % to 1.69 %). The stretch gain
-row has little to spare at ss (0.47 dB), and at the crossing ss 1.62 V 0 C with res and cap low it
-reads 0.54 dB (*Crossings*). The step from code 15 to 16, where the range bit changes, is the
-smallest at ss: 1.10 dB on the nominal samples, and over 30 mismatch samples at tt as low as
-1.06 dB.
+No binding limit of the specification is missed. Of the stretch rows, THD at 35 mV rms at code 0 on
+the model is met at every corner, and the gain within 0.5 dB is missed at ff 1.98 V 70 C (0.517
+dB), where the whole chain reads about 0.2 dB high. The other limits of this revision, each from
+the design review (*Design review*, R27 to R36):
+
+- Fast-settle runs in proportion to stage 3's gain. At code 31 the servo crosses unity at 2.5 kHz to
+  5.3 kHz, at code 3 at 0.31 kHz to 0.68 kHz, and lower again at codes 0 and 16. A wake at the lowest
+  codes leaves out a few mV from its level, which then settles in normal mode (about 13 ms at tt).
+  The wake rows judge code 31.
+- On some parts the servo's null moves by up to 1.7 mV at out when fast falls at the top codes (one
+  of six samples at ff). The wake rows over five samples at tt read 1.8 mV at worst against 2 mV.
+- The servo senses out's whole swing, so a large tone at code 31 moves out's mean by up to about
+  13 mV over 100 ms on some parts, and THD at code 31 rises by up to 0.08 points as it does.
+- vdd reaches out at -46.9 dB at ff on a nominal part and at -46.0 dB on one of six samples at ss,
+  against -46 dB.
+- At code 0 the servo holds out's level by unbalancing stage 3 a little, so THD at 10 mV rms spreads
+  over mismatch: 0.17 % to 0.77 % over six samples at ss.
+- In range 0 the quarter divider adds 16 % of the input noise power (54 uV at code 15 at ss). The
+  noise rows judge code 31.
 
 Open items of this revision, from the project's list:
 

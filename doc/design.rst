@@ -63,8 +63,9 @@ from a string of eight equal 200 kOhm res_high_po segments across o1p and o1n wi
 product of a current and a resistor left in it, so it no longer moves with the tail's, g_m/I_D's or
 a resistor's own error. The earlier degenerated pair (g_m R_s = 3) moved range 0's gain by 0.75
 times any such error, which range 1 did not share, and over mismatch at ss the step from code 15 to
-16 fell below 1 dB (see *Design failures*). Over four mismatch samples at ss 1.62 V 0 C that step now
-lies between 1.20 dB and 1.70 dB (dev points deck, this revision).
+16 fell below 1 dB (see *Design failures*). Over ten mismatch samples at ss 1.62 V 0 C every step now
+lies between 1.12 dB and 1.71 dB (rows step_min_mismatch_ss and step_max_mismatch_ss in the signoff run
+of revision ebd1567).
 
 The divider keeps range 0's linear range. The small pair sees a quarter of the swing that the
 degenerated pair saw at its gates, which is the same fourfold widening: at 35 mV rms on the electret
@@ -90,8 +91,9 @@ A3 = I_t3 R_G / (2 n U_T): half the tail that a single-ended stage needs for the
 the two halves cancel at out, and io R_G sets out's level. The servo (below) holds out at rep, six
 master units in six res_high_po segments of R_G's own size, which is io R_G by construction: 0.53 V
 at tt, 0.48 V at ss 0 C and 0.59 V at ff 70 C. Because the servo senses out itself, stage 3's pair
-stays balanced and out stays put over mismatch. Over four samples at ss out moved by at most 0.4 mV
-between codes 0, 15, 16 and 31 (the old open-loop level moved by up to 74 mV). The cascode gates sit
+stays balanced and out stays put over mismatch. Over ten samples at ss out moved by at most 0.98 mV
+between codes 0, 15, 16 and 31 (row out_step_mismatch, signoff run of revision ebd1567; the old
+open-loop level moved by up to 74 mV). The cascode gates sit
 at b3, one segment up the same string (0.094 V at tt), so they track out's level. io and the rep
 units are self-cascoded like the tails, because an uncascoded io let vdd reach out at -32 dB.
 
@@ -143,8 +145,8 @@ Every current in the chain, and so out's level io R_G, follows ib, and ib used t
 vdd. That alone set vdd's gain to out at -33 dB at code 0, whatever io's own output resistance. The K
 branch now has a self-cascode (W = 448 um, L = 0.5 um, 16 times its W/L, well at its own source),
 which holds the core devices' V_SD near 0.16 V, and the master copies in the DAC have upper devices
-of W = 8 um, L = 8 um. vdd's gain to out is now -47 dB to -49 dB at codes 0 and 31 at 100 Hz and
-1 kHz at the three corners (points deck, nominal). The cascode moved ln K a little, because the core
+of W = 8 um, L = 8 um. vdd's gain to out is now -46.9 dB at worst (ff, code 0, 1 kHz; row vdd_to_out in the signoff run of
+revision ebd1567) and -47 dB to -60 dB elsewhere (*Output level and supply rejection*). The cascode moved ln K a little, because the core
 devices no longer see unequal V_SD, and stage 2's loads were re-centred for it.
 
 The start-up device copies 1/64 of the core current from the K branch into node s, which carries a
@@ -232,15 +234,16 @@ sink side by a 32-unit diode against 8 units in series, the source side by 2 uni
 4:1 pull-up mirror of 0.42 um x 0.5 um units. The offset goes as the pull-up's ratio error times the
 rest current, which is why that current is small, and the pull-up's input keeps four times the
 current of its output so that its pole stays above the fast-settle crossover. Over six mismatch
-samples at tt the null at out spread by 3 to 8 mV, the same within 1.5 mV at codes 3 and 31.
+samples at tt the null at out spread by 3 to 8 mV, the same within 1.5 mV at codes 3 and 31 (servo
+bench, ``signoff sim`` with six samples, before the last change to the fast capacitor).
 
 Stage 3's gain is inside the loop and doubles from one tail group to the next, so in normal mode the
 division into x doubles too: extra diodes on both y nodes, switched by g3 and g2, give about 256,
 512, 1024 or 2048 for the groups t3a, t3a + t3b, t3c and t3c + t3d. The crossover then stays
 within the fine codes' 4.7 dB, near 12 Hz at tt at every code, and band_low is the same at codes 16
 and 31. While fast is high a switch removes the extra diodes, the division is 256 at every code, and
-a 19 um x 19 um MIM capacitor on x sets the fast crossover at code 31. Fast-settle therefore runs in
-proportion to stage 3's gain: 4.3 kHz at code 31 and 0.55 kHz at code 3 at tt (3.0 kHz and 0.38 kHz
+a 21 um x 21 um MIM capacitor on x sets the fast crossover at code 31. Fast-settle therefore runs in
+proportion to stage 3's gain: 3.5 kHz at code 31 and 0.45 kHz at code 3 at tt (2.5 kHz and 0.31 kHz
 at ss). At the lowest codes the inputs' offsets reach out only through stage 3's gain of 0.5, so what
 is left at out when fast falls is small, but it settles in normal mode (about 13 ms at tt). Dividing
 by the group in fast-settle too was tried, and the starved nodes behind the division cost the fast
@@ -254,12 +257,12 @@ the servo's own bias empties) keeps it closed until ref has come up. Without the
 0 V against a ref of 0.4 V, and the fast loop, which now has the larger capacitor, could not slew it
 back before fast fell.
 
-.. csv-table:: Servo at code 31 and code 3, servo bench on the schematics, nominal samples, this revision
+.. csv-table:: Servo at code 31 and code 3, servo bench in the signoff run of revision ebd1567, nominal samples
    :header: Corner, "Unity, normal, code 31 / 3", "Unity, fast, code 31 / 3", "Margin, fast, code 31", "Null shift, fast to normal"
 
-   ss 1.62 V 0 C, 7.7 Hz / 7.6 Hz, 2.96 kHz / 0.38 kHz, 73.0 deg, 0.04 mV
-   tt 1.80 V 27 C, 12.9 Hz / 11.0 Hz, 4.26 kHz / 0.55 kHz, 70.2 deg, 0.11 mV
-   ff 1.98 V 70 C, 22.4 Hz / 16.5 Hz, 6.29 kHz / 0.82 kHz, 65.8 deg, -0.54 mV
+   ss 1.62 V 0 C, 6.7 Hz / 7.6 Hz, 2.46 kHz / 0.31 kHz, 76.0 deg, 0.05 mV
+   tt 1.80 V 27 C, 11.7 Hz / 11.0 Hz, 3.55 kHz / 0.45 kHz, 73.7 deg, 0.12 mV
+   ff 1.98 V 70 C, 21.1 Hz / 16.4 Hz, 5.26 kHz / 0.68 kHz, 70.1 deg, -0.57 mV
 
 The normal-mode margin is 90 deg at every corner and code. The null shift between the modes is at out
 itself, and it is what the wake rows see.
@@ -270,7 +273,7 @@ Wake
 The wake sequencer counts the 100 kHz clock after en rises: pd falls on the second tick, fast falls
 on tick 28 and ready rises on tick 36. A low en, however short, sets pd and fast at once and
 restarts the count. During the 270 us of fast-settle the inputs are muted and, at code 31, the
-servo's loop crosses unity at 3.0 kHz to 6.3 kHz, so out is at rep well before fast falls. At lower
+servo's loop crosses unity at 2.5 kHz to 5.3 kHz, so out is at rep well before fast falls. At lower
 codes fast-settle is slower in proportion to stage 3's gain (see *Offset servo*).
 
 Sequencer bench

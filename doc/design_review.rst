@@ -124,18 +124,18 @@ Repairs after this review
 -------------------------
 
 Each finding against the revision after it, with the run that covers it. "Signoff run" is the whole
-``signoff run signoff/palmic_preamp.toml`` of revision 1a2b3c4 (input stage extracted, the rest
+``signoff run signoff/palmic_preamp.toml`` of revision ebd1567 (input stage extracted, the rest
 schematics), unless a ``signoff sim`` run is named.
 
 .. csv-table::
    :header: Case, Repair, Covered by
    :widths: 15, 45, 40
 
-   R27, "The reset T-switch of x is held about 15 us past power-down by a stretch node that the servo's own bias empties, so x starts at ref once ref is up. The slew itself was left as it is.", "Signoff run: wake_dc 0.04 mV to 1.63 mV at the three corners, wake_dc_mismatch 1.57 mV worst of five samples at tt, wake_amplitude 0.035 dB"
-   R28, "CS enlarged from 19 um to 21 um square, which lowers the fast crossover at code 31 to 2.5 kHz to 5.3 kHz over the corners. The pull-up was not enlarged, because its pole must stay above the fast crossover at its rest current; the null's spread stays.", "``signoff sim`` servo at ff, six samples: margin 65.3 deg to 71.6 deg; signoff run servo_margin 65.8 deg worst nominal"
-   R29, "The extra divider diodes are now L = 2 um devices whose gates are switched off in fast-settle. The shift on ff sample 2 stayed at -1.74 mV, so its cause is not the extra diodes' matching, and it is not repaired.", "wake_dc_mismatch at tt (1.57 mV worst, 2 mV limit); the servo bench prints null_shift_uv, which no row judges. Open as a known limit in the datasheet"
+   R27, "The reset T-switch of x is held about 15 us past power-down by a stretch node that the servo's own bias empties, so x starts at ref once ref is up. The slew itself was left as it is.", "Signoff run: wake_dc 0.55 mV, 0.57 mV and 1.45 mV at tt, ss and ff, wake_dc_mismatch 1.76 mV worst of five samples at tt, wake_amplitude 0.036 dB"
+   R28, "CS enlarged from 19 um to 21 um square, which lowers the fast crossover at code 31 to 2.5 kHz to 5.3 kHz over the corners. The pull-up was not enlarged, because its pole must stay above the fast crossover at its rest current; the null's spread stays.", "``signoff sim`` servo at ff, six samples: margin 65.3 deg to 71.6 deg; signoff run servo_margin 70.1 deg worst nominal (ff)"
+   R29, "The extra divider diodes are now L = 2 um devices whose gates are switched off in fast-settle. The shift on ff sample 2 stayed at -1.74 mV, so its cause is not the extra diodes' matching, and it is not repaired.", "wake_dc_mismatch at tt (1.76 mV worst, 2 mV limit); the servo bench prints null_shift_uv, which no row judges. Open as a known limit in the datasheet"
    R30, "Not repaired. THD at code 31 after the servo has settled on a tone was not made a row.", "Known limit in the datasheet; thd_code31_mismatch judges the first 7 ms only"
    R31, "Not repaired; the nominal figure has 0.9 dB to spare at ff.", "vdd_to_out on nominal parts at every corner: -46.86 dB worst in the signoff run"
-   R32, "Not repaired; the standing offset at o2 that the servo sets at code 0 stays, and thd_mismatch at tt holds it to 0.60 %.", "thd_mismatch over ten samples at tt (0.60 % worst in the signoff run)"
+   R32, "Not repaired; the standing offset at o2 that the servo sets at code 0 stays, and thd_mismatch at tt holds it to 0.69 %.", "thd_mismatch over ten samples at tt (0.69 % worst in the signoff run)"
    "R33 to R36", sound, "as above"
 

@@ -47,67 +47,75 @@ CMOS levels: a high of 1.62 V or more holds standby on any supply in range.
 
 Every figure below comes from the whole circuit with the input stage as its extracted layout
 (Magic, capacitance only) and the other blocks as schematics with estimated wire loads, from the
-signoff run of revision ea23856 in `.ci/run` from a fresh clone on 2026-12-23 (8 cores, 2,312 s;
-a fresh clone of 8d8a0ca, whose changes after it are checks and documents, gave the same table in 1,914 s),
-tabulated by `python3 -m palmic.results build/signoff/palmic_preamp`. A mismatch row holds ten (gain,
-thd) or five (wake) fixed-seed samples at tt, and the three rows ending in _ff ten gain samples at ff
-1.98 V 70 C. Every binding row is met at every corner and on every sample, both stretch rows are met
-at every corner, and the run ends SIGNOFF PASS; [signoff/pending](signoff/pending) is empty. The
-crosstalk rows include a package (30 fF between the input pins, 0.5 pF per pad and a shared vss bond
-wire); the bare die reads -217 dB or lower, the simulator's floor. The model rows compare the
-Verilog-A model, fitted at each corner from block benches, with the transistor chain at all 32
-codes, half of them predicted by the model's stage 3 law. The sequencer rows come from its
-self-checking bench on the model and its reset test, and the flow rows from the routed sequencer.
-The last seven rows are the project's own: standby with every logic high at 1.62 V, the supply
-current held at 100 uA and the noise at 5 uV at every corner, THD at codes 31 and 15 at their rated
-levels and at 35 mV rms on the transistors (a stretch row), and the gain over mismatch at ff. Four
-planted faults are caught: the reference's start-up kick (startup), the servo's fast-settle
-capacitor at a quarter of its area (servo_margin), a sequencer that samples en instead of clearing
-with it (sequencer_bench) and, in `signoff/input_stage.toml`, an input gate wired to the reference
-bus (LVS). The drawn input stage alone ends SIGNOFF PASS: DRC clean, LVS matched and
-stage_crosstalk at -106 dB at every corner with the package.
+signoff run of revision ebd1567 in `.ci/run` from a fresh clone on 2026-12-24 (CI=true, empty HOME, on
+six of the machine's eight cores, 3,292 s), tabulated by `python3 -m palmic.results
+build/signoff/palmic_preamp`. A mismatch row holds ten (gain, thd, points) or five (wake)
+fixed-seed samples at tt, the rows ending in _ff ten gain samples at ff 1.98 V 70 C, and the rows
+ending in _ss, thd_code31_mismatch and out_step_mismatch ten samples of the points bench at ss
+1.62 V 0 C. Every binding row is met at every corner and on every sample, and the run ends SIGNOFF
+PASS; [signoff/pending](signoff/pending) is empty. Of the stretch rows, THD at 35 mV rms is met at
+every corner and the gain within 0.5 dB is missed at ff (0.517 dB). The crosstalk rows include
+a package (30 fF between the input pins, 0.5 pF per pad and a shared vss bond wire); the bare die
+reads -217 dB or lower, the simulator's floor. The model rows compare the Verilog-A model, fitted at
+each corner from block benches, with the transistor chain at all 32 codes, the odd codes predicted
+from unit counts. The sequencer rows come from its self-checking bench on the model and its reset
+test, and the flow rows from the routed sequencer. The rows after flow_slack_fast are the project's
+own: gain over mismatch at ff and at ss, THD at code 31 and out's move between codes over mismatch at
+ss, vdd's gain to out, standby with every logic high at 1.62 V, the supply current held at 100 uA and
+the noise at 5 uV at every corner, and THD at codes 31 and 15 at their rated levels and at 35 mV rms
+on the transistors (a stretch row). Four planted faults are caught: the reference's start-up kick
+(startup), the servo's fast-settle capacitor at a quarter of its area (servo_margin), a sequencer
+that samples en instead of clearing with it (sequencer_bench) and, in `signoff/input_stage.toml`, an
+input gate wired to the reference bus (LVS). The drawn input stage alone ends SIGNOFF PASS: DRC
+clean, LVS matched and stage_crosstalk at -106 dB at every corner with the package.
 
 | Row | Limit | tt 1.80 V 27 C | ss 1.62 V 0 C | ff 1.98 V 70 C | mismatch, worst | Status |
 |---|---|---|---|---|---|---|
-| gain_error | max 1 dB | 0.2234 | 0.4704 | 0.4308 | – | met |
-| gain_error_mismatch | max 1 dB | – | – | – | 0.6874 | met |
-| step_min | min 1 dB | 1.344 | 1.095 | 1.414 | – | met |
-| step_max | max 2 dB | 1.634 | 1.662 | 1.636 | – | met |
-| step_min_mismatch | min 1 dB | – | – | – | 1.057 | met |
-| step_max_mismatch | max 2 dB | – | – | – | 1.647 | met |
-| band_low | max 100 Hz | 38.08 | 33.25 | 45.41 | – | met |
-| band_high | min 10000 Hz | 2.189e+05 | 1.899e+05 | 2.462e+05 | – | met |
-| gain_error_stretch | max 0.5 dB | 0.2234 | 0.4704 | 0.4308 | – | stretch, met |
-| noise | max 7 uV | 4.075 | 4.092 | 4.097 | – | met |
+| gain_error | max 1 dB | 0.3525 | 0.2387 | 0.5168 | – | met |
+| gain_error_mismatch | max 1 dB | – | – | – | 0.5752 | met |
+| step_min | min 1 dB | 1.341 | 1.27 | 1.426 | – | met |
+| step_max | max 2 dB | 1.642 | 1.667 | 1.595 | – | met |
+| step_min_mismatch | min 1 dB | – | – | – | 1.211 | met |
+| step_max_mismatch | max 2 dB | – | – | – | 1.686 | met |
+| band_low | max 100 Hz | 36.54 | 32.04 | 45.47 | – | met |
+| band_high | min 10000 Hz | 2.152e+05 | 1.846e+05 | 2.535e+05 | – | met |
+| gain_error_stretch | max 0.5 dB | 0.3525 | 0.2387 | 0.5168 | – | stretch, missed |
+| noise | max 7 uV | 4.101 | 4.111 | 4.119 | – | met |
 | crosstalk | max -60 dB | -106.1 | -105.9 | -106.4 | – | met |
-| wake_dc | max 2 mV | 1.096 | 0.9449 | 1.718 | – | met |
-| wake_amplitude | max 0.5 dB | 0.01926 | 0.02146 | 0.01719 | – | met |
-| wake_dc_mismatch | max 2 mV | – | – | – | 1.284 | met |
-| wake_amplitude_mismatch | max 0.5 dB | – | – | – | 0.02027 | met |
-| function_typical | max 1 dB | 0.2049 | – | – | – | met |
-| function | max 1 dB | 0.2049 | 0.08813 | 0.3906 | – | met |
-| standby | max 0.5 uA | 6.95e-05 | 1.464e-05 | 0.000865 | – | met |
-| supply | max 100 uA | 73.24 | – | – | – | met |
-| thd | max 1 % | 0.117 | 0.1385 | 0.09331 | – | met |
-| thd_mismatch | max 1 % | – | – | – | 0.6653 | met |
-| servo_margin | min 60 deg | 70.06 | 72.44 | 66.86 | – | met |
-| reference_startup | max 50 us | 8.709 | 19.05 | 7.856 | – | met |
-| model_gain | max 0.3 dB | 0.01898 | 0.02949 | 0.01409 | – | met |
-| model_thd_35mv | max 3 % | 1.483 | 1.692 | 1.251 | – | stretch, met |
+| wake_dc | max 2 mV | 0.5544 | 0.5719 | 1.452 | – | met |
+| wake_amplitude | max 0.5 dB | 0.03517 | 0.03401 | 0.03553 | – | met |
+| wake_dc_mismatch | max 2 mV | – | – | – | 1.761 | met |
+| wake_amplitude_mismatch | max 0.5 dB | – | – | – | 0.04294 | met |
+| function_typical | max 1 dB | 0.3147 | – | – | – | met |
+| function | max 1 dB | 0.3147 | 0.1374 | 0.4661 | – | met |
+| standby | max 0.5 uA | 5.588e-05 | 1.095e-05 | 0.0008525 | – | met |
+| supply | max 100 uA | 73.06 | – | – | – | met |
+| thd | max 1 % | 0.1596 | 0.1858 | 0.1291 | – | met |
+| thd_mismatch | max 1 % | – | – | – | 0.6863 | met |
+| servo_margin | min 60 deg | 73.74 | 76.03 | 70.06 | – | met |
+| reference_startup | max 50 us | 10.17 | 20.82 | 9.674 | – | met |
+| model_gain | max 0.3 dB | 0.0246 | 0.02371 | 0.02988 | – | met |
+| model_thd_35mv | max 3 % | 1.702 | 1.913 | 1.459 | – | stretch, met |
 | sequencer_bench | max 0  | 0 | – | – | – | met |
 | sequencer_reset | max 0  | 0 | – | – | – | met |
 | flow_violations | max 0  | 0 | – | – | – | met |
 | flow_slack_slow | min 0 ns | 0.7513 | – | – | – | met |
 | flow_slack_fast | min 0 ns | 0.2361 | – | – | – | met |
-| gain_error_mismatch_ff | max 1 dB | – | – | – | 0.5573 | met |
-| step_min_mismatch_ff | min 1 dB | – | – | – | 1.351 | met |
-| step_max_mismatch_ff | max 2 dB | – | – | – | 1.695 | met |
-| standby_logic | max 0.5 uA | 6.514e-05 | 1.464e-05 | 0.001332 | – | met |
-| supply_corners | max 100 uA | 73.24 | 59.97 | 92.81 | – | met |
-| noise_5uv | max 5 uV | 4.075 | 4.092 | 4.097 | – | met |
-| thd_code31 | max 1 % | 0.6052 | 0.7043 | 0.4816 | – | met |
-| thd_code15 | max 1 % | 0.2751 | 0.3329 | 0.2126 | – | met |
-| thd_35mv_transistors | max 3 % | 1.387 | 1.603 | 1.137 | – | stretch, met |
+| gain_error_mismatch_ff | max 1 dB | – | – | – | 0.7202 | met |
+| step_min_mismatch_ff | min 1 dB | – | – | – | 1.375 | met |
+| step_max_mismatch_ff | max 2 dB | – | – | – | 1.633 | met |
+| gain_error_mismatch_ss | max 1 dB | – | – | – | 0.8479 | met |
+| step_min_mismatch_ss | min 1 dB | – | – | – | 1.123 | met |
+| step_max_mismatch_ss | max 2 dB | – | – | – | 1.709 | met |
+| thd_code31_mismatch | max 1 % | – | – | – | 0.8597 | met |
+| out_step_mismatch | max 10 mV | – | – | – | 0.9774 | met |
+| vdd_to_out | max -46 dB | -47.39 | -46.99 | -46.86 | – | met |
+| standby_logic | max 0.5 uA | 5.151e-05 | 1.095e-05 | 0.001319 | – | met |
+| supply_corners | max 100 uA | 73.06 | 60.04 | 92.38 | – | met |
+| noise_5uv | max 5 uV | 4.101 | 4.111 | 4.119 | – | met |
+| thd_code31 | max 1 % | 0.7035 | 0.8065 | 0.589 | – | met |
+| thd_code15 | max 1 % | 0.358 | 0.4037 | 0.3125 | – | met |
+| thd_35mv_transistors | max 3 % | 1.672 | 1.912 | 1.389 | – | stretch, met |
 
 The curves below come from the same run at tt (input stage extracted), drawn by
 `python3 -m palmic.plots build/signoff/palmic_preamp/spec doc/plots`; the
@@ -158,7 +166,14 @@ benches run `python3 -m palmic...` with whichever python3 comes first on PATH.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
-prints. Both configurations of revisions ea23856 and 8d8a0ca end SIGNOFF PASS. On 8 cores a whole
-`.ci/run` from a fresh clone took 32 to 39 minutes (1,914 s and 2,312 s), nearly all of it in the two `signoff run` calls; that
-is over the 30 minutes CI aims at, mostly the gain bench's twenty mismatch samples (tt and ff) and
-the model bench's 32-code transistor chain at ss.
+prints. Both configurations of revision ebd1567 end SIGNOFF PASS.
+
+CI's time is over its targets. From a fresh clone, `.ci/run` took 3,292 s on six cores (`taskset -c
+2-7`), which puts eight cores near TIME8 minutes against the 30 that CI aims at, and TIME2 on two
+cores (`taskset -c 0,1`, with Debian's python3 first on PATH), against 75 minutes and the 120-minute
+limit. The two runs ran side by side on the same machine. The benches' jobs add up to about 14,000 s
+of CPU (gain 4,800 s over 23 runs, points 3,000 s over 13, model 2,000 s, wake 1,700 s, startup
+1,000 s and its planted fault as much again), and nearly all of a run's time goes into operating
+points, each of which ngspice reaches only by gmin stepping (about 2.5 s each at tt). `make
+gain-mismatch` (90 runs) was not rerun at this revision; doc/gain_mismatch.rst names the revision it
+comes from.
