@@ -83,7 +83,7 @@ C {lab_pin.sym} 1840 670 0 1 {name=l41 lab=pg}
 C {lab_pin.sym} 1840 730 0 1 {name=l42 lab=pgx}
 C {lab_pin.sym} 1800 700 0 0 {name=l43 lab=ib}
 C {lab_pin.sym} 1840 700 0 1 {name=l44 lab=vss}
-T {self-cascode top, W/L 16 x M3} 1760 745 0 0 0.2 0.2 {}
+T {self-cascode top, W/L 16 x M3, L = 8 for r_o: pg follows vdd} 1760 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 920 0 0 {name=M5 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 890 0 1 {name=l45 lab=pgx}
 C {lab_pin.sym} 20 950 0 1 {name=l46 lab=vss}

@@ -144,8 +144,8 @@ Every current in the chain, and so out's level io R_G, follows ib, and ib used t
 4 % per volt through the K branch's r_o: its drain sits at the DAC's diode while its source follows
 vdd. That alone set vdd's gain to out at -33 dB at code 0, whatever io's own output resistance. The K
 branch now has a self-cascode (W = 448 um, L = 0.5 um, 16 times its W/L, well at its own source),
-which holds the core devices' V_SD near 0.16 V, and the master copies in the DAC have upper devices
-of W = 8 um, L = 8 um. vdd's gain to out is now -46.9 dB at worst (ff, code 0, 1 kHz; row vdd_to_out in the signoff run of
+which holds the core devices' V_SD near 0.16 V, and the upper devices of the reference's nfet mirror
+and of the DAC's master copies are W = 8 um, L = 8 um, whose drains (pg and pm) follow vdd. vdd's gain to out is now -46.9 dB at worst (ff, code 0, 1 kHz; row vdd_to_out in the signoff run of
 revision ebd1567) and -47 dB to -60 dB elsewhere (*Output level and supply rejection*). The cascode moved ln K a little, because the core
 devices no longer see unequal V_SD, and stage 2's loads were re-centred for it.
 
