@@ -69,9 +69,10 @@ Gain
 The code is 16 range + 8 g3 + 4 g2 + 2 g1 + g0, and the nominal gain from the input pin to out at
 1 kHz is -6 dB + 1.5 dB code: -6 dB at code 0, 18 dB at code 16 and 40.5 dB at code 31. The gain
 holds within 1 dB of nominal at every code, both inputs and every corner, and each step is
-1.5 dB +/- 0.5 dB. The gain is also within 0.5 dB of nominal at every code and corner (0.22 dB at
-tt, 0.47 dB at ss and 0.43 dB at ff), and over ten mismatch samples at ff 1.98 V 70 C within 0.56 dB
-with steps of 1.35 dB to 1.70 dB. The band reaches from below 50 Hz to above 180 kHz at every code.
+1.5 dB +/- 0.5 dB. On nominal parts the worst code is 0.35 dB from nominal at tt, 0.24 dB at ss and
+0.52 dB at ff, where the stretch target of 0.5 dB is just missed. Over ten mismatch samples the gain
+holds within 0.58 dB at tt, 0.72 dB at ff 1.98 V 70 C and 0.85 dB at ss 1.62 V 0 C, with steps of
+1.12 dB to 1.71 dB. The band reaches from below 50 Hz to above 180 kHz at every code.
 
 .. image:: plots/gain.png
    :width: 600

@@ -42,13 +42,17 @@ b84599e.
    :header: Pair, W / L (um), I_D (uA), I_D/(W/L) (uA), n U_T (mV), IC, V_A (V), Cascoded
 
    "reference core, unit device", 42 / 6, 0.5, 0.071, 59, 1.3, about 66, no
-   "reference core, K device (8 units)", 8 x 42 / 6, 0.5, 0.009, 57, 1.2, about 62, no
+   "reference core, K device (8 units)", 8 x 42 / 6, 0.5, 0.009, 57, 1.2, about 62, "self-cascode (added later, see below)"
    "stage 1, each device", 820 / 2.5, 10, 0.030, 57, 1.3, about 45, no (R_L1 = 15.8 kOhm)
    "stage 2, range 1 pair", 600 / 3.5, 5, 0.029, 57, 1.2, about 57, yes
    "stage 3, each large pair (t3c, t3d), code 15 or 31", 180 / 1.5, 4.0, 0.033, 57, 1.3, about 27, yes
    "stage 3, each small pair (t3a, t3b), code 7 or 23", 45 / 1.5, 1.0, 0.033, 57, 1.3, about 27, yes
-   "stage 2, range 0 pair (degenerated)", 150 / 3.5, 1.25, 0.029, 57, 1.2, about 57, yes
+   "stage 2, range 0 pair (on a quarter of o1)", 150 / 3.5, 1.25, 0.029, 57, 1.2, about 57, yes
    "servo OTA", 16 / 1, 0.5, 0.031, 57, 1.2, 19, no
+
+The figures were measured on the devices as first drawn. Since then the reference's K branch has a
+self-cascode, and the servo's OTA senses out with W = 16 um, L = 4 um at 42 nA per device, deeper in
+weak inversion than the row above; neither has been characterised again here.
 
 Tables
 ------
