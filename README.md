@@ -169,9 +169,10 @@ everything that failed is on the list of open items, [signoff/pending](signoff/p
 prints. Both configurations of revision ebd1567 end SIGNOFF PASS.
 
 CI's time is over its targets. From a fresh clone, `.ci/run` took 3,292 s on six cores (`taskset -c
-2-7`), which puts eight cores near TIME8 minutes against the 30 that CI aims at, and TIME2 on two
+2-7`), which scaled to eight cores is about 41 minutes (not measured) against the 30 that CI aims at, and 7,461 s (124 minutes, green) on two
 cores (`taskset -c 0,1`, with Debian's python3 first on PATH), against 75 minutes and the 120-minute
-limit. The two runs ran side by side on the same machine. The benches' jobs add up to about 14,000 s
+limit. The two runs ran side by side on the same machine. A machine with two cores would therefore
+run CI past its two hours: bringing the operating points down is the first open work on CI. The benches' jobs add up to about 14,000 s
 of CPU (gain 4,800 s over 23 runs, points 3,000 s over 13, model 2,000 s, wake 1,700 s, startup
 1,000 s and its planted fault as much again), and nearly all of a run's time goes into operating
 points, each of which ngspice reaches only by gmin stepping (about 2.5 s each at tt). `make
