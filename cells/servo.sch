@@ -112,7 +112,7 @@ C {lab_pin.sym} 2820 270 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 2780 300 0 0 {name=l62 lab=is}
 C {lab_pin.sym} 2820 330 0 1 {name=l63 lab=y1}
 C {lab_pin.sym} 2820 300 0 1 {name=l64 lab=vdd}
-T {rest current, 42 nA} 2840 340 0 0 0.2 0.2 {}
+T {rest current, 1/8 unit (10 nA): the offset goes as the pull-up's mismatch times this current} 2840 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 300 0 0 {name=MPQ2 W=1.25 L=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 270 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 3180 300 0 0 {name=l66 lab=is}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 820 570 0 1 {name=l97 lab=d1}
 C {lab_pin.sym} 780 600 0 0 {name=l98 lab=d1}
 C {lab_pin.sym} 820 630 0 1 {name=l99 lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l100 lab=vss}
-T {load, strong inversion for matching} 840 640 0 0 0.2 0.2 {}
+T {load, 64 um2 because its mismatch reaches out's level} 840 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN2 W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l101 lab=d2}
 C {lab_pin.sym} 1180 600 0 0 {name=l102 lab=d2}

@@ -483,3 +483,4 @@ samples are named, at the revisions between 9dd1c6f and this one.
    "Wake at ss: out stayed at 0.13 V for over 1 ms after enable, dc error 340 mV", "In power-down x was reset to ref, which is 0 V then; after pd fell x had to climb 0.4 V, and with the larger fast capacitor the loop slewed at 0.3 V/ms", "The reset T-switch is held about 15 us past power-down by a stretch node, so x starts at ref: wake dc error 0.3 to 1.6 mV at the three corners"
    "vdd's gain to out stayed at -33 dB at code 0 with io cascoded", "ib itself moved 4 %/V with vdd through the reference's K branch, and every current with it", "Self-cascode on the K branch and longer upper devices in the DAC's master copies: -47 dB to -49 dB. Longer upper devices on every nfet copy hung 50 pF on ib and made 1 kHz worse than 100 Hz, so only the master's were lengthened"
    "The degenerated range 0 pair (g_m R_s = 3) let the step from code 15 to 16 fall to 0.87 dB over mismatch at ss", "Range 0's gain moved as 0.75 times any error in its tail, g_m/I_D or R_deg, which range 1 did not share", "Undegenerated quarter pair on a quarter of o1 from a res_high_po string: 1.20 dB to 1.70 dB over four samples at ss"
+   "Fast-settle margin 59.8 deg on one of six samples at ff with CS 19 um square (servo bench, ``signoff sim`` with six samples at revision 20aeaf1)", "The fast crossover at code 31 spread from 4.1 kHz to 8.7 kHz over mismatch, close to the pull-up's pole", "CS 21 um square: 65.3 deg to 71.6 deg over the same six samples, 70.1 deg worst nominal"
