@@ -22,12 +22,12 @@ set num_threads=1
 * first Newton attempt left, so that attempt is skipped. KLU factors the matrix faster than the
 * default solver and gives the same gains to 1e-6 dB.
 option noopiter klu
-save v(out) v(in_mic) v(in_pzo) v(vdd)
-op
-let supply = v(vdd)
+save v(out) v(in_mic) v(in_pzo)
+* the supply's value from its source, before any analysis, so that no operating point is spent on it
+let supply = @vsup[dc]
 foreach input 0 1
   if $input = 1
-    alter vlsel dc = op1.supply
+    alter vlsel dc = const.supply
     alter vemf_mic ac = 0
     alter vemf_pzo ac = 1
   end
@@ -38,11 +38,11 @@ foreach input 0 1
     let bit2 = floor(code / 4) - 2 * floor(code / 8)
     let bit3 = floor(code / 8) - 2 * floor(code / 16)
     let bit4 = floor(code / 16)
-    alter vlg0 dc = bit0 * op1.supply
-    alter vlg1 dc = bit1 * op1.supply
-    alter vlg2 dc = bit2 * op1.supply
-    alter vlg3 dc = bit3 * op1.supply
-    alter vlrange dc = bit4 * op1.supply
+    alter vlg0 dc = bit0 * const.supply
+    alter vlg1 dc = bit1 * const.supply
+    alter vlg2 dc = bit2 * const.supply
+    alter vlg3 dc = bit3 * const.supply
+    alter vlrange dc = bit4 * const.supply
     * six points a decade from 1 Hz put 1 kHz on the sweep; the band edges come from a spline
     ac dec 6 1 1meg
     if $input = 0

@@ -45,15 +45,14 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let gain_1k_db = real(db(v(out) / v(in_mic)))
   print gain_1k_db
 
-  * supply to out with the electret quiet; ac lin 2 gives its first point only, so one ac each
+  * supply to out with the electret quiet: one decade of one point gives 100 Hz and 1 kHz
   if $code = 0 or $code = 31
     alter vemf ac = 0
     alter vsup ac = 1
-    ac lin 1 100 100
-    let vdd_100_db = real(db(v(out)))
+    ac dec 1 100 1k
+    let vdd_100_db = real(db(v(out)[0]))
     print vdd_100_db
-    ac lin 1 1k 1k
-    let vdd_1k_db = real(db(v(out)))
+    let vdd_1k_db = real(db(v(out)[1]))
     print vdd_1k_db
     alter vsup ac = 0
     alter vemf ac = 1
@@ -61,7 +60,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 
 * still at code 31: the tone settles from its own operating point, as in thd_levels
-tran 1u 7m 0 1u
+* with 4 us steps, as the thd decks
+tran 1u 7m 0 4u
 linearize v(out)
 wrdata thd_code31.txt v(out)
 let tone_hz = 1000

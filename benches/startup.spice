@@ -35,11 +35,13 @@ set num_threads=1
 option klu
 save i(vref) v(vdd) v(pd)
 
+* 0.5 us steps: against 0.1 us steps each start time moved by at most 0.16 us at tt, against
+* the 50 us limit, and the deck runs in half the time
 * pd released at 100 us on a steady supply
 op
 let iref_op = i(vref)
 print iref_op
-tran 0.1u 300u 0 0.1u
+tran 0.5u 300u 0 0.5u
 meas tran t_start when v(pd)=0.9 fall=1
 wrdata startup_1.txt i(vref) v(vdd)
 
@@ -50,7 +52,7 @@ reset
 op
 let iref_op = i(vref)
 print iref_op
-tran 0.1u 400u 0 0.1u
+tran 0.5u 400u 0 0.5u
 meas tran t_start when v(vdd)=1.62 rise=1
 wrdata startup_2.txt i(vref) v(vdd)
 
@@ -74,7 +76,7 @@ reset
 op
 let iref_op = i(vref)
 print iref_op
-tran 0.1u 300u 0 0.1u
+tran 0.5u 300u 0 0.5u
 meas tran t_start when v(vdd)=1.62 rise=1 from=21u
 wrdata startup_4.txt i(vref) v(vdd)
 
@@ -84,7 +86,7 @@ reset
 op
 let iref_op = i(vref)
 print iref_op
-tran 0.1u 300u 0 0.1u
+tran 0.5u 300u 0 0.5u
 meas tran t_start when v(vdd)=1.62 rise=1 from=21u
 wrdata startup_5.txt i(vref) v(vdd)
 .endc

@@ -80,7 +80,8 @@ save v(drive) v(out) v(vdd) vsense#branch vblock#branch
 alter vlg1 dc = 0
 alter vlg2 dc = 0
 alter vlg3 dc = 0
-tran 1u 5m 0 1u
+* 4 us steps, as the thd decks: the linear ranges fitted from these tones moved by under 0.1 % at tt
+tran 1u 5m 0 4u
 linearize v(drive) vsense#branch
 let current = i(vsense)
 wrdata stage3_tone.txt v(drive) current
