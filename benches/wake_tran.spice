@@ -24,7 +24,7 @@ adac [dpd dfast dready] [pdseq fastseq readyseq] bridge_out
 set num_threads=1
 set numdgt=12
 save v(out) v(in_mic) v(in_pzo) v(en) v(pd) v(fast) v(ready)
-tran 10n 6900u 0 4u
+tran 10n 6900u 0 2u
 meas tran en1 when v(en)=0.9 rise=1
 meas tran en2 when v(en)=0.9 rise=2
 meas tran en3 when v(en)=0.9 rise=3
