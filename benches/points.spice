@@ -1,9 +1,9 @@
-palmic-preamp points: gain at 1 kHz and out's level at every code, THD at code 31 and the supply's gain to out
+palmic-preamp points: gain at 1 kHz and out's level at every code, and THD at code 31
 .include drivers.spice
 .include ../spice/palmic_preamp.spice
 .param vdd=1.8 level=1.5m
 
-vsup vdd 0 dc {vdd} ac 0
+vsup vdd 0 {vdd}
 xdut vdd 0 in_mic in_pzo out sel range g3 g2 g1 g0 pd fast palmic_preamp
 xload out 0 load
 
@@ -26,7 +26,7 @@ set num_threads=1
 * noopiter skips the plain Newton attempt that fails at every operating point here.
 * It must stay out of .noise decks, where it breaks the analysis.
 option noopiter klu
-save v(out) v(in_mic) v(vdd)
+save v(out) v(in_mic)
 let supply = @vsup[dc]
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let c = $code
@@ -45,18 +45,6 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let gain_1k_db = real(db(v(out) / v(in_mic)))
   print gain_1k_db
 
-  * supply to out with the electret quiet: one decade of one point gives 100 Hz and 1 kHz
-  if $code = 0 or $code = 31
-    alter vemf ac = 0
-    alter vsup ac = 1
-    ac dec 1 100 1k
-    let vdd_100_db = real(db(v(out)[0]))
-    print vdd_100_db
-    let vdd_1k_db = real(db(v(out)[1]))
-    print vdd_1k_db
-    alter vsup ac = 0
-    alter vemf ac = 1
-  end
 end
 
 * still at code 31: the tone settles from its own operating point, as in thd_levels

@@ -121,7 +121,7 @@ def main(argv):
             found[corner] = statistics([sample_gains(folder) for folder in folders])
         runs = [post.read_points(folder) for folder in sample_folders(slow / "spec" / "points", SLOW_CORNER, samples)]
         found[SLOW_CORNER] = statistics([run[1] for run in runs])
-        slow_levels = level_statistics([run[0] for run in runs], [run[3] for run in runs])
+        slow_levels = level_statistics([run[0] for run in runs], [run[2] for run in runs])
     except measure.MeasureError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1

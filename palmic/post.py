@@ -1,6 +1,6 @@
 """Bench post-processing: reads what a deck left in its run folder and prints figures as 'name = value'.
 
-    python3 -m palmic.post check|gain|thd|thd_levels|startup|noise|points [FOLDER]
+    python3 -m palmic.post check|gain|thd|thd_levels|startup|noise|points|psrr [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR. Any missing or garbled input ends with a non-zero exit, and so
 does a run whose operating point fell back to ngspice's transient one.
@@ -210,51 +210,51 @@ def noise(folder):
     return {"top5_pct": 100 * sum(value ** 2 for _, value in largest) / total ** 2}
 
 
-# codes of the level step and of the supply points in points.spice
+# codes of the level step in points.spice and of the supply's gain in psrr.spice
 LEVEL_CODES = (0, 15, 16, 31)
 SUPPLY_CODES = (0, 31)
 
 
 def read_points(folder):
     """points.spice's values: out's level (V) at each of LEVEL_CODES, the 1 kHz gain from the electret (dB) per
-    code, vdd to out in dB keyed by (code, Hz), and THD at code 31 in percent."""
+    code, and THD at code 31 in percent."""
     levels = logged(folder, "level_v")
     gains = logged(folder, "gain_1k_db")
-    supply_100 = logged(folder, "vdd_100_db")
-    supply_1k = logged(folder, "vdd_1k_db")
     if len(levels) != len(LEVEL_CODES) or len(gains) != 32:
         raise measure.MeasureError(f"run.log holds {len(levels)} levels and {len(gains)} gains, "
                                    f"not {len(LEVEL_CODES)} and 32")
-    if len(supply_100) != len(SUPPLY_CODES) or len(supply_1k) != len(SUPPLY_CODES):
-        raise measure.MeasureError(f"run.log needs the supply's gain at codes {SUPPLY_CODES} at 100 Hz and 1 kHz")
-    supply = {}
-    for code, at_100, at_1k in zip(SUPPLY_CODES, supply_100, supply_1k):
-        supply[(code, 100)] = at_100
-        supply[(code, 1000)] = at_1k
     data = table(Path(folder) / "thd_code31.txt", 1)
     thd_31 = measure.thd(data[:, 0], data[:, 1], logged(folder, "tone_hz")[-1], periods=5)
-    return np.array(levels), np.array(gains), supply, thd_31
+    return np.array(levels), np.array(gains), thd_31
 
 
 def points(folder):
-    levels, gains, supply, thd_31 = read_points(folder)
+    levels, gains, thd_31 = read_points(folder)
     error, step_min, step_max = measure.gain_figures(range(32), gains)
     print("gain at 1 kHz, dB: " + " ".join(f"{value:.3f}" for value in gains))
     print("out's level, V: " + " ".join(f"{code}: {value:.4f}" for code, value in zip(LEVEL_CODES, levels)))
-    for (code, frequency), value in supply.items():
-        print(f"vdd to out at code {code}, {frequency} Hz: {value:.2f} dB")
     return {
         "error_db": error,
         "step_min_db": step_min,
         "step_max_db": step_max,
         "out_step_mv": 1e3 * measure.level_step(levels, range(len(LEVEL_CODES))),
         "thd_code31_pct": thd_31,
-        "vdd_to_out_db": measure.worst_gain_db(list(supply.values())),
     }
 
 
+def psrr(folder):
+    """psrr.spice's gain from vdd to out at SUPPLY_CODES, 100 Hz and 1 kHz: the worst, in dB."""
+    supply_100 = logged(folder, "vdd_100_db")
+    supply_1k = logged(folder, "vdd_1k_db")
+    if len(supply_100) != len(SUPPLY_CODES) or len(supply_1k) != len(SUPPLY_CODES):
+        raise measure.MeasureError(f"run.log needs the supply's gain at codes {SUPPLY_CODES} at 100 Hz and 1 kHz")
+    for code, at_100, at_1k in zip(SUPPLY_CODES, supply_100, supply_1k):
+        print(f"vdd to out at code {code}: {at_100:.2f} dB at 100 Hz, {at_1k:.2f} dB at 1 kHz")
+    return {"vdd_to_out_db": measure.worst_gain_db(supply_100 + supply_1k)}
+
+
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("check", "gain", "thd", "thd_levels", "startup", "noise", "points"):
+    if len(argv) not in (2, 3) or argv[1] not in ("check", "gain", "thd", "thd_levels", "startup", "noise", "points", "psrr"):
         print(__doc__, file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")

@@ -37,7 +37,7 @@ def test_worst_gain_refuses_a_missing_value():
         measure.worst_gain_db([])
 
 
-def write_points(folder, levels=None, gains=None, supply=(-50.0, -48.0, -44.0, -47.0), thd=True):
+def write_points(folder, levels=None, gains=None, thd=True):
     levels = np.full(32, 0.56) if levels is None else levels
     gains = -6.0 + 1.5 * np.arange(32) if gains is None else gains
     log = []
@@ -45,9 +45,6 @@ def write_points(folder, levels=None, gains=None, supply=(-50.0, -48.0, -44.0, -
         if code in (0, 15, 16, 31):
             log.append(f"level_v = {levels[code]:.10e}")
         log.append(f"gain_1k_db = {gains[code]:.10e}")
-        if code in (0, 31):
-            index = 0 if code == 0 else 2
-            log += [f"vdd_100_db = {supply[index]:.10e}", f"vdd_1k_db = {supply[index + 1]:.10e}"]
     log.append("tone_hz = 1.000000e+03")
     (folder / "run.log").write_text("\n".join(log) + "\n")
     if thd:
@@ -78,23 +75,44 @@ def test_points_post_gives_every_figure(tmp_path, capsys):
     assert found["step_max_db"] == pytest.approx(2.1)
     assert found["out_step_mv"] == pytest.approx(40.0)
     assert found["thd_code31_pct"] == pytest.approx(2.0, rel=1e-3)
-    assert found["vdd_to_out_db"] == pytest.approx(-44.0)
+    assert "vdd_to_out_db" not in found
 
 
 def test_points_post_fails_on_a_missing_code(tmp_path):
     write_points(tmp_path)
     log = (tmp_path / "run.log").read_text().splitlines()
-    del log[2 * 17 + 2]
-    assert log[2 * 17 + 2].startswith("gain_1k_db")
+    gain_lines = [index for index, line in enumerate(log) if line.startswith("gain_1k_db")]
+    del log[gain_lines[17]]
     (tmp_path / "run.log").write_text("\n".join(log) + "\n")
     assert post.main(["post", "points", str(tmp_path)]) == 1
 
 
-def test_points_post_fails_on_a_garbled_supply_value(tmp_path):
-    write_points(tmp_path)
+def write_psrr(folder, supply=(-50.0, -48.0, -44.0, -47.0)):
+    """psrr.spice's log: at code 0 then code 31, the gain from vdd at 100 Hz and at 1 kHz."""
+    log = []
+    for index in (0, 2):
+        log += [f"vdd_100_db = {supply[index]:.10e}", f"vdd_1k_db = {supply[index + 1]:.10e}"]
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+
+
+def test_psrr_post_gives_the_worst_gain(tmp_path, capsys):
+    write_psrr(tmp_path)
+    assert post.main(["post", "psrr", str(tmp_path)]) == 0
+    assert figures(capsys)["vdd_to_out_db"] == pytest.approx(-44.0)
+
+
+def test_psrr_post_fails_on_a_garbled_supply_value(tmp_path):
+    write_psrr(tmp_path)
     text = (tmp_path / "run.log").read_text()
     (tmp_path / "run.log").write_text(text.replace("vdd_1k_db = -4.7000000000e+01", "vdd_1k_db = nan"))
-    assert post.main(["post", "points", str(tmp_path)]) == 1
+    assert post.main(["post", "psrr", str(tmp_path)]) == 1
+
+
+def test_psrr_post_fails_on_a_missing_code(tmp_path):
+    write_psrr(tmp_path)
+    log = (tmp_path / "run.log").read_text().splitlines()
+    (tmp_path / "run.log").write_text("\n".join(log[:2]) + "\n")
+    assert post.main(["post", "psrr", str(tmp_path)]) == 1
 
 
 def test_points_post_fails_without_the_tone(tmp_path):

@@ -87,11 +87,14 @@ let current = i(vsense)
 wrdata stage3_tone.txt v(drive) current
 
 * Standby, pd and fast high as the sequencer leaves them, from a transient because the
-* operating point in power-down does not always converge.
+* operating point in power-down does not always converge. gm_stage3 has no vdd pin in use (its
+* tails come from the DAC and its loads go to vss), so vblock carries nothing in standby; the
+* DAC's floating tails cost about 15 Newton iterations a time step here (8,000 steps in 100 us),
+* so this window is 10 us, 20 us after pd, and not 40 us as in the other blocks.
 alter @vlpd[pwl] = [ 0 0 5u 0 5.01u $high ]
 alter @vlfast[pwl] = [ 0 0 5u 0 5.01u $high ]
-tran 1u 100u 0 1u
-meas tran stage3_idle avg i(vblock) from=60u to=100u
+tran 1u 35u 0 1u
+meas tran stage3_idle avg i(vblock) from=25u to=35u
 let drawn = -stage3_idle
 echo "stage3_standby = $&drawn"
 .endc
