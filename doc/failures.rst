@@ -484,3 +484,34 @@ samples are named, at the revisions between 9dd1c6f and this one.
    "vdd's gain to out stayed at -33 dB at code 0 with io cascoded", "ib itself moved 4 %/V with vdd through the reference's K branch, and every current with it", "Self-cascode on the K branch and longer upper devices in the DAC's master copies: -47 dB to -49 dB. Longer upper devices on every nfet copy hung 50 pF on ib and made 1 kHz worse than 100 Hz, so only the master's were lengthened"
    "The degenerated range 0 pair (g_m R_s = 3) let the step from code 15 to 16 fall to 0.87 dB over mismatch at ss", "Range 0's gain moved as 0.75 times any error in its tail, g_m/I_D or R_deg, which range 1 did not share", "Undegenerated quarter pair on a quarter of o1 from a res_high_po string: 1.20 dB to 1.70 dB over four samples at ss"
    "Fast-settle margin 59.8 deg on one of six samples at ff with CS 19 um square (servo bench, ``signoff sim`` with six samples at revision 20aeaf1)", "The fast crossover at code 31 spread from 4.1 kHz to 8.7 kHz over mismatch, close to the pull-up's pole", "CS 21 um square: 65.3 deg to 71.6 deg over the same six samples, 70.1 deg worst nominal"
+
+CI's time on two cores
+----------------------
+
+A fresh clone took 124 minutes on two cores, over the 120-minute limit. Nearly all of it goes into
+operating points. These were tried on the gain bench's deck at tt (one ngspice, KLU) and did not
+make an operating point cheaper:
+
+.. csv-table::
+   :header: What was tried, What it did
+
+   "ngspice's default dynamic gmin stepping (the benches' setting)", "631 Newton iterations at code 0 and 1,068 at code 31, about 2 s and 3.5 s. Half of them go into a fold near 4 nS of diagonal gmin, where the reference's start-up node x falls from 1.8 V to 0 V and the whole chain moves with ib"
+   "Plain Newton with up to 3,000 iterations, with or without nodedamping", "Did not converge"
+   "Nodesets on every node from code 0's solution", "Code 0 in 7 iterations, but code 31 fell back to gmin stepping (1,180 iterations)"
+   "Nodesets on the 291 nodes that move by less than 10 mV from code 0 to code 31 (or 321 that move by less than 0.3 V)", "46 (44) of the 64 points fell back to gmin stepping: 47,047 iterations for the 64, slower than without"
+   "gminfactor from 3 to 1e8, itl2 from 20 to 200, vntol 10 uV, abstol 10 pA", "629 to 1,065 iterations at code 0: no gain"
+   "Device bypass", "Dynamic gmin stepping failed"
+   "spice3 gmin stepping (gminsteps 12 or 30), source stepping", "Failed; out at 0.15 V"
+   "Transient operating point (optran) of 20 us to 1 ms", "out 30 mV to 60 mV off the DC solution: the servo had not settled"
+
+ngspice solves each analysis's operating point afresh, so the cost was cut elsewhere, with every
+row, limit and sample kept: THD and tone transients in 4 us steps (250 a period; THD moved by at
+most 0.0005 % against 1 us steps), the start-up bench in 0.5 us steps (start times moved by at most
+0.16 us against a 50 us limit), the supply's gain in a psrr bench of its own (two operating points
+at each corner, where the points bench had run 36 at tt and ff for it), one ac giving both supply
+frequencies, no operating point spent on the supply's value in the gain bench, and stage 3's
+standby window in the model bench cut to 10 us: its 100 us transient took 170 s to 260 s a corner
+because the DAC's floating tails cost about 15 Newton iterations a time step, while gm_stage3 draws
+nothing from vblock by construction. The wake clock with 1 us edges in place of 10 ns saved 15 % of
+the wake bench but moved fast's fall by 0.7 us against the tone and wake_dc by 0.013 mV, so the
+edges were kept.
