@@ -17,7 +17,7 @@ SystemVerilog wake sequencer releases power-down and holds the servo in its fast
 the chain wakes.
 
 The figures in this datasheet, in its text as in its tables, come from the fresh-clone signoff run
-of revision ebd1567 (input stage extracted, the other blocks schematics) unless another run is
+of revision 70c7cbc (input stage extracted, the other blocks schematics) unless another run is
 named beside them.
 
 Pins
@@ -262,7 +262,7 @@ schematics with estimated wire loads.
 
 .. begin run
 
-The figures in the tables below come from the signoff run of revision ebd1567 in .ci/run from a fresh clone on 2026-12-24.
+The figures in the tables below come from the signoff run of revision 70c7cbc in .ci/run from a fresh clone on 2026-12-24.
 
 .. end run
 
@@ -291,10 +291,10 @@ The figures in the tables below come from the signoff run of revision ebd1567 in
    "function", "max 1", "dB", "0.0982", "0.3147", "0.4661", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
    "standby", "max 0.5", "uA", "1.095e-05", "5.588e-05", "0.0008525", "three corners", "transistors, input stage extracted", "met"
    "supply", "max 100", "uA", "73.06", "73.06", "73.06", "tt 1.80 V 27 C", "transistors, input stage extracted", "met"
-   "thd", "max 1", "%", "0.1291", "0.1596", "0.1858", "three corners", "transistors, input stage extracted", "met"
-   "thd_mismatch", "max 1", "%", "0.1381", "–", "0.6863", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
+   "thd", "max 1", "%", "0.1291", "0.1596", "0.1857", "three corners", "transistors, input stage extracted", "met"
+   "thd_mismatch", "max 1", "%", "0.1381", "–", "0.6865", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
    "servo_margin", "min 60", "deg", "70.06", "73.74", "76.03", "three corners", "transistors, input stage extracted", "met"
-   "reference_startup", "max 50", "us", "9.674", "10.17", "20.82", "three corners", "transistors, input stage extracted", "met"
+   "reference_startup", "max 50", "us", "9.64", "10.33", "20.68", "three corners", "transistors, input stage extracted", "met"
    "model_gain", "max 0.3", "dB", "0.02371", "0.0246", "0.02988", "three corners", "model fitted per corner, against transistors", "met"
    "model_thd_35mv", "max 3", "%", "1.459", "1.702", "1.913", "three corners", "model fitted per corner, against transistors", "stretch, met"
    "sequencer_bench", "max 0", "", "0", "0", "0", "one run, no analog corner", "RTL in Icarus, with the model", "met"
@@ -308,14 +308,14 @@ The figures in the tables below come from the signoff run of revision ebd1567 in
    "gain_error_mismatch_ss", "max 1", "dB", "0.2091", "–", "0.8479", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
    "step_min_mismatch_ss", "min 1", "dB", "1.123", "–", "1.273", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
    "step_max_mismatch_ss", "max 2", "dB", "1.659", "–", "1.709", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
-   "thd_code31_mismatch", "max 1", "%", "0.7222", "–", "0.8597", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
+   "thd_code31_mismatch", "max 1", "%", "0.7221", "–", "0.8595", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
    "out_step_mismatch", "max 10", "mV", "0.01861", "–", "0.9774", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
    "vdd_to_out", "max -46", "dB", "-47.39", "-47.39", "-46.86", "three corners", "transistors, input stage extracted", "met"
    "standby_logic", "max 0.5", "uA", "1.095e-05", "5.151e-05", "0.001319", "three corners", "transistors, input stage extracted", "met"
    "supply_corners", "max 100", "uA", "60.04", "73.06", "92.38", "three corners", "transistors, input stage extracted", "met"
    "noise_5uv", "max 5", "uV", "4.101", "4.101", "4.119", "three corners", "transistors, input stage extracted", "met"
-   "thd_code31", "max 1", "%", "0.589", "0.7035", "0.8065", "three corners", "transistors, input stage extracted", "met"
-   "thd_code15", "max 1", "%", "0.3125", "0.358", "0.4037", "three corners", "transistors, input stage extracted", "met"
+   "thd_code31", "max 1", "%", "0.5889", "0.7033", "0.8064", "three corners", "transistors, input stage extracted", "met"
+   "thd_code15", "max 1", "%", "0.3124", "0.358", "0.4038", "three corners", "transistors, input stage extracted", "met"
    "thd_35mv_transistors", "max 3", "%", "1.389", "1.672", "1.912", "three corners", "transistors, input stage extracted", "stretch, met"
 
 .. end electrical

@@ -47,9 +47,9 @@ CMOS levels: a high of 1.62 V or more holds standby on any supply in range.
 
 Every figure below comes from the whole circuit with the input stage as its extracted layout
 (Magic, capacitance only) and the other blocks as schematics with estimated wire loads, from the
-signoff run of revision ebd1567 in `.ci/run` from a fresh clone on 2026-12-24 (CI=true, empty HOME, on
-six of the machine's eight cores, 3,292 s), tabulated by `python3 -m palmic.results
-build/signoff/palmic_preamp`. A mismatch row holds ten (gain, thd, points) or five (wake)
+signoff run of revision 70c7cbc in `.ci/run` from a fresh clone on 2026-12-24 (CI=true, empty HOME, on
+two of the machine's eight cores, 4,394 s), tabulated by `python3 -m palmic.results
+build/signoff/palmic_preamp`. A mismatch row holds ten (gain, thd) or five (wake)
 fixed-seed samples at tt, the rows ending in _ff ten gain samples at ff 1.98 V 70 C, and the rows
 ending in _ss, thd_code31_mismatch and out_step_mismatch ten samples of the points bench at ss
 1.62 V 0 C. Every binding row is met at every corner and on every sample, and the run ends SIGNOFF
@@ -61,7 +61,7 @@ each corner from block benches, with the transistor chain at all 32 codes, the o
 from unit counts. The sequencer rows come from its self-checking bench on the model and its reset
 test, and the flow rows from the routed sequencer. The rows after flow_slack_fast are the project's
 own: gain over mismatch at ff and at ss, THD at code 31 and out's move between codes over mismatch at
-ss, vdd's gain to out, standby with every logic high at 1.62 V, the supply current held at 100 uA and
+ss, vdd's gain to out (the psrr bench), standby with every logic high at 1.62 V, the supply current held at 100 uA and
 the noise at 5 uV at every corner, and THD at codes 31 and 15 at their rated levels and at 35 mV rms
 on the transistors (a stretch row). Four planted faults are caught: the reference's start-up kick
 (startup), the servo's fast-settle capacitor at a quarter of its area (servo_margin), a sequencer
@@ -90,10 +90,10 @@ clean, LVS matched and stage_crosstalk at -106 dB at every corner with the packa
 | function | max 1 dB | 0.3147 | 0.1374 | 0.4661 | – | met |
 | standby | max 0.5 uA | 5.588e-05 | 1.095e-05 | 0.0008525 | – | met |
 | supply | max 100 uA | 73.06 | – | – | – | met |
-| thd | max 1 % | 0.1596 | 0.1858 | 0.1291 | – | met |
-| thd_mismatch | max 1 % | – | – | – | 0.6863 | met |
+| thd | max 1 % | 0.1596 | 0.1857 | 0.1291 | – | met |
+| thd_mismatch | max 1 % | – | – | – | 0.6865 | met |
 | servo_margin | min 60 deg | 73.74 | 76.03 | 70.06 | – | met |
-| reference_startup | max 50 us | 10.17 | 20.82 | 9.674 | – | met |
+| reference_startup | max 50 us | 10.33 | 20.68 | 9.64 | – | met |
 | model_gain | max 0.3 dB | 0.0246 | 0.02371 | 0.02988 | – | met |
 | model_thd_35mv | max 3 % | 1.702 | 1.913 | 1.459 | – | stretch, met |
 | sequencer_bench | max 0  | 0 | – | – | – | met |
@@ -107,14 +107,14 @@ clean, LVS matched and stage_crosstalk at -106 dB at every corner with the packa
 | gain_error_mismatch_ss | max 1 dB | – | – | – | 0.8479 | met |
 | step_min_mismatch_ss | min 1 dB | – | – | – | 1.123 | met |
 | step_max_mismatch_ss | max 2 dB | – | – | – | 1.709 | met |
-| thd_code31_mismatch | max 1 % | – | – | – | 0.8597 | met |
+| thd_code31_mismatch | max 1 % | – | – | – | 0.8595 | met |
 | out_step_mismatch | max 10 mV | – | – | – | 0.9774 | met |
 | vdd_to_out | max -46 dB | -47.39 | -46.99 | -46.86 | – | met |
 | standby_logic | max 0.5 uA | 5.151e-05 | 1.095e-05 | 0.001319 | – | met |
 | supply_corners | max 100 uA | 73.06 | 60.04 | 92.38 | – | met |
 | noise_5uv | max 5 uV | 4.101 | 4.111 | 4.119 | – | met |
-| thd_code31 | max 1 % | 0.7035 | 0.8065 | 0.589 | – | met |
-| thd_code15 | max 1 % | 0.358 | 0.4037 | 0.3125 | – | met |
+| thd_code31 | max 1 % | 0.7033 | 0.8064 | 0.5889 | – | met |
+| thd_code15 | max 1 % | 0.358 | 0.4038 | 0.3124 | – | met |
 | thd_35mv_transistors | max 3 % | 1.672 | 1.912 | 1.389 | – | stretch, met |
 
 The curves below come from the same run at tt (input stage extracted), drawn by
@@ -166,15 +166,19 @@ benches run `python3 -m palmic...` with whichever python3 comes first on PATH.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
-prints. Both configurations of revision ebd1567 end SIGNOFF PASS.
+prints. Both configurations of revision 70c7cbc end SIGNOFF PASS.
 
-CI's time is over its targets. From a fresh clone, `.ci/run` took 3,292 s on six cores (`taskset -c
-2-7`), which scaled to eight cores is about 41 minutes (not measured) against the 30 that CI aims at, and 7,461 s (124 minutes, green) on two
-cores (`taskset -c 0,1`, with Debian's python3 first on PATH), against 75 minutes and the 120-minute
-limit. The two runs ran side by side on the same machine. A machine with two cores would therefore
-run CI past its two hours: bringing the operating points down is the first open work on CI. The benches' jobs add up to about 14,000 s
-of CPU (gain 4,800 s over 23 runs, points 3,000 s over 13, model 2,000 s, wake 1,700 s, startup
-1,000 s and its planted fault as much again), and nearly all of a run's time goes into operating
-points, each of which ngspice reaches only by gmin stepping (about 2.5 s each at tt). `make
-gain-mismatch` (90 runs) was not rerun at this revision; doc/gain_mismatch.rst names the revision it
-comes from.
+CI's time. From fresh clones of revision 70c7cbc (CI=true, empty HOME, nothing else running on the
+machine), `.ci/run` took 4,394 s (73 minutes, green) on two cores (`taskset -c 0,1`, with Debian's
+python3 first on PATH), against the 75 minutes it aims at there and the 120-minute limit, and
+1,843 s (30.7 minutes, green) on all eight cores, 43 s over the 30 minutes CI aims at. Both
+configurations ended SIGNOFF PASS in both runs; the two-core clone had no locked files beside it to compare, so
+its lock check was not applicable there, and the eight-core clone's lock check passed. On two
+cores the benches' jobs took about 7,800 s (gain 3,100 s over 23 runs, wake 1,900 s over 8, model
+870 s over 3, points 810 s over 10 samples at ss, startup 290 s, thd 250 s over 13, thd_levels
+160 s) and the planted faults 336 s. On eight cores the same jobs took 11,000 s, each about 1.4
+times slower beside seven others, and the planted start-up fault (its bench at three corners) runs
+last for 301 s. Nearly all of the time is operating points, which ngspice reaches only by dynamic
+gmin stepping, about 2 s each at tt; doc/failures.rst lists what was tried on them. The two-core
+run has under two minutes to spare. `make gain-mismatch` (90 runs) was not rerun at this revision;
+doc/gain_mismatch.rst names the revision it comes from.
