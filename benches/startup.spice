@@ -35,7 +35,8 @@ set num_threads=1
 option klu
 save i(vref) v(vdd) v(pd)
 
-* 0.5 us steps: against 0.1 us steps each start time moved by at most 0.16 us at tt, against
+* 0.5 us steps: against 0.1 us steps each start time moved by at most 0.16 us at tt (ngspice runs of
+* the deck of revision ebd1567), against
 * the 50 us limit, and the deck runs in half the time
 * pd released at 100 us on a steady supply
 op

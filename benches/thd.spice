@@ -20,7 +20,7 @@ set num_threads=1
 * no plain Newton attempt (it fails at every operating point here) and KLU, as in the gain bench
 option noopiter klu
 save v(out)
-* 4 us steps, 250 a period: against 1 us steps THD moved by at most 0.0005 % (thd at tt and ff,
+* 4 us steps, 250 a period: against 1 us steps THD moved by at most 0.0005 % (ngspice runs of the decks of revision ebd1567: thd at tt and ff,
 * thd_levels at tt and ss up to 1.9 %), and the run is about 2.4 times shorter
 tran 1u 7m 0 4u
 linearize v(out)

@@ -32,7 +32,7 @@ foreach code 31 15 0
     alterparam level = 35m
   end
   reset
-  * 4 us steps, 250 a period: against 1 us steps THD moved by at most 0.0005 % (thd at tt and ff,
+  * 4 us steps, 250 a period: against 1 us steps THD moved by at most 0.0005 % (ngspice runs of the decks of revision ebd1567: thd at tt and ff,
   * thd_levels at tt and ss up to 1.9 %), and the run is about 2.4 times shorter
   tran 1u 7m 0 4u
   meas tran out_min min v(out) from=2m to=7m

@@ -489,8 +489,8 @@ CI's time on two cores
 ----------------------
 
 A fresh clone took 124 minutes on two cores, over the 120-minute limit. Nearly all of it goes into
-operating points. These were tried on the gain bench's deck at tt (one ngspice, KLU) and did not
-make an operating point cheaper:
+operating points. These were tried on the gain bench's deck at tt (one ngspice, KLU) as the signoff run of revision
+ebd1567 wrote it, whose circuit is the one of 70c7cbc, and did not make an operating point cheaper:
 
 .. csv-table::
    :header: What was tried, What it did
@@ -508,7 +508,7 @@ ngspice solves each analysis's operating point afresh, so the cost was cut elsew
 row, limit and sample kept: THD and tone transients in 4 us steps (250 a period; THD moved by at
 most 0.0005 % against 1 us steps), the start-up bench in 0.5 us steps (start times moved by at most
 0.16 us against a 50 us limit), the supply's gain in a psrr bench of its own (two operating points
-at each corner, where the points bench had run 36 at tt and ff for it), one ac giving both supply
+at each corner, where the points bench had run all 40 of its operating points at tt and ff for it), one ac giving both supply
 frequencies, no operating point spent on the supply's value in the gain bench, and stage 3's
 standby window in the model bench cut to 10 us: its 100 us transient took 170 s to 260 s a corner
 because the DAC's floating tails cost about 15 Newton iterations a time step, while gm_stage3 draws

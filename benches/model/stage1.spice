@@ -60,7 +60,8 @@ alter vlg2 dc = 0
 alter vlg3 dc = 0
 alter vlrange dc = 0
 save v(in_mic) v(in_pzo) v(o1p) v(o1n) v(vdd) vblock#branch
-* 4 us steps, as the thd decks: the linear ranges fitted from these tones moved by under 0.1 % at tt
+* 4 us steps, as the thd decks: the linear ranges fitted from these tones moved by under 0.1 % at tt (model bench, 1 us
+* steps in the run of ebd1567 against 4 us steps)
 tran 1u 5m 0 4u
 linearize v(in_mic) v(o1p) v(o1n)
 let stage1 = v(o1p) - v(o1n)

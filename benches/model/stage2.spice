@@ -70,7 +70,8 @@ ac lin 1 1k 1k
 let stage2 = v(o2p) - v(o2n)
 wrdata stage2_range0.txt v(drive) stage2
 save v(drive) v(o2p) v(o2n) v(vdd) vblock#branch
-* 4 us steps, as the thd decks: the linear ranges fitted from these tones moved by under 0.1 % at tt
+* 4 us steps, as the thd decks: the linear ranges fitted from these tones moved by under 0.1 % at tt (model bench, 1 us
+* steps in the run of ebd1567 against 4 us steps)
 tran 1u 5m 0 4u
 linearize v(drive) v(o2p) v(o2n)
 let stage2 = v(o2p) - v(o2n)

@@ -80,7 +80,8 @@ save v(drive) v(out) v(vdd) vsense#branch vblock#branch
 alter vlg1 dc = 0
 alter vlg2 dc = 0
 alter vlg3 dc = 0
-* 4 us steps, as the thd decks: the linear ranges fitted from these tones moved by under 0.1 % at tt
+* 4 us steps, as the thd decks: the linear ranges fitted from these tones moved by under 0.1 % at tt (model bench, 1 us
+* steps in the run of ebd1567 against 4 us steps)
 tran 1u 5m 0 4u
 linearize v(drive) vsense#branch
 let current = i(vsense)
