@@ -236,12 +236,12 @@ C {lab_pin.sym} 380 1200 0 0 {name=l142 lab=y1}
 C {lab_pin.sym} 420 1230 0 1 {name=l143 lab=sa[6:0],vss}
 C {lab_pin.sym} 420 1200 0 1 {name=l144 lab=vss}
 T {8 units in series, 1/256 of y1} 440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MXCA W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MXCA W=2 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l145 lab=x}
 C {lab_pin.sym} 780 1200 0 0 {name=l146 lab=y1}
 C {lab_pin.sym} 820 1230 0 1 {name=l147 lab=sa[7]}
 C {lab_pin.sym} 820 1200 0 1 {name=l148 lab=vss}
-T {self-cascode, holds the stack top near 0.12 V} 840 1240 0 0 0.2 0.2 {}
+T {self-cascode, holds the stack top near 0.12 V; two fingers share the drain, which halves its junction leakage into x} 840 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MDB[31:0] W=0.5 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l149 lab=y2}
 C {lab_pin.sym} 1180 1200 0 0 {name=l150 lab=y2}
@@ -287,8 +287,9 @@ T {cascode, high output resistance on x} 3640 1240 0 0 0.2 0.2 {}
 T {integrator} 0 1420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CS model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l177 lab=x}
-C {lab_pin.sym} 0 1530 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 0 1530 0 1 {name=l178 lab=ref}
 T {sets the fast-settle crossover at code 31 near 3.6 kHz at tt with the division at 256; lower fine codes settle slower, in proportion to stage 3's gain} 40 1540 0 0 0.2 0.2 {}
+T {lower plate on ref: x moves with ref while ref settles after power-down, so x - ref, which the injector reads, holds} 40 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=CB model=cap_mim_m3_1 W=137 L=137 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1470 0 1 {name=l179 lab=w}
 C {lab_pin.sym} 400 1530 0 1 {name=l180 lab=vss}
@@ -297,20 +298,21 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MSW W=0.42 L=0.5 nf=1 mult=1 m
 C {lab_pin.sym} 820 1470 0 1 {name=l181 lab=w}
 C {lab_pin.sym} 780 1500 0 0 {name=l182 lab=fastbd}
 C {lab_pin.sym} 820 1530 0 1 {name=l183 lab=x}
-C {lab_pin.sym} 820 1500 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 820 1500 0 1 {name=l184 lab=h}
 T {joins CB to x after fast falls} 840 1540 0 0 0.2 0.2 {}
+T {bodies of MSW, MSH and MT1 on h, in an isolated p-well: their junctions sit at the follower's offset from x, so they do not leak into x and w when hot} 840 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MSH W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l185 lab=w}
 C {lab_pin.sym} 1180 1500 0 0 {name=l186 lab=fast}
 C {lab_pin.sym} 1220 1530 0 1 {name=l187 lab=h}
-C {lab_pin.sym} 1220 1500 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 1220 1500 0 1 {name=l188 lab=h}
 T {CB follows x during fast} 1240 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MT1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 1 {name=l189 lab=x}
 C {lab_pin.sym} 1580 1500 0 0 {name=l190 lab=reset}
 C {lab_pin.sym} 1620 1530 0 1 {name=l191 lab=mid}
-C {lab_pin.sym} 1620 1500 0 1 {name=l192 lab=vss}
-T {reset T-switch, held closed about 15 us past power-down so that x starts at ref once ref has come up} 1640 1540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1500 0 1 {name=l192 lab=h}
+T {reset T-switch, held closed past power-down while ref makes most of its rise} 1640 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MT2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 1 {name=l193 lab=mid}
 C {lab_pin.sym} 1980 1500 0 0 {name=l194 lab=reset}
