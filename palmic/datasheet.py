@@ -91,6 +91,19 @@ def beyond(row, number):
     return ("max" in row and number > row["max"]) or ("min" in row and number < row["min"])
 
 
+def conditions(row):
+    """Where a row with its own at table is judged, for instance 'tt and ss at 70 C, 1.62 V and 1.98 V'."""
+    processes = " and ".join(corner.split("_")[0] for corner in row.get("corners", CORNERS))
+    settings = []
+    for key, unit in (("temp", "C"), ("vdd", "V")):
+        if key in row["at"]:
+            chosen = row["at"][key] if isinstance(row["at"][key], list) else [row["at"][key]]
+            settings.append(" and ".join(f"{value:g} {unit}" for value in chosen))
+    if not settings:
+        raise DatasheetError(f"{row['name']}: its at table sets neither temp nor vdd")
+    return f"{processes} at " + ", ".join(settings)
+
+
 def electrical(folder):
     judged, status = values(folder), statuses(folder)
     lines = [".. csv-table::",
@@ -108,6 +121,8 @@ def electrical(folder):
         elif "samples" in row:
             at = ", ".join(CORNERS[corner] for corner in row.get("corners", [TYPICAL]))
             where = f"{row['samples']} samples at {at}"
+        elif "at" in row:
+            where = conditions(row)
         elif "corners" in row:
             where = ", ".join(CORNERS[corner] for corner in row["corners"])
         else:
@@ -118,7 +133,7 @@ def electrical(folder):
         else:
             state = {"pass": "met", "fail": "missed", "error": "no figure"}.get(status.get(name), "no status")
         source = SOURCES.get(bench, TRANSISTORS)
-        if bench == "wake":
+        if bench.startswith("wake"):
             source += ", RTL sequencer"
         cells = [name, limit(row), row.get("unit", ""),
                  number(min(numbers)) if numbers else "–",

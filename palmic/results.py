@@ -33,12 +33,13 @@ def main(argv):
     with open(folder / "spec" / "values.csv") as stream:
         for row in csv.DictReader(stream):
             where = row["where"]
-            key = "mismatch" if "sample" in where else where.split()[0]
+            # a row's own conditions (its at table) follow the corner's name in where
+            key = "mismatch" if "sample" in where else "other" if len(where.split()) > 1 else where
             number = float(row["value"])
             previous = values[row["row"]].get(key)
             values[row["row"]][key] = number if previous is None else worst[row["row"]](previous, number)
     # a row that errored at one corner has no values.csv entry; its bench's own figures are read instead
-    for row in (row for row in rows if "samples" not in row):
+    for row in (row for row in rows if "samples" not in row and "at" not in row):
         bench, figure = row["figure"].split(".")
         for corner in CORNERS:
             log = folder / "spec" / bench / corner / "post.log"
@@ -53,10 +54,12 @@ def main(argv):
     for row in rows:
         bound = " ".join(f"{word} {row[word]:g}" for word in ("min", "max") if word in row)
         limits[row["name"]] = (bound, row.get("unit", ""), row.get("stretch", False))
-    print("| Row | Limit | tt 1.80 V 27 C | ss 1.62 V 0 C | ff 1.98 V 70 C | mismatch, worst | Status |")
+    print("| Row | Limit | tt 1.80 V 27 C | ss 1.62 V 0 C | ff 1.98 V 70 C | mismatch or other conditions, worst | Status |")
     print("|---|---|---|---|---|---|---|")
     for name, (bound, unit, stretch) in limits.items():
-        cells = [f"{values[name][key]:.4g}" if key in values[name] else "–" for key in (*CORNERS, "mismatch")]
+        other = [values[name][key] for key in ("mismatch", "other") if key in values[name]]
+        cells = [f"{values[name][key]:.4g}" if key in values[name] else "–" for key in CORNERS]
+        cells.append(f"{worst[name](other):.4g}" if other else "–")
         state = status.get(name, "n/a")
         state = {"pass": "met", "fail": "missed", "error": "not measured at every corner"}.get(state, state)
         numbers = list(values[name].values())

@@ -16,12 +16,14 @@ STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TONE_HZ = 2000.0
 NOMINAL_DB = 40.5  # code 31
 RUNS = {"tran": ((1, 0), (2, 0), (3, 1), (4, 1)),  # (enable edge, input: 0 electret, 1 piezo)
+        "hot": ((1, 0), (2, 0)),
         "glitch": ((2, 0),)}
 
 # The sequencer counts only from en to ready, and en low clears it at once, so the transient's clock
 # runs in bursts around each enable of wake_tran.spice. Clock edges through the measurement windows
 # would only add time steps, more than doubling the run time, though no node of the chain sees them.
-CLOCK_BURSTS = ((220e-6, 42), (1970e-6, 42), (3720e-6, 42), (5470e-6, 42))  # first rising edge, ticks
+CLOCK_BURSTS = {"tran": ((220e-6, 42), (1970e-6, 42), (3720e-6, 42), (5470e-6, 42)),  # first rising edge, ticks
+                "hot": ((220e-6, 42), (1970e-6, 42))}
 
 
 def run(folder, name, lines):
@@ -71,7 +73,7 @@ def main(argv):
         model.symlink_to(root / "build" / "wake_sequencer.vvp")
         if not model.resolve().is_file():
             raise measure.MeasureError("build/wake_sequencer.vvp is missing: run make")
-        stimulus = clock(CLOCK_BURSTS) if kind == "tran" else []
+        stimulus = clock(CLOCK_BURSTS[kind]) if kind in CLOCK_BURSTS else []
         tran = run(folder, kind, common + ['.model sequencer d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]',
                                            *stimulus, f".include {root}/benches/wake_{kind}.spice"])
         settled = run(folder, "settled", common + [f".include {root}/benches/wake_settled.spice"])

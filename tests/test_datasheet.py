@@ -91,3 +91,15 @@ def test_output_tables_fail_without_the_document(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "OUTPUT", tmp_path / "missing.rst")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.output_tables()
+
+
+def test_conditions_name_processes_and_settings():
+    row = {"name": "wake_dc_hot", "corners": ["tt_1v80_27c", "ss_1v62_0c"], "at": {"temp": 70, "vdd": [1.62, 1.98]}}
+    assert datasheet.conditions(row) == "tt and ss at 70 C, 1.62 V and 1.98 V"
+    row = {"name": "cold", "corners": ["ff_1v98_70c"], "at": {"vdd": 1.62, "temp": [0, 27]}}
+    assert datasheet.conditions(row) == "ff at 0 C and 27 C, 1.62 V"
+
+
+def test_conditions_without_temp_or_vdd_fail():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.conditions({"name": "odd", "at": {"cload": ["1p"]}})
