@@ -57,13 +57,16 @@ tran 0.5u 400u 0 0.5u
 meas tran t_start when v(vdd)=1.62 rise=1
 wrdata startup_2.txt i(vref) v(vdd)
 
-* 10 ms supply ramp
+* 10 ms supply ramp, in 5 us steps: the reference is up long before vdd reaches 1.62 V. Against 2 us
+* steps the worst start time at tt stayed at 10.42 us, and the planted start-up fault still fails the
+* row at every corner (signoff sim of the startup bench on the circuit of revision 872c963); the run
+* takes 20 s where it took 55 s
 alterparam ramp=10m
 reset
 op
 let iref_op = i(vref)
 print iref_op
-tran 2u 10.3m 0 2u
+tran 5u 10.3m 0 5u
 meas tran t_start when v(vdd)=1.62 rise=1
 wrdata startup_3.txt i(vref) v(vdd)
 
