@@ -298,20 +298,20 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MSW W=0.42 L=0.5 nf=1 mult=1 m
 C {lab_pin.sym} 820 1470 0 1 {name=l181 lab=w}
 C {lab_pin.sym} 780 1500 0 0 {name=l182 lab=fastbd}
 C {lab_pin.sym} 820 1530 0 1 {name=l183 lab=x}
-C {lab_pin.sym} 820 1500 0 1 {name=l184 lab=h}
+C {lab_pin.sym} 820 1500 0 1 {name=l184 lab=mid}
 T {joins CB to x after fast falls} 840 1540 0 0 0.2 0.2 {}
-T {bodies of MSW, MSH and MT1 on h, in an isolated p-well: their junctions sit at the follower's offset from x, so they do not leak into x and w when hot} 840 1560 0 0 0.2 0.2 {}
+T {bodies of MSW, MSH and MT1 on mid, in an isolated p-well: their junctions sit at the follower's offset from x, so they do not leak into x and w when hot, and mid follows x while reset, so no junction is forward biased in power-down} 840 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MSH W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l185 lab=w}
 C {lab_pin.sym} 1180 1500 0 0 {name=l186 lab=fast}
 C {lab_pin.sym} 1220 1530 0 1 {name=l187 lab=h}
-C {lab_pin.sym} 1220 1500 0 1 {name=l188 lab=h}
+C {lab_pin.sym} 1220 1500 0 1 {name=l188 lab=mid}
 T {CB follows x during fast} 1240 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MT1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 1 {name=l189 lab=x}
 C {lab_pin.sym} 1580 1500 0 0 {name=l190 lab=reset}
 C {lab_pin.sym} 1620 1530 0 1 {name=l191 lab=mid}
-C {lab_pin.sym} 1620 1500 0 1 {name=l192 lab=h}
+C {lab_pin.sym} 1620 1500 0 1 {name=l192 lab=mid}
 T {reset T-switch, held closed past power-down while ref makes most of its rise} 1640 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MT2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 1 {name=l193 lab=mid}
@@ -333,6 +333,10 @@ C {devices/capa.sym} 3200 1500 0 0 {name=CW4 m=1 value=50f footprint=1206 device
 C {lab_pin.sym} 3200 1470 0 1 {name=l203 lab=w}
 C {lab_pin.sym} 3200 1530 0 1 {name=l204 lab=vss}
 T {wire load estimate} 3240 1540 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3600 1500 0 0 {name=CW5 m=1 value=16f footprint=1206 device="well estimate"}
+C {lab_pin.sym} 3600 1470 0 1 {name=lCW5a lab=vdd}
+C {lab_pin.sym} 3600 1530 0 1 {name=lCW5b lab=mid}
+T {the switches' p-well to its deep n-well on vdd, 6 um x 6 um estimated; the kit's diode for it carries a 1 nOhm series resistance that stalls the transient, and its 0.1 pA at 70 C goes to h} 3640 1540 0 0 0.2 0.2 {}
 T {follower} 0 1720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MB1 W=20 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l205 lab=ftail}
