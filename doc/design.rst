@@ -251,11 +251,30 @@ loop 20 deg of phase margin (see *Design failures*).
 
 Fast-settle switches capacitance, as before. While fast is high only the capacitance of x
 integrates, and a 2 uA unity follower holds the plate of the 37 pF MIM capacitor at the level of x.
-When fast falls that capacitor joins x already charged to its voltage. In power-down a T-switch
-resets x to ref, the injection pair's reference, and a stretch of about 15 us (a 0.5 pF node that
-the servo's own bias empties) keeps it closed until ref has come up. Without the stretch x started at
-0 V against a ref of 0.4 V, and the fast loop, which now has the larger capacitor, could not slew it
-back before fast fell.
+When fast falls that capacitor joins x already charged to its voltage.
+
+In power-down a T-switch resets x to ref, the injection pair's reference, and a stretch (a 0.5 pF
+node that the servo's own bias empties) keeps it closed while ref rises. The stretch is not a
+measure of ref being settled. It lasts 13 us after pd at tt 1.8 V 27 C and 42 us at ss 1.62 V 0 C,
+but only 3 us to 5 us at 1.98 V and 70 C, where the reference's start-up overshoot empties it fastest
+and ref is then still up to 83 mV above its final level (the wake bench's transient with the servo's
+nodes saved, on the circuit of 760854d). CS's lower plate is therefore tied to ref
+rather than to vss. x moves with ref while ref settles, and x - ref, which the injection pair reads,
+holds. Fast-settle, which slews x at about 0.3 mV/us, only has to cover the offsets. With CS on vss,
+x started up to 83 mV from its null at 1.98 V and 70 C and was still slewing when fast fell.
+
+Leakage into x matters at 70 C because it is multiplied by the division. The OTA must cancel it
+with a current of the leakage times 2048 in normal mode at code 31, against 256 in fast-settle, so
+the null moves when fast falls. The bodies of MSW, MSH and MT1 therefore sit in an isolated p-well
+on mid, the T-switch's middle node, and MXCA's two fingers share one drain on x. Awake, mid is held
+at h, so those junctions see only the follower's offset from x. While reset, mid is at x, so no
+junction is forward biased in power-down, when CB still holds w near its last null (on h the bodies
+sat up to 0.29 V above x and mid then). At the start of a wake from an empty CB, w and h lag x by up
+to 0.33 V for 1 us (ss 1.98 V 70 C) to 14 us (ss 1.62 V 0 C) while the follower comes up, and the
+junctions on w and h are forward biased that long. This brought the shift between the fast and normal nulls at code 31 from -0.88 mV
+to -0.40 mV at tt 1.98 V 70 C and from -1.26 mV to -0.60 mV at ss 1.98 V 70 C, at out (servo bench,
+``signoff sim`` on the circuits of 760854d and 872c963). The rest comes from junctions along the
+divider stacks.
 
 .. csv-table:: Servo at code 31 and code 3, servo bench in the signoff run of revision ebd1567, nominal samples
    :header: Corner, "Unity, normal, code 31 / 3", "Unity, fast, code 31 / 3", "Margin, fast, code 31", "Null shift, fast to normal"
