@@ -273,7 +273,7 @@ sat up to 0.29 V above x and mid then). At the start of a wake from an empty CB,
 to 0.33 V for 1 us (ss 1.98 V 70 C) to 14 us (ss 1.62 V 0 C) while the follower comes up, and the
 junctions on w and h are forward biased that long. This brought the shift between the fast and normal nulls at code 31 from -0.88 mV
 to -0.40 mV at tt 1.98 V 70 C and from -1.26 mV to -0.60 mV at ss 1.98 V 70 C, at out (servo bench,
-``signoff sim`` on the circuits of 760854d and 872c963). The rest comes from junctions along the
+``signoff sim`` on the circuits of 760854d and d3e05a4). The rest comes from junctions along the
 divider stacks.
 
 .. csv-table:: Servo at code 31 and code 3, servo bench in the signoff run of revision ebd1567, nominal samples
