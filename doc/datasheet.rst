@@ -17,7 +17,7 @@ SystemVerilog wake sequencer releases power-down and holds the servo in its fast
 the chain wakes.
 
 The figures in this datasheet, in its text as in its tables, come from the fresh-clone signoff run
-of revision 70c7cbc (input stage extracted, the other blocks schematics) unless another run is
+of revision b5c2c46 (input stage extracted, the other blocks schematics) unless another run is
 named beside them.
 
 Pins
@@ -237,7 +237,8 @@ during which the inputs are muted and the servo's loop is about 300 times faster
 lower codes, see *Known limits*), and raises ready
 at tick 36. A low en, however short, sets pd and fast at once and starts a whole new wake. By
 400 us after enable the output DC is within 2 mV and a 2 kHz tone within 0.5 dB of their settled
-values.
+values, on nominal parts at every corner and at 70 C on typical and slow parts. Some parts miss the
+2 mV over mismatch at ss and ff (see *Known limits*).
 
 .. csv-table::
    :header: Event, Clock tick after en rises, Time
@@ -256,13 +257,14 @@ Every row is judged by ``signoff run signoff/palmic_preamp.toml``. The figures i
 plots above come from the same run as this table, except THD against level, which is the model's
 (``make model-thd``, named in its record). Min and max are taken over the
 three corners (tt 1.80 V 27 C; ss 1.62 V 0 C with resistors and capacitors high; ff 1.98 V 70 C
-with them low) or over the fixed-seed mismatch samples at tt, and typ is the tt corner. Rows on
+with them low), over the fixed-seed mismatch samples, or over the conditions that a row names
+(the rows ending in _hot), and typ is the tt corner. Rows on
 transistors simulate the drawn input stage from its extracted layout and the other blocks as
 schematics with estimated wire loads.
 
 .. begin run
 
-The figures in the tables below come from the signoff run of revision 70c7cbc in .ci/run from a fresh clone on 2026-12-24.
+The figures in the tables below come from the signoff run of revision b5c2c46 in .ci/run from a fresh clone on 2026-12-25.
 
 .. end run
 
@@ -272,51 +274,53 @@ The figures in the tables below come from the signoff run of revision 70c7cbc in
    :header: Row, Limit, Unit, Min, Typ, Max, Where judged, Source, Status
    :widths: 14, 10, 6, 8, 8, 8, 14, 16, 8
 
-   "gain_error", "max 1", "dB", "0.2387", "0.3525", "0.5168", "three corners", "transistors, input stage extracted", "met"
-   "gain_error_mismatch", "max 1", "dB", "0.2114", "–", "0.5752", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
+   "gain_error", "max 1", "dB", "0.2386", "0.3528", "0.5169", "three corners", "transistors, input stage extracted", "met"
+   "gain_error_mismatch", "max 1", "dB", "0.2116", "–", "0.5754", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
    "step_min", "min 1", "dB", "1.27", "1.341", "1.426", "three corners", "transistors, input stage extracted", "met"
    "step_max", "max 2", "dB", "1.595", "1.642", "1.667", "three corners", "transistors, input stage extracted", "met"
-   "step_min_mismatch", "min 1", "dB", "1.211", "–", "1.339", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
+   "step_min_mismatch", "min 1", "dB", "1.212", "–", "1.339", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
    "step_max_mismatch", "max 2", "dB", "1.638", "–", "1.686", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
-   "band_low", "max 100", "Hz", "32.04", "36.54", "45.47", "three corners", "transistors, input stage extracted", "met"
-   "band_high", "min 10000", "Hz", "1.846e+05", "2.152e+05", "2.535e+05", "three corners", "transistors, input stage extracted", "met"
-   "gain_error_stretch", "max 0.5", "dB", "0.2387", "0.3525", "0.5168", "three corners", "transistors, input stage extracted", "stretch, missed"
+   "band_low", "max 100", "Hz", "32.04", "36.55", "45.51", "three corners", "transistors, input stage extracted", "met"
+   "band_high", "min 10000", "Hz", "1.846e+05", "2.153e+05", "2.534e+05", "three corners", "transistors, input stage extracted", "met"
+   "gain_error_stretch", "max 0.5", "dB", "0.2386", "0.3528", "0.5169", "three corners", "transistors, input stage extracted", "stretch, missed"
    "noise", "max 7", "uV", "4.101", "4.101", "4.119", "three corners", "transistors, input stage extracted", "met"
    "crosstalk", "max -60", "dB", "-106.4", "-106.1", "-105.9", "three corners", "transistors, input stage extracted", "met"
-   "wake_dc", "max 2", "mV", "0.03278", "0.5544", "1.452", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
-   "wake_amplitude", "max 0.5", "dB", "0.03249", "0.03517", "0.03553", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
-   "wake_dc_mismatch", "max 2", "mV", "0.07873", "–", "1.761", "5 samples at tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
-   "wake_amplitude_mismatch", "max 0.5", "dB", "0.02987", "–", "0.04294", "5 samples at tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_dc", "max 2", "mV", "0.04395", "0.5673", "1.304", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_amplitude", "max 0.5", "dB", "0.03253", "0.0353", "0.03566", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_dc_mismatch", "max 2", "mV", "0.06077", "–", "1.609", "5 samples at tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_amplitude_mismatch", "max 0.5", "dB", "0.03002", "–", "0.04301", "5 samples at tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
    "function_typical", "max 1", "dB", "0.2776", "0.3147", "0.3147", "tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
-   "function", "max 1", "dB", "0.0982", "0.3147", "0.4661", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
-   "standby", "max 0.5", "uA", "1.095e-05", "5.588e-05", "0.0008525", "three corners", "transistors, input stage extracted", "met"
+   "function", "max 1", "dB", "0.09823", "0.3147", "0.4663", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
+   "standby", "max 0.5", "uA", "1.097e-05", "5.587e-05", "0.0008525", "three corners", "transistors, input stage extracted", "met"
    "supply", "max 100", "uA", "73.06", "73.06", "73.06", "tt 1.80 V 27 C", "transistors, input stage extracted", "met"
-   "thd", "max 1", "%", "0.1291", "0.1596", "0.1857", "three corners", "transistors, input stage extracted", "met"
-   "thd_mismatch", "max 1", "%", "0.1381", "–", "0.6865", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
-   "servo_margin", "min 60", "deg", "70.06", "73.74", "76.03", "three corners", "transistors, input stage extracted", "met"
-   "reference_startup", "max 50", "us", "9.64", "10.33", "20.68", "three corners", "transistors, input stage extracted", "met"
-   "model_gain", "max 0.3", "dB", "0.02371", "0.0246", "0.02988", "three corners", "model fitted per corner, against transistors", "met"
-   "model_thd_35mv", "max 3", "%", "1.459", "1.702", "1.913", "three corners", "model fitted per corner, against transistors", "stretch, met"
+   "thd", "max 1", "%", "0.1279", "0.1607", "0.1867", "three corners", "transistors, input stage extracted", "met"
+   "thd_mismatch", "max 1", "%", "0.1375", "–", "0.6839", "10 samples at tt 1.80 V 27 C", "transistors, input stage extracted", "met"
+   "servo_margin", "min 60", "deg", "70", "73.7", "76.05", "three corners", "transistors, input stage extracted", "met"
+   "reference_startup", "max 50", "us", "9.646", "10.2", "20.7", "three corners", "transistors, input stage extracted", "met"
+   "model_gain", "max 0.3", "dB", "0.02382", "0.02488", "0.02985", "three corners", "model fitted per corner, against transistors", "met"
+   "model_thd_35mv", "max 3", "%", "1.459", "1.703", "1.914", "three corners", "model fitted per corner, against transistors", "stretch, met"
    "sequencer_bench", "max 0", "", "0", "0", "0", "one run, no analog corner", "RTL in Icarus, with the model", "met"
    "sequencer_reset", "max 0", "", "0", "0", "0", "one run, no analog corner", "RTL in Icarus, with the model", "met"
    "flow_violations", "max 0", "", "0", "0", "0", "one run, no analog corner", "routed sequencer, stock flow", "met"
    "flow_slack_slow", "min 0", "ns", "0.7513", "0.7513", "0.7513", "one run, no analog corner", "routed sequencer, stock flow", "met"
    "flow_slack_fast", "min 0", "ns", "0.2361", "0.2361", "0.2361", "one run, no analog corner", "routed sequencer, stock flow", "met"
-   "gain_error_mismatch_ff", "max 1", "dB", "0.1275", "–", "0.7202", "10 samples at ff 1.98 V 70 C", "transistors, input stage extracted", "met"
-   "step_min_mismatch_ff", "min 1", "dB", "1.375", "–", "1.429", "10 samples at ff 1.98 V 70 C", "transistors, input stage extracted", "met"
-   "step_max_mismatch_ff", "max 2", "dB", "1.591", "–", "1.633", "10 samples at ff 1.98 V 70 C", "transistors, input stage extracted", "met"
-   "gain_error_mismatch_ss", "max 1", "dB", "0.2091", "–", "0.8479", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
+   "gain_error_mismatch_ff", "max 1", "dB", "0.1276", "–", "0.7206", "10 samples at ff 1.98 V 70 C", "transistors, input stage extracted", "met"
+   "step_min_mismatch_ff", "min 1", "dB", "1.374", "–", "1.429", "10 samples at ff 1.98 V 70 C", "transistors, input stage extracted", "met"
+   "step_max_mismatch_ff", "max 2", "dB", "1.59", "–", "1.633", "10 samples at ff 1.98 V 70 C", "transistors, input stage extracted", "met"
+   "gain_error_mismatch_ss", "max 1", "dB", "0.2093", "–", "0.8478", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
    "step_min_mismatch_ss", "min 1", "dB", "1.123", "–", "1.273", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
-   "step_max_mismatch_ss", "max 2", "dB", "1.659", "–", "1.709", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
-   "thd_code31_mismatch", "max 1", "%", "0.7221", "–", "0.8595", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
-   "out_step_mismatch", "max 10", "mV", "0.01861", "–", "0.9774", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
-   "vdd_to_out", "max -46", "dB", "-47.39", "-47.39", "-46.86", "three corners", "transistors, input stage extracted", "met"
-   "standby_logic", "max 0.5", "uA", "1.095e-05", "5.151e-05", "0.001319", "three corners", "transistors, input stage extracted", "met"
+   "step_max_mismatch_ss", "max 2", "dB", "1.66", "–", "1.709", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
+   "thd_code31_mismatch", "max 1", "%", "0.7224", "–", "0.86", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
+   "out_step_mismatch", "max 10", "mV", "0.02232", "–", "0.9823", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
+   "vdd_to_out", "max -46", "dB", "-47.38", "-47.38", "-46.85", "three corners", "transistors, input stage extracted", "met"
+   "wake_dc_hot", "max 2", "mV", "0.5017", "–", "1.311", "tt and ss at 70 C, 1.62 V and 1.98 V", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_amplitude_hot", "max 0.5", "dB", "0.02772", "–", "0.0327", "tt and ss at 70 C, 1.62 V and 1.98 V", "transistors, input stage extracted, RTL sequencer", "met"
+   "standby_logic", "max 0.5", "uA", "1.097e-05", "5.151e-05", "0.001319", "three corners", "transistors, input stage extracted", "met"
    "supply_corners", "max 100", "uA", "60.04", "73.06", "92.38", "three corners", "transistors, input stage extracted", "met"
    "noise_5uv", "max 5", "uV", "4.101", "4.101", "4.119", "three corners", "transistors, input stage extracted", "met"
-   "thd_code31", "max 1", "%", "0.5889", "0.7033", "0.8064", "three corners", "transistors, input stage extracted", "met"
-   "thd_code15", "max 1", "%", "0.3124", "0.358", "0.4038", "three corners", "transistors, input stage extracted", "met"
-   "thd_35mv_transistors", "max 3", "%", "1.389", "1.672", "1.912", "three corners", "transistors, input stage extracted", "stretch, met"
+   "thd_code31", "max 1", "%", "0.586", "0.7039", "0.8068", "three corners", "transistors, input stage extracted", "met"
+   "thd_code15", "max 1", "%", "0.3096", "0.3587", "0.4041", "three corners", "transistors, input stage extracted", "met"
+   "thd_35mv_transistors", "max 3", "%", "1.387", "1.674", "1.914", "three corners", "transistors, input stage extracted", "stretch, met"
 
 .. end electrical
 
@@ -343,7 +347,9 @@ an open switch.
 Known limits
 ------------
 
-No binding limit of the specification is missed. Of the stretch rows, THD at 35 mV rms at code 0 on
+No binding limit of the specification is missed on nominal parts at any corner or on the mismatch
+samples that the rows judge. Over mismatch at ss and ff, which no row judges, the wake's output DC
+misses 2 mV on some parts (below). Of the stretch rows, THD at 35 mV rms at code 0 on
 the model is met at every corner, and the gain within 0.5 dB is missed at ff 1.98 V 70 C (0.517
 dB), where the whole chain reads about 0.2 dB high. The other limits of this revision, each from
 the design review (*Design review*, R27 to R36):
@@ -352,8 +358,12 @@ the design review (*Design review*, R27 to R36):
   5.3 kHz, at code 3 at 0.31 kHz to 0.68 kHz, and lower again at codes 0 and 16. A wake at the lowest
   codes leaves out a few mV from its level, which then settles in normal mode (about 13 ms at tt).
   The wake rows judge code 31.
-- On some parts the servo's null moves by up to 1.7 mV at out when fast falls at the top codes (one
-  of six samples at ff). The wake rows over five samples at tt read 1.8 mV at worst against 2 mV.
+- On some parts the servo's null moves by up to 1.9 mV at out when fast falls at the top codes (six
+  samples at ss 1.98 V 70 C, servo bench, revision d5261aa). The wake rows judge five samples at tt
+  only. Over five samples at other corners (``signoff sim`` of the wake bench, revision d3e05a4) two
+  parts miss 2 mV at ss 1.62 V 0 C (3.27 mV and 2.22 mV), two at ff 1.98 V 70 C (2.23 mV and
+  2.17 mV) and one at ss 1.98 V 70 C (2.80 mV). The tone's amplitude holds within 0.05 dB on all of
+  them.
 - The servo senses out's whole swing, so a large tone at code 31 moves out's mean by up to about
   13 mV over 100 ms on some parts, and THD at code 31 rises by up to 0.08 points as it does.
 - vdd reaches out at -46.9 dB at ff on a nominal part and at -46.0 dB on one of six samples at ss,

@@ -276,12 +276,12 @@ to -0.40 mV at tt 1.98 V 70 C and from -1.26 mV to -0.60 mV at ss 1.98 V 70 C, a
 ``signoff sim`` on the circuits of 760854d and d3e05a4). The rest comes from junctions along the
 divider stacks.
 
-.. csv-table:: Servo at code 31 and code 3, servo bench in the signoff run of revision ebd1567, nominal samples
+.. csv-table:: Servo at code 31 and code 3, servo bench in the signoff run of revision b5c2c46, nominal samples
    :header: Corner, "Unity, normal, code 31 / 3", "Unity, fast, code 31 / 3", "Margin, fast, code 31", "Null shift, fast to normal"
 
-   ss 1.62 V 0 C, 6.7 Hz / 7.6 Hz, 2.46 kHz / 0.31 kHz, 76.0 deg, 0.05 mV
-   tt 1.80 V 27 C, 11.7 Hz / 11.0 Hz, 3.55 kHz / 0.45 kHz, 73.7 deg, 0.12 mV
-   ff 1.98 V 70 C, 21.1 Hz / 16.4 Hz, 5.26 kHz / 0.68 kHz, 70.1 deg, -0.57 mV
+   ss 1.62 V 0 C, 6.7 Hz / 7.6 Hz, 2.47 kHz / 0.31 kHz, 76.0 deg, 0.04 mV
+   tt 1.80 V 27 C, 11.8 Hz / 11.0 Hz, 3.55 kHz / 0.45 kHz, 73.7 deg, 0.11 mV
+   ff 1.98 V 70 C, 21.2 Hz / 16.4 Hz, 5.28 kHz / 0.68 kHz, 70.0 deg, -0.24 mV
 
 The normal-mode margin is 90 deg at every corner and code. The null shift between the modes is at out
 itself, and it is what the wake rows see.

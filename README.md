@@ -45,77 +45,83 @@ CMOS levels: a high of 1.62 V or more holds standby on any supply in range.
 
 ## Results
 
-Every figure below comes from the whole circuit with the input stage as its extracted layout
-(Magic, capacitance only) and the other blocks as schematics with estimated wire loads, from the
-signoff run of revision 70c7cbc in `.ci/run` from a fresh clone on 2026-12-24 (CI=true, empty HOME, on
-two of the machine's eight cores, 4,394 s), tabulated by `python3 -m palmic.results
-build/signoff/palmic_preamp`. A mismatch row holds ten (gain, thd) or five (wake)
-fixed-seed samples at tt, the rows ending in _ff ten gain samples at ff 1.98 V 70 C, and the rows
-ending in _ss, thd_code31_mismatch and out_step_mismatch ten samples of the points bench at ss
-1.62 V 0 C. Every binding row is met at every corner and on every sample, and the run ends SIGNOFF
-PASS; [signoff/pending](signoff/pending) is empty. Of the stretch rows, THD at 35 mV rms is met at
-every corner and the gain within 0.5 dB is missed at ff (0.517 dB). The crosstalk rows include
-a package (30 fF between the input pins, 0.5 pF per pad and a shared vss bond wire); the bare die
-reads -217 dB or lower, the simulator's floor. The model rows compare the Verilog-A model, fitted at
-each corner from block benches, with the transistor chain at all 32 codes, the odd codes predicted
-from unit counts. The sequencer rows come from its self-checking bench on the model and its reset
-test, and the flow rows from the routed sequencer. The rows after flow_slack_fast are the project's
-own: gain over mismatch at ff and at ss, THD at code 31 and out's move between codes over mismatch at
-ss, vdd's gain to out (the psrr bench), standby with every logic high at 1.62 V, the supply current held at 100 uA and
-the noise at 5 uV at every corner, and THD at codes 31 and 15 at their rated levels and at 35 mV rms
-on the transistors (a stretch row). Four planted faults are caught: the reference's start-up kick
-(startup), the servo's fast-settle capacitor at a quarter of its area (servo_margin), a sequencer
-that samples en instead of clearing with it (sequencer_bench) and, in `signoff/input_stage.toml`, an
-input gate wired to the reference bus (LVS). The drawn input stage alone ends SIGNOFF PASS: DRC
-clean, LVS matched and stage_crosstalk at -106 dB at every corner with the package.
+Every figure below comes from the whole circuit with the input stage as its extracted layout (Magic,
+capacitance only) and the other blocks as schematics with estimated wire loads, from the signoff run
+of revision b5c2c46 in `.ci/run` from a fresh clone on 2026-12-25 (CI=true, empty HOME, eight cores,
+1,446 s), tabulated by `python3 -m palmic.results build/signoff/palmic_preamp`. A mismatch row holds
+ten (gain, thd) or five (wake) fixed-seed samples at tt, the rows ending in _ff ten gain samples at
+ff 1.98 V 70 C, and the rows ending in _ss, thd_code31_mismatch and out_step_mismatch ten samples of
+the points bench at ss 1.62 V 0 C. The rows ending in _hot wake the chain on the electret input at
+70 C on typical and slow parts, with the supply at 1.62 V and at 1.98 V; their worst figure stands
+in the last column. Every binding row is met at every corner and on every sample that it judges, and
+the run ends SIGNOFF PASS; [signoff/pending](signoff/pending) is empty. The wake rows judge mismatch
+at tt only: over five samples at ss 1.62 V 0 C, ff 1.98 V 70 C and ss 1.98 V 70 C the output DC
+misses 2 mV on one or two parts (see the datasheet's known limits). Of the stretch rows, THD at 35
+mV rms is met at every corner and the gain within 0.5 dB is missed at ff (0.517 dB). The crosstalk
+rows include a package (30 fF between the input pins, 0.5 pF per pad and a shared vss bond wire);
+the bare die reads -217 dB or lower, the simulator's floor. The model rows compare the Verilog-A
+model, fitted at each corner from block benches, with the transistor chain at all 32 codes, the odd
+codes predicted from unit counts. The sequencer rows come from its self-checking bench on the model
+and its reset test, and the flow rows from the routed sequencer. The rows after flow_slack_fast are
+the project's own: gain over mismatch at ff and at ss, THD at code 31 and out's move between codes
+over mismatch at ss, vdd's gain to out (the psrr bench), the wake at 70 C, standby with every logic
+high at 1.62 V, the supply current held at 100 uA and the noise at 5 uV at every corner, and THD at
+codes 31 and 15 at their rated levels and at 35 mV rms on the transistors (a stretch row). Four
+planted faults are caught: the reference's start-up kick (startup), the servo's fast-settle
+capacitor at a quarter of its area (servo_margin), a sequencer that samples en instead of clearing
+with it (sequencer_bench) and, in `signoff/input_stage.toml`, an input gate wired to the reference
+bus (LVS). The drawn input stage alone ends SIGNOFF PASS: DRC clean, LVS matched and stage_crosstalk
+at -106 dB at every corner with the package.
 
-| Row | Limit | tt 1.80 V 27 C | ss 1.62 V 0 C | ff 1.98 V 70 C | mismatch, worst | Status |
+| Row | Limit | tt 1.80 V 27 C | ss 1.62 V 0 C | ff 1.98 V 70 C | mismatch or other conditions, worst | Status |
 |---|---|---|---|---|---|---|
-| gain_error | max 1 dB | 0.3525 | 0.2387 | 0.5168 | – | met |
-| gain_error_mismatch | max 1 dB | – | – | – | 0.5752 | met |
+| gain_error | max 1 dB | 0.3528 | 0.2386 | 0.5169 | – | met |
+| gain_error_mismatch | max 1 dB | – | – | – | 0.5754 | met |
 | step_min | min 1 dB | 1.341 | 1.27 | 1.426 | – | met |
 | step_max | max 2 dB | 1.642 | 1.667 | 1.595 | – | met |
-| step_min_mismatch | min 1 dB | – | – | – | 1.211 | met |
+| step_min_mismatch | min 1 dB | – | – | – | 1.212 | met |
 | step_max_mismatch | max 2 dB | – | – | – | 1.686 | met |
-| band_low | max 100 Hz | 36.54 | 32.04 | 45.47 | – | met |
-| band_high | min 10000 Hz | 2.152e+05 | 1.846e+05 | 2.535e+05 | – | met |
-| gain_error_stretch | max 0.5 dB | 0.3525 | 0.2387 | 0.5168 | – | stretch, missed |
+| band_low | max 100 Hz | 36.55 | 32.04 | 45.51 | – | met |
+| band_high | min 10000 Hz | 2.153e+05 | 1.846e+05 | 2.534e+05 | – | met |
+| gain_error_stretch | max 0.5 dB | 0.3528 | 0.2386 | 0.5169 | – | stretch, missed |
 | noise | max 7 uV | 4.101 | 4.111 | 4.119 | – | met |
 | crosstalk | max -60 dB | -106.1 | -105.9 | -106.4 | – | met |
-| wake_dc | max 2 mV | 0.5544 | 0.5719 | 1.452 | – | met |
-| wake_amplitude | max 0.5 dB | 0.03517 | 0.03401 | 0.03553 | – | met |
-| wake_dc_mismatch | max 2 mV | – | – | – | 1.761 | met |
-| wake_amplitude_mismatch | max 0.5 dB | – | – | – | 0.04294 | met |
+| wake_dc | max 2 mV | 0.5673 | 0.5953 | 1.304 | – | met |
+| wake_amplitude | max 0.5 dB | 0.0353 | 0.03406 | 0.03566 | – | met |
+| wake_dc_mismatch | max 2 mV | – | – | – | 1.609 | met |
+| wake_amplitude_mismatch | max 0.5 dB | – | – | – | 0.04301 | met |
 | function_typical | max 1 dB | 0.3147 | – | – | – | met |
-| function | max 1 dB | 0.3147 | 0.1374 | 0.4661 | – | met |
-| standby | max 0.5 uA | 5.588e-05 | 1.095e-05 | 0.0008525 | – | met |
+| function | max 1 dB | 0.3147 | 0.1375 | 0.4663 | – | met |
+| standby | max 0.5 uA | 5.587e-05 | 1.097e-05 | 0.0008525 | – | met |
 | supply | max 100 uA | 73.06 | – | – | – | met |
-| thd | max 1 % | 0.1596 | 0.1857 | 0.1291 | – | met |
-| thd_mismatch | max 1 % | – | – | – | 0.6865 | met |
-| servo_margin | min 60 deg | 73.74 | 76.03 | 70.06 | – | met |
-| reference_startup | max 50 us | 10.33 | 20.68 | 9.64 | – | met |
-| model_gain | max 0.3 dB | 0.0246 | 0.02371 | 0.02988 | – | met |
-| model_thd_35mv | max 3 % | 1.702 | 1.913 | 1.459 | – | stretch, met |
+| thd | max 1 % | 0.1607 | 0.1867 | 0.1279 | – | met |
+| thd_mismatch | max 1 % | – | – | – | 0.6839 | met |
+| servo_margin | min 60 deg | 73.7 | 76.05 | 70 | – | met |
+| reference_startup | max 50 us | 10.2 | 20.7 | 9.646 | – | met |
+| model_gain | max 0.3 dB | 0.02488 | 0.02382 | 0.02985 | – | met |
+| model_thd_35mv | max 3 % | 1.703 | 1.914 | 1.459 | – | stretch, met |
 | sequencer_bench | max 0  | 0 | – | – | – | met |
 | sequencer_reset | max 0  | 0 | – | – | – | met |
 | flow_violations | max 0  | 0 | – | – | – | met |
 | flow_slack_slow | min 0 ns | 0.7513 | – | – | – | met |
 | flow_slack_fast | min 0 ns | 0.2361 | – | – | – | met |
-| gain_error_mismatch_ff | max 1 dB | – | – | – | 0.7202 | met |
-| step_min_mismatch_ff | min 1 dB | – | – | – | 1.375 | met |
+| gain_error_mismatch_ff | max 1 dB | – | – | – | 0.7206 | met |
+| step_min_mismatch_ff | min 1 dB | – | – | – | 1.374 | met |
 | step_max_mismatch_ff | max 2 dB | – | – | – | 1.633 | met |
-| gain_error_mismatch_ss | max 1 dB | – | – | – | 0.8479 | met |
+| gain_error_mismatch_ss | max 1 dB | – | – | – | 0.8478 | met |
 | step_min_mismatch_ss | min 1 dB | – | – | – | 1.123 | met |
 | step_max_mismatch_ss | max 2 dB | – | – | – | 1.709 | met |
-| thd_code31_mismatch | max 1 % | – | – | – | 0.8595 | met |
-| out_step_mismatch | max 10 mV | – | – | – | 0.9774 | met |
-| vdd_to_out | max -46 dB | -47.39 | -46.99 | -46.86 | – | met |
-| standby_logic | max 0.5 uA | 5.151e-05 | 1.095e-05 | 0.001319 | – | met |
+| thd_code31_mismatch | max 1 % | – | – | – | 0.86 | met |
+| out_step_mismatch | max 10 mV | – | – | – | 0.9823 | met |
+| vdd_to_out | max -46 dB | -47.38 | -46.99 | -46.85 | – | met |
+| wake_dc_hot | max 2 mV | – | – | – | 1.311 | met |
+| wake_amplitude_hot | max 0.5 dB | – | – | – | 0.0327 | met |
+| standby_logic | max 0.5 uA | 5.151e-05 | 1.097e-05 | 0.001319 | – | met |
 | supply_corners | max 100 uA | 73.06 | 60.04 | 92.38 | – | met |
 | noise_5uv | max 5 uV | 4.101 | 4.111 | 4.119 | – | met |
-| thd_code31 | max 1 % | 0.7033 | 0.8064 | 0.5889 | – | met |
-| thd_code15 | max 1 % | 0.358 | 0.4038 | 0.3124 | – | met |
-| thd_35mv_transistors | max 3 % | 1.672 | 1.912 | 1.389 | – | stretch, met |
+| thd_code31 | max 1 % | 0.7039 | 0.8068 | 0.586 | – | met |
+| thd_code15 | max 1 % | 0.3587 | 0.4041 | 0.3096 | – | met |
+| thd_35mv_transistors | max 3 % | 1.674 | 1.914 | 1.387 | – | stretch, met |
 
 The curves below come from the same run at tt (input stage extracted), drawn by
 `python3 -m palmic.plots build/signoff/palmic_preamp/spec doc/plots`; the
