@@ -172,19 +172,21 @@ benches run `python3 -m palmic...` with whichever python3 comes first on PATH.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
-prints. Both configurations of revision 70c7cbc end SIGNOFF PASS.
+prints. Both configurations of revision b5c2c46 end SIGNOFF PASS.
 
-CI's time. From fresh clones of revision 70c7cbc (CI=true, empty HOME, nothing else running on the
-machine), `.ci/run` took 4,394 s (73 minutes, green) on two cores (`taskset -c 0,1`, with Debian's
-python3 first on PATH), against the 75 minutes it aims at there and the 120-minute limit, and
-1,843 s (30.7 minutes, green) on all eight cores, 43 s over the 30 minutes CI aims at. Both
-configurations ended SIGNOFF PASS in both runs; the two-core clone had no locked files beside it to compare, so
-its lock check was not applicable there, and the eight-core clone's lock check passed. On two
-cores the benches' jobs took about 7,800 s (gain 3,100 s over 23 runs, wake 1,900 s over 8, model
-870 s over 3, points 810 s over 10 samples at ss, startup 290 s, thd 250 s over 13, thd_levels
-160 s) and the planted faults 336 s. On eight cores the same jobs took 11,000 s, each about 1.4
-times slower beside seven others, and the planted start-up fault (its bench at three corners) runs
-last for 301 s. Nearly all of the time is operating points, which ngspice reaches only by dynamic
-gmin stepping, about 2 s each at tt; doc/failures.rst lists what was tried on them. The two-core
-run has under two minutes to spare. `make gain-mismatch` (90 runs) was not rerun at this revision;
-doc/gain_mismatch.rst names the revision it comes from.
+CI's time. From fresh clones of revision b5c2c46 (CI=true, empty HOME, nothing else running on the
+machine but a few seconds of single-core runs), `.ci/run` took 1,446 s (24 minutes, green) on all
+eight cores, inside the 30 minutes CI aims at, and 4,900 s (82 minutes, green) on two cores
+(`taskset -c 0,1`, with Debian's python3 first on PATH). That is over the 75 minutes CI aims at on
+two cores, and inside the 120-minute limit. Both configurations ended SIGNOFF PASS in both runs; the
+eight-core clone's lock check passed, and the two-core clone had no locked files beside it, so its
+lock check was not applicable. On two cores the benches' jobs took about 9,000 s (gain 3,540 s over
+23 runs, wake 1,610 s over 8, model 1,100 s over 3, points 1,040 s over 10 samples at ss, wake_hot
+410 s over 4, startup 320 s, thd 285 s over 13, thd_levels 175 s) and the planted faults 530 s. The
+same jobs had taken 7,800 s on two cores at revision 70c7cbc, when the run took 4,394 s. The
+wake_hot bench adds 410 s of them and the start-up bench's 10 ms ramp saves about 100 s, while every
+other bench ran 10 % to 25 % slower than in that measurement (gain 3,540 s against 3,100 s for the
+same 23 runs). That difference between the two measurements was not traced. Nearly all of the time
+is operating points, which ngspice reaches only by dynamic gmin stepping, about 2.5 s each at tt;
+doc/failures.rst lists what was tried on them. `make gain-mismatch` (90 runs) was not rerun at this
+revision; doc/gain_mismatch.rst names the revision it comes from.
