@@ -175,7 +175,7 @@ everything that failed is on the list of open items, [signoff/pending](signoff/p
 prints. Both configurations of revision b5c2c46 end SIGNOFF PASS.
 
 CI's time. From fresh clones of revision b5c2c46 (CI=true, empty HOME, nothing else running on the
-machine but a few seconds of single-core runs), `.ci/run` took 1,446 s (24 minutes, green) on all
+machine but under a minute of single-core runs on the other cores during the two-core run), `.ci/run` took 1,446 s (24 minutes, green) on all
 eight cores, inside the 30 minutes CI aims at, and 4,900 s (82 minutes, green) on two cores
 (`taskset -c 0,1`, with Debian's python3 first on PATH). That is over the 75 minutes CI aims at on
 two cores, and inside the 120-minute limit. Both configurations ended SIGNOFF PASS in both runs; the
