@@ -300,7 +300,7 @@ C {lab_pin.sym} 780 1500 0 0 {name=l182 lab=fastbd}
 C {lab_pin.sym} 820 1530 0 1 {name=l183 lab=x}
 C {lab_pin.sym} 820 1500 0 1 {name=l184 lab=mid}
 T {joins CB to x after fast falls} 840 1540 0 0 0.2 0.2 {}
-T {bodies of MSW, MSH and MT1 on mid, in an isolated p-well: their junctions sit at the follower's offset from x, so they do not leak into x and w when hot, and mid follows x while reset, so no junction is forward biased in power-down} 840 1560 0 0 0.2 0.2 {}
+T {bodies of MSW, MSH and MT1 on mid, in an isolated p-well: awake mid is at h, so the junctions sit at the follower's offset from x and do not leak into x and w when hot; in reset mid is at x, and w and h fall below it only while the follower recharges CB at a wake} 840 1560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MSH W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l185 lab=w}
 C {lab_pin.sym} 1180 1500 0 0 {name=l186 lab=fast}
@@ -336,7 +336,7 @@ T {wire load estimate} 3240 1540 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3600 1500 0 0 {name=CW5 m=1 value=16f footprint=1206 device="well estimate"}
 C {lab_pin.sym} 3600 1470 0 1 {name=lCW5a lab=vdd}
 C {lab_pin.sym} 3600 1530 0 1 {name=lCW5b lab=mid}
-T {the switches' p-well to its deep n-well on vdd, 6 um x 6 um estimated; the kit's diode for it carries a 1 nOhm series resistance that stalls the transient, and its 0.1 pA at 70 C goes to h} 3640 1540 0 0 0.2 0.2 {}
+T {the switches' p-well to its deep n-well on vdd, 6 um x 6 um estimated; the kit's diode for it carries a 0.9 nOhm series resistance that stalls the transient; its 0.1 pA at 70 C goes to h awake and to ref in reset} 3640 1540 0 0 0.2 0.2 {}
 T {follower} 0 1720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MB1 W=20 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l205 lab=ftail}

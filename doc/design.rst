@@ -266,15 +266,22 @@ x started up to 83 mV from its null at 1.98 V and 70 C and was still slewing whe
 Leakage into x matters at 70 C because it is multiplied by the division. The OTA must cancel it
 with a current of the leakage times 2048 in normal mode at code 31, against 256 in fast-settle, so
 the null moves when fast falls. The bodies of MSW, MSH and MT1 therefore sit in an isolated p-well
-on mid, the T-switch's middle node, and MXCA's two fingers share one drain on x. Awake, mid is held
-at h, so those junctions see only the follower's offset from x. While reset, mid is at x, so no
-junction is forward biased in power-down, when CB still holds w near its last null (on h the bodies
-sat up to 0.29 V above x and mid then). At the start of a wake from an empty CB, w and h lag x by up
-to 0.33 V for 1 us (ss 1.98 V 70 C) to 14 us (ss 1.62 V 0 C) while the follower comes up, and the
-junctions on w and h are forward biased that long. This brought the shift between the fast and normal nulls at code 31 from -0.88 mV
-to -0.40 mV at tt 1.98 V 70 C and from -1.26 mV to -0.60 mV at ss 1.98 V 70 C, at out (servo bench,
-``signoff sim`` on the circuits of 760854d and d3e05a4). The rest comes from junctions along the
-divider stacks.
+on mid, the T-switch's middle node, and MXCA's two fingers share one drain on x. This brought the
+shift between the fast and normal nulls at code 31 from -0.88 mV to -0.40 mV at tt 1.98 V 70 C and
+from -1.26 mV to -0.60 mV at ss 1.98 V 70 C, at out (servo bench, ``signoff sim`` on the circuits of
+760854d and d3e05a4). The rest comes from junctions along the divider stacks.
+
+Awake, MT3 holds mid at h, so those junctions see only the follower's offset from x (about 2 mV).
+While reset, mid is at x, so no junction is forward biased through power-down (on h the bodies sat
+up to 0.29 V above x and mid there). The stretch after pd is the exception. ref, and with it x and
+mid, rises faster than the follower can recharge CB, so w and h fall below mid for a few
+microseconds. After a short standby, in which CB still holds w near its last null, this reaches
+about 75 mV at 1.98 V 70 C, 35 mV at tt 1.8 V 27 C and 20 mV or less at 1.62 V. At 70 C CB droops
+towards x's standby level within about a second (w fell from 319 mV to 135 mV in 1 s at ss 1.98 V 70
+C), so after a longer standby a wake starts from an empty CB, and w and h then lie up to 0.35 V
+below mid, by more than 0.1 V for 1 us (ff 1.98 V 70 C) to 15 us (ss 1.62 V 0 C). The forward
+current is about 2 nA for those junctions, and its charge moves CB by under 0.1 mV (wake transients
+with the servo's nodes saved, and a DC sweep of one such junction at ss 70 C).
 
 .. csv-table:: Servo at code 31 and code 3, servo bench in the signoff run of revision b5c2c46, nominal samples
    :header: Corner, "Unity, normal, code 31 / 3", "Unity, fast, code 31 / 3", "Margin, fast, code 31", "Null shift, fast to normal"

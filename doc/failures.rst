@@ -529,5 +529,5 @@ Runs are ``signoff sim`` on nominal parts, with the input stage extracted, unles
 
    "wake_dc_hot 6.98 mV at tt and 26.83 mV at ss, 1.98 V 70 C", "The stretch that holds x's reset ends 3 us to 5 us after pd at 1.98 V and 70 C, because the reference's start-up overshoot empties it. ref was then 72 mV to 83 mV above its final level, x started that far from its null, and fast-settle, slewing at about 0.3 mV/us, had not reached it when fast fell", "Attempt 1: CS's lower plate on ref, so x follows ref while it settles. wake_dc_hot 1.78 mV at tt and 2.10 mV at ss, 1.98 V 70 C (wake bench, four wakes)"
    "After attempt 1, 2.10 mV at ss 1.98 V 70 C", "The fast and normal nulls at code 31 differed by -0.88 mV (tt) to -1.33 mV (ss) at 70 C. Junction leakage into x and w is multiplied by the division, 256 in fast-settle and 2048 in normal mode at code 31. With the junctions of the five devices on x and w removed from the netlist the shift at ss 1.98 V 70 C fell from -1.26 mV to -0.37 mV", "Attempt 2: the bodies of MSW, MSH and MT1 in an isolated p-well, and MXCA's drain shared by two fingers. Null shift -0.60 mV, wake_dc_hot 1.31 mV worst"
-   "With the bodies on h, h sat up to 0.29 V above x and mid in power-down and early in each wake (found by the review of the change, over mismatch at ff and nominal at ss 70 C)", "In power-down MSH ties h to w, which CB holds near its last null, while the reset pulls x and mid to ref, near 0 V", "Attempt 3: the bodies on mid, the T-switch's middle node, which is at x while reset and at h otherwise. The same wake and servo figures. Left: at the first wake from an empty CB, w and h lag mid by up to 0.33 V for 1 us to 14 us"
-   "With the kit's p-well to deep n-well diode on mid, each wake run took over 15 minutes where it took 2", "The diode's model carries a series resistance of 0.9 nOhm, and its internal node stalls the transient", "The well is a 16 fF capacitance estimate to vdd, like the wire loads. Its leakage, about 0.1 pA at 70 C, goes to h and is not simulated"
+   "With the bodies on h, h sat up to 0.29 V above x and mid in power-down and early in each wake (found by the review of the change, over mismatch at ff and nominal at ss 70 C)", "In power-down MSH ties h to w, which CB holds near its last null, while the reset pulls x and mid to ref, near 0 V", "Attempt 3: the bodies on mid, the T-switch's middle node, which is at x while reset and at h otherwise. The same wake and servo figures. Left: during the stretch after pd, w and h fall below mid while the follower recharges CB, by up to 0.35 V (above 0.1 V for 1 us to 15 us) when CB has emptied in a standby of a second or more at 70 C"
+   "With the kit's p-well to deep n-well diode on mid, each wake run took over 15 minutes where it took 2", "The diode's model carries a series resistance of 0.9 nOhm, and its internal node stalls the transient", "The well is a 16 fF capacitance estimate to vdd, like the wire loads, and its leakage of about 0.1 pA at 70 C is not simulated. A copy of the diode's card with the series resistance removed, tried in place of the estimate at ss 1.98 V 70 C, moved out's mean in the wake window by 3 uV"
