@@ -59,8 +59,9 @@ wrdata startup_2.txt i(vref) v(vdd)
 
 * 10 ms supply ramp, in 5 us steps: the reference is up long before vdd reaches 1.62 V. Against 2 us
 * steps the worst start time at tt stayed at 10.42 us, and the planted start-up fault still fails the
-* row at every corner (signoff sim of the startup bench on the circuit of revision 872c963); the run
-* takes 20 s where it took 55 s
+* row at every corner (signoff sim of the startup bench on the circuit of revision 872c963). At tt the
+* run took 28 s in the two-core CI run of b5c2c46, against 55 s in 2 us steps in a signoff sim of
+* 872c963 beside other jobs
 alterparam ramp=10m
 reset
 op

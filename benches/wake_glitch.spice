@@ -6,12 +6,7 @@ ven len 0 pwl(0 0 225u 0 225.01u {vdd} 800.5u {vdd} 800.51u 0 805.5u 0 805.51u {
 * the clock runs throughout, rising on multiples of 10 us
 vclk lclk 0 pulse(0 {vdd} 10u 10n 10n 4.99u 10u)
 
-aadc [clk rst_n en] [dclk drst den] bridge_in
-* one threshold: a band of unknown between two would give Icarus a posedge at 0 to x and again at x to 1
-.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
-aseq [dclk drst den] [dpd dfast dready] sequencer
-adac [dpd dfast dready] [pdseq fastseq readyseq] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
+.include wake_sequencer.spice
 
 * The first step must end inside d_cosim's 1 ns output delay, or the sequencer's reset values,
 * which Icarus gives at time zero, reach pd and fast late with a negative-delay warning. The first

@@ -6,11 +6,7 @@ ven len 0 pwl(0 0 225u 0 225.01u {vdd} 1650u {vdd} 1650.01u 0 1975u 0 1975.01u {
 
 * the clock (vclk on lclk) comes from palmic.wakebench, in bursts around each enable as for wake_tran.spice
 
-aadc [clk rst_n en] [dclk drst den] bridge_in
-.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
-aseq [dclk drst den] [dpd dfast dready] sequencer
-adac [dpd dfast dready] [pdseq fastseq readyseq] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
+.include wake_sequencer.spice
 
 * tran 10n for d_cosim's first step, as in wake_tran.spice
 .control

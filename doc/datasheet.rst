@@ -377,6 +377,6 @@ Open items of this revision, from the project's list:
 
 .. begin limits
 
-Nothing is open in this revision.
+- ``wake_mismatch_ss_ff``: the wake's output DC misses 2 mV on some parts over five samples at ss 1.62 V 0 C (3.27 mV), ff 1.98 V 70 C (2.23 mV) and ss 1.98 V 70 C (2.80 mV), from the spread of the servo's fast-to-normal null shift; not repaired, and no row judges it yet
 
 .. end limits

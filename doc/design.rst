@@ -281,7 +281,7 @@ towards x's standby level within about a second (w fell from 319 mV to 135 mV in
 C), so after a longer standby a wake starts from an empty CB, and w and h then lie up to 0.35 V
 below mid, by more than 0.1 V for 1 us (ff 1.98 V 70 C) to 15 us (ss 1.62 V 0 C). The forward
 current is about 2 nA for those junctions, and its charge moves CB by under 0.1 mV (wake transients
-with the servo's nodes saved, and a DC sweep of one such junction at ss 70 C).
+with the servo's nodes saved, and a DC sweep of one such junction at ss 70 C, on d3e05a4).
 
 .. csv-table:: Servo at code 31 and code 3, servo bench in the signoff run of revision b5c2c46, nominal samples
    :header: Corner, "Unity, normal, code 31 / 3", "Unity, fast, code 31 / 3", "Margin, fast, code 31", "Null shift, fast to normal"

@@ -522,7 +522,9 @@ Wake at 70 C on typical and slow parts
 The wake rows ran at the three sign-off corners only, where slow parts are cold. At 70 C and 1.98 V
 the output DC after a wake missed 2 mV on typical and slow parts: wake_dc_hot read 6.98 mV at tt and
 26.83 mV at ss (``signoff sim`` of the wake_hot bench on the circuit of 760854d, nominal parts).
-Runs are ``signoff sim`` on nominal parts, with the input stage extracted, unless samples are named.
+Runs are ``signoff sim`` on nominal parts, with the input stage extracted, unless samples are named:
+attempt 1 on the rows' revision da1b375 with CS alone moved (not committed), attempt 2 on d5261aa and
+attempt 3 on d3e05a4.
 
 .. csv-table::
    :header: What failed, Cause, Fix
@@ -531,3 +533,23 @@ Runs are ``signoff sim`` on nominal parts, with the input stage extracted, unles
    "After attempt 1, 2.10 mV at ss 1.98 V 70 C", "The fast and normal nulls at code 31 differed by -0.88 mV (tt) to -1.33 mV (ss) at 70 C. Junction leakage into x and w is multiplied by the division, 256 in fast-settle and 2048 in normal mode at code 31. With the junctions of the five devices on x and w removed from the netlist the shift at ss 1.98 V 70 C fell from -1.26 mV to -0.37 mV", "Attempt 2: the bodies of MSW, MSH and MT1 in an isolated p-well, and MXCA's drain shared by two fingers. Null shift -0.60 mV, wake_dc_hot 1.31 mV worst"
    "With the bodies on h, h sat up to 0.29 V above x and mid in power-down and early in each wake (found by the review of the change, over mismatch at ff and nominal at ss 70 C)", "In power-down MSH ties h to w, which CB holds near its last null, while the reset pulls x and mid to ref, near 0 V", "Attempt 3: the bodies on mid, the T-switch's middle node, which is at x while reset and at h otherwise. The same wake and servo figures. Left: during the stretch after pd, w and h fall below mid while the follower recharges CB, by up to 0.35 V (above 0.1 V for 1 us to 15 us) when CB has emptied in a standby of a second or more at 70 C"
    "With the kit's p-well to deep n-well diode on mid, each wake run took over 15 minutes where it took 2", "The diode's model carries a series resistance of 0.9 nOhm, and its internal node stalls the transient", "The well is a 16 fF capacitance estimate to vdd, like the wire loads, and its leakage of about 0.1 pA at 70 C is not simulated. A copy of the diode's card with the series resistance removed, tried in place of the estimate at ss 1.98 V 70 C, moved out's mean in the wake window by 3 uV"
+
+Over mismatch the wake still misses 2 mV at ss and ff on some parts. Five samples of the wake bench
+on d3e05a4 gave 3.27 mV and 2.22 mV (samples 2 and 3) at ss 1.62 V 0 C, 2.23 mV and 2.17 mV (samples
+2 and 4) at ff 1.98 V 70 C, and 2.80 mV (sample 2) at ss 1.98 V 70 C. Before attempt 1 the same
+seeds gave 3.25 mV, 4.08 mV and 43.9 mV on sample 2. The cause is the spread of the shift between
+the fast and normal nulls over mismatch (about 0.7 mV sigma at ss 1.98 V 70 C, six samples of the
+servo bench on d5261aa), which these attempts leave as it is. It is not repaired, and it is listed in
+signoff/pending.
+
+CI's time after these changes
+-----------------------------
+
+With the wake_hot bench, a fresh clone of b5c2c46 took 4,900 s on two cores, over the 75 minutes
+CI aims at there (1,446 s on eight cores). The start-up bench's 10 ms ramp in 5 us steps saved about
+100 s of the 410 s that wake_hot adds. These were tried and did not help, on decks of that run:
+the wake transient in 4 us steps (four wakes in 156 s to 198 s a run against 173 s to 194 s, beside
+other jobs), a nodeset of the reference's start-up nodes s, x and r for the gain bench's operating
+points (13.0 s and 14.3 s for four against 14.4 s), and itl2 = 400 for the model bench's ceiling sweep
+(120 s against 121 s for the stage 3 deck). In that deck at tt the standby transient takes 77 s and
+the ceiling sweep 51 s.

@@ -22,8 +22,8 @@ RUNS = {"tran": ((1, 0), (2, 0), (3, 1), (4, 1)),  # (enable edge, input: 0 elec
 # The sequencer counts only from en to ready, and en low clears it at once, so the transient's clock
 # runs in bursts around each enable of wake_tran.spice. Clock edges through the measurement windows
 # would only add time steps, more than doubling the run time, though no node of the chain sees them.
-CLOCK_BURSTS = {"tran": ((220e-6, 42), (1970e-6, 42), (3720e-6, 42), (5470e-6, 42)),  # first rising edge, ticks
-                "hot": ((220e-6, 42), (1970e-6, 42))}
+CLOCK_BURSTS = {"tran": ((220e-6, 42), (1970e-6, 42), (3720e-6, 42), (5470e-6, 42))}  # first rising edge, ticks
+CLOCK_BURSTS["hot"] = CLOCK_BURSTS["tran"][:2]
 
 
 def run(folder, name, lines):
