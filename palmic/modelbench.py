@@ -3,6 +3,8 @@
 Run by signoff as a command bench (SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set). Prints
 gain_error_db (model against transistors at 1 kHz, worst of 32 codes), predicted_error_db (the
 worst of the 16 odd codes, whose stage 3 tail and g_m no fit has seen) and thd_35mv_pct (the model).
+At the corner whose fit the model file's defaults are (SIGNOFF_CORNER), it also prints
+defaults_error_db: the model instanced with no parameter given against the same transistor gains.
 """
 
 import os
@@ -31,6 +33,9 @@ FINE_WEIGHTS = (32, 38, 46, 55)
 
 # an output edge is fitted where 1 % to 50 % of the current is lost
 EDGE_LOSS = (0.01, 0.5)
+
+# the corner whose fit the model file ships as its default parameters
+DEFAULTS_CORNER = "tt_1v80_27c"
 
 # model defaults the fit leaves alone; the input divider follows from them
 R_SERIES = 500.0
@@ -267,8 +272,10 @@ def simulate(folder, name, lines):
 
 
 def instance_line(parameters):
-    terms = " ".join(f"{name}={value:.9g}" for name, value in {**device_counts(), **parameters}.items())
-    return f"ndut vdd 0 in_mic in_pzo out sel range g3 g2 g1 g0 pd fast palmic_fitted {terms}"
+    """The model's instance with the device counts and `parameters`, or with no parameter given for None."""
+    terms = "" if parameters is None else " " + " ".join(
+        f"{name}={value:.9g}" for name, value in {**device_counts(), **parameters}.items())
+    return f"ndut vdd 0 in_mic in_pzo out sel range g3 g2 g1 g0 pd fast palmic_fitted{terms}"
 
 
 def model_lines(root, header, parameters, osdi, control=None):
@@ -333,6 +340,15 @@ def environment():
     return folder, root, header, netlist, osdi
 
 
+def model_gains(folder, root, header, parameters, osdi):
+    """The model's gains in dB at the 32 codes from model.spice, run in `folder`."""
+    log = simulate(folder, "model", model_lines(root, header, parameters, osdi))
+    gains = post.logged_values(log, "model_gain_db")
+    if len(gains) != 32:
+        raise measure.MeasureError(f"the model run in {folder} gave {len(gains)} gains, not 32")
+    return gains
+
+
 def main():
     try:
         folder, root, header, netlist, osdi = environment()
@@ -350,10 +366,7 @@ def main():
               f"{measured:.3f} % on the transistors")
 
         transistor_db = [chain_gain(folder / f"chain_{code}.txt") for code in range(32)]
-        log = simulate(folder, "model", model_lines(root, header, parameters, osdi))
-        model_db = post.logged_values(log, "model_gain_db")
-        if len(model_db) != 32:
-            raise measure.MeasureError(f"the model run gave {len(model_db)} gains, not 32")
+        model_db = model_gains(folder, root, header, parameters, osdi)
         worst, code = measure.worst_difference(model_db, transistor_db)
         odd = list(range(1, 32, 2))
         predicted, index = measure.worst_difference([model_db[code] for code in odd],
@@ -365,10 +378,23 @@ def main():
         print(f"worst difference at code {code}, worst predicted at code {odd[index]}")
         data = post.table(folder / "model_thd.txt", 1)
         thd_35mv = measure.thd(data[:, 0], data[:, 1], TONE_HZ, periods=5)
+
+        # the model as shipped, in a folder of its own so that its THD record stays apart
+        defaults = None
+        if os.environ.get("SIGNOFF_CORNER") == DEFAULTS_CORNER:
+            shipped = folder / "defaults"
+            shipped.mkdir(exist_ok=True)
+            defaults_db = model_gains(shipped, root, header, None, osdi)
+            for index_code, (modelled, measured) in enumerate(zip(defaults_db, transistor_db)):
+                print(f"code {index_code}: model with its defaults {modelled:.4f} dB, difference {modelled - measured:+.4f} dB")
+            defaults, code = measure.worst_difference(defaults_db, transistor_db)
+            print(f"worst difference of the model with its defaults at code {code}")
     except measure.MeasureError as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     print(f"gain_error_db = {worst:.6g}")
+    if defaults is not None:
+        print(f"defaults_error_db = {defaults:.6g}")
     print(f"predicted_error_db = {predicted:.6g}")
     print(f"thd_35mv_pct = {thd_35mv:.6g}")
     return 0

@@ -176,3 +176,15 @@ def test_documents_read_the_offset_option():
 def test_documents_name_the_offset_they_ran():
     assert "offset3) is 0 mV, the nominal part" in " ".join(modeldoc.model_note(0.0))
     assert "is -2 mV, a part with an offset" in " ".join(modeldoc.model_note(-0.002))
+
+
+# instances
+
+def test_instance_without_parameters_ships_the_defaults():
+    line = modelbench.instance_line(None)
+    assert line.split()[-1] == "palmic_fitted" and "=" not in line
+
+
+def test_instance_with_parameters_carries_the_device_counts():
+    terms = modelbench.instance_line({"io3": 1e-5}).split()[15:]
+    assert "io3=1e-05" in terms and "units3_3=72" in terms and "fine3_3=55" in terms
