@@ -372,7 +372,8 @@ servo_hz and servo_fast_hz are fitted at code 31, where stage 3's gain is servo_
 the sensed error is scaled by 2 per tail group below the top one, as the circuit's division is, and
 in fast-settle it is not, so the model's fast-settle slows at the low codes as the circuit's does. Input-referred white and flicker noise sit at
 stage 1's input. Logic pins are read as smooth levels, because OpenVAF handles continuous-time
-models only. The default parameters are the tt fit of the run below.
+models only. The default parameters are the model bench's fit at tt_1v80_27c, to four digits, from
+its run on revision 8d933f9.
 
 V_os3 (offset3) is a DC offset at stage 3's input, 0 by default, which is the nominal part. The
 servo holds out at rep_level, so on a part with an offset the servo moves o2 until stage 3 is
@@ -399,8 +400,9 @@ The law is therefore::
     g_m/I_D = k_group + s ln(I_t3 / 1 uA),
 
 with one offset k per group (gm_id3_0 to gm_id3_3) and one slope s (gm_id3_slope) shared by all.
-The slope moves with the corner (-0.11 per neper at ss 0 C, -0.35 at tt, -0.77 at ff 70 C), which
-is why the model is fitted at each corner rather than carried over from tt.
+The slope moves with the corner (+0.01 per neper at ss 0 C, -0.24 at tt, -0.69 at ff 70 C in the
+signoff run of revision 92632df), which is why the model is fitted at each corner rather than
+carried over from tt.
 
 What is fitted and what is predicted
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -447,8 +449,12 @@ The bench then runs the whole transistor chain at all 32 codes from the electret
 block benches, and the fitted model at the same 32 codes. It prints the worst difference at 1 kHz
 over all 32 codes as gain_error_db (the row model_gain, at most 0.3 dB), the worst over the 16 odd
 codes as predicted_error_db, and the model's THD at 35 mV rms and code 0 as thd_35mv_pct (the
-stretch row model_thd_35mv, at most 3 %). As a check of the law's linear range it also prints stage
-3's third harmonic in the stage 3 bench's tone run against that of tanh(v / V_L3) on the same drive.
+stretch row model_thd_35mv, at most 3 %). At tt it also runs the model instanced with no parameter
+given, that is with the defaults it ships, at the same 32 codes, in a folder of its own, and prints
+the worst difference as defaults_error_db (the project's row model_defaults_gain, at most 0.3 dB),
+so that the defaults cannot drift from the circuit unseen. As a check of the law's linear range it
+also prints stage 3's third harmonic in the stage 3 bench's tone run against that of tanh(v / V_L3)
+on the same drive.
 
 Each ac analysis finds its own operating point, so the chain runs no separate one. Every operating
 point of the whole chain comes from gmin stepping, because ngspice's first Newton pass from its

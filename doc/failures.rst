@@ -553,3 +553,24 @@ other jobs), a nodeset of the reference's start-up nodes s, x and r for the gain
 points (13.0 s and 14.3 s for four against 14.4 s), and itl2 = 400 for the model bench's ceiling sweep
 (120 s against 121 s for the stage 3 deck). In that deck at tt the standby transient takes 77 s and
 the ceiling sweep 51 s.
+
+Model's shipped defaults 3.5 dB low
+-----------------------------------
+
+The model file gives the model bench's tt fit as its default parameters, but the bench fits every
+parameter at its corner before it compares, so the defaults that a user gets were never judged. Run
+with no parameter given against the transistor chain at tt (``signoff sim`` of the model bench at
+tt on 8d933f9, which adds that run and the row model_defaults_gain), the model of 92632df read low
+at every code: 3.488 dB at code 16, 3.454 dB at code 0, 0.11 dB to 0.16 dB at codes 12 to 15 and
+28 to 31.
+
+Cause: the defaults came from a tt fit made before the DAC's io and replica were cascoded and the
+servo moved onto out. io3 was 11.24 uA where io is now 10.55 uA, while rep_level (0.528 V) was
+already the new one, so io3 R_G (0.562 V) stood 34 mV above rep_level. The model's servo holds out
+at rep_level, so it unbalanced stage 3's pair by most of its tail where the tail is smallest, which
+cuts g_m3 most at codes 0 and 16. Other defaults were stale as well, among them vlin2 (0.96 V
+against 0.44 V), servo_fast_hz (8.1 kHz against 3.8 kHz) and gm_id3_slope (-0.35 against -0.24).
+
+Fix: every fitted default is now the tt fit of 8d933f9, to four digits. The same run on the new
+file gives model_defaults_gain 0.023 dB (code 15), against 0.025 dB for the model fitted in the
+run (model_gain). The row stays, so that the defaults are judged in every signoff run.

@@ -30,24 +30,24 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
     (*type="instance"*) parameter real clamp_slope = 0.04 from (0:inf);
 
     // stage 1, per input
-    (*type="instance"*) parameter real gain1_mic = 1.377 from (0:inf);
-    (*type="instance"*) parameter real gain1_pzo = 1.377 from (0:inf);
-    (*type="instance"*) parameter real vlin1 = 0.3289 from (0:inf);
-    (*type="instance"*) parameter real pole1_hz = 1.168e+06 from (0:inf);
+    (*type="instance"*) parameter real gain1_mic = 1.345 from (0:inf);
+    (*type="instance"*) parameter real gain1_pzo = 1.345 from (0:inf);
+    (*type="instance"*) parameter real vlin1 = 0.327 from (0:inf);
+    (*type="instance"*) parameter real pole1_hz = 1.236e+06 from (0:inf);
 
     // stage 2, per range
-    (*type="instance"*) parameter real gain2_range0 = 0.71 from (0:inf);
-    (*type="instance"*) parameter real gain2_range1 = 11.31 from (0:inf);
-    (*type="instance"*) parameter real vlin2 = 0.9615 from (0:inf);
-    (*type="instance"*) parameter real pole2_hz = 3.229e+05 from (0:inf);
+    (*type="instance"*) parameter real gain2_range0 = 0.7412 from (0:inf);
+    (*type="instance"*) parameter real gain2_range1 = 11.88 from (0:inf);
+    (*type="instance"*) parameter real vlin2 = 0.4373 from (0:inf);
+    (*type="instance"*) parameter real pole2_hz = 2.998e+05 from (0:inf);
 
     // Stage 3 tail: one unit current per group (g3 g2), times the group's units of the stage 3
     // line and the fine weight (g1 g0) over the first one. The counts are the DAC's devices and
     // are never fitted.
-    (*type="instance"*) parameter real unit3_0 = 1.331e-07 from (0:inf);
-    (*type="instance"*) parameter real unit3_1 = 1.331e-07 from (0:inf);
-    (*type="instance"*) parameter real unit3_2 = 1.331e-07 from (0:inf);
-    (*type="instance"*) parameter real unit3_3 = 1.331e-07 from (0:inf);
+    (*type="instance"*) parameter real unit3_0 = 1.301e-07 from (0:inf);
+    (*type="instance"*) parameter real unit3_1 = 1.301e-07 from (0:inf);
+    (*type="instance"*) parameter real unit3_2 = 1.301e-07 from (0:inf);
+    (*type="instance"*) parameter real unit3_3 = 1.301e-07 from (0:inf);
     (*type="instance"*) parameter real units3_0 = 9 from (0:inf);
     (*type="instance"*) parameter real units3_1 = 18 from (0:inf);
     (*type="instance"*) parameter real units3_2 = 36 from (0:inf);
@@ -57,20 +57,20 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
     (*type="instance"*) parameter real fine3_2 = 46 from (0:inf);
     (*type="instance"*) parameter real fine3_3 = 55 from (0:inf);
     // stage 3 pair's g_m / I_D per tail group (g3 g2) at 1 uA, and its slope against ln(I_t3 / 1 uA)
-    (*type="instance"*) parameter real gm_id3_0 = 17.17 from (0:inf);
-    (*type="instance"*) parameter real gm_id3_1 = 17.26 from (0:inf);
-    (*type="instance"*) parameter real gm_id3_2 = 17.44 from (0:inf);
-    (*type="instance"*) parameter real gm_id3_3 = 17.92 from (0:inf);
-    (*type="instance"*) parameter real gm_id3_slope = -0.3507;
+    (*type="instance"*) parameter real gm_id3_0 = 17.39 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_1 = 17.49 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_2 = 17.6 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_3 = 17.83 from (0:inf);
+    (*type="instance"*) parameter real gm_id3_slope = -0.2416;
     // io into out, stage 3's pole
-    (*type="instance"*) parameter real io3 = 1.124e-05 from [0:inf);
-    (*type="instance"*) parameter real pole3_hz = 3.576e+06 from (0:inf);
+    (*type="instance"*) parameter real io3 = 1.055e-05 from [0:inf);
+    (*type="instance"*) parameter real pole3_hz = 3.516e+06 from (0:inf);
     // Output limits: out where the p side has lost half its current, io's edge below vdd, each
     // with the e-fold width of the loss, and where the mirror's sink fades
-    (*type="instance"*) parameter real ceiling3 = 1.305 from (0:inf);
-    (*type="instance"*) parameter real ceiling3_width = 0.04352 from (0:inf);
-    (*type="instance"*) parameter real headroom_io = 0.04685 from (0:inf);
-    (*type="instance"*) parameter real headroom_io_width = 0.04637 from (0:inf);
+    (*type="instance"*) parameter real ceiling3 = 1.324 from (0:inf);
+    (*type="instance"*) parameter real ceiling3_width = 0.04554 from (0:inf);
+    (*type="instance"*) parameter real headroom_io = 0.0583 from (0:inf);
+    (*type="instance"*) parameter real headroom_io_width = 0.03891 from (0:inf);
     (*type="instance"*) parameter real floor3 = 0.1 from (0:inf);
     // output node
     (*type="instance"*) parameter real r_out = 1e9 from (0:inf);
@@ -79,21 +79,21 @@ module palmic_preamp_model(vdd, vss, in_mic, in_pzo, out, sel, range, g3, g2, g1
     (*type="instance"*) parameter real offset3 = 0;
 
     // offset servo
-    (*type="instance"*) parameter real servo_hz = 14.14 from (0:inf);
-    (*type="instance"*) parameter real servo_fast_hz = 8103 from (0:inf);
+    (*type="instance"*) parameter real servo_hz = 11.84 from (0:inf);
+    (*type="instance"*) parameter real servo_fast_hz = 3794 from (0:inf);
     (*type="instance"*) parameter real servo_dc_gain = 1e3 from (0:inf);
     // The servo holds out at rep_level. Its crossovers are fitted at code 31, where stage 3's gain
     // from o2 to out is servo_gain; in normal mode it divides by 2 per tail group below the top one.
-    (*type="instance"*) parameter real rep_level = 0.528 from (0:inf);
-    (*type="instance"*) parameter real servo_gain = 6.8 from (0:inf);
+    (*type="instance"*) parameter real rep_level = 0.5276 from (0:inf);
+    (*type="instance"*) parameter real servo_gain = 6.906 from (0:inf);
 
     // input-referred noise, white density and flicker density at 1 Hz
-    (*type="instance"*) parameter real noise_white = 3.125e-08 from [0:inf);
-    (*type="instance"*) parameter real noise_flicker = 1.077e-06 from [0:inf);
+    (*type="instance"*) parameter real noise_white = 3.204e-08 from [0:inf);
+    (*type="instance"*) parameter real noise_flicker = 1.065e-06 from [0:inf);
 
     // supply current without stage 3's tail, and in power-down
-    (*type="instance"*) parameter real i_core = 4.554e-05 from [0:inf);
-    (*type="instance"*) parameter real i_standby = 8.163e-10 from [0:inf);
+    (*type="instance"*) parameter real i_core = 4.642e-05 from [0:inf);
+    (*type="instance"*) parameter real i_standby = 2.32e-09 from [0:inf);
 
     real supply, half, on, level_sel, level_range, level_fast, level_pd;
     real l3, l2, l1, l0, tail3, gm_id3, vlin3, swing3, i_p, i_n, i_io, i_source, i_sink;

@@ -31,6 +31,8 @@ SOURCES = {
     "sequencer": "RTL in Icarus, with the model",
     "flow": "routed sequencer, stock flow",
 }
+# a figure whose source is not its bench's
+FIGURE_SOURCES = {"model.defaults_error_db": "model with its defaults, against transistors"}
 TRANSISTORS = "transistors, input stage extracted"
 
 
@@ -132,7 +134,7 @@ def electrical(folder):
                                    "missed" if any(beyond(row, number) for number in numbers) else "met")
         else:
             state = {"pass": "met", "fail": "missed", "error": "no figure"}.get(status.get(name), "no status")
-        source = SOURCES.get(bench, TRANSISTORS)
+        source = FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench, TRANSISTORS))
         if bench.startswith("wake"):
             source += ", RTL sequencer"
         cells = [name, limit(row), row.get("unit", ""),

@@ -61,13 +61,14 @@ the stretch rows, THD at 35 mV rms is met at every corner and the gain within 0.
 (0.517 dB). The crosstalk rows include a package (30 fF between the input pins, 0.5 pF per pad and a
 shared vss bond wire); the bare die reads -217 dB or lower, the simulator's floor. The model rows
 compare the Verilog-A model, fitted at each corner from block benches, with the transistor chain at
-all 32 codes, the odd codes predicted from unit counts. The sequencer rows come from its
+all 32 codes, the odd codes predicted from unit counts; model_defaults_gain compares the model with
+the defaults it ships, which are the tt fit, at tt. The sequencer rows come from its
 self-checking bench on the model and its reset test, and the flow rows from the routed sequencer.
 The rows after flow_slack_fast are the project's own: gain over mismatch at ff and at ss, THD at
 code 31 and out's move between codes over mismatch at ss, vdd's gain to out (the psrr bench), the
 wake at 70 C, standby with every logic high at 1.62 V, the supply current held at 100 uA and the
-noise at 5 uV at every corner, and THD at codes 31 and 15 at their rated levels and at 35 mV rms on
-the transistors (a stretch row). Four planted faults are caught: the reference's start-up kick
+noise at 5 uV at every corner, THD at codes 31 and 15 at their rated levels and at 35 mV rms on
+the transistors (a stretch row), and the model with its defaults at tt. Four planted faults are caught: the reference's start-up kick
 (startup), the servo's fast-settle capacitor at a quarter of its area (servo_margin), a sequencer
 that samples en instead of clearing with it (sequencer_bench) and, in `signoff/input_stage.toml`, an
 input gate wired to the reference bus (LVS). The drawn input stage alone ends SIGNOFF PASS: DRC
