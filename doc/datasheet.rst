@@ -17,7 +17,7 @@ SystemVerilog wake sequencer releases power-down and holds the servo in its fast
 the chain wakes.
 
 The figures in this datasheet, in its text as in its tables, come from the fresh-clone signoff run
-of revision b5c2c46 (input stage extracted, the other blocks schematics) unless another run is
+of revision 39bc0f0 (input stage extracted, the other blocks schematics) unless another run is
 named beside them.
 
 Pins
@@ -264,7 +264,7 @@ schematics with estimated wire loads.
 
 .. begin run
 
-The figures in the tables below come from the signoff run of revision b5c2c46 in .ci/run from a fresh clone on 2026-12-25.
+The figures in the tables below come from the signoff run of revision 39bc0f0 in .ci/run from a fresh clone on 2026-12-25.
 
 .. end run
 
@@ -321,6 +321,7 @@ The figures in the tables below come from the signoff run of revision b5c2c46 in
    "thd_code31", "max 1", "%", "0.586", "0.7039", "0.8068", "three corners", "transistors, input stage extracted", "met"
    "thd_code15", "max 1", "%", "0.3096", "0.3587", "0.4041", "three corners", "transistors, input stage extracted", "met"
    "thd_35mv_transistors", "max 3", "%", "1.387", "1.674", "1.914", "three corners", "transistors, input stage extracted", "stretch, met"
+   "model_defaults_gain", "max 0.3", "dB", "0.02304", "0.02304", "0.02304", "tt 1.80 V 27 C", "model with its defaults, against transistors", "met"
 
 .. end electrical
 

@@ -341,8 +341,9 @@ unknown flops, one with en high and then low and the other the other way round. 
 and counts x or z on pd, fast and ready 1 ns after every clock edge, rising and falling, over
 120 cycles.
 
-In the clean-clone CI run of revision ea23856 the bench finds no failure and the reset test no
-unknown. Every wake is within 0.92 mV and 0.019 dB of settled, with a gain of 40.65 dB on the model fitted at tt. A planted fault that samples en in the synchroniser
+In the clean-clone CI run of revision 39bc0f0 the bench finds no failure and the reset test no
+unknown. Every wake is within 0.86 mV and 0.021 dB of settled, with a gain of 40.79 dB, on the model
+with its defaults (the tt fit). A planted fault that samples en in the synchroniser
 instead of clearing with it (tests/faults/sequencer_enable_synchronous.patch) gave 97 failures
 when the bench was built (``signoff sim`` on a patched copy).
 Twenty duty-cycled wakes are recorded in *Duty-cycled wakes* (``make duty-cycle``).

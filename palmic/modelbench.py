@@ -386,7 +386,8 @@ def main():
             shipped.mkdir(exist_ok=True)
             defaults_db = model_gains(shipped, root, header, None, osdi)
             for index_code, (modelled, measured) in enumerate(zip(defaults_db, transistor_db)):
-                print(f"code {index_code}: model with its defaults {modelled:.4f} dB, difference {modelled - measured:+.4f} dB")
+                print(f"code {index_code}: model with its defaults {modelled:.4f} dB, "
+                      f"difference {modelled - measured:+.4f} dB")
             defaults, code = measure.worst_difference(defaults_db, transistor_db)
             print(f"worst difference of the model with its defaults at code {code}")
     except measure.MeasureError as error:

@@ -1,3 +1,6 @@
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -188,3 +191,10 @@ def test_instance_without_parameters_ships_the_defaults():
 def test_instance_with_parameters_carries_the_device_counts():
     terms = modelbench.instance_line({"io3": 1e-5}).split()[15:]
     assert "io3=1e-05" in terms and "units3_3=72" in terms and "fine3_3=55" in terms
+
+
+def test_defaults_row_and_model_file_name_the_bench_corner():
+    rows = tomllib.loads(Path("signoff/palmic_preamp.toml").read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "model_defaults_gain")
+    assert row["corners"] == [modelbench.DEFAULTS_CORNER]
+    assert modelbench.DEFAULTS_CORNER in Path("model/palmic_preamp.va").read_text().split("\n")[1]

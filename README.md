@@ -47,8 +47,8 @@ CMOS levels: a high of 1.62 V or more holds standby on any supply in range.
 
 Every figure below comes from the whole circuit with the input stage as its extracted layout (Magic,
 capacitance only) and the other blocks as schematics with estimated wire loads, from the signoff run
-of revision b5c2c46 in `.ci/run` from a fresh clone on 2026-12-25 (CI=true, empty HOME, eight cores,
-1,446 s), tabulated by `python3 -m palmic.results build/signoff/palmic_preamp`. A mismatch row holds
+of revision 39bc0f0 in `.ci/run` from a fresh clone on 2026-12-25 (CI=true, empty HOME, eight cores,
+1,481 s), tabulated by `python3 -m palmic.results build/signoff/palmic_preamp`. A mismatch row holds
 ten (gain, thd) or five (wake) fixed-seed samples at tt, the rows ending in _ff ten gain samples at
 ff 1.98 V 70 C, and the rows ending in _ss, thd_code31_mismatch and out_step_mismatch ten samples of
 the points bench at ss 1.62 V 0 C. The rows ending in _hot wake the chain on the electret input at
@@ -61,14 +61,14 @@ the stretch rows, THD at 35 mV rms is met at every corner and the gain within 0.
 (0.517 dB). The crosstalk rows include a package (30 fF between the input pins, 0.5 pF per pad and a
 shared vss bond wire); the bare die reads -217 dB or lower, the simulator's floor. The model rows
 compare the Verilog-A model, fitted at each corner from block benches, with the transistor chain at
-all 32 codes, the odd codes predicted from unit counts; model_defaults_gain compares the model with
-the defaults it ships, which are the tt fit, at tt. The sequencer rows come from its
+all 32 codes, the odd codes predicted from unit counts. The sequencer rows come from its
 self-checking bench on the model and its reset test, and the flow rows from the routed sequencer.
 The rows after flow_slack_fast are the project's own: gain over mismatch at ff and at ss, THD at
 code 31 and out's move between codes over mismatch at ss, vdd's gain to out (the psrr bench), the
 wake at 70 C, standby with every logic high at 1.62 V, the supply current held at 100 uA and the
 noise at 5 uV at every corner, THD at codes 31 and 15 at their rated levels and at 35 mV rms on
-the transistors (a stretch row), and the model with its defaults at tt. Four planted faults are caught: the reference's start-up kick
+the transistors (a stretch row), and the model with the defaults it ships (the tt fit) against the
+transistors at tt. Four planted faults are caught: the reference's start-up kick
 (startup), the servo's fast-settle capacitor at a quarter of its area (servo_margin), a sequencer
 that samples en instead of clearing with it (sequencer_bench) and, in `signoff/input_stage.toml`, an
 input gate wired to the reference bus (LVS). The drawn input stage alone ends SIGNOFF PASS: DRC
@@ -123,6 +123,7 @@ clean, LVS matched and stage_crosstalk at -106 dB at every corner with the packa
 | thd_code31 | max 1 % | 0.7039 | 0.8068 | 0.586 | – | met |
 | thd_code15 | max 1 % | 0.3587 | 0.4041 | 0.3096 | – | met |
 | thd_35mv_transistors | max 3 % | 1.674 | 1.914 | 1.387 | – | stretch, met |
+| model_defaults_gain | max 0.3 dB | 0.02304 | – | – | – | met |
 
 The curves below come from the same run at tt (input stage extracted), drawn by
 `python3 -m palmic.plots build/signoff/palmic_preamp/spec doc/plots`; the
@@ -173,15 +174,18 @@ benches run `python3 -m palmic...` with whichever python3 comes first on PATH.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
-prints. Both configurations of revision b5c2c46 end SIGNOFF PASS.
+prints. Both configurations of revision 39bc0f0 end SIGNOFF PASS.
 
-CI's time. From fresh clones of revision b5c2c46 (CI=true, empty HOME, nothing else running on the
-machine but under a minute of single-core runs on the other cores during the two-core run), `.ci/run` took 1,446 s (24 minutes, green) on all
-eight cores, inside the 30 minutes CI aims at, and 4,900 s (82 minutes, green) on two cores
-(`taskset -c 0,1`, with Debian's python3 first on PATH). That is over the 75 minutes CI aims at on
-two cores, and inside the 120-minute limit. Both configurations ended SIGNOFF PASS in both runs; the
-eight-core clone's lock check passed, and the two-core clone had no locked files beside it, so its
-lock check was not applicable. On two cores the benches' jobs took about 9,000 s (gain 3,540 s over
+CI's time. From a fresh clone of revision 39bc0f0 (CI=true, empty HOME, with a few minutes of other
+single-core runs beside it), `.ci/run` took 1,481 s (25 minutes, green) on all eight cores, inside
+the 30 minutes CI aims at, and both configurations ended SIGNOFF PASS with the lock check passed.
+The last two-core measurement is of revision b5c2c46, whose signoff run gave the same figures
+apart from the model_defaults_gain row, which it did not have. From a fresh clone with under a minute of single-core runs on the other cores, it took
+4,900 s (82 minutes, green) on two cores (`taskset -c 0,1`, with Debian's python3 first on PATH),
+against 1,446 s on eight. That is over the 75 minutes CI aims at on two cores, and inside the
+120-minute limit. The two-core clone had no locked files beside it, so its lock check was not
+applicable. The model bench's run of the model with its defaults, added since, takes under a
+second a corner. On two cores the benches' jobs took about 9,000 s (gain 3,540 s over
 23 runs, wake 1,610 s over 8, model 1,100 s over 3, points 1,040 s over 10 samples at ss, wake_hot
 410 s over 4, startup 320 s, thd 285 s over 13, thd_levels 175 s) and the planted faults 530 s. The
 same jobs had taken 7,800 s on two cores at revision 70c7cbc, when the run took 4,394 s. The
