@@ -271,7 +271,9 @@ shift between the fast and normal nulls at code 31 from -0.88 mV to -0.40 mV at 
 from -1.26 mV to -0.60 mV at ss 1.98 V 70 C, at out (servo bench, ``signoff sim`` on the circuits of
 760854d and d3e05a4). The rest comes from junctions along the divider stacks.
 
-Awake, MT3 holds mid at h, so those junctions see only the follower's offset from x (about 2 mV).
+Awake, MT3 holds mid at h, so those junctions see only the follower's offset from x (1.5 mV at ss
+0 C, 1.7 mV at tt and 2.3 mV at ff 70 C, at the servo deck's operating points at code 31 in the
+signoff run of 39bc0f0).
 While reset, mid is at x, so no junction is forward biased through power-down (on h the bodies sat
 up to 0.29 V above x and mid there). The stretch after pd is the exception. ref, and with it x and
 mid, rises faster than the follower can recharge CB, so w and h fall below mid for a few

@@ -303,10 +303,11 @@ These were met while writing the model and its fitting bench (palmic/modelbench.
    "The model bench gave no figure at ss 1.62 V 0 C in the clean-clone CI run", "It voided any run whose log held 'gmin stepping failed', and ngspice prints 'Dynamic gmin stepping failed' before true gmin stepping converges", "A run is void, as in every other bench, when its operating point falls back to the transient one (source stepping failed)"
    "A THD floor near 0.02 % in 7 ms model runs", "The input coupling (0.1 s) and the servo (11 ms) still settling after the tone starts", "The documents' runs are 40 ms (60 ms for the spectra); the floor is about 0.001 %"
 
-The stretch row model_thd_35mv is missed: 3.61 % at tt, 4.11 % at ss and 3.00 % at ff on the
-model, where the transistors' third harmonic alone is 3.43 %, 3.92 % and 2.82 %. Stage 2 in range 0
-sets it, and the model reads about 0.2 points high because stage 3's linear range is derived from
-its tail and g_m rather than fitted.
+When the model was merged (revision c6220ef) the stretch row model_thd_35mv was missed: 3.61 % at
+tt, 4.11 % at ss and 3.00 % at ff on the model, where the transistors' third harmonic alone was
+3.43 %, 3.92 % and 2.82 %. Stage 2 in range 0 set it, and the model read about 0.2 points high
+because stage 3's linear range is derived from its tail and g_m rather than fitted. In the signoff
+run of 39bc0f0 the row is met at every corner (1.91 % worst, at ss).
 
 Datasheet curves
 ----------------

@@ -180,8 +180,8 @@ CI's time. From a fresh clone of revision 39bc0f0 (CI=true, empty HOME, with a f
 single-core runs beside it), `.ci/run` took 1,481 s (25 minutes, green) on all eight cores, inside
 the 30 minutes CI aims at, and both configurations ended SIGNOFF PASS with the lock check passed.
 The last two-core measurement is of revision b5c2c46, whose signoff run gave the same figures
-apart from the model_defaults_gain row, which it did not have. From a fresh clone with under a minute of single-core runs on the other cores, it took
-4,900 s (82 minutes, green) on two cores (`taskset -c 0,1`, with Debian's python3 first on PATH),
+apart from the model_defaults_gain row, which it did not have. From a fresh clone with under a
+minute of single-core runs on the other cores, it took 4,900 s (82 minutes, green) on two cores (`taskset -c 0,1`, with Debian's python3 first on PATH),
 against 1,446 s on eight. That is over the 75 minutes CI aims at on two cores, and inside the
 120-minute limit. The two-core clone had no locked files beside it, so its lock check was not
 applicable. The model bench's run of the model with its defaults, added since, takes under a
