@@ -553,7 +553,9 @@ the wake transient in 4 us steps (four wakes in 156 s to 198 s a run against 173
 other jobs), a nodeset of the reference's start-up nodes s, x and r for the gain bench's operating
 points (13.0 s and 14.3 s for four against 14.4 s), and itl2 = 400 for the model bench's ceiling sweep
 (120 s against 121 s for the stage 3 deck). In that deck at tt the standby transient takes 77 s and
-the ceiling sweep 51 s.
+the ceiling sweep 51 s. A later fresh clone of 4ded395, with the same netlists and signoff
+figures, took 3,874 s on two cores, inside the 75 minutes, and the cause of the difference between
+the two runs was not traced.
 
 Model's shipped defaults 3.5 dB low
 -----------------------------------

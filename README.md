@@ -176,22 +176,14 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 everything that failed is on the list of open items, [signoff/pending](signoff/pending), which CI
 prints. Both configurations of revision 39bc0f0 end SIGNOFF PASS.
 
-CI's time. From a fresh clone of revision 39bc0f0 (CI=true, empty HOME, with a few minutes of other
-single-core runs beside it), `.ci/run` took 1,481 s (25 minutes, green) on all eight cores, inside
-the 30 minutes CI aims at, and both configurations ended SIGNOFF PASS with the lock check passed.
-The last two-core measurement is of revision b5c2c46, whose signoff run gave the same figures
-apart from the model_defaults_gain row, which it did not have. From a fresh clone with under a
-minute of single-core runs on the other cores, it took 4,900 s (82 minutes, green) on two cores (`taskset -c 0,1`, with Debian's python3 first on PATH),
-against 1,446 s on eight. That is over the 75 minutes CI aims at on two cores, and inside the
-120-minute limit. The two-core clone had no locked files beside it, so its lock check was not
-applicable. The model bench's run of the model with its defaults, added since, takes under a
-second a corner. On two cores the benches' jobs took about 9,000 s (gain 3,540 s over
-23 runs, wake 1,610 s over 8, model 1,100 s over 3, points 1,040 s over 10 samples at ss, wake_hot
-410 s over 4, startup 320 s, thd 285 s over 13, thd_levels 175 s) and the planted faults 530 s. The
-same jobs had taken 7,800 s on two cores at revision 70c7cbc, when the run took 4,394 s. The
-wake_hot bench adds 410 s of them and the start-up bench's 10 ms ramp saves about 100 s, while every
-other bench ran 10 % to 25 % slower than in that measurement (gain 3,540 s against 3,100 s for the
-same 23 runs). That difference between the two measurements was not traced. Nearly all of the time
-is operating points, which ngspice reaches only by dynamic gmin stepping, about 2.5 s each at tt;
-doc/failures.rst lists what was tried on them. `make gain-mismatch` (90 runs) was not rerun at this
-revision; doc/gain_mismatch.rst names the revision it comes from.
+CI's time. From fresh clones of revision 4ded395 (CI=true, empty HOME, the two runs one after the
+other with nothing else running on the machine), `.ci/run` took 1,207 s (20 minutes, green) on all
+eight cores and 3,874 s (65 minutes, green) on two cores (`taskset -c 0,1`, with Debian's python3
+first on PATH), inside the 30 and 75 minutes CI aims at. Both configurations ended SIGNOFF PASS in
+both runs, with the lock check passed. On two cores the spec check of the preamplifier took 3,590 s
+and its planted faults 195 s. The two-core figure is 1,026 s below that of revision b5c2c46 (4,900
+s), whose netlists and signoff figures are the same, and the cause of that difference was not
+traced. Nearly all of the time is operating points, which ngspice reaches only by dynamic gmin
+stepping, about 2.5 s each at tt; doc/failures.rst lists what was tried on them. `make
+gain-mismatch` (90 runs) was not rerun at this revision; doc/gain_mismatch.rst names the revision
+it comes from.
