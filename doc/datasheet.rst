@@ -235,10 +235,12 @@ every current scales as n U_T ln K / R_ref, so it follows temperature and the re
 en rises the sequencer drops pd on the second clock tick, keeps fast high until tick 28 (280 us),
 during which the inputs are muted and the servo's loop is about 300 times faster at code 31 (less at
 lower codes, see *Known limits*), and raises ready
-at tick 36. A low en, however short, sets pd and fast at once and starts a whole new wake. By
-400 us after enable the output DC is within 2 mV and a 2 kHz tone within 0.5 dB of their settled
-values, on nominal parts at every corner and at 70 C on typical and slow parts. Some parts miss the
-2 mV over mismatch at ss and ff (see *Known limits*).
+at tick 36. A low en, however short, sets pd and fast at once and starts a whole new wake. With a
+2 kHz tone of 0.5 mV rms at the source and the gain at code 31, by 400 us after enable the output DC
+is within 2 mV and the tone within 0.5 dB of their settled values, on nominal parts at every corner
+and at 70 C on typical and slow parts. With a larger tone its onset moves out's DC further,
+so from 1 mV rms the 2 mV is not held at every corner. Some parts miss the 2 mV over mismatch at ss
+and ff (see *Known limits*).
 
 .. csv-table::
    :header: Event, Clock tick after en rises, Time
@@ -285,10 +287,10 @@ The figures in the tables below come from the signoff run of revision 39bc0f0 in
    "gain_error_stretch", "max 0.5", "dB", "0.2386", "0.3528", "0.5169", "three corners", "transistors, input stage extracted", "stretch, missed"
    "noise", "max 7", "uV", "4.101", "4.101", "4.119", "three corners", "transistors, input stage extracted", "met"
    "crosstalk", "max -60", "dB", "-106.4", "-106.1", "-105.9", "three corners", "transistors, input stage extracted", "met"
-   "wake_dc", "max 2", "mV", "0.04395", "0.5673", "1.304", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
-   "wake_amplitude", "max 0.5", "dB", "0.03253", "0.0353", "0.03566", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
-   "wake_dc_mismatch", "max 2", "mV", "0.06077", "–", "1.609", "5 samples at tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
-   "wake_amplitude_mismatch", "max 0.5", "dB", "0.03002", "–", "0.04301", "5 samples at tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_dc", "max 2", "mV", "0.04395", "0.5673", "1.304", "three corners; 2 kHz tone of 0.5 mV rms at the source, code 31", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_amplitude", "max 0.5", "dB", "0.03253", "0.0353", "0.03566", "three corners; 2 kHz tone of 0.5 mV rms at the source, code 31", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_dc_mismatch", "max 2", "mV", "0.06077", "–", "1.609", "5 samples at tt 1.80 V 27 C; 2 kHz tone of 0.5 mV rms at the source, code 31", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_amplitude_mismatch", "max 0.5", "dB", "0.03002", "–", "0.04301", "5 samples at tt 1.80 V 27 C; 2 kHz tone of 0.5 mV rms at the source, code 31", "transistors, input stage extracted, RTL sequencer", "met"
    "function_typical", "max 1", "dB", "0.2776", "0.3147", "0.3147", "tt 1.80 V 27 C", "transistors, input stage extracted, RTL sequencer", "met"
    "function", "max 1", "dB", "0.09823", "0.3147", "0.4663", "three corners", "transistors, input stage extracted, RTL sequencer", "met"
    "standby", "max 0.5", "uA", "1.097e-05", "5.587e-05", "0.0008525", "three corners", "transistors, input stage extracted", "met"
@@ -313,8 +315,8 @@ The figures in the tables below come from the signoff run of revision 39bc0f0 in
    "thd_code31_mismatch", "max 1", "%", "0.7224", "–", "0.86", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
    "out_step_mismatch", "max 10", "mV", "0.02232", "–", "0.9823", "10 samples at ss 1.62 V 0 C", "transistors, input stage extracted", "met"
    "vdd_to_out", "max -46", "dB", "-47.38", "-47.38", "-46.85", "three corners", "transistors, input stage extracted", "met"
-   "wake_dc_hot", "max 2", "mV", "0.5017", "–", "1.311", "tt and ss at 70 C, 1.62 V and 1.98 V", "transistors, input stage extracted, RTL sequencer", "met"
-   "wake_amplitude_hot", "max 0.5", "dB", "0.02772", "–", "0.0327", "tt and ss at 70 C, 1.62 V and 1.98 V", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_dc_hot", "max 2", "mV", "0.5017", "–", "1.311", "tt and ss at 70 C, 1.62 V and 1.98 V; 2 kHz tone of 0.5 mV rms at the source, code 31", "transistors, input stage extracted, RTL sequencer", "met"
+   "wake_amplitude_hot", "max 0.5", "dB", "0.02772", "–", "0.0327", "tt and ss at 70 C, 1.62 V and 1.98 V; 2 kHz tone of 0.5 mV rms at the source, code 31", "transistors, input stage extracted, RTL sequencer", "met"
    "standby_logic", "max 0.5", "uA", "1.097e-05", "5.151e-05", "0.001319", "three corners", "transistors, input stage extracted", "met"
    "supply_corners", "max 100", "uA", "60.04", "73.06", "92.38", "three corners", "transistors, input stage extracted", "met"
    "noise_5uv", "max 5", "uV", "4.101", "4.101", "4.119", "three corners", "transistors, input stage extracted", "met"

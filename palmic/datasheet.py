@@ -4,8 +4,8 @@
 
 RUN_FOLDER is a signoff run of signoff/palmic_preamp.toml (build/signoff/palmic_preamp), and RUN
 NAME says which run it was. The 1 % THD table is taken from doc/model_levels.rst (make
-model-levels). The text between each pair of '.. begin NAME' and '.. end NAME' comments is
-replaced; everything else is left alone.
+model-levels), and the wake rows' tone and code from benches/wake_circuit.spice. The text between
+each pair of '.. begin NAME' and '.. end NAME' comments is replaced; everything else is left alone.
 """
 
 import csv
@@ -34,6 +34,9 @@ SOURCES = {
 # a figure whose source is not its bench's
 FIGURE_SOURCES = {"model.defaults_error_db": "model with its defaults, against transistors"}
 TRANSISTORS = "transistors, input stage extracted"
+# the wake rows are judged with the stimulus of this deck
+WAKE_CIRCUIT = Path("benches/wake_circuit.spice")
+WAKE_FIGURES = ("dc_error_mv", "amplitude_error_db")
 
 
 class DatasheetError(Exception):
@@ -106,8 +109,22 @@ def conditions(row):
     return f"{processes} at " + ", ".join(settings)
 
 
+def wake_stimulus():
+    """The wake rows' tone and code as the wake deck sets them, for instance '2 kHz tone of 0.5 mV rms
+    at the source, code 31'."""
+    if not WAKE_CIRCUIT.is_file():
+        raise DatasheetError(f"{WAKE_CIRCUIT} is missing")
+    text = WAKE_CIRCUIT.read_text()
+    code = re.search(r"^\.param code=(\d+)\s*$", text, re.M)
+    tone = re.search(r"^\.param tone=(\d+(?:\.\d+)?)k amp=\{(\d+(?:\.\d+)?)m\*sqrt\(2\)\}", text, re.M)
+    if not code or not tone:
+        raise DatasheetError(f"{WAKE_CIRCUIT}: no '.param code=N' or '.param tone=Nk amp={{Nm*sqrt(2)}}' line")
+    return f"{tone[1]} kHz tone of {tone[2]} mV rms at the source, code {code[1]}"
+
+
 def electrical(folder):
     judged, status = values(folder), statuses(folder)
+    stimulus = wake_stimulus()
     lines = [".. csv-table::",
              "   :header: Row, Limit, Unit, Min, Typ, Max, Where judged, Source, Status",
              "   :widths: 14, 10, 6, 8, 8, 8, 14, 16, 8",
@@ -129,6 +146,8 @@ def electrical(folder):
             where = ", ".join(CORNERS[corner] for corner in row["corners"])
         else:
             where = "three corners"
+        if bench in ("wake", "wake_hot") and row["figure"].split(".")[1] in WAKE_FIGURES:
+            where += "; " + stimulus
         if row.get("stretch"):
             state = "stretch, " + ("no figure" if not numbers else
                                    "missed" if any(beyond(row, number) for number in numbers) else "met")

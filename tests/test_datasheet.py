@@ -103,3 +103,37 @@ def test_conditions_name_processes_and_settings():
 def test_conditions_without_temp_or_vdd_fail():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.conditions({"name": "odd", "at": {"cload": ["1p"]}})
+
+
+def test_wake_stimulus_read_from_the_deck():
+    assert datasheet.wake_stimulus() == "2 kHz tone of 0.5 mV rms at the source, code 31"
+
+
+def test_wake_stimulus_without_its_lines_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "wake_circuit.spice"
+    deck.write_text("* wake\n.param code=31\n.param tone=2k amp=1m\n")
+    monkeypatch.setattr(datasheet, "WAKE_CIRCUIT", deck)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.wake_stimulus()
+    monkeypatch.setattr(datasheet, "WAKE_CIRCUIT", tmp_path / "missing.spice")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.wake_stimulus()
+
+
+def test_wake_rows_name_their_stimulus(tmp_path, monkeypatch):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value\nwake_dc,tt_1v80_27c,0.5\nfunction,tt_1v80_27c,0.3\nnoise,tt_1v80_27c,4.1\n")
+    (tmp_path / "report.json").write_text(
+        '{"checks": [{"name": "spec", "items": [{"name": "wake_dc", "status": "pass"},'
+        ' {"name": "function", "status": "pass"}, {"name": "noise", "status": "pass"}]}]}')
+    monkeypatch.setattr(datasheet, "rows", lambda: [
+        {"name": "wake_dc", "figure": "wake.dc_error_mv", "max": 2.0, "unit": "mV"},
+        {"name": "function", "figure": "wake.gain_error_db", "max": 1.0, "unit": "dB"},
+        {"name": "noise", "figure": "noise.input_uv", "max": 7.0, "unit": "uV"}])
+    lines = datasheet.electrical(tmp_path)
+    wake, function, noise = (next(line for line in lines if line.startswith(f'   "{name}"'))
+                             for name in ("wake_dc", "function", "noise"))
+    assert '"three corners; 2 kHz tone of 0.5 mV rms at the source, code 31"' in wake
+    assert '"three corners"' in function and "tone" not in function
+    assert '"three corners"' in noise and "tone" not in noise
