@@ -1,5 +1,7 @@
 * palmic-preamp wake: settled values with pd and fast held low, on the electret and then the piezo input
 .include wake_circuit.spice
+* the tone's peak from wake_circuit.spice, for the settled amplitude below
+.csparam tone_amp={amp}
 
 vclk lclk 0 0
 vpdseq pdseq 0 0
@@ -23,7 +25,7 @@ foreach sel 0 1
   let settled_dc = v(out)
   print settled_dc
   ac lin 11 1k 2k
-  let settled_amp = mag(v(out)[10]) * 0.5e-3 * sqrt(2)
+  let settled_amp = mag(v(out)[10]) * tone_amp
   let gain_from_mic = db(v(out)[0] / v(in_mic)[0])
   let gain_from_pzo = db(v(out)[0] / v(in_pzo)[0])
   print settled_amp gain_from_mic gain_from_pzo

@@ -238,9 +238,12 @@ lower codes, see *Known limits*), and raises ready
 at tick 36. A low en, however short, sets pd and fast at once and starts a whole new wake. With a
 2 kHz tone of 0.5 mV rms at the source and the gain at code 31, by 400 us after enable the output DC
 is within 2 mV and the tone within 0.5 dB of their settled values, on nominal parts at every corner
-and at 70 C on typical and slow parts. With a larger tone its onset moves out's DC further,
-so from 1 mV rms the 2 mV is not held at every corner. Some parts miss the 2 mV over mismatch at ss
-and ff (see *Known limits*).
+and at 70 C on typical and slow parts. With a larger tone its onset moves out's DC further. On
+nominal parts the 2 mV still holds at 1.5 mV rms (1.46 mV at ff 1.98 V 70 C, 1.38 mV at tt 1.62 V
+70 C), but the parts that miss over mismatch miss by more: at ff 1.98 V 70 C the worst of five
+samples reads 2.23 mV at 0.5 mV rms, 3.00 mV at 1 mV rms and 3.49 mV at 1.5 mV rms (``signoff sim``
+of the wake bench with the tone's level changed, revision ec26070). Some parts miss the 2 mV over
+mismatch at ss, at ff and at tt 1.62 V 70 C (see *Known limits*).
 
 .. csv-table::
    :header: Event, Clock tick after en rises, Time
@@ -351,9 +354,9 @@ Known limits
 ------------
 
 No binding limit of the specification is missed on nominal parts at any corner or on the mismatch
-samples that the rows judge. Over mismatch at ss and ff, which no row judges, the wake's output DC
-misses 2 mV on some parts (below). Of the stretch rows, THD at 35 mV rms at code 0 on
-the model is met at every corner, and the gain within 0.5 dB is missed at ff 1.98 V 70 C (0.517
+samples that the rows judge. Over mismatch away from tt 1.80 V 27 C, which no row judges, the
+wake's output DC misses 2 mV on some parts (below). Of the stretch rows, THD at 35 mV rms at code 0
+on the model is met at every corner, and the gain within 0.5 dB is missed at ff 1.98 V 70 C (0.517
 dB), where the whole chain reads about 0.2 dB high. The other limits of this revision, each from
 the design review (*Design review*, R27 to R36):
 
@@ -365,8 +368,8 @@ the design review (*Design review*, R27 to R36):
   samples at ss 1.98 V 70 C, servo bench, revision d5261aa). The wake rows judge five samples at tt
   only. Over five samples at other corners (``signoff sim`` of the wake bench, revision d3e05a4) two
   parts miss 2 mV at ss 1.62 V 0 C (3.27 mV and 2.22 mV), two at ff 1.98 V 70 C (2.23 mV and
-  2.17 mV) and one at ss 1.98 V 70 C (2.80 mV). The tone's amplitude holds within 0.05 dB on all of
-  them.
+  2.17 mV) and one at ss 1.98 V 70 C (2.80 mV), and on revision ec26070 one at tt 1.62 V 70 C
+  (2.31 mV). The tone's amplitude holds within 0.05 dB on all of them.
 - The servo senses out's whole swing, so a large tone at code 31 moves out's mean by up to about
   13 mV over 100 ms on some parts, and THD at code 31 rises by up to 0.08 points as it does.
 - vdd reaches out at -46.9 dB at ff on a nominal part and at -46.0 dB on one of six samples at ss,
@@ -380,6 +383,6 @@ Open items of this revision, from the project's list:
 
 .. begin limits
 
-- ``wake_mismatch_ss_ff``: the wake's output DC misses 2 mV on some parts over five samples at ss 1.62 V 0 C (3.27 mV), ff 1.98 V 70 C (2.23 mV) and ss 1.98 V 70 C (2.80 mV), from the spread of the servo's fast-to-normal null shift; not repaired, and no row judges it yet
+- ``wake_mismatch``: the wake's output DC misses 2 mV on some parts over five samples at ss 1.62 V 0 C (3.27 mV), ff 1.98 V 70 C (2.23 mV), ss 1.98 V 70 C (2.80 mV) and tt 1.62 V 70 C (2.31 mV), from the spread of the servo's fast-to-normal null shift; not repaired, and no row judges it yet
 
 .. end limits

@@ -55,26 +55,28 @@ the points bench at ss 1.62 V 0 C. The rows ending in _hot wake the chain on the
 70 C on typical and slow parts, with the supply at 1.62 V and at 1.98 V; their worst figure stands
 in the last column. Every binding row is met at every corner and on every sample that it judges, and
 the run ends SIGNOFF PASS. The wake rows wake the chain at code 31 with a 2 kHz tone of 0.5 mV rms
-at the source; with a larger tone its onset moves out's DC further, so from 1 mV rms the 2 mV
-is not held at every corner. They judge mismatch at tt only: over five samples at ss 1.62 V 0 C, ff
-1.98 V 70 C and ss 1.98 V 70 C the output DC misses 2 mV on one or two parts (see the datasheet's
-known limits), and this is the one open item in [signoff/pending](signoff/pending). Of the stretch
-rows, THD at 35 mV rms is met at every corner and the gain within 0.5 dB is missed at ff (0.517 dB).
-The crosstalk rows include a package (30 fF between the input pins, 0.5 pF per pad and a shared vss
-bond wire); the bare die reads -217 dB or lower, the simulator's floor. The model rows compare the
-Verilog-A model, fitted at each corner from block benches, with the transistor chain at all 32
-codes, the odd codes predicted from unit counts. The sequencer rows come from its self-checking
-bench on the model and its reset test, and the flow rows from the routed sequencer. The rows after
-flow_slack_fast are the project's own: gain over mismatch at ff and at ss, THD at code 31 and out's
-move between codes over mismatch at ss, vdd's gain to out (the psrr bench), the wake at 70 C,
-standby with every logic high at 1.62 V, the supply current held at 100 uA and the noise at 5 uV at
-every corner, THD at codes 31 and 15 at their rated levels and at 35 mV rms on the transistors (a
-stretch row), and the model with the defaults it ships (the tt fit) against the transistors at tt.
-Four planted faults are caught: the reference's start-up kick (startup), the servo's fast-settle
-capacitor at a quarter of its area (servo_margin), a sequencer that samples en instead of clearing
-with it (sequencer_bench) and, in `signoff/input_stage.toml`, an input gate wired to the reference
-bus (LVS). The drawn input stage alone ends SIGNOFF PASS: DRC clean, LVS matched and stage_crosstalk
-at -106 dB at every corner with the package.
+at the source; with a larger tone its onset moves out's DC further: nominal parts still hold 2 mV at
+1.5 mV rms, and the parts that miss over mismatch miss by more (the datasheet's wake section gives
+the figures and their run). They judge mismatch at tt 1.80 V 27 C only: over five samples at ss 1.62
+V 0 C, ff 1.98 V 70 C, ss 1.98 V 70 C and tt 1.62 V 70 C the output DC misses 2 mV on one or two
+parts (see the datasheet's known limits), and this is the one open item in
+[signoff/pending](signoff/pending). Of the stretch rows, THD at 35 mV rms is met at every corner and
+the gain within 0.5 dB is missed at ff (0.517 dB). The crosstalk rows include a package (30 fF
+between the input pins, 0.5 pF per pad and a shared vss bond wire); the bare die reads -217 dB or
+lower, the simulator's floor. The model rows compare the Verilog-A model, fitted at each corner from
+block benches, with the transistor chain at all 32 codes, the odd codes predicted from unit counts.
+The sequencer rows come from its self-checking bench on the model and its reset test, and the flow
+rows from the routed sequencer. The rows after flow_slack_fast are the project's own: gain over
+mismatch at ff and at ss, THD at code 31 and out's move between codes over mismatch at ss, vdd's
+gain to out (the psrr bench), the wake at 70 C, standby with every logic high at 1.62 V, the supply
+current held at 100 uA and the noise at 5 uV at every corner, THD at codes 31 and 15 at their rated
+levels and at 35 mV rms on the transistors (a stretch row), and the model with the defaults it ships
+(the tt fit) against the transistors at tt. Four planted faults are caught: the reference's start-up
+kick (startup), the servo's fast-settle capacitor at a quarter of its area (servo_margin), a
+sequencer that samples en instead of clearing with it (sequencer_bench) and, in
+`signoff/input_stage.toml`, an input gate wired to the reference bus (LVS). The drawn input stage
+alone ends SIGNOFF PASS: DRC clean, LVS matched and stage_crosstalk at -106 dB at every corner with
+the package.
 
 | Row | Limit | tt 1.80 V 27 C | ss 1.62 V 0 C | ff 1.98 V 70 C | mismatch or other conditions, worst | Status |
 |---|---|---|---|---|---|---|
