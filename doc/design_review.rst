@@ -139,5 +139,5 @@ schematics), unless a ``signoff sim`` run is named.
    R32, "Not repaired; the standing offset at o2 that the servo sets at code 0 stays, and thd_mismatch at tt holds it to 0.69 %.", "thd_mismatch over ten samples at tt (0.69 % worst in the signoff run)"
    "R33 to R36", sound, "as above"
    "Wake at 70 C", "The stretch ended before ref settled. CS now sits on ref, and the x and w switch bodies on mid against leakage.", "wake_dc_hot, wake_amplitude_hot at tt and ss, 70 C, 1.62 V and 1.98 V"
-   "Model defaults", "The shipped defaults predated io's cascode and read 3.49 dB low at code 16. Every fitted default is now the tt fit of 8d933f9.", "model_defaults_gain, the model with its defaults against the transistors at tt, 32 codes"
+   "Model defaults", "The shipped defaults predated io's cascode and read 3.49 dB low at code 16 (model bench on 8d933f9 with the old file). Every fitted default is now the tt fit of 8d933f9.", "model_defaults_gain, the model with its defaults against the transistors at tt, 32 codes"
 
