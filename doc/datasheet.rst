@@ -243,7 +243,7 @@ nominal parts the 2 mV still holds at 1.5 mV rms (1.46 mV at ff 1.98 V 70 C, 1.3
 70 C), but the parts that miss over mismatch miss by more: at ff 1.98 V 70 C the worst of five
 samples reads 2.23 mV at 0.5 mV rms, 3.00 mV at 1 mV rms and 3.49 mV at 1.5 mV rms (``signoff sim``
 of the wake bench with the tone's level changed, revision ec26070). Some parts miss the 2 mV over
-mismatch at ss, at ff and at tt 1.62 V 70 C (see *Known limits*).
+mismatch, at tt 1.80 V 27 C as well as at ss, at ff and at tt 1.62 V 70 C (see *Known limits*).
 
 .. csv-table::
    :header: Event, Clock tick after en rises, Time
@@ -354,11 +354,12 @@ Known limits
 ------------
 
 No binding limit of the specification is missed on nominal parts at any corner or on the mismatch
-samples that the rows judge. Over mismatch away from tt 1.80 V 27 C, which no row judges, the
-wake's output DC misses 2 mV on some parts (below). Of the stretch rows, THD at 35 mV rms at code 0
-on the model is met at every corner, and the gain within 0.5 dB is missed at ff 1.98 V 70 C (0.517
-dB), where the whole chain reads about 0.2 dB high. The other limits of this revision, each from
-the design review (*Design review*, R27 to R36):
+samples that the rows judge. Over mismatch the wake's output DC misses 2 mV on some parts at every
+corner tried, tt 1.80 V 27 C included, where the five samples that wake_dc_mismatch judges pass
+(below). Of the stretch rows, THD at 35 mV rms at code 0 on the model is met at every corner, and
+the gain within 0.5 dB is missed at ff 1.98 V 70 C (0.517 dB), where the whole chain reads about 0.2
+dB high. The other limits of this revision, each from the design review (*Design review*, R27 to
+R36):
 
 - Fast-settle runs in proportion to stage 3's gain. At code 31 the servo crosses unity at 2.5 kHz to
   5.3 kHz, at code 3 at 0.31 kHz to 0.68 kHz, and lower again at codes 0 and 16. A wake at the lowest
@@ -383,6 +384,6 @@ Open items of this revision, from the project's list:
 
 .. begin limits
 
-- ``wake_mismatch``: the wake's output DC misses 2 mV on some parts over five samples at ss 1.62 V 0 C (3.27 mV), ff 1.98 V 70 C (2.23 mV), ss 1.98 V 70 C (2.80 mV) and tt 1.62 V 70 C (2.31 mV), from the spread of the servo's fast-to-normal null shift; not repaired, and no row judges it yet
+- ``wake_mismatch``: the wake's output DC misses 2 mV on some parts over mismatch: on parts at tt 1.80 V 27 C beyond the five samples that wake_dc_mismatch judges, and over five samples at ss 1.62 V 0 C (3.27 mV), ff 1.98 V 70 C (2.23 mV), ss 1.98 V 70 C (2.80 mV) and tt 1.62 V 70 C (2.31 mV), from the spread of the servo's fast-to-normal null shift; not repaired, and no row judges the parts that miss
 
 .. end limits

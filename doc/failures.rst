@@ -535,14 +535,15 @@ attempt 3 on d3e05a4.
    "With the bodies on h, h sat up to 0.29 V above x and mid in power-down and early in each wake (found by the review of the change, over mismatch at ff and nominal at ss 70 C)", "In power-down MSH ties h to w, which CB holds near its last null, while the reset pulls x and mid to ref, near 0 V", "Attempt 3: the bodies on mid, the T-switch's middle node, which is at x while reset and at h otherwise. The same wake and servo figures. Left: during the stretch after pd, w and h fall below mid while the follower recharges CB, by up to 0.35 V (above 0.1 V for 1 us to 15 us) when CB has emptied in a standby of a second or more at 70 C"
    "With the kit's p-well to deep n-well diode on mid, each wake run took over 15 minutes where it took 2", "The diode's model carries a series resistance of 0.9 nOhm, and its internal node stalls the transient", "The well is a 16 fF capacitance estimate to vdd, like the wire loads, and its leakage of about 0.1 pA at 70 C is not simulated. A copy of the diode's card with the series resistance removed, tried in place of the estimate at ss 1.98 V 70 C, moved out's mean in the wake window by 3 uV"
 
-Over mismatch the wake still misses 2 mV at ss and ff on some parts, and at tt 1.62 V 70 C. Five samples of the wake bench
-on d3e05a4 gave 3.27 mV and 2.22 mV (samples 2 and 3) at ss 1.62 V 0 C, 2.23 mV and 2.17 mV (samples
-2 and 4) at ff 1.98 V 70 C, and 2.80 mV (sample 2) at ss 1.98 V 70 C. On ec26070 five samples at
-tt 1.62 V 70 C, a condition no run had tried over mismatch before, gave 2.31 mV on sample 2, with
-the same cause. Before attempt 1 the same
-seeds gave 3.25 mV, 4.08 mV and 43.9 mV on sample 2. The cause is the spread of the shift between
-the fast and normal nulls over mismatch (about 0.7 mV sigma at ss 1.98 V 70 C, six samples of the
-servo bench on d5261aa), which these attempts leave as it is. It is not repaired, and it is listed in
+Over mismatch the wake still misses 2 mV on some parts at every corner tried: at ss, at ff, at tt
+1.62 V 70 C, and at tt 1.80 V 27 C on parts beyond the five samples that wake_dc_mismatch judges
+there. Five samples of the wake bench on d3e05a4 gave 3.27 mV and 2.22 mV (samples 2 and 3) at ss
+1.62 V 0 C, 2.23 mV and 2.17 mV (samples 2 and 4) at ff 1.98 V 70 C, and 2.80 mV (sample 2) at ss
+1.98 V 70 C. On ec26070 five samples at tt 1.62 V 70 C, a condition no run had tried over mismatch
+before, gave 2.31 mV on sample 2, with the same cause. Before attempt 1 the same seeds gave 3.25 mV,
+4.08 mV and 43.9 mV on sample 2. The cause is the spread of the shift between the fast and normal
+nulls over mismatch (about 0.7 mV sigma at ss 1.98 V 70 C, six samples of the servo bench on
+d5261aa), which these attempts leave as it is. It is not repaired, and it is listed in
 signoff/pending.
 
 CI's time after these changes

@@ -57,9 +57,10 @@ in the last column. Every binding row is met at every corner and on every sample
 the run ends SIGNOFF PASS. The wake rows wake the chain at code 31 with a 2 kHz tone of 0.5 mV rms
 at the source; with a larger tone its onset moves out's DC further: nominal parts still hold 2 mV at
 1.5 mV rms, and the parts that miss over mismatch miss by more (the datasheet's wake section gives
-the figures and their run). They judge mismatch at tt 1.80 V 27 C only: over five samples at ss 1.62
-V 0 C, ff 1.98 V 70 C, ss 1.98 V 70 C and tt 1.62 V 70 C the output DC misses 2 mV on one or two
-parts (see the datasheet's known limits), and this is the one open item in
+the figures and their run). They judge mismatch at tt 1.80 V 27 C only, and some parts miss 2 mV
+there too, although the five samples that the rows judge pass; over five samples at ss 1.62 V 0 C,
+ff 1.98 V 70 C, ss 1.98 V 70 C and tt 1.62 V 70 C the output DC misses 2 mV on one or two parts
+(see the datasheet's known limits), and the wake over mismatch is the one open item in
 [signoff/pending](signoff/pending). Of the stretch rows, THD at 35 mV rms is met at every corner and
 the gain within 0.5 dB is missed at ff (0.517 dB). The crosstalk rows include a package (30 fF
 between the input pins, 0.5 pF per pad and a shared vss bond wire); the bare die reads -217 dB or
