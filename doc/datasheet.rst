@@ -367,10 +367,8 @@ R36):
   The wake rows judge code 31.
 - On some parts the servo's null moves by up to 1.9 mV at out when fast falls at the top codes (six
   samples at ss 1.98 V 70 C, servo bench, revision d5261aa). The wake rows judge five samples at tt
-  only. Over five samples at other corners (``signoff sim`` of the wake bench, revision d3e05a4) two
-  parts miss 2 mV at ss 1.62 V 0 C (3.27 mV and 2.22 mV), two at ff 1.98 V 70 C (2.23 mV and
-  2.17 mV) and one at ss 1.98 V 70 C (2.80 mV), and on revision ec26070 one at tt 1.62 V 70 C
-  (2.31 mV). The tone's amplitude holds within 0.05 dB on all of them.
+  1.80 V 27 C only. The parts that miss 2 mV over mismatch stand in the open items below; on the
+  samples of the runs named there the tone's amplitude holds within 0.05 dB.
 - The servo senses out's whole swing, so a large tone at code 31 moves out's mean by up to about
   13 mV over 100 ms on some parts, and THD at code 31 rises by up to 0.08 points as it does.
 - vdd reaches out at -46.9 dB at ff on a nominal part and at -46.0 dB on one of six samples at ss,
@@ -384,6 +382,6 @@ Open items of this revision, from the project's list:
 
 .. begin limits
 
-- ``wake_mismatch``: the wake's output DC misses 2 mV on some parts over mismatch: on parts at tt 1.80 V 27 C beyond the five samples that wake_dc_mismatch judges, and over five samples at ss 1.62 V 0 C (3.27 mV), ff 1.98 V 70 C (2.23 mV), ss 1.98 V 70 C (2.80 mV) and tt 1.62 V 70 C (2.31 mV), from the spread of the servo's fast-to-normal null shift; not repaired, and no row judges the parts that miss
+- ``wake_mismatch``: the wake's output DC misses 2 mV on some parts over mismatch: on parts at tt 1.80 V 27 C beyond the five samples that wake_dc_mismatch judges, and, worst of five samples of the wake bench (signoff sim), at ss 1.62 V 0 C (3.27 mV), ff 1.98 V 70 C (2.23 mV) and ss 1.98 V 70 C (2.80 mV) on revision d3e05a4 and at tt 1.62 V 70 C (2.31 mV) on revision ec26070, from the spread of the servo's fast-to-normal null shift; not repaired, and no row judges the parts that miss
 
 .. end limits
