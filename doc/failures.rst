@@ -558,7 +558,13 @@ points (13.0 s and 14.3 s for four against 14.4 s), and itl2 = 400 for the model
 (120 s against 121 s for the stage 3 deck). In that deck at tt the standby transient takes 77 s and
 the ceiling sweep 51 s. A later fresh clone of 4ded395, with the same netlists and signoff
 figures, took 3,874 s on two cores, inside the 75 minutes, and the cause of the difference between
-the two runs was not traced.
+the two runs was not traced. Fresh clones of edbe6ee and 0078440 on 2026-12-25, whose netlists are
+those of 4ded395 and whose benches differ from it in one line that reads the wake's tone, took 1,106
+s and 1,572 s on eight cores, and 0078440 took 8,357 s on two, over the 120 minutes CI must pass
+within; the three runs wrote identical values.csv files. Its cause is the machine's speed, not the
+benches: after that run, alone on one idle core, the gain deck of sample 3 at tt took 305 s and the
+noise deck at tt 62 s, where they took 104 s and 13 s in the edbe6ee run beside seven other jobs.
+Not repaired: the two-core time has no margin for a slower machine.
 
 Model's shipped defaults 3.5 dB low
 -----------------------------------

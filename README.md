@@ -188,7 +188,11 @@ first on PATH), inside the 30 and 75 minutes CI aims at. Both configurations end
 both runs, with the lock check passed. On two cores the spec check of the preamplifier took 3,590 s
 and its planted faults 195 s. The two-core figure is 1,026 s below that of revision b5c2c46 (4,900
 s), whose netlists and signoff figures are the same, and the cause of that difference was not
-traced. Nearly all of the time is operating points, which ngspice reaches only by dynamic gmin
-stepping, about 2.5 s each at tt; doc/failures.rst lists what was tried on them. `make
-gain-mismatch` (90 runs) was not rerun at this revision; doc/gain_mismatch.rst names the revision
-it comes from.
+traced. The newest runs, of revision 0078440 on 2026-12-25 with the same netlists and the same
+figures, took 1,572 s on eight cores and 8,357 s (139 minutes, green) on two, over both the 75 and
+the 120 minutes; the machine then ran each deck three to five times slower than in the first eight-
+core run of that day (doc/failures.rst, *CI's time after these changes*), so CI has no margin on two
+cores for a slower machine. Nearly all of the time is operating points, which ngspice reaches only
+by dynamic gmin stepping, about 2.5 s each at tt; doc/failures.rst lists what was tried on them.
+`make gain-mismatch` (90 runs) was not rerun at this revision; doc/gain_mismatch.rst names the
+revision it comes from.
